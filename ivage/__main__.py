@@ -1,0 +1,3 @@
+from ivage.cli import main
+
+raise SystemExit(main())

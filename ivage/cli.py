@@ -1,0 +1,65 @@
+"""The ivage command."""
+import argparse
+import importlib
+import sys
+
+from ivage.errors import IvageError
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="ivage")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="RC extraction of a cell from the kit layout")
+    extract.add_argument("cell")
+    extract.add_argument("--kit", default="sky130_fd_sc_hd")
+    extract.add_argument("--parasitics", choices=("rc", "c"), default="rc")
+    extract.set_defaults(module="extract")
+
+    states = commands.add_parser("states", help="truth table, function, arcs and PMOS bias per vector")
+    states.add_argument("cell")
+    states.set_defaults(module="states")
+
+    age = commands.add_parser("age", help="corner netlist of a cell")
+    age.add_argument("cell")
+    age.add_argument("corner")
+    age.set_defaults(module="age")
+
+    char = commands.add_parser("char", help="characterise one arc at one corner")
+    char.add_argument("cell")
+    char.add_argument("corner")
+    char.add_argument("arc")
+    char.set_defaults(module="char")
+
+    cap = commands.add_parser("cap", help="input pin capacitance of a cell at one corner")
+    cap.add_argument("cell")
+    cap.add_argument("corner")
+    cap.set_defaults(module="capacitance")
+
+    liberty = commands.add_parser("liberty", help="write the Liberty file of one cell at one corner")
+    liberty.add_argument("cell")
+    liberty.add_argument("corner")
+    liberty.set_defaults(module="liberty")
+
+    merge = commands.add_parser("merge", help="merge per-cell libraries of a corner")
+    merge.add_argument("corner")
+    merge.add_argument("cells", nargs="*")
+    merge.set_defaults(module="merge")
+
+    mapping = commands.add_parser("map", help="map a design onto written libraries with Yosys and prove it")
+    mapping.add_argument("libs", nargs="+")
+    mapping.add_argument("--design", default="designs/nor3_inv.v")
+    mapping.set_defaults(module="mapping")
+
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    module = importlib.import_module(f"ivage.{args.module}")
+    try:
+        module.main(args)
+    except IvageError as error:
+        print(f"ivage {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

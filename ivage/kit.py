@@ -1,0 +1,186 @@
+"""Paths and facts read from the process kit."""
+import json
+import os
+import re
+from pathlib import Path
+
+from ivage.errors import IvageError
+
+DEFAULT_KIT = "sky130_fd_sc_hd"
+REFERENCE_LIB = "tt_025C_1v80"
+
+CELLS = [
+    "sky130_fd_sc_hd__clkinv_8",
+    "sky130_fd_sc_hd__nor3_4",
+    "sky130_fd_sc_hd__maj3_1",
+    "sky130_fd_sc_hd__mux2i_2",
+    "sky130_fd_sc_hd__fa_1",
+    "sky130_fd_sc_hd__a222oi_1",
+]
+
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class KitError(IvageError):
+    pass
+
+
+def build_dir():
+    return Path(os.environ.get("IVAGE_BUILD", "build"))
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+class Kit:
+    def __init__(self, name=DEFAULT_KIT):
+        self.pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        self.pdk = os.environ.get("PDK", "sky130A")
+        self.name = name
+        self.tech = self.pdk_root / self.pdk / "libs.tech"
+        self.ref = self.pdk_root / self.pdk / "libs.ref" / name
+        if not self.ref.is_dir():
+            raise KitError(f"kit {name!r} not found: no folder {self.ref}")
+        self.mag_dir = self.ref / "mag"
+        self.cdl = self.ref / "cdl" / f"{name}.cdl"
+        self.lef = self.ref / "lef" / f"{name}.lef"
+        self.verilog = self.ref / "verilog" / f"{name}.v"
+        self.primitives = self.ref / "verilog" / "primitives.v"
+        self.lib_dir = self.ref / "lib"
+        self.magicrc = self.tech / "magic" / f"{self.pdk}.magicrc"
+        self.models = self.tech / "combined" / "sky130.lib.spice"
+
+    def full_name(self, cell):
+        prefix = f"{self.name}__"
+        return cell if cell.startswith(prefix) else prefix + cell
+
+    def short_name(self, cell):
+        return self.full_name(cell)[len(self.name) + 2:]
+
+    def mag(self, cell):
+        path = self.mag_dir / f"{self.full_name(cell)}.mag"
+        if not path.is_file():
+            raise KitError(f"no layout for {self.full_name(cell)}: {path} is missing")
+        return path
+
+    def liberty(self, corner=REFERENCE_LIB):
+        return self.lib_dir / f"{self.name}__{corner}.lib"
+
+    def cdl_subckt(self, cell):
+        """Ports and devices of one cell in the kit's CDL, continuation lines joined."""
+        name = self.full_name(cell)
+        lines = []
+        inside = False
+        for raw in self.cdl.read_text().splitlines():
+            line = raw.strip()
+            if not inside:
+                fields = line.split()
+                if len(fields) > 1 and fields[0].upper() == ".SUBCKT" and fields[1] == name:
+                    inside = True
+                    lines.append(line)
+                continue
+            if line.upper().startswith(".ENDS"):
+                break
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        if not lines:
+            raise KitError(f"{name} is not in {self.cdl}")
+        ports = lines[0].split()[2:]
+        devices = []
+        for line in lines[1:]:
+            fields = line.split()
+            params = dict(f.split("=", 1) for f in fields if "=" in f)
+            positional = [f for f in fields if "=" not in f]
+            devices.append({
+                "name": positional[0],
+                "nodes": positional[1:5],
+                "model": positional[5],
+                "m": int(params.get("m", 1)),
+                "w": float(params["w"]),
+                "l": float(params["l"]),
+            })
+        return ports, devices
+
+    def lef_size(self, cell):
+        name = self.full_name(cell)
+        text = self.lef.read_text()
+        macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                          text, re.M | re.S)
+        if not macro:
+            raise KitError(f"{name} is not in {self.lef}")
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1))
+        return float(size.group(1)), float(size.group(2))
+
+
+def _floats(array):
+    return [float(x) for x in array.ravel()]
+
+
+def read_reference(kit, cells):
+    """Header conventions and index grids of the kit's tt library."""
+    from liberty.parser import parse_liberty
+
+    path = kit.liberty(REFERENCE_LIB)
+    library = parse_liberty(path.read_text())
+
+    def text(key):
+        value = library[key]
+        return str(value).strip('"')
+
+    header = {
+        "time_unit": text("time_unit"),
+        "voltage_unit": text("voltage_unit"),
+        "current_unit": text("current_unit"),
+        "pulling_resistance_unit": text("pulling_resistance_unit"),
+        "leakage_power_unit": text("leakage_power_unit"),
+        "capacitive_load_unit": [float(library["capacitive_load_unit"][0]),
+                                 str(library["capacitive_load_unit"][1]).strip('"')],
+        "slew_derate_from_library": float(library["slew_derate_from_library"]),
+    }
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        header[key] = float(library[key])
+
+    grids = {}
+    for cell in cells:
+        group = library.get_group("cell", kit.full_name(cell))
+        if group is None:
+            raise KitError(f"{kit.full_name(cell)} is not in {path}")
+        pairs = {}
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = f"{str(pin.args[0]).strip(chr(34))}/{str(timing['related_pin']).strip(chr(34))}"
+                if key in pairs:
+                    continue
+                table = timing.get_group("cell_rise")
+                pairs[key] = {
+                    "index_1": _floats(table.get_array("index_1")),
+                    "index_2": _floats(table.get_array("index_2")),
+                }
+        grids[kit.full_name(cell)] = pairs
+    return {"source": str(path), "header": header, "grids": grids}
+
+
+def reference(kit=None):
+    """The kit's conventions and grids for all release cells, cached under build/kit."""
+    kit = kit or Kit()
+    path = kit.liberty(REFERENCE_LIB)
+    cache = build_dir() / "kit" / f"{kit.name}__{REFERENCE_LIB}.json"
+    stamp = path.stat().st_mtime_ns
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("stamp") == stamp:
+            return data
+    data = read_reference(kit, CELLS)
+    data["stamp"] = stamp
+    write_atomic(cache, json.dumps(data, indent=1))
+    return data
