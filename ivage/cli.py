@@ -44,7 +44,7 @@ def _parser():
     merge = commands.add_parser("merge", help="merge per-cell libraries of a corner")
     merge.add_argument("corner")
     merge.add_argument("cells", nargs="*")
-    merge.set_defaults(module="merge")
+    merge.set_defaults(module="liberty")
 
     mapping = commands.add_parser("map", help="map a design onto written libraries with Yosys and prove it")
     mapping.add_argument("libs", nargs="+")

@@ -1,0 +1,98 @@
+"""Input pin capacitance: charge drawn over a full-swing ramp, divided by the supply."""
+import json
+
+from ivage import corner as corners
+from ivage import states as cell_states
+from ivage.age import netlist_path
+from ivage.char import SETTLE_FRACTION, arc_path, unit
+from ivage.errors import IvageError
+from ivage.kit import Kit, reference, write_atomic
+from ivage.spice import render_deck, run
+
+# settling time after each edge, on top of three ramp times
+SETTLE_NS = 2.0
+
+
+def benches(kit, cell, states, grids):
+    """One instance per arc: its related pin driven, its side state tied, each output loaded."""
+    ports, _ = kit.cdl_subckt(cell)
+    found = []
+    for arc in states["arcs"]:
+        index = len(found)
+        connections = []
+        loads = []
+        for port in ports:
+            if port in ("VPWR", "VPB"):
+                connections.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                connections.append("vgnd")
+            elif port == arc["related"]:
+                connections.append(f"in{index}")
+            elif port in arc["side"]:
+                connections.append("vpwr" if arc["side"][port] else "vgnd")
+            elif port in states["outputs"]:
+                node = f"out{index}" if port == arc["output"] else f"other{index}_{port.lower()}"
+                connections.append(node)
+                loads.append((node, grids[f"{port}/{arc['related']}"]["index_2"][1]))
+            else:
+                raise IvageError(f"{cell} port {port} has no connection")
+        found.append({"index": index, "arc": arc, "connections": connections, "loads": loads})
+    return found
+
+
+def characterise(cell, corner_name):
+    kit = Kit()
+    cell = kit.full_name(cell)
+    corner = corners.parse(corner_name)
+    states = cell_states.load(cell)
+    data = reference(kit)
+    header = data["header"]
+    grids = data["grids"][cell]
+    time = unit(header, "time_unit")
+    capacitance = unit(header, "capacitive_load_unit")
+    slews = next(iter(grids.values()))["index_1"]
+    slew = slews[len(slews) // 2]
+    lower = header["slew_lower_threshold_pct_rise"] / 100
+    upper = header["slew_upper_threshold_pct_rise"] / 100
+    ramp = slew * header["slew_derate_from_library"] / (upper - lower)
+    width = 3 * ramp + SETTLE_NS
+    t1, t2 = 0.05, 0.05 + width
+    stop = t2 + width
+    step = min(0.02, ramp / 10)
+    found = benches(kit, cell, states, grids)
+    for bench in found:
+        bench["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in bench["loads"]]
+    deck = render_deck("capacitance.sp.j2", cell=cell, corner=corner, models=kit.models,
+                       netlist=netlist_path(cell, corner.name).resolve(), options="method=gear",
+                       benches=found, t1=f"{t1 * time:.6e}", t1_end=f"{(t1 + ramp) * time:.6e}",
+                       t2=f"{t2 * time:.6e}", t2_end=f"{(t2 + ramp) * time:.6e}",
+                       stop=f"{stop * time:.6e}", last=f"{(stop - step) * time:.6e}", step=f"{step * time:.6e}")
+    record = run(deck, f"cap/{corner.name}/{cell}", expect=1)[0]
+    pins = {}
+    for bench in found:
+        index = bench["index"]
+        arc = bench["arc"]
+        rises = arc["sense"] == "positive_unate"
+        after_rise, after_fall = record[f"high{index}"], record[f"low{index}"]
+        expected = (corner.vdd, 0.0) if rises else (0.0, corner.vdd)
+        if (abs(after_rise - expected[0]) > SETTLE_FRACTION * corner.vdd
+                or abs(after_fall - expected[1]) > SETTLE_FRACTION * corner.vdd):
+            raise IvageError(f"{cell} arc {arc['name']}: output did not settle in the capacitance run")
+        rise = abs(record[f"qrise{index}"]) / corner.vdd / capacitance
+        fall = abs(record[f"qfall{index}"]) / corner.vdd / capacitance
+        pin = pins.setdefault(arc["related"], {"rise": 0.0, "fall": 0.0, "rise_state": None, "fall_state": None})
+        if rise > pin["rise"]:
+            pin["rise"], pin["rise_state"] = rise, arc["name"]
+        if fall > pin["fall"]:
+            pin["fall"], pin["fall_state"] = fall, arc["name"]
+    missing = [pin for pin in states["inputs"] if pin not in pins]
+    if missing:
+        raise IvageError(f"{cell}: no arc drives input {', '.join(missing)}, so its capacitance is not measured")
+    return {"cell": cell, "corner": corner.name, "slew": slew, "pins": pins}
+
+
+def main(args):
+    kit = Kit()
+    cell = kit.full_name(args.cell)
+    result = characterise(cell, args.corner)
+    write_atomic(arc_path(args.corner, cell, "capacitance"), json.dumps(result, indent=1))

@@ -1,0 +1,125 @@
+"""ngspice runs in batch mode, with results cached under the hash of what they read."""
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ivage.errors import SimulationError
+from ivage.kit import build_dir, write_atomic
+from ivage.render import render
+
+RESULT_PREFIX = "ivage:"
+
+# Each run folder gets the kit's ngspice settings: BSIM "nf" against "W" compatibility, and
+# no model check, which halves the library load.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ".lib FILE SECTION" reads a file; ".lib SECTION" alone opens a section of the file itself
+_INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    lines = [line.strip(" *") for line in result.stdout.splitlines() if "ngspice-" in line]
+    if not lines:
+        raise SimulationError(f"cannot read the ngspice version: {result.stdout[:200]!r}")
+    return lines[0]
+
+
+def included_files(text, folder):
+    """Every file that a deck reads through .include and .lib, followed down the tree."""
+    seen = []
+    pending = [(text, Path(folder))]
+    while pending:
+        body, base = pending.pop()
+        for match in _INCLUDE.finditer(body):
+            name = match.group(1).strip("\"'")
+            path = Path(name) if os.path.isabs(name) else base / name
+            path = path.resolve()
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise SimulationError(f"deck includes {path}, which does not exist")
+            seen.append(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return seen
+
+
+@functools.lru_cache(maxsize=256)
+def _file_digest(path, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def deck_key(deck, folder="."):
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    for path in included_files(deck, folder):
+        status = path.stat()
+        digest.update(str(path).encode())
+        digest.update(_file_digest(str(path), (status.st_mtime_ns, status.st_size)).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def parse_results(log):
+    """Result lines of a run, each a dict of floats; a garbled line or failed measure is an error."""
+    records = []
+    for number, line in enumerate(log.splitlines(), 1):
+        if re.search(r"\bmeas\w*\b.*\bfailed!", line, re.I) or line.startswith("Error: measure"):
+            raise SimulationError(f"measure failed, log line {number}: {line.strip()}")
+        if not line.startswith(RESULT_PREFIX):
+            continue
+        record = {}
+        for field in line[len(RESULT_PREFIX):].split():
+            key, separator, value = field.partition("=")
+            try:
+                record[key] = float(value)
+            except ValueError:
+                raise SimulationError(f"garbled result on log line {number}: {line.strip()}") from None
+            if not separator or not key:
+                raise SimulationError(f"garbled result on log line {number}: {line.strip()}")
+        if not record:
+            raise SimulationError(f"empty result on log line {number}")
+        records.append(record)
+    return records
+
+
+def run(deck, tag, expect=None):
+    """Run one deck in its own folder and return its result records.
+
+    `tag` names the run folder under build/work. With `expect`, a run that prints another
+    number of result lines is an error.
+    """
+    key = deck_key(deck)
+    cache = build_dir() / "cache" / f"{key}.json"
+    if cache.is_file():
+        records = json.loads(cache.read_text())["records"]
+    else:
+        folder = build_dir() / "work" / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        text = (folder / "run.log").read_text(errors="replace")
+        if result.returncode != 0:
+            tail = "\n".join(text.splitlines()[-8:])
+            raise SimulationError(f"ngspice exited {result.returncode} in {folder}:\n{tail}")
+        records = parse_results(text)
+        write_atomic(cache, json.dumps({"tag": tag, "records": records}))
+    if expect is not None and len(records) != expect:
+        raise SimulationError(f"run {tag} printed {len(records)} result lines, expected {expect}")
+    return records
+
+
+def render_deck(template, **context):
+    return render(template, **context)
