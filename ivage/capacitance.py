@@ -63,7 +63,7 @@ def characterise(cell, corner_name):
     for bench in found:
         bench["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in bench["loads"]]
     deck = render_deck("capacitance.sp.j2", cell=cell, corner=corner, models=kit.models,
-                       netlist=netlist_path(cell, corner.name).resolve(), options="method=gear",
+                       netlist=netlist_path(cell, corner.name).resolve(), options="method=gear reltol=1e-4 trtol=0.15",
                        benches=found, t1=f"{t1 * time:.6e}", t1_end=f"{(t1 + ramp) * time:.6e}",
                        t2=f"{t2 * time:.6e}", t2_end=f"{(t2 + ramp) * time:.6e}",
                        stop=f"{stop * time:.6e}", last=f"{(stop - step) * time:.6e}", step=f"{step * time:.6e}")

@@ -63,7 +63,7 @@ class Bench:
             "arc": arc,
             "models": kit.models,
             "netlist": netlist_path(cell, corner.name).resolve(),
-            "options": "method=gear",
+            "options": "method=gear reltol=1e-4 trtol=0.15",
             "connections": self._connections(states),
             "start": 0,
             "end": "{vdd}",

@@ -87,7 +87,7 @@ def cell_text(kit, cell, states, arcs, capacitance):
             shape = template(index_1, index_2)
             templates[shape["name"]] = shape
             tables = [{"name": name, "template": shape["name"], "index_1": row(index_1), "index_2": row(index_2),
-                       "values": ", \\\n                        ".join(f'"{row(line)}"' for line in result["tables"][name])}
+                       "rows": ", \\\n                        ".join(f'"{row(line)}"' for line in result["tables"][name])}
                       for name in TABLES]
             timings.append({"related": arc["related"], "sense": arc["sense"], "when": arc.get("when"),
                             "sdf_cond": arc.get("sdf_cond"), "tables": tables})

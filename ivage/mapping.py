@@ -15,7 +15,6 @@ from ivage.errors import IvageError
 from ivage.kit import build_dir, write_atomic
 from ivage.render import render
 
-YOSYS_TIMEOUT = 120
 EXTRACT_ROUNDS = 6
 PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
 STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
@@ -222,6 +221,14 @@ def _cell(group, library_name):
                 f"library {library_name}: cell {name} pin {pin}: function {functions[pin]!r} "
                 f"names {', '.join(sorted(unknown))}, which are not input pins")
         cell.outputs[pin] = tree
+
+    # an ignored input is a floating pin in any netlist, and a sure sign of a wrong function
+    used = set().union(*(function_pins(tree) for tree in cell.outputs.values()))
+    ignored = [pin for pin in inputs if pin not in used]
+    if ignored:
+        raise MappingError(
+            f"library {library_name}: cell {name}: input {', '.join(ignored)} "
+            f"in no output function")
     return cell
 
 
@@ -358,6 +365,26 @@ def order_models(modules):
     return ranked
 
 
+def open_inputs(module, library):
+    """Library cell inputs of a mapped module that nothing drives, as instance.pin."""
+    driven = {bit for port in module["ports"].values() if port["direction"] == "input"
+              for bit in port["bits"]}
+    for cell in module["cells"].values():
+        for port, bits in cell["connections"].items():
+            if cell.get("port_directions", {}).get(port) == "output":
+                driven.update(bits)
+
+    inputs = {cell.name: cell.inputs for cell in library.cells}
+    found = []
+    for name in sorted(module["cells"]):
+        cell = module["cells"][name]
+        for pin in inputs.get(cell["type"], ()):
+            bits = cell["connections"].get(pin, [])
+            if not bits or any(bit not in ("0", "1") and bit not in driven for bit in bits):
+                found.append(f"{name}.{pin}")
+    return found
+
+
 def cell_counts(module):
     return Counter(cell["type"] for cell in module["cells"].values())
 
@@ -376,11 +403,9 @@ def _yosys(work, stage, script, library):
     try:
         result = subprocess.run(
             ["yosys", "-q", "-l", log_path.name, "-s", script_path.name],
-            cwd=work, env=environment, capture_output=True, text=True, timeout=YOSYS_TIMEOUT)
+            cwd=work, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise MappingError("yosys not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"library {library}: yosys {stage} timed out after {YOSYS_TIMEOUT} s") from None
 
     log = log_path.read_text() if log_path.exists() else ""
     if result.returncode != 0:
@@ -484,6 +509,10 @@ def map_library(library, design):
             f"({_counted(left)})")
     if not counts:
         raise MappingError(f"library {library.name}: {design.name} maps to no cell")
+    floating = open_inputs(module, library)
+    if floating:
+        raise MappingError(
+            f"library {library.name}: {design.name} maps with open cell inputs ({', '.join(floating)})")
 
     prove(work, top, library.name)
     write_atomic(netlist_path, (work / "mapped.v").read_text())

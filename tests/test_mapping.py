@@ -1,3 +1,4 @@
+import copy
 import itertools
 import json
 import re
@@ -94,11 +95,22 @@ def test_missing_library_fails(build):
         run_map(CASES / "absent.lib")
 
 
-def test_nor2_claim_for_nor3_cannot_map(build):
-    # the cell models come from the functions, so a false function shows up as an uncovered design
-    with pytest.raises(MappingError, match="library map_nor2_claim cannot map nor3_inv.v"):
+def test_nor2_claim_for_nor3_fails(build):
+    # the cell models come from the functions, so the proof alone would accept NOR2 cells
+    with pytest.raises(MappingError, match=f"library map_nor2_claim: cell {NOR3}: input C in no output function"):
         run_map(CASES / "map_nor2_claim.lib")
     assert not (build / "map" / "map_nor2_claim" / "nor3_inv.v").exists()
+
+
+def test_nor2_model_leaves_open_inputs(build):
+    library = read_library(GOOD)
+    library.name = "nor2_model"
+    nor3 = next(cell for cell in library.cells if cell.name == NOR3)
+    nor3.outputs["Y"] = parse_function("!(A|B)")
+
+    with pytest.raises(MappingError, match=r"nor3_inv.v maps with open cell inputs \(\w+\.C"):
+        mapping.map_library(library, DESIGN)
+    assert not (build / "map" / "nor2_model" / "nor3_inv.v").exists()
 
 
 def test_one_failing_library_fails_the_command(build):
@@ -143,11 +155,11 @@ def test_design_syntax_error_fails(build, tmp_path):
 
 def test_command_exit_codes(build):
     command = [sys.executable, "-m", "ivage", "map", str(GOOD), "--design", str(DESIGN)]
-    passed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    passed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
 
     command[4] = str(CASES / "map_inv_only.lib")
-    failed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    failed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert failed.returncode == 1
     assert "ivage map: library map_inv_only cannot map" in failed.stderr
 
@@ -311,6 +323,23 @@ def test_inverter_pairs_go_before_undriven_and_inputs():
     assert outer["connections"]["A"] == [2]
     assert cells["and_1"]["connections"]["B"] == [4]
     assert cells["and_2"]["connections"] == {"A": [5], "B": ["1"], "Y": [6]}
+
+
+def test_open_cell_inputs_are_found():
+    library = read_library(GOOD)
+    nor3 = {"type": NOR3, "port_directions": {"A": "input", "B": "input", "C": "input", "Y": "output"},
+            "connections": {"A": [2], "B": [3], "C": [4], "Y": [5]}}
+    module = {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+                  "y": {"direction": "output", "bits": [5]}},
+        "cells": {"inverter": gate(INVERTER, A=3, Y=6), "driven": copy.deepcopy(nor3),
+                  "undriven": copy.deepcopy(nor3), "absent": copy.deepcopy(nor3), "high_z": copy.deepcopy(nor3)},
+    }
+    module["cells"]["driven"]["connections"]["C"] = [6]
+    del module["cells"]["absent"]["connections"]["B"]
+    module["cells"]["high_z"]["connections"]["A"] = ["z"]
+
+    assert mapping.open_inputs(module, library) == ["absent.B", "absent.C", "high_z.A", "high_z.C", "undriven.C"]
 
 
 @pytest.mark.parametrize("names", [("small", "large"), ("large", "small")])

@@ -49,7 +49,7 @@
                 {{ table.name }} ("{{ table.template }}") {
                     index_1 ("{{ table.index_1 }}");
                     index_2 ("{{ table.index_2 }}");
-                    values ({{ table.values }});
+                    values ({{ table.rows }});
                 }
 {% endfor %}
             }

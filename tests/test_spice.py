@@ -1,0 +1,88 @@
+import pytest
+
+from ivage import spice
+from ivage.errors import SimulationError
+
+DECK = """* runner test
+.include "{model}"
+Vdd vdd 0 pwl(0 0 1p 1.8)
+R1 vdd y {{r}}
+C1 y 0 1p
+.control
+tran 10p 5n
+meas tran rise when v(y)={threshold}
+echo "ivage: rise=$&rise"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
+    return tmp_path / "build"
+
+
+def deck(tmp_path, resistance="1k", threshold=0.9):
+    model = tmp_path / "values.spice"
+    if not model.exists():
+        model.write_text(f".param r={resistance}\n")
+    return DECK.format(model=model, threshold=threshold)
+
+
+def test_run_returns_records_and_caches(build, tmp_path):
+    text = deck(tmp_path)
+    first = spice.run(text, "case", expect=1)
+    assert first[0]["rise"] == pytest.approx(0.693e-9, rel=0.02)
+    assert len(list((build / "cache").glob("*.json"))) == 1
+    assert spice.run(text, "case", expect=1) == first
+    assert len(list((build / "cache").glob("*.json"))) == 1
+
+
+def test_changed_included_file_misses_cache(build, tmp_path):
+    text = deck(tmp_path)
+    first = spice.run(text, "case")
+    (tmp_path / "values.spice").write_text(".param r=2k\n")
+    second = spice.run(text, "case")
+    assert len(list((build / "cache").glob("*.json"))) == 2
+    assert second[0]["rise"] == pytest.approx(2 * first[0]["rise"], rel=0.02)
+
+
+def test_failed_measure_is_an_error(build, tmp_path):
+    with pytest.raises(SimulationError, match="measure failed"):
+        spice.run(deck(tmp_path, threshold=5.0), "case")
+    assert not list((build / "cache").glob("*.json"))
+
+
+def test_garbled_result_line_is_an_error():
+    with pytest.raises(SimulationError, match="garbled"):
+        spice.parse_results("ivage: rise=1.0e-9 fall=\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        spice.parse_results("ivage: rise=1.0e-9 fall\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        spice.parse_results("ivage: rise=abc\n")
+    with pytest.raises(SimulationError, match="empty"):
+        spice.parse_results("ivage:\n")
+
+
+def test_wrong_count_of_result_lines_is_an_error(build, tmp_path):
+    with pytest.raises(SimulationError, match="expected 2"):
+        spice.run(deck(tmp_path), "case", expect=2)
+
+
+def test_missing_include_is_an_error(build, tmp_path):
+    with pytest.raises(SimulationError, match="does not exist"):
+        spice.run('* x\n.include "/nonexistent/file.spice"\n.end\n', "case")
+
+
+def test_ngspice_error_exit_is_an_error(build, tmp_path):
+    with pytest.raises(SimulationError, match="ngspice exited"):
+        spice.run("* x\nR1 a\n.control\nquit 3\n.endc\n.end\n", "case")
+
+
+def test_section_line_is_not_an_include(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.include part.spice\n.endl tt\n")
+    (tmp_path / "part.spice").write_text("* part\n")
+    found = spice.included_files(f'.lib "{library}" tt\n', tmp_path)
+    assert found == [library.resolve(), (tmp_path / "part.spice").resolve()]

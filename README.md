@@ -1,0 +1,78 @@
+# ivage
+
+ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
+
+So far the flow covers the fresh corner tt_025C_1v80 for sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4. The stress model and the aged corners come next. `signoff/pending` lists every part of the plan that is not built yet.
+
+## Set-up and test
+
+Two commands do all the set-up on a fresh machine:
+
+    make          # builds the default corner of the cells built so far (creates .venv on first use)
+    make test     # the test command
+
+`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), prints the open list, and runs `signoff run signoff/ivage.toml`. Simulation results stay cached under `build/cache`, keyed by the hash of each deck, the files it includes and the ngspice version, so a second run only re-simulates what changed.
+
+Characterisation is spread over cores by make, one target per arc:
+
+    make -j 8
+    make -j 64 LAUNCH="srun -n1 -c1"    # on a cluster, in front of every ivage command
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the written libraries against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR` are not.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45 | operating points, transients, capacitance |
+| Magic | 8.3 | RC extraction of the kit layouts |
+| OpenSTA | 3.1 (through signoff) | reading the libraries |
+| Yosys | 0.69 | structural mapping and its SAT proof |
+| Icarus Verilog | 13 | the kit's Verilog models in the States tests |
+| signoff | 1.6 | sign-off of the written libraries |
+
+The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), with the combined ngspice models of `libs.tech/combined`.
+
+## Python packages
+
+`requirements.txt` pins them, and `make` installs them into `.venv` with the system's `python3` (3.11).
+
+| Package | Version |
+|---|---|
+| numpy | 2.4.6 |
+| scipy | 1.17.1 |
+| lmfit | 1.3.4 |
+| Jinja2 | 3.1.6 |
+| liberty-parser | 0.0.29 |
+| matplotlib | 3.11.2 |
+| pytest | 9.2.0 |
+
+Every named package is served under its own name.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `ivage/` | the package: one module per stage, `spice` (runner and cache), `interp`, `liberty` |
+| `ivage/templates/` | the Magic script, the ngspice decks (`*.sp.j2`), the Liberty and Yosys templates |
+| `ivage/checks/` | the project's own checks |
+| `designs/` | designs for `make map` |
+| `signoff/` | `ivage.toml`, the locked limits and the open list `pending` |
+| `libs/` | small committed Liberty samples |
+| `doc/` | results and the design-review table |
+| `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
+
+## Stages
+
+| Command | Writes |
+|---|---|
+| `ivage extract CELL` | `build/extracted/CELL.spice` |
+| `ivage states CELL` | `build/states/CELL.json` and `build/states/CELL.mk` (one make target per arc) |
+| `ivage age CELL CORNER` | `build/netlists/CORNER/CELL.spice` |
+| `ivage char CELL CORNER ARC` | `build/arcs/CORNER/CELL/ARC.json` |
+| `ivage cap CELL CORNER` | `build/arcs/CORNER/CELL/capacitance.json` |
+| `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
+| `ivage merge CORNER` | `build/lib/CORNER.lib` |
+| `ivage map LIB...` | `build/map/LIB/DESIGN.v`, proved equal to the design |
