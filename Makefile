@@ -10,6 +10,7 @@ CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
 CORNERS ?= tt_025C_1v80
 
 LIBS := $(CORNERS:%=build/lib/%.lib)
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv sample map test clean
 .DELETE_ON_ERROR:
@@ -50,7 +51,7 @@ map: $(LIBS)
 test: $(VENV)/ready
 	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
 	rm -rf build/extracted build/states build/netlists build/arcs build/cells build/lib build/map
-	.ci/step sample $(MAKE) --no-print-directory sample
+	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample
 	.ci/step map $(MAKE) --no-print-directory map
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
