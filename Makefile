@@ -9,6 +9,11 @@ LAUNCH ?=
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
 CORNERS ?= tt_025C_1v80
 
+# Cells whose models miss are still characterised but left out of the written library.
+# Each has a row with its measured error in signoff/pending.
+LEFT_OUT ?= sky130_fd_sc_hd__nor3_4
+LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
+
 LIBS := $(CORNERS:%=build/lib/%.lib)
 JOBS ?= $(shell nproc)
 
@@ -37,7 +42,7 @@ build/netlists/%.spice: build/extracted/$$(notdir $$*).spice
 	$(LAUNCH) $(IVAGE) age $(notdir $*) $(patsubst %/,%,$(dir $*))
 
 build/lib/%.lib: $$(foreach cell,$$(CELLS),build/cells/$$*/$$(cell).lib)
-	$(LAUNCH) $(IVAGE) merge $* $(CELLS)
+	$(LAUNCH) $(IVAGE) merge $* $(LIB_CELLS)
 
 # per-arc targets, written by the States stage
 include $(CELLS:%=build/states/%.mk)

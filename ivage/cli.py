@@ -48,7 +48,9 @@ def _parser():
 
     mapping = commands.add_parser("map", help="map a design onto written libraries with Yosys and prove it")
     mapping.add_argument("libs", nargs="+")
-    mapping.add_argument("--design", default="designs/nor3_inv.v")
+    mapping.add_argument("--design", help="map this design alone, onto every library given")
+    mapping.add_argument("--designs", default="designs/designs.toml",
+                         help="design list: each design is mapped onto every library that holds its cells")
     mapping.set_defaults(module="mapping")
 
     return parser

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -519,10 +520,31 @@ def map_library(library, design):
     return netlist_path, counts
 
 
+def read_designs(path):
+    """The design manifest: name, file and the cells that a library needs for it."""
+    path = Path(path)
+    try:
+        manifest = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MappingError(f"design list {path}: {error}") from None
+    designs = []
+    for name, entry in manifest.items():
+        if not isinstance(entry, dict) or set(entry) != {"file", "cells"} or not entry["cells"]:
+            raise MappingError(f"design list {path}: entry {name} needs a file and a list of cells")
+        designs.append((Path(entry["file"]), set(entry["cells"])))
+    if not designs:
+        raise MappingError(f"design list {path}: no design")
+    return designs
+
+
 def main(args):
-    design = Path(args.design)
-    if not design.is_file():
-        raise MappingError(f"design {design}: no such file")
+    if args.design:
+        designs = [(Path(args.design), None)]
+    else:
+        designs = read_designs(args.designs)
+    for design, _ in designs:
+        if not design.is_file():
+            raise MappingError(f"design {design}: no such file")
 
     failures = []
     libraries = []
@@ -537,12 +559,18 @@ def main(args):
     libraries = [library for library in libraries if seen[library.name] == 1]
 
     for library in libraries:
-        try:
-            path, counts = map_library(library, design)
-        except MappingError as error:
-            failures.append(str(error))
-            continue
-        print(f"{library.name}: {design.name} mapped onto {_counted(counts)}, proof passed, {path}")
+        present = {cell.name for cell in library.cells}
+        chosen = [design for design, needs in designs if needs is None or needs <= present]
+        if not chosen:
+            failures.append(f"library {library.name}: no listed design can be built from its cells "
+                            f"({', '.join(sorted(present))})")
+        for design in chosen:
+            try:
+                path, counts = map_library(library, design)
+            except MappingError as error:
+                failures.append(str(error))
+                continue
+            print(f"{library.name}: {design.name} mapped onto {_counted(counts)}, proof passed, {path}")
 
     if failures:
         raise MappingError("; ".join(failures))

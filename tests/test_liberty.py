@@ -39,7 +39,7 @@ STATES = {
                     arc("C_X__A0_B1", "X", "C", {"A": 0, "B": 1}, "positive_unate")]},
 }
 
-# 7x7 grid for the inverter, 7x9 for the others; interior points move with the arc
+# 7x7 grid for the inverter and 7x9 for the others, with interior points that move with the arc
 SLEWS_7 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS_7 = [0.0005, 0.0019, 0.007, 0.026, 0.098, 0.369, 1.38154]
 SLEWS_9 = [0.01, 0.02, 0.05, 0.12, 0.28, 0.65, 1.5]

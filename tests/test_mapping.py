@@ -375,3 +375,41 @@ def test_hierarchical_design_is_flattened(build, tmp_path):
         "    inner u (.a(a), .b(b), .c(c), .y(y));\n    assign z = ~d;\nendmodule\n")
     run_map(GOOD, design=design)
     assert mapped_cells(build, "map_nor3_inv", "nested") == [INVERTER, NOR3]
+
+
+# design list
+
+def write_designs(tmp_path, text):
+    path = tmp_path / "designs.toml"
+    path.write_text(text)
+    return path
+
+
+def test_design_list_maps_each_design_whose_cells_are_present(build, tmp_path, capsys):
+    designs = write_designs(tmp_path, f'[nor3_inv]\nfile = "{DESIGN}"\ncells = ["{NOR3}", "{INVERTER}"]\n'
+                                      f'[inv_chain]\nfile = "{ROOT / "designs" / "inv_chain.v"}"\ncells = ["{INVERTER}"]\n')
+    mapping.main(Namespace(libs=[str(CASES / "map_inv_only.lib")], design=None, designs=str(designs)))
+    printed = capsys.readouterr().out
+    assert "inv_chain.v mapped" in printed
+    assert "nor3_inv.v" not in printed
+
+    mapping.main(Namespace(libs=[str(GOOD)], design=None, designs=str(designs)))
+    printed = capsys.readouterr().out
+    assert "inv_chain.v mapped" in printed and "nor3_inv.v mapped" in printed
+
+
+def test_library_with_no_listed_design_fails(build, tmp_path):
+    designs = write_designs(tmp_path, f'[nor3_inv]\nfile = "{DESIGN}"\ncells = ["{NOR3}", "{INVERTER}"]\n')
+    with pytest.raises(MappingError, match="no listed design can be built from its cells"):
+        mapping.main(Namespace(libs=[str(CASES / "map_inv_only.lib")], design=None, designs=str(designs)))
+
+
+@pytest.mark.parametrize("text", ["[nor3_inv]\nfile = 'x.v'\n", "[a]\nfile = 'x.v'\ncells = []\n", "nor3_inv = 3\n", "[a\n", ""])
+def test_garbled_design_list_fails(tmp_path, text):
+    with pytest.raises(MappingError, match="design list"):
+        mapping.read_designs(write_designs(tmp_path, text))
+
+
+def test_project_design_list_reads():
+    designs = mapping.read_designs(ROOT / "designs" / "designs.toml")
+    assert all(path.is_file() for path, _ in designs)
