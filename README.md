@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers the fresh corner tt_025C_1v80 for sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4. The stress model and the aged corners come next. `signoff/pending` lists every part of the plan that is not built yet.
+So far the flow covers the fresh corner tt_025C_1v80 for sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4. nor3_4 is characterised but left out of the written library, because its tables lie 12% from the kit's (the bound is 10%); `doc/results.rst` gives the figures. The stress model and the aged corners come next. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -75,4 +75,4 @@ Every named package is served under its own name.
 | `ivage cap CELL CORNER` | `build/arcs/CORNER/CELL/capacitance.json` |
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
-| `ivage map LIB...` | `build/map/LIB/DESIGN.v`, proved equal to the design |
+| `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
