@@ -189,7 +189,8 @@ def misses(index_1, index_2, results):
     return found
 
 
-def characterise(cell, corner_name, arc_name):
+def characterise(cell, corner_name, arc_name, subgrid=None, rounds_allowed=ROUNDS):
+    """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid."""
     kit = Kit()
     cell = kit.full_name(cell)
     corner = corners.parse(corner_name)
@@ -205,6 +206,9 @@ def characterise(cell, corner_name, arc_name):
     index_1 = list(grid["index_1"])
     index_2 = list(grid["index_2"])
     bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1])
+    if subgrid:
+        index_1 = [index_1[i] for i in subgrid[0]]
+        index_2 = [index_2[j] for j in subgrid[1]]
     tag = f"char/{corner.name}/{cell}/{arc_name}"
 
     # grid and cell centres
@@ -214,7 +218,7 @@ def characterise(cell, corner_name, arc_name):
     found = misses(index_1, index_2, results)
 
     # refinement rounds on the new points only
-    while found and rounds < ROUNDS:
+    while found and rounds < rounds_allowed:
         rounds += 1
         for miss in found:
             i, j = miss["cell"]
