@@ -7,7 +7,7 @@ LAUNCH ?=
 
 # cells and corners built so far
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
-CORNERS ?= tt_025C_1v80
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
 
 # Cells whose models miss are still characterised but left out of the written library.
 # Each has a row with its measured error in signoff/pending.
@@ -17,7 +17,7 @@ LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
 LIBS := $(CORNERS:%=build/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample map test clean
+.PHONY: all venv sample map check-aging test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -37,9 +37,23 @@ build/extracted/%.spice: | $(VENV)/ready
 build/states/%.json build/states/%.mk &: build/extracted/%.spice
 	$(LAUNCH) $(IVAGE) states $*
 
-# build/netlists/CORNER/CELL.spice
-build/netlists/%.spice: build/extracted/$$(notdir $$*).spice
-	$(LAUNCH) $(IVAGE) age $(notdir $*) $(patsubst %/,%,$(dir $*))
+# CORNER/CELL paths: the corner, its operating point and its profile
+corner_of = $(patsubst %/,%,$(dir $(1)))
+operating_point = $(firstword $(subst _nbti_, ,$(1)))
+profile_of = $(lastword $(subst _, ,$(1)))
+
+# build/states/bias/OPERATING_POINT/CELL.json
+build/states/bias/%.json: build/extracted/$$(notdir $$*).spice build/states/$$(notdir $$*).json
+	$(LAUNCH) $(IVAGE) states $(notdir $*) --corner $(call corner_of,$*)
+
+# build/stress/CORNER/CELL.csv
+build/stress/%.csv: build/states/bias/$$(call operating_point,$$(call corner_of,$$*))/$$(notdir $$*).json \
+		corners/nbti.toml corners/$$(call profile_of,$$(call corner_of,$$*)).toml
+	$(LAUNCH) $(IVAGE) stress $(notdir $*) $(call corner_of,$*)
+
+# build/netlists/CORNER/CELL.spice, aged where the corner names a stress
+build/netlists/%.spice: build/extracted/$$(notdir $$*).spice $$(if $$(findstring _nbti_,$$*),build/stress/$$*.csv)
+	$(LAUNCH) $(IVAGE) age $(notdir $*) $(call corner_of,$*)
 
 build/lib/%.lib: $$(foreach cell,$$(CELLS),build/cells/$$*/$$(cell).lib)
 	$(LAUNCH) $(IVAGE) merge $* $(LIB_CELLS)
@@ -52,12 +66,16 @@ sample: $(LIBS)
 map: $(LIBS)
 	$(LAUNCH) $(IVAGE) map $(LIBS)
 
+check-aging: | $(VENV)/ready
+	$(IVAGE) check aging
+
 # the CI sample is rebuilt from extraction on; simulation results stay cached under build/cache
 test: $(VENV)/ready
 	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
-	rm -rf build/extracted build/states build/netlists build/arcs build/cells build/lib build/map
+	rm -rf build/extracted build/states build/stress build/vth0 build/netlists build/arcs build/cells build/lib build/map
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample
 	.ci/step map $(MAKE) --no-print-directory map
+	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 

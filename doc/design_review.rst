@@ -62,3 +62,29 @@ The first plan was reviewed once before any code was written. Each finding below
      - medium
      - The curve spans 0 to 300 mV and a candidate outside it is an error.
      - not built yet: ``ring:fit``
+
+Second review
+-------------
+
+A second reading of the plan, without simulation, raised three more cases. We ran the shortest simulation that shows each where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - States ran at 1.80 V only, so the stress at a 1.60 V or 1.95 V corner used gate voltages from another supply. At ss_100C_1v60 a 10y sp50 shift then came out larger than the dc shift that should bound it.
+     - States runs its operating points again at each corner's process, temperature and supply, and Stress reads the PMOS bias of that corner. The aging check adds ss_100C_1v60_nbti_10y_sp50 to its hand calculation of dVth.
+     - ``tests/test_stress.py`` and ``tests/test_states.py`` (bias per corner); ``ivage check aging`` at 1.60 V
+   * - 2
+     - A derate factor formed only where the fresh delay is at least 20 ps is still applied by OpenSTA to every delay of the cell, so small or negative delays get an optimistic late or early factor and a hold violation can hide.
+     - Each early and late factor is tested against the aged delay at every grid point, and the Tcl stops with an error for a cell that no factor bounds.
+     - not built yet: ``derate:sta_tcl`` and ``playback:derate`` carry the rule
+   * - 3
+     - The ring check compares one absolute frequency within 10%, which a drift wrong by a factor of 2 passes.
+     - Compare the drift itself against the drift predicted from aged and fresh Liberty stage delays, within 25% of the drift.
+     - not built yet: ``playback:ring`` carries the rule

@@ -18,7 +18,13 @@ def _parser():
 
     states = commands.add_parser("states", help="truth table, function, arcs and PMOS bias per vector")
     states.add_argument("cell")
+    states.add_argument("--corner", help="operating point whose PMOS bias is written under build/states/bias")
     states.set_defaults(module="states")
+
+    stress = commands.add_parser("stress", help="threshold shift of every PMOS of a cell at an aged corner")
+    stress.add_argument("cell")
+    stress.add_argument("corner")
+    stress.set_defaults(module="stress")
 
     age = commands.add_parser("age", help="corner netlist of a cell")
     age.add_argument("cell")
@@ -52,6 +58,10 @@ def _parser():
     mapping.add_argument("--designs", default="designs/designs.toml",
                          help="design list: each design is mapped onto every library that holds its cells")
     mapping.set_defaults(module="mapping")
+
+    check = commands.add_parser("check", help="the project's own checks")
+    check.add_argument("name", choices=("aging",))
+    check.set_defaults(module="checks.aging")
 
     return parser
 
