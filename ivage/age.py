@@ -44,11 +44,12 @@ def apply_shifts(text, shifts):
     The source raises the gate node by the shift, so the device conducts as if its threshold
     magnitude had grown by that much.
     """
-    lines = text.splitlines()
+    lines = text.splitlines(keepends=True)
     found = set()
     result = []
     for line in lines:
         fields = line.split()
+        ending = line[len(line.rstrip("\r\n")):]
         if fields and fields[0] in shifts and len(fields) > 5 and fields[5] == PMOS_MODEL:
             device = fields[0]
             gate, shift = shifts[device]
@@ -58,15 +59,14 @@ def apply_shifts(text, shifts):
             if shift > 0:
                 shifted = f"{gate}__nbti"
                 fields[2] = shifted
-                line = " ".join(fields)
-                result.append(line)
-                result.append(f"Vnbti_{device} {shifted} {gate} DC {shift:.4g}")
+                result.append(" ".join(fields) + (ending or "\n"))
+                result.append(f"Vnbti_{device} {shifted} {gate} DC {shift:.4g}" + (ending or "\n"))
                 continue
         result.append(line)
     missing = sorted(set(shifts) - found)
     if missing:
         raise IvageError(f"stressed devices not found as {PMOS_MODEL} in the netlist: {', '.join(missing)}")
-    return "\n".join(result) + "\n"
+    return "".join(result)
 
 
 def age(cell, corner_name):
@@ -76,10 +76,10 @@ def age(cell, corner_name):
     source = build_dir() / "extracted" / f"{cell}.spice"
     if not source.is_file():
         raise IvageError(f"no extracted netlist {source}: run ivage extract {cell}")
-    text = source.read_text()
+    text = source.read_bytes()
     if not corner.fresh:
         shifts = read_shifts(stress_path(cell, corner.name))
-        text = apply_shifts(text, shifts)
+        text = apply_shifts(text.decode(), shifts)
     target = netlist_path(cell, corner.name)
     write_atomic(target, text)
     return target

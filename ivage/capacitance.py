@@ -4,7 +4,7 @@ import json
 from ivage import corner as corners
 from ivage import states as cell_states
 from ivage.age import netlist_path
-from ivage.char import SETTLE_FRACTION, arc_path, unit
+from ivage.char import SETTLE_FRACTION, arc_path, connections, unit
 from ivage.errors import IvageError
 from ivage.kit import Kit, reference, write_atomic
 from ivage.spice import render_deck, run
@@ -15,28 +15,14 @@ SETTLE_NS = 2.0
 
 def benches(kit, cell, states, grids):
     """One instance per arc: its related pin driven, its side state tied, each output loaded."""
-    ports, _ = kit.cdl_subckt(cell)
     found = []
-    for arc in states["arcs"]:
-        index = len(found)
-        connections = []
-        loads = []
-        for port in ports:
-            if port in ("VPWR", "VPB"):
-                connections.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                connections.append("vgnd")
-            elif port == arc["related"]:
-                connections.append(f"in{index}")
-            elif port in arc["side"]:
-                connections.append("vpwr" if arc["side"][port] else "vgnd")
-            elif port in states["outputs"]:
-                node = f"out{index}" if port == arc["output"] else f"other{index}_{port.lower()}"
-                connections.append(node)
-                loads.append((node, grids[f"{port}/{arc['related']}"]["index_2"][1]))
-            else:
-                raise IvageError(f"{cell} port {port} has no connection")
-        found.append({"index": index, "arc": arc, "connections": connections, "loads": loads})
+    for index, arc in enumerate(states["arcs"]):
+        def output_node(port, index=index, arc=arc):
+            return f"out{index}" if port == arc["output"] else f"other{index}_{port.lower()}"
+
+        nodes = connections(kit, cell, arc, states["outputs"], f"in{index}", output_node)
+        loads = [(output_node(port), grids[f"{port}/{arc['related']}"]["index_2"][1]) for port in states["outputs"]]
+        found.append({"index": index, "arc": arc, "connections": nodes, "loads": loads})
     return found
 
 

@@ -37,6 +37,26 @@ def unit(header, key):
     return UNITS[header[key].lower()]
 
 
+def connections(kit, cell, arc, outputs, related_node, output_node):
+    """Nodes for the cell's ports in the kit's order: supplies, the driven pin, side state, outputs."""
+    ports, _ = kit.cdl_subckt(cell)
+    nodes = []
+    for port in ports:
+        if port in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nodes.append("vgnd")
+        elif port == arc["related"]:
+            nodes.append(related_node)
+        elif port in arc["side"]:
+            nodes.append("vpwr" if arc["side"][port] else "vgnd")
+        elif port in outputs:
+            nodes.append(output_node(port))
+        else:
+            raise IvageError(f"{cell} port {port} has no connection in arc {arc['name']}")
+    return nodes
+
+
 class Bench:
     """One arc's deck settings; turns (slew, load) points into result tables."""
 
@@ -81,24 +101,8 @@ class Bench:
             raise IvageError("input and output delay thresholds differ; the deck assumes one")
 
     def _connections(self, states):
-        ports, _ = self.kit.cdl_subckt(self.cell)
-        nodes = []
-        for port in ports:
-            if port in ("VPWR", "VPB"):
-                nodes.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                nodes.append("vgnd")
-            elif port == self.arc["related"]:
-                nodes.append("rel")
-            elif port == self.arc["output"]:
-                nodes.append("out")
-            elif port in self.arc["side"]:
-                nodes.append("vpwr" if self.arc["side"][port] else "vgnd")
-            elif port in states["outputs"]:
-                nodes.append(f"open_{port.lower()}")
-            else:
-                raise IvageError(f"{self.cell} port {port} has no connection in arc {self.arc['name']}")
-        return nodes
+        return connections(self.kit, self.cell, self.arc, states["outputs"], "rel",
+                           lambda port: "out" if port == self.arc["output"] else f"open_{port.lower()}")
 
     def window(self, slew, load, scale):
         ramp = slew * self.ramp_per_slew
