@@ -1,5 +1,6 @@
 """Corner netlists: the extracted netlist, with the stress applied at an aged corner."""
 import csv
+import math
 
 from ivage import corner as corners
 from ivage.errors import IvageError
@@ -32,8 +33,12 @@ def read_shifts(path):
                 shift = float(row["dvth_v"])
             except (TypeError, ValueError):
                 raise IvageError(f"stress report {path} line {number}: dvth_v {row['dvth_v']!r} is not a number") from None
+            if not math.isfinite(shift):
+                raise IvageError(f"stress report {path} line {number}: dvth_v {row['dvth_v']!r} is not a finite number")
             if shift < 0:
                 raise IvageError(f"stress report {path} line {number}: negative shift {shift} for {row['device']}")
+            if row["device"] in shifts:
+                raise IvageError(f"stress report {path} line {number}: {row['device']} appears twice")
             shifts[row["device"]] = (row["gate"], shift)
     return shifts
 

@@ -193,8 +193,11 @@ def misses(index_1, index_2, results):
     return found
 
 
-def characterise(cell, corner_name, arc_name, subgrid=None, rounds_allowed=ROUNDS):
-    """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid."""
+def characterise(cell, corner_name, arc_name, subgrid=None, refine=True):
+    """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
+
+    Without `refine` only the grid points are run, for checks that read the points alone.
+    """
     kit = Kit()
     cell = kit.full_name(cell)
     corner = corners.parse(corner_name)
@@ -216,13 +219,15 @@ def characterise(cell, corner_name, arc_name, subgrid=None, rounds_allowed=ROUND
     tag = f"char/{corner.name}/{cell}/{arc_name}"
 
     # grid and cell centres
-    wanted = [(a, b) for a in index_1 for b in index_2] + [(x1, x2) for x1, x2, _, _ in centres(index_1, index_2)]
+    wanted = [(a, b) for a in index_1 for b in index_2]
+    if refine:
+        wanted += [(x1, x2) for x1, x2, _, _ in centres(index_1, index_2)]
     results = bench.simulate(wanted, f"{tag}/grid")
     rounds = 0
-    found = misses(index_1, index_2, results)
+    found = misses(index_1, index_2, results) if refine else []
 
     # refinement rounds on the new points only
-    while found and rounds < rounds_allowed:
+    while found and rounds < ROUNDS:
         rounds += 1
         for miss in found:
             i, j = miss["cell"]
@@ -247,6 +252,7 @@ def characterise(cell, corner_name, arc_name, subgrid=None, rounds_allowed=ROUND
         "rounds": rounds,
         "points": len(results),
         "status": "miss" if found else "pass",
+        "refined": refine,
         "misses": len(found),
         "worst_miss": worst,
     }

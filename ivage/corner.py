@@ -7,6 +7,8 @@ from ivage.errors import IvageError
 
 PROCESSES = ("tt", "ss", "ff")
 PROFILE_DIR = Path(__file__).resolve().parent.parent / "corners"
+# the stress model's parameters sit beside the profiles but are no profile
+MODEL_FILE = "nbti.toml"
 
 _PATTERN = re.compile(
     r"^(?P<process>[a-z]+)_(?P<temp>n\d{2,3}|\d{3})C_(?P<volt>\d)v(?P<mv>\d{2})"
@@ -54,7 +56,8 @@ def parse(name, profiles=None):
     if match["years"]:
         years = float(match["years"].replace("p", "."))
         profile = match["profile"]
-        known = profiles if profiles is not None else sorted(p.stem for p in PROFILE_DIR.glob("*.toml"))
+        known = profiles if profiles is not None else sorted(
+            path.stem for path in PROFILE_DIR.glob("*.toml") if path.name != MODEL_FILE)
         if profile not in known:
             raise CornerError(f"corner {name!r}: unknown profile {profile!r} (known: {', '.join(known) or 'none'})")
         if years <= 0:

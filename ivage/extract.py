@@ -124,6 +124,20 @@ def set_ports(text, cell, ports):
     return "\n".join(lines) + "\n"
 
 
+def canonical_capacitors(text):
+    """Capacitor lines sorted by their nodes and renumbered.
+
+    Magic writes the coupling capacitors in an order that changes from run to run, which would
+    change the netlist text and so miss the simulation cache.
+    """
+    lines = text.splitlines(keepends=True)
+    places = [index for index, line in enumerate(lines) if re.match(r"C\S*\s", line)]
+    bodies = sorted(lines[index].split(None, 1)[1] for index in places)
+    for number, (index, body) in enumerate(zip(places, bodies)):
+        lines[index] = f"C{number} {body}"
+    return "".join(lines)
+
+
 def conform(text, cell, ports, devices, parasitics):
     """The netlist in the kit's port order, after checking it against the kit's CDL."""
     netlist = read_netlist(text, cell)
@@ -154,7 +168,7 @@ def conform(text, cell, ports, devices, parasitics):
 
     if netlist.ports != ports:
         text = set_ports(text, cell, ports)
-    return text
+    return canonical_capacitors(text)
 
 
 def run_magic(kit, cell, parasitics):

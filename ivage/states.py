@@ -346,9 +346,86 @@ def load(cell, kit=None):
         raise StatesError(f"{path} is not valid JSON: {error}") from None
 
 
+# Bias at another operating point
+
+def bias_path(cell, operating_point):
+    return build_dir() / "states" / "bias" / operating_point / f"{cell}.json"
+
+
+def check_truth_table(reference, vectors, cell, operating_point):
+    """The vectors simulated at an operating point must give the truth table of CELL.json."""
+    expected = [vector["outputs"] for vector in reference["vectors"]]
+    if len(expected) != len(vectors):
+        raise StatesError(f"{cell} at {operating_point}: {len(vectors)} vectors, "
+                          f"{states_path(cell)} has {len(expected)}")
+    differing = [f"{describe(vector['inputs'])} gives {vector['outputs']} instead of {outputs}"
+                 for vector, outputs in zip(vectors, expected) if vector["outputs"] != outputs]
+    if differing:
+        raise StatesError(f"{cell} at {operating_point}: truth table differs from {states_path(cell)}: "
+                          + "; ".join(differing))
+
+
+def corner_bias(cell, corner, kit=None, netlist=None):
+    """Vectors and PMOS bias at the operating point of `corner`, checked against the truth table."""
+    kit = kit or Kit()
+    cell = kit.full_name(cell)
+    point = parse(parse(corner).operating_point)
+    reference = load(cell, kit)
+    missing = [key for key in ("inputs", "outputs", "vectors", "pmos") if key not in reference]
+    if missing:
+        raise StatesError(f"{states_path(cell)} lacks {', '.join(missing)}: run `ivage states {cell}` again")
+    inputs, outputs = pins(kit, cell)
+    if reference["inputs"] != inputs or reference["outputs"] != outputs:
+        raise StatesError(f"{states_path(cell)} has pins {reference['inputs']} and {reference['outputs']}, "
+                          f"the kit gives {inputs} and {outputs}: run `ivage states {cell}` again")
+    netlist = Path(netlist) if netlist else extracted_netlist(cell)
+    vectors, pmos = simulate(cell, netlist, inputs, outputs, point.name, kit)
+    check_truth_table(reference, vectors, cell, point.name)
+    names = [device["name"] for device in pmos]
+    if names != [device["name"] for device in reference["pmos"]]:
+        raise StatesError(f"{cell} at {point.name}: PMOS {names} differ from those of {states_path(cell)}")
+    return {
+        "cell": cell,
+        "corner": point.name,
+        "process": point.process,
+        "temp": point.temp,
+        "vdd": point.vdd,
+        "netlist": str(netlist),
+        "inputs": inputs,
+        "outputs": outputs,
+        "vectors": vectors,
+        "pmos": pmos,
+    }
+
+
+def write_bias(data):
+    path = bias_path(data["cell"], data["corner"])
+    write_atomic(path, json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def load_bias(cell, operating_point, kit=None):
+    cell = (kit or Kit()).full_name(cell)
+    path = bias_path(cell, operating_point)
+    if not path.is_file():
+        raise StatesError(f"no PMOS bias for {cell} at {operating_point}: {path} is missing, "
+                          f"run `ivage states {cell} --corner {operating_point}` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StatesError(f"{path} is not valid JSON: {error}") from None
+
+
 def main(args):
     kit = Kit()
     start = time.monotonic()
+    corner = getattr(args, "corner", None)
+    if corner:
+        data = corner_bias(args.cell, corner, kit=kit)
+        path = write_bias(data)
+        print(f"{data['cell']}: PMOS bias at {data['corner']}, {len(data['vectors'])} vectors, "
+              f"{time.monotonic() - start:.1f} s, written to {path}")
+        return
     data = states(args.cell, kit=kit)
     write(data)
     functions_text = ", ".join(f"{pin} = {text}" for pin, text in data["functions"].items())

@@ -179,16 +179,16 @@ def test_garbled_magic_netlist_fails(build, monkeypatch, tmp_path):
 
 # netlist checks
 
-def test_matching_netlist_is_kept():
+def test_matching_netlist_is_kept_with_capacitors_in_order():
     text = synthetic()
-    assert conform(text, CELL, PORTS, DEVICES, "rc") == text
+    assert conform(text, CELL, PORTS, DEVICES, "rc") == extraction.canonical_capacitors(text)
 
 
 def test_port_order_is_fixed():
     text = synthetic(ports=["Y", "VPWR", "A", "VGND", "VNB", "VPB"])
     fixed = conform(text, CELL, PORTS, DEVICES, "rc")
     assert subckt_ports(fixed) == PORTS
-    assert fixed.splitlines()[3:] == text.splitlines()[3:]
+    assert fixed.splitlines()[3:] == extraction.canonical_capacitors(text).splitlines()[3:]
 
 
 def test_port_order_is_fixed_across_continuation_lines():
@@ -278,3 +278,10 @@ def test_garbled_structure_fails(text, message):
 
 def test_errors_are_ivage_errors():
     assert issubclass(ExtractionError, IvageError)
+
+
+def test_capacitors_are_sorted_and_renumbered():
+    first = "X0 a b c d m\nC0 b a 1f\nC1 a c 2f\nR0 a b 3\nC2 a b 1f\n.ends\n"
+    second = "X0 a b c d m\nC0 a c 2f\nC1 a b 1f\nR0 a b 3\nC2 b a 1f\n.ends\n"
+    assert extraction.canonical_capacitors(first) == extraction.canonical_capacitors(second)
+    assert extraction.canonical_capacitors(first) == "X0 a b c d m\nC0 a b 1f\nC1 a c 2f\nR0 a b 3\nC2 b a 1f\n.ends\n"

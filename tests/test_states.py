@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -501,3 +502,87 @@ def test_unreadable_device_size_fails(tmp_path):
                        "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1q l=0.15\n.ends\n")
     with pytest.raises(StatesError, match="cannot read the size of X0"):
         states.read_netlist(netlist, "inv")
+
+
+# PMOS bias at another operating point
+
+def test_bias_at_corner(session_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(session_build.folder))
+    states.main(argparse.Namespace(cell="clkinv_8", corner="ss_100C_1v60_nbti_10y_sp50"))
+    path = Path(session_build.folder) / "states" / "bias" / "ss_100C_1v60" / "sky130_fd_sc_hd__clkinv_8.json"
+    data = json.loads(path.read_text())
+    assert states.load_bias("clkinv_8", "ss_100C_1v60") == data
+    assert (data["corner"], data["process"], data["temp"], data["vdd"]) == ("ss_100C_1v60", "ss", 100.0, 1.6)
+    reference = session_build.data["sky130_fd_sc_hd__clkinv_8"]
+    assert [v["outputs"] for v in data["vectors"]] == [v["outputs"] for v in reference["vectors"]]
+    assert [d["name"] for d in data["pmos"]] == [d["name"] for d in reference["pmos"]]
+    for device in data["pmos"]:
+        low, high = device["bias"]
+        assert low["vgs"] == pytest.approx(-1.6, abs=1e-3)
+        assert high["vgs"] == pytest.approx(0.0, abs=1e-3)
+        assert set(low) == {"vg", "vdiff", "source", "vs", "vgs"}
+
+
+def test_bias_of_nor3_at_1v95(session_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(session_build.folder))
+    data = states.corner_bias("nor3_4", "ff_n40C_1v95")
+    top = [d for d in data["pmos"] if any(node.startswith("VPWR") for node in d["terminals"])]
+    assert top
+    for device in top:
+        assert [round(b["vgs"], 3) for b in device["bias"]] == [-1.95] * 4 + [0.0] * 4
+
+
+def test_bias_truth_table_differs(session_build, monkeypatch, tmp_path):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path))
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(Path(session_build.folder) / "extracted" / f"{cell}.spice", tmp_path / "extracted")
+    reference = json.loads(json.dumps(session_build.data[cell]))
+    reference["vectors"][1]["outputs"] = {"Y": 1}
+    (tmp_path / "states").mkdir()
+    (tmp_path / "states" / f"{cell}.json").write_text(json.dumps(reference))
+    with pytest.raises(StatesError, match=r"at tt_025C_1v80: truth table differs .* A=1 gives \{'Y': 0\} instead of \{'Y': 1\}"):
+        states.corner_bias("clkinv_8", "tt_025C_1v80")
+    assert not (tmp_path / "states" / "bias").exists()
+
+
+def test_check_truth_table_both_ways():
+    reference = {"vectors": [{"outputs": {"Y": 1}}, {"outputs": {"Y": 0}}]}
+    good = [{"inputs": {"A": 0}, "outputs": {"Y": 1}}, {"inputs": {"A": 1}, "outputs": {"Y": 0}}]
+    states.check_truth_table(reference, good, "inv", "ss_100C_1v60")
+    flipped = [{"inputs": {"A": 0}, "outputs": {"Y": 0}}, {"inputs": {"A": 1}, "outputs": {"Y": 0}}]
+    with pytest.raises(StatesError, match="A=0 gives"):
+        states.check_truth_table(reference, flipped, "inv", "ss_100C_1v60")
+    with pytest.raises(StatesError, match="1 vectors"):
+        states.check_truth_table(reference, good[:1], "inv", "ss_100C_1v60")
+
+
+def test_bias_needs_states(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path))
+    assert cli.main(["states", "clkinv_8", "--corner", "ss_100C_1v60"]) == 1
+    assert "run `ivage states sky130_fd_sc_hd__clkinv_8` first" in capsys.readouterr().err
+    (tmp_path / "states").mkdir()
+    (tmp_path / "states" / "sky130_fd_sc_hd__clkinv_8.json").write_text('{"cell": "x"}')
+    with pytest.raises(StatesError, match="lacks inputs, outputs, vectors, pmos"):
+        states.corner_bias("clkinv_8", "ss_100C_1v60")
+
+
+def test_bias_bad_corner_fails(session_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(session_build.folder))
+    with pytest.raises(CornerError, match="unknown process 'nokit'"):
+        states.corner_bias("clkinv_8", "nokit_025C_1v80")
+
+
+def test_load_bias_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path))
+    with pytest.raises(StatesError, match=r"run `ivage states sky130_fd_sc_hd__nor3_4 --corner tt_125C_1v80` first"):
+        states.load_bias("nor3_4", "tt_125C_1v80")
+
+
+def test_load_bias_garbled(monkeypatch, tmp_path):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path))
+    folder = tmp_path / "states" / "bias" / "tt_125C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__nor3_4.json").write_text('{"pmos": ')
+    with pytest.raises(StatesError, match="not valid JSON"):
+        states.load_bias("nor3_4", "tt_125C_1v80")
