@@ -16,7 +16,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - A planted patch in the Age stage changes only the source, so an aging check that reads a library built before the patch still passes, and the hot and cold corners were never built in CI.
      - high
      - ``ivage check aging`` runs Stress, Age, Characterise and Write itself for clkinv_8 at 25, 125 and -40 C on a 2 x 2 sub-grid.
-     - not built yet: ``stress:model``, ``age:netlist`` and the five ``fault:*`` rows
+     - ``make check-aging`` (``ivage check aging``) and the five ``[[fault]]`` entries of ``signoff/ivage.toml``, which ``signoff run`` plants in a copy; ``tests/test_check_aging.py``
    * - R2
      - signoff reads ``build/netlists/CORNER/CELL.spice`` at a fresh corner, but extraction wrote elsewhere and Age skipped fresh corners.
      - high
@@ -41,7 +41,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - At the smallest slew the clkinv_8 fall increment is a fraction of a picosecond, so a 10% bound on it fails at random.
      - high
      - Rise is compared at the grid point of largest increment within 10% or 0.5 ps, and fall must only stay below rise.
-     - not built yet: ``stress:model`` and the aging check with the ``fault:*`` rows
+     - ``tests/test_check_aging.py`` (each bound just inside and just outside, in both regimes); ``make check-aging`` in CI
    * - R7
      - A 31-stage ring and a fit test of 28 direct runs take over 20 minutes on 2 cores.
      - high

@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers the fresh corner tt_025C_1v80 for sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4. nor3_4 is characterised but left out of the written library, because its tables lie 12% from the kit's (the bound is 10%); `doc/results.rst` gives the figures. The stress model and the aged corners come next. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+So far the flow covers sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4 at the fresh corner tt_025C_1v80 and the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). nor3_4 is characterised but left out of the written libraries, because its fresh tables lie 12% from the kit's (the bound is 10%). `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine:
     make          # builds the default corner of the cells built so far (creates .venv on first use)
     make test     # the test command
 
-`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), prints the open list, and runs `signoff run signoff/ivage.toml`. Simulation results stay cached under `build/cache`, keyed by the hash of each deck, the files it includes and the ngspice version, so a second run only re-simulates what changed.
+`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each. Simulation results stay cached under `build/cache`, keyed by the hash of each deck, the files it includes and the ngspice version, so a second run only re-simulates what changed.
 
 Characterisation is spread over cores by make, one target per arc:
 
@@ -58,6 +58,7 @@ Every named package is served under its own name.
 | `ivage/` | the package: one module per stage, `spice` (runner and cache), `interp`, `liberty` |
 | `ivage/templates/` | the Magic script, the ngspice decks (`*.sp.j2`), the Liberty and Yosys templates |
 | `ivage/checks/` | the project's own checks |
+| `corners/` | usage profiles (`sp50.toml`, `dc.toml`) and the stress model's parameters (`nbti.toml`) |
 | `designs/` | designs for `make map` |
 | `signoff/` | `ivage.toml`, the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
@@ -70,9 +71,12 @@ Every named package is served under its own name.
 |---|---|
 | `ivage extract CELL` | `build/extracted/CELL.spice` |
 | `ivage states CELL` | `build/states/CELL.json` and `build/states/CELL.mk` (one make target per arc) |
-| `ivage age CELL CORNER` | `build/netlists/CORNER/CELL.spice` |
+| `ivage states CELL --corner OP` | `build/states/bias/OP/CELL.json` (PMOS bias at an operating point) |
+| `ivage stress CELL CORNER` | `build/stress/CORNER/CELL.csv` (duty, stress bias and shift of every PMOS) |
+| `ivage age CELL CORNER` | `build/netlists/CORNER/CELL.spice`, with a gate source on each stressed PMOS at an aged corner |
 | `ivage char CELL CORNER ARC` | `build/arcs/CORNER/CELL/ARC.json` |
 | `ivage cap CELL CORNER` | `build/arcs/CORNER/CELL/capacitance.json` |
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
+| `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
