@@ -283,13 +283,7 @@ def find_arcs(vectors, inputs, outputs):
 
 # Whole stage
 
-def states(cell, corner=DEFAULT_CORNER, kit=None, netlist=None):
-    kit = kit or Kit()
-    cell = kit.full_name(cell)
-    inputs, outputs = pins(kit, cell)
-    netlist = Path(netlist) if netlist else extracted_netlist(cell)
-    vectors, pmos = simulate(cell, netlist, inputs, outputs, corner, kit)
-    point = parse(corner)
+def record(cell, point, netlist, inputs, outputs, vectors, pmos):
     return {
         "cell": cell,
         "corner": point.name,
@@ -300,10 +294,20 @@ def states(cell, corner=DEFAULT_CORNER, kit=None, netlist=None):
         "inputs": inputs,
         "outputs": outputs,
         "vectors": vectors,
-        "functions": functions(vectors, inputs, outputs, cell),
-        "arcs": find_arcs(vectors, inputs, outputs),
         "pmos": pmos,
     }
+
+
+def states(cell, corner=DEFAULT_CORNER, kit=None, netlist=None):
+    kit = kit or Kit()
+    cell = kit.full_name(cell)
+    inputs, outputs = pins(kit, cell)
+    netlist = Path(netlist) if netlist else extracted_netlist(cell)
+    vectors, pmos = simulate(cell, netlist, inputs, outputs, corner, kit)
+    point = parse(corner)
+    return dict(record(cell, point, netlist, inputs, outputs, vectors, pmos),
+                functions=functions(vectors, inputs, outputs, cell),
+                arcs=find_arcs(vectors, inputs, outputs))
 
 
 def makefile(data):
@@ -384,18 +388,7 @@ def corner_bias(cell, corner, kit=None, netlist=None):
     names = [device["name"] for device in pmos]
     if names != [device["name"] for device in reference["pmos"]]:
         raise StatesError(f"{cell} at {point.name}: PMOS {names} differ from those of {states_path(cell)}")
-    return {
-        "cell": cell,
-        "corner": point.name,
-        "process": point.process,
-        "temp": point.temp,
-        "vdd": point.vdd,
-        "netlist": str(netlist),
-        "inputs": inputs,
-        "outputs": outputs,
-        "vectors": vectors,
-        "pmos": pmos,
-    }
+    return record(cell, point, netlist, inputs, outputs, vectors, pmos)
 
 
 def write_bias(data):

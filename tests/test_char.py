@@ -1,6 +1,5 @@
 import argparse
 import json
-import shutil
 
 import pytest
 
@@ -8,7 +7,7 @@ from ivage import char
 from ivage import corner as corners
 from ivage.char import TABLES, ArcFailure, Bench, arc_path, centres, misses
 from ivage.errors import IvageError, SimulationError
-from ivage.kit import REFERENCE_LIB, Kit, reference
+from ivage.kit import Kit, reference
 from ivage.states import states_path
 
 CORNER = "tt_025C_1v80"
@@ -38,22 +37,9 @@ LOADS = [0.001, 0.004, 0.02]
 SCALES = dict(zip(TABLES, (1.0, 1.3, 0.7, 0.9)))
 
 
-@pytest.fixture(scope="session")
-def kit_cache(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("kit_reference")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("IVAGE_BUILD", str(folder))
-        reference(Kit())
-    return folder / "kit" / f"sky130_fd_sc_hd__{REFERENCE_LIB}.json"
-
-
 @pytest.fixture(autouse=True)
-def build(tmp_path, monkeypatch, kit_cache):
-    folder = tmp_path / "build"
-    monkeypatch.setenv("IVAGE_BUILD", str(folder))
-    (folder / "kit").mkdir(parents=True)
-    shutil.copy(kit_cache, folder / "kit" / kit_cache.name)
-    return folder
+def build(kit_build):
+    return kit_build
 
 
 def write_states(cell):

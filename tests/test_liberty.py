@@ -10,7 +10,7 @@ from ivage import corner as corners
 from ivage import liberty
 from ivage.char import TABLES, arc_path
 from ivage.errors import IvageError
-from ivage.kit import REFERENCE_LIB, Kit, build_dir, reference
+from ivage.kit import Kit, build_dir, reference
 from ivage.states import states_path
 
 CORNER = "ss_100C_1v60"
@@ -66,22 +66,9 @@ def values(number, table, rows, columns):
 
 # synthetic stage outputs under the test's own build folder
 
-@pytest.fixture(scope="session")
-def kit_cache(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("kit_reference")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("IVAGE_BUILD", str(folder))
-        reference(Kit())
-    return folder / "kit" / f"sky130_fd_sc_hd__{REFERENCE_LIB}.json"
-
-
 @pytest.fixture(autouse=True)
-def build(tmp_path, monkeypatch, kit_cache):
-    folder = tmp_path / "build"
-    monkeypatch.setenv("IVAGE_BUILD", str(folder))
-    (folder / "kit").mkdir(parents=True)
-    shutil.copy(kit_cache, folder / "kit" / kit_cache.name)
-    return folder
+def build(kit_build):
+    return kit_build
 
 
 def write_states(cell):
