@@ -248,3 +248,5 @@ Step times as ``.ci/run`` printed them in CI run f73c173, with the fresh corner 
      - 320 s
 
 CI run cf03da3 used 16.1 minutes of CPU. The aging check in CI reads the simulations that its end-to-end test in pytest has just run, so it takes 2 s there and about 45 s alone.
+
+On 2 cores (the same script under ``taskset -c 0,1``, so ``make -j`` ran two jobs) commit 1dcb0e2 took 584 s in all: pytest 97 s, the CI sample 307 s, map 1 s, the aging check 1 s and signoff with its five faults 160 s. That is well inside the 60 minute limit.

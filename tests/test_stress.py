@@ -472,3 +472,17 @@ def test_missing_states_for_dc(tmp_path, monkeypatch):
     monkeypatch.setenv("IVAGE_BUILD", str(tmp_path))
     with pytest.raises(StatesError, match="run `ivage states sky130_fd_sc_hd__clkinv_8` first"):
         stress.stress("clkinv_8", "tt_025C_1v80_nbti_10y_dc")
+
+
+def test_sp50_below_dc_at_1v60(in_build):
+    # the gate voltages come from operating points at 1.60 V, so S < 1 and sp50 stays below dc
+    states.main(argparse.Namespace(cell=CLKINV, corner="ss_100C_1v60"))
+    _, sp50 = read_report(stress.stress("clkinv_8", "ss_100C_1v60_nbti_10y_sp50"))
+    _, dc = read_report(stress.stress("clkinv_8", "ss_100C_1v60_nbti_10y_dc"))
+    vth0 = stress.vth0("ss", 100.0)
+    factor = (1.6 - vth0) / (1.8 - vth0) * math.exp(-0.2 / 4.23e-9 / 2e8)
+    for low, high in zip(sp50, dc):
+        assert float(low["stress_bias_v"]) == pytest.approx(1.6, abs=1e-3)
+        assert float(low["bias_factor"]) == pytest.approx(factor, rel=1e-4)
+        assert float(low["dvth_v"]) == pytest.approx(0.0559 * factor * hand_arrhenius(100) * 5 ** 0.232, rel=1e-4)
+        assert float(low["dvth_v"]) < float(high["dvth_v"])
