@@ -4,18 +4,14 @@ import math
 
 from ivage import corner as corners
 from ivage.errors import IvageError
-from ivage.kit import Kit, build_dir, write_atomic
+from ivage.kit import PMOS_MODEL, Kit, build_dir, write_atomic
+from ivage.stress import report_path
 
-PMOS_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 STRESS_COLUMNS = ("device", "gate", "dvth_v")
 
 
 def netlist_path(cell, corner):
     return build_dir() / "netlists" / corner / f"{cell}.spice"
-
-
-def stress_path(cell, corner):
-    return build_dir() / "stress" / corner / f"{cell}.csv"
 
 
 def read_shifts(path):
@@ -83,7 +79,7 @@ def age(cell, corner_name):
         raise IvageError(f"no extracted netlist {source}: run ivage extract {cell}")
     text = source.read_bytes()
     if not corner.fresh:
-        shifts = read_shifts(stress_path(cell, corner.name))
+        shifts = read_shifts(report_path(cell, corner.name))
         text = apply_shifts(text.decode(), shifts)
     target = netlist_path(cell, corner.name)
     write_atomic(target, text)

@@ -6,11 +6,10 @@ import subprocess
 from dataclasses import dataclass, field
 
 from ivage.errors import IvageError
-from ivage.kit import Kit, build_dir, write_atomic
+from ivage.kit import PMOS_MODEL, Kit, build_dir, write_atomic
 from ivage.render import render
 
 PARASITICS = ("rc", "c")
-PMOS_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 DEVICE_PREFIX = "sky130_fd_pr__"
 
 _VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")

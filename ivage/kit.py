@@ -19,6 +19,7 @@ CELLS = [
 ]
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+PMOS_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 
 
 class KitError(IvageError):

@@ -11,13 +11,12 @@ from pathlib import Path
 from ivage import spice, states
 from ivage.corner import MODEL_FILE, PROFILE_DIR, parse
 from ivage.errors import IvageError, SimulationError
-from ivage.kit import Kit, build_dir, write_atomic
+from ivage.kit import PMOS_MODEL, Kit, build_dir, write_atomic
 
 BOLTZMANN = 8.617333262e-5  # eV/K
 ZERO_CELSIUS = 273.15
 REFERENCE_STRESS = 1.80  # V, the |Vgs| at which A is defined
 MODEL_PATH = PROFILE_DIR / MODEL_FILE
-PMOS_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 
 # unit device and constant-current criterion of the |Vth0| run
 UNIT_WIDTH = 1.0  # um

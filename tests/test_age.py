@@ -1,6 +1,6 @@
 import pytest
 
-from ivage import age, cli
+from ivage import age, cli, stress
 from ivage.corner import CornerError
 from ivage.errors import IvageError
 from ivage.kit import build_dir
@@ -55,7 +55,7 @@ def write_inverter():
 
 
 def write_stress(lines, header=HEADER):
-    path = age.stress_path(CLKINV, AGED)
+    path = stress.report_path(CLKINV, AGED)
     path.parent.mkdir(parents=True)
     path.write_text("\n".join([header] + list(lines)) + "\n")
 
