@@ -5,9 +5,11 @@ VENV := .venv
 IVAGE := $(VENV)/bin/python -m ivage
 LAUNCH ?=
 
-# cells and corners built so far
-CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
+# cells and corners built so far, and the CI sample
+CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
+	sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
+SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
 
 # Cells whose models miss are still characterised but left out of the written library.
 # Each has a row with its measured error in signoff/pending.
@@ -17,7 +19,7 @@ LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
 LIBS := $(CORNERS:%=build/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample map check-aging test clean
+.PHONY: all venv sample study map check-aging test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -33,6 +35,14 @@ $(VENV)/ready: requirements.txt
 
 build/extracted/%.spice: | $(VENV)/ready
 	$(LAUNCH) $(IVAGE) extract $*
+
+# netlist variants of the extraction study
+STUDY_VARIANTS := flow nrd0 nodiffr uniform rc c
+define variant_rule
+build/extracted/$(1)/%.spice: | $(VENV)/ready
+	$$(LAUNCH) $$(IVAGE) extract $$* --parasitics $(1)
+endef
+$(foreach variant,$(filter-out rc,$(STUDY_VARIANTS)),$(eval $(call variant_rule,$(variant))))
 
 build/states/%.json build/states/%.mk &: build/extracted/%.spice
 	$(LAUNCH) $(IVAGE) states $*
@@ -63,6 +73,20 @@ include $(CELLS:%=build/states/%.mk)
 
 sample: $(LIBS)
 
+# build/study/VARIANT/CELL/ARC.json, each arc on the kit grid
+path_word = $(word $(1),$(subst /, ,$(2)))
+variant_netlist = build/extracted/$(if $(filter rc,$(1)),,$(1)/)$(2).spice
+build/study/%.json: $$(call variant_netlist,$$(call path_word,1,$$*),$$(call path_word,2,$$*)) \
+		build/states/$$(call path_word,2,$$*).json
+	$(LAUNCH) $(IVAGE) study $(call path_word,2,$*) $(call path_word,1,$*) $(call path_word,3,$*)
+
+STUDY_ARCS = $(foreach variant,$(STUDY_VARIANTS),$(foreach cell,$(CELLS),\
+	$(foreach arc,$(ARCS_$(cell)),build/study/$(variant)/$(cell)/$(arc).json)))
+
+study: $$(STUDY_ARCS)
+	$(IVAGE) study --devices
+	$(IVAGE) study --report
+
 map: $(LIBS)
 	$(LAUNCH) $(IVAGE) map $(LIBS)
 
@@ -73,8 +97,8 @@ check-aging: | $(VENV)/ready
 test: $(VENV)/ready
 	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
 	rm -rf build/extracted build/states build/stress build/vth0 build/netlists build/arcs build/cells build/lib build/map
-	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample
-	.ci/step map $(MAKE) --no-print-directory map
+	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)"
+	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml

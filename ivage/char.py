@@ -1,5 +1,6 @@
 """Characterisation of one timing arc at one corner, on the kit's grid with refinement."""
 import json
+import resource
 
 from ivage import corner as corners
 from ivage import states as cell_states
@@ -60,7 +61,7 @@ def connections(kit, cell, arc, outputs, related_node, output_node):
 class Bench:
     """One arc's deck settings; turns (slew, load) points into result tables."""
 
-    def __init__(self, kit, cell, corner, arc, states, header, max_load):
+    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None):
         self.kit = kit
         self.cell = cell
         self.corner = corner
@@ -82,7 +83,7 @@ class Bench:
             "corner": corner,
             "arc": arc,
             "models": kit.models,
-            "netlist": netlist_path(cell, corner.name).resolve(),
+            "netlist": (netlist or netlist_path(cell, corner.name)).resolve(),
             "options": "method=gear reltol=1e-4 trtol=0.15",
             "connections": self._connections(states),
             "start": 0,
@@ -193,10 +194,11 @@ def misses(index_1, index_2, results):
     return found
 
 
-def characterise(cell, corner_name, arc_name, subgrid=None, refine=True):
+def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None):
     """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
 
-    Without `refine` only the grid points are run, for checks that read the points alone.
+    Without `refine` only the grid points are run, for checks and studies that read the points
+    alone. `netlist` replaces the corner's netlist, for the extraction study.
     """
     kit = Kit()
     cell = kit.full_name(cell)
@@ -212,7 +214,7 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True):
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
     index_1 = list(grid["index_1"])
     index_2 = list(grid["index_2"])
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1])
+    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1], netlist)
     if subgrid:
         index_1 = [index_1[i] for i in subgrid[0]]
         index_2 = [index_2[j] for j in subgrid[1]]
@@ -258,15 +260,24 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True):
     }
 
 
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(args):
     kit = Kit()
     cell = kit.full_name(args.cell)
     path = arc_path(args.corner, cell, args.arc)
+    start = cpu_seconds()
     try:
         result = characterise(cell, args.corner, args.arc)
     except ArcFailure as error:
         result = {"cell": cell, "corner": args.corner, "arc": {"name": args.arc},
                   "status": "fail", "reason": str(error)}
+    result["cpu_s"] = round(cpu_seconds() - start, 2)
     write_atomic(path, json.dumps(result, indent=1))
     if result["status"] != "pass":
         print(f"ivage char: {cell} {args.arc} at {args.corner}: {result['status']}: "

@@ -13,7 +13,9 @@ def _parser():
     extract = commands.add_parser("extract", help="RC extraction of a cell from the kit layout")
     extract.add_argument("cell")
     extract.add_argument("--kit", default="sky130_fd_sc_hd")
-    extract.add_argument("--parasitics", choices=("rc", "c"), default="rc")
+    extract.add_argument("--parasitics", default="rc",
+                         choices=("rc", "c", "flow", "nrd0", "nodiffr", "uniform"),
+                         help="rc for the product; the others are the extraction study's netlists")
     extract.set_defaults(module="extract")
 
     states = commands.add_parser("states", help="truth table, function, arcs and PMOS bias per vector")
@@ -58,6 +60,14 @@ def _parser():
     mapping.add_argument("--designs", default="designs/designs.toml",
                          help="design list: each design is mapped onto every library that holds its cells")
     mapping.set_defaults(module="mapping")
+
+    study = commands.add_parser("study", help="extraction study: a netlist variant on the kit's grid")
+    study.add_argument("cell", nargs="?")
+    study.add_argument("variant", nargs="?")
+    study.add_argument("arc", nargs="?")
+    study.add_argument("--report", action="store_true", help="kit medians of every cell and variant")
+    study.add_argument("--devices", action="store_true", help="single-device currents and the model's S/D resistance")
+    study.set_defaults(module="study")
 
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=("aging",))

@@ -5,12 +5,32 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 
+from ivage import layout
 from ivage.errors import IvageError
 from ivage.kit import PMOS_MODEL, Kit, build_dir, write_atomic
 from ivage.render import render
 
-PARASITICS = ("rc", "c")
 DEVICE_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Variant:
+    resistance: bool
+    model_resistance: bool
+    lengths: str = None
+    diffusion_resistance: bool = True
+
+
+# The product's netlists are "rc". The others are kept for the extraction study.
+VARIANTS = {
+    "rc": Variant(resistance=True, model_resistance=False, lengths="layout"),
+    "c": Variant(resistance=False, model_resistance=True, lengths="layout"),
+    "flow": Variant(resistance=True, model_resistance=True),
+    "nrd0": Variant(resistance=True, model_resistance=False),
+    "nodiffr": Variant(resistance=True, model_resistance=True, diffusion_resistance=False),
+    "uniform": Variant(resistance=True, model_resistance=False, lengths="cdl"),
+}
+PARASITICS = tuple(VARIANTS)
 
 _VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 _INLINE_COMMENT = re.compile(r"\s\$.*$")
@@ -31,15 +51,15 @@ class Netlist:
 
 def netlist_path(cell, parasitics="rc"):
     folder = build_dir() / "extracted"
-    if parasitics == "c":
-        folder = folder / "c"
+    if parasitics != "rc":
+        folder = folder / parasitics
     return folder / f"{cell}.spice"
 
 
 def work_dir(cell, parasitics="rc"):
     folder = build_dir() / "work" / "extract"
-    if parasitics == "c":
-        folder = folder / "c"
+    if parasitics != "rc":
+        folder = folder / parasitics
     return folder / cell
 
 
@@ -140,6 +160,7 @@ def canonical_capacitors(text):
 def conform(text, cell, ports, devices, parasitics):
     """The netlist in the kit's port order, after checking it against the kit's CDL."""
     netlist = read_netlist(text, cell)
+    resistance = VARIANTS[parasitics].resistance
 
     # ports
     if sorted(netlist.ports) != sorted(ports):
@@ -160,9 +181,9 @@ def conform(text, cell, ports, devices, parasitics):
                               f"the CDL has {expected_pmos} PMOS")
 
     # parasitic kind
-    if parasitics == "rc" and netlist.resistors == 0:
+    if resistance and netlist.resistors == 0:
         raise ExtractionError(f"{cell}: RC netlist has no resistors, so extresist produced no network")
-    if parasitics == "c" and netlist.resistors:
+    if not resistance and netlist.resistors:
         raise ExtractionError(f"{cell}: C-only netlist has {netlist.resistors} resistors")
 
     if netlist.ports != ports:
@@ -170,8 +191,187 @@ def conform(text, cell, ports, devices, parasitics):
     return canonical_capacitors(text)
 
 
+# Magic's devices
+
+_SIM_AREA = re.compile(r"^([sd])=(\d+),(\d+)$")
+
+
+def base_net(name):
+    """A net's name without the terminal suffix of the RC network or Magic's '#'."""
+    return re.sub(r"\.t\d+$", "", name).rstrip("#")
+
+
+def read_sim(text):
+    """Devices of an ext2sim file in order, with positions and sizes in Magic's units."""
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        # node resistance lines of "ext2sim labels on"
+        if not fields or fields[0] == "|" or (fields[0] == "R" and len(fields) == 3):
+            continue
+        if fields[0] != "x" or len(fields) < 11:
+            raise ExtractionError(f"sim line {number} is not a subcircuit device: {line!r}")
+        device = {"gate": fields[1], "source": fields[2], "drain": fields[3], "bulk": fields[4],
+                  "model": fields[-1]}
+        for entry in fields[5:-1]:
+            area = _SIM_AREA.match(entry)
+            key, _, value = entry.partition("=")
+            try:
+                if area:
+                    device[f"{area.group(1)}_area"] = int(area.group(2))
+                    device[f"{area.group(1)}_perimeter"] = int(area.group(3))
+                elif key in ("l", "w", "x", "y"):
+                    device[key] = int(value)
+                else:
+                    raise ValueError
+            except ValueError:
+                raise ExtractionError(f"sim line {number}: cannot read {entry!r}") from None
+        missing = [key for key in ("l", "w", "x", "y", "s_area", "d_area") if key not in device]
+        if missing:
+            raise ExtractionError(f"sim line {number} lacks {', '.join(missing)}: {line!r}")
+        devices.append(device)
+    if not devices:
+        raise ExtractionError("sim file holds no devices")
+    return devices
+
+
+def device_lines(text):
+    """Index, fields and parameters of every device line of a netlist, in order."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            params = dict(field.split("=", 1) for field in fields if "=" in field)
+            positional = [field for field in fields if "=" not in field]
+            found.append((index, positional, params))
+    return found
+
+
+def pair_devices(text, sim):
+    """Magic's position of each device line, checked by nets, model, size and diffusion areas.
+
+    ext2spice and ext2sim write the devices in the same order; a line whose nets or sizes
+    differ from its partner's means they do not, and is an error.
+    """
+    lines = device_lines(text)
+    if len(lines) != len(sim):
+        raise ExtractionError(f"netlist has {len(lines)} devices, the sim file {len(sim)}")
+    units = {float(params["w"]) / device["w"] for (_, _, params), device in zip(lines, sim)}
+    unit = min(units)
+    if max(units) - unit > 1e-9 * unit:
+        raise ExtractionError(f"device widths of the netlist and the sim file do not scale alike: {sorted(units)}")
+
+    positions = []
+    for (_, positional, params), device in zip(lines, sim):
+        name, drain, gate, source, bulk, model = positional
+        expected = (base_net(drain), base_net(gate), base_net(source), base_net(bulk), model)
+        found = (device["drain"].rstrip("#"), device["gate"].rstrip("#"), device["source"].rstrip("#"),
+                 device["bulk"].rstrip("#"), device["model"])
+        sizes = [(float(params["l"]), device["l"] * unit), (float(params["w"]), device["w"] * unit),
+                 (float(params["ad"]), device["d_area"] * unit ** 2), (float(params["as"]), device["s_area"] * unit ** 2),
+                 (float(params["pd"]), device["d_perimeter"] * unit), (float(params["ps"]), device["s_perimeter"] * unit)]
+        # ext2spice rounds areas and perimeters to four digits
+        if expected != found or any(abs(a - b) > 1e-3 * max(abs(a), abs(b)) for a, b in sizes):
+            raise ExtractionError(f"device {name} ({' '.join(expected)}) does not match Magic's device "
+                                  f"at ({device['x']}, {device['y']}) ({' '.join(found)})")
+        positions.append((name, (device["x"] + 0.5) * unit, (device["y"] + 0.5) * unit))
+    return positions
+
+
+def match_gates(positions, gates, dbu):
+    """The layout gate of each device: the one gate that holds its position, in um."""
+    matched = {}
+    owners = {}
+    for name, x, y in positions:
+        holding = [gate for gate in gates
+                   if gate.box.left * dbu < x < gate.box.right * dbu and gate.box.bottom * dbu < y < gate.box.top * dbu]
+        if len(holding) != 1:
+            raise ExtractionError(f"device {name} at ({x:.4f}, {y:.4f}) um lies in {len(holding)} layout gates")
+        gate = holding[0]
+        key = (gate.box.left, gate.box.bottom)
+        if key in owners:
+            raise ExtractionError(f"layout gate at {gate.box} matches devices {owners[key]} and {name}")
+        owners[key] = name
+        matched[name] = gate
+    unmatched = [gate.box for gate in gates if (gate.box.left, gate.box.bottom) not in owners]
+    if unmatched:
+        raise ExtractionError(f"layout gates match no device: {', '.join(str(box) for box in unmatched)}")
+    return matched
+
+
+def _um(value):
+    return f"{value:.5g}"
+
+
+def add_parameters(text, extra):
+    """Append parameters to device lines; a parameter that a line already carries is an error."""
+    lines = text.splitlines(keepends=True)
+    for index, positional, params in device_lines(text):
+        name = positional[0]
+        if name not in extra:
+            raise ExtractionError(f"device {name} has no parameters to add")
+        repeated = sorted(set(params) & set(extra[name]))
+        if repeated:
+            raise ExtractionError(f"device {name} already carries {', '.join(repeated)}")
+        body = lines[index].rstrip("\r\n")
+        ending = lines[index][len(body):] or "\n"
+        lines[index] = body + "".join(f" {key}={value}" for key, value in extra[name].items()) + ending
+    return "".join(lines)
+
+
+def layout_lengths(gate):
+    values = {"sa": _um(gate.sa), "sb": _um(gate.sb)}
+    if gate.sd is not None:
+        values["sd"] = _um(gate.sd)
+    return values
+
+
+def uniform_lengths(devices):
+    values = {(device["sa"], device["sb"], device["sd"]) for device in devices}
+    if len(values) != 1 or None in next(iter(values)):
+        raise ExtractionError(f"the CDL's sa, sb and sd are not one set for every device: {sorted(map(str, values))}")
+    sa, sb, sd = values.pop()
+    return {"sa": sa, "sb": sb, "sd": sd}
+
+
+def device_parameters(kit, cell, text, sim_text, devices, variant):
+    names = [positional[0] for _, positional, _ in device_lines(text)]
+    extra = {name: {} for name in names}
+    if not variant.model_resistance:
+        for name in names:
+            extra[name].update(nrd="0", nrs="0")
+    if variant.lengths == "layout":
+        gates, dbu = layout.gates_of(kit.gds, cell)
+        matched = match_gates(pair_devices(text, read_sim(sim_text)), gates, dbu)
+        for name in names:
+            extra[name].update(layout_lengths(matched[name]))
+    elif variant.lengths == "cdl":
+        values = uniform_lengths(devices)
+        for name in names:
+            extra[name].update(values)
+    return extra
+
+
+# Magic
+
+def tech_without_diffusion_resistance(text):
+    """The tech file with diffusion and diffusion contact resistance near zero in the default style.
+
+    Only the first block of each kind, the default variant's, is changed. Zero itself is avoided
+    because extresist divides by it.
+    """
+    patterns = [r"^(\s*resist \(\*ndiff,nsd\)/active\s+)\d+", r"^(\s*resist \(\*pdiff,\*psd\)/active\s+)\d+",
+                r"^(\s*contact ndc,nsc\s+)\d+", r"^(\s*contact pdc,psc\s+)\d+"]
+    for pattern in patterns:
+        text, count = re.subn(pattern, r"\g<1>1", text, count=1, flags=re.M)
+        if count != 1:
+            raise ExtractionError(f"the tech file has no line matching {pattern!r}")
+    return text
+
+
 def run_magic(kit, cell, parasitics):
-    """Run Magic on the kit layout in the cell's own work folder; return the raw netlist text."""
+    """Run Magic on the kit layout in the cell's own work folder; return the netlist and sim text."""
+    variant = VARIANTS[parasitics]
     mag = kit.mag(cell)
     if not kit.magicrc.is_file():
         raise ExtractionError(f"Magic startup file {kit.magicrc} is missing")
@@ -181,14 +381,25 @@ def run_magic(kit, cell, parasitics):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
+    rcfile = kit.magicrc
+    if not variant.diffusion_resistance:
+        tech = kit.magicrc.with_suffix(".tech")
+        (work / tech.name).write_text(tech_without_diffusion_resistance(tech.read_text()))
+        startup = kit.magicrc.read_text()
+        load = re.compile(r"^tech load .*$", re.M)
+        if len(load.findall(startup)) != 1:
+            raise ExtractionError(f"{kit.magicrc} does not load its tech file in one line")
+        rcfile = work / kit.magicrc.name
+        rcfile.write_text(load.sub(lambda _: f"tech load {(work / tech.name).resolve()}", startup))
+
     output = f"{cell}.spice"
     script = render("extract.tcl.j2", cell=cell, parasitics=parasitics,
                     mag_dir=kit.mag_dir.resolve(), mag_path=mag.resolve(),
-                    resistance=parasitics == "rc", output=output)
+                    resistance=variant.resistance, output=output)
     (work / "extract.tcl").write_text(script)
 
     magic = os.environ.get("MAGIC", "magic")
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc)]
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile.resolve())]
     log = work / "magic.log"
     try:
         with log.open("w") as stream:
@@ -200,9 +411,11 @@ def run_magic(kit, cell, parasitics):
         raise ExtractionError(f"{cell}: Magic exited with status {result.returncode} (log {log})")
 
     raw = work / output
-    if not raw.is_file():
-        raise ExtractionError(f"{cell}: Magic wrote no netlist {raw} (log {log})")
-    return raw.read_text()
+    sim = work / f"{cell}.sim"
+    for kind, path in (("netlist", raw), ("device list", sim)):
+        if not path.is_file():
+            raise ExtractionError(f"{cell}: Magic wrote no {kind} {path} (log {log})")
+    return raw.read_text(), sim.read_text()
 
 
 def extract(kit, cell, parasitics="rc"):
@@ -212,8 +425,9 @@ def extract(kit, cell, parasitics="rc"):
     kit.mag(cell)
     ports, devices = kit.cdl_subckt(cell)
 
-    text = run_magic(kit, cell, parasitics)
+    text, sim = run_magic(kit, cell, parasitics)
     text = conform(text, cell, ports, devices, parasitics)
+    text = add_parameters(text, device_parameters(kit, cell, text, sim, devices, VARIANTS[parasitics]))
 
     path = netlist_path(cell, parasitics)
     write_atomic(path, text)

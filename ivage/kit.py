@@ -53,6 +53,7 @@ class Kit:
         self.mag_dir = self.ref / "mag"
         self.cdl = self.ref / "cdl" / f"{name}.cdl"
         self.lef = self.ref / "lef" / f"{name}.lef"
+        self.gds = self.ref / "gds" / f"{name}.gds"
         self.verilog = self.ref / "verilog" / f"{name}.v"
         self.primitives = self.ref / "verilog" / "primitives.v"
         self.lib_dir = self.ref / "lib"
@@ -109,6 +110,9 @@ class Kit:
                 "m": int(params.get("m", 1)),
                 "w": float(params["w"]),
                 "l": float(params["l"]),
+                "sa": params.get("sa"),
+                "sb": params.get("sb"),
+                "sd": params.get("sd"),
             })
         return ports, devices
 

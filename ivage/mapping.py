@@ -521,7 +521,7 @@ def map_library(library, design):
 
 
 def read_designs(path):
-    """The design manifest: name, file and the cells that a library needs for it."""
+    """The design manifest: file, the cells that a library needs for it, and expected cell counts."""
     path = Path(path)
     try:
         manifest = tomllib.loads(path.read_text())
@@ -529,20 +529,39 @@ def read_designs(path):
         raise MappingError(f"design list {path}: {error}") from None
     designs = []
     for name, entry in manifest.items():
-        if not isinstance(entry, dict) or set(entry) != {"file", "cells"} or not entry["cells"]:
+        if not isinstance(entry, dict) or not {"file", "cells"} <= set(entry) <= {"file", "cells", "count"} \
+                or not entry["cells"]:
             raise MappingError(f"design list {path}: entry {name} needs a file and a list of cells")
-        designs.append((Path(entry["file"]), set(entry["cells"])))
+        count = entry.get("count", {})
+        if not isinstance(count, dict) or not all(isinstance(n, int) and n > 0 for n in count.values()):
+            raise MappingError(f"design list {path}: entry {name} counts cells by name with whole numbers")
+        designs.append(Design(Path(entry["file"]), set(entry["cells"]), count))
     if not designs:
         raise MappingError(f"design list {path}: no design")
     return designs
 
 
+@dataclass
+class Design:
+    path: Path
+    cells: set = None
+    count: dict = field(default_factory=dict)
+
+
+def check_count(counts, expected, library, design):
+    wrong = {cell: counts.get(cell, 0) for cell, number in expected.items() if counts.get(cell, 0) != number}
+    if wrong:
+        raise MappingError(f"library {library}: {design} maps onto "
+                           + ", ".join(f"{number} {cell}, not {expected[cell]}" for cell, number in wrong.items()))
+
+
 def main(args):
     if args.design:
-        designs = [(Path(args.design), None)]
+        designs = [Design(Path(args.design))]
     else:
         designs = read_designs(args.designs)
-    for design, _ in designs:
+    for design in designs:
+        design = design.path
         if not design.is_file():
             raise MappingError(f"design {design}: no such file")
 
@@ -560,17 +579,18 @@ def main(args):
 
     for library in libraries:
         present = {cell.name for cell in library.cells}
-        chosen = [design for design, needs in designs if needs is None or needs <= present]
+        chosen = [design for design in designs if design.cells is None or design.cells <= present]
         if not chosen:
             failures.append(f"library {library.name}: no listed design can be built from its cells "
                             f"({', '.join(sorted(present))})")
         for design in chosen:
             try:
-                path, counts = map_library(library, design)
+                path, counts = map_library(library, design.path)
+                check_count(counts, design.count, library.name, design.path.name)
             except MappingError as error:
                 failures.append(str(error))
                 continue
-            print(f"{library.name}: {design.name} mapped onto {_counted(counts)}, proof passed, {path}")
+            print(f"{library.name}: {design.path.name} mapped onto {_counted(counts)}, proof passed, {path}")
 
     if failures:
         raise MappingError("; ".join(failures))

@@ -7,8 +7,11 @@ import pytest
 
 from ivage import extract as extraction
 from ivage.errors import IvageError
-from ivage.extract import ExtractionError, conform, extract, netlist_path, read_netlist, work_dir
+from ivage.extract import (ExtractionError, add_parameters, conform, extract, match_gates, netlist_path,
+                           pair_devices, read_netlist, read_sim, tech_without_diffusion_resistance,
+                           uniform_lengths, work_dir)
 from ivage.kit import CELLS, Kit, KitError
+from ivage.layout import Gate
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__clkinv_8"
@@ -64,6 +67,15 @@ def test_rc_netlist_matches_cdl(build, cell):
         device["m"] for device in devices if "pfet" in device["model"])
     assert any(line.startswith("R") for line in text.splitlines())
 
+    # source and drain resistance once, lengths of diffusion on every device
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            params = dict(field.split("=") for field in fields if "=" in field)
+            assert (params["nrd"], params["nrs"]) == ("0", "0"), line
+            assert 0.2 < float(params["sa"]) < 6 and 0.2 < float(params["sb"]) < 6, line
+            assert fields.count(f"sa={params['sa']}") == 1, line
+
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_c_netlist_matches_cdl(build, cell):
@@ -76,6 +88,12 @@ def test_c_netlist_matches_cdl(build, cell):
     assert subckt_ports(text) == ports
     assert len(device_models(text)) == sum(device["m"] for device in devices)
     assert not any(line.startswith("R") for line in text.splitlines())
+
+    # no layout resistance, so the model's own stays; lengths of diffusion as in the RC netlist
+    rc = extract(kit, cell).read_text()
+    for line, rc_line in zip(*[[l for l in t.splitlines() if l.startswith("X")] for t in (text, rc)]):
+        assert "nrd=" not in line and "nrs=" not in line
+        assert line.split()[-3:] == rc_line.split()[-3:] or line.split()[-2:] == rc_line.split()[-2:]
 
 
 def test_magic_runs_in_work_folder(monkeypatch, tmp_path):
@@ -130,6 +148,28 @@ def test_cli_missing_layout_exits_1(build):
     assert "no layout for sky130_fd_sc_hd__nocell_1" in result.stderr
 
 
+@pytest.mark.parametrize("variant", ["flow", "nrd0", "nodiffr", "uniform"])
+def test_study_variants(build, variant):
+    kit = Kit()
+    path = extract(kit, "maj3_1", variant)
+    assert path == build / "extracted" / variant / "sky130_fd_sc_hd__maj3_1.spice"
+    lines = [line for line in path.read_text().splitlines() if line.startswith("X")]
+    assert all(("nrd=0 nrs=0" in line) == (variant in ("nrd0", "uniform")) for line in lines)
+    assert all(("sa=0.265 sb=0.265 sd=0.28" in line) == (variant == "uniform") for line in lines)
+    assert all("sa=" not in line for line in lines if variant != "uniform")
+
+
+def test_diffusion_resistance_is_left_out_of_the_network(build):
+    kit = Kit()
+
+    def total(variant):
+        text = extract(kit, "maj3_1", variant).read_text()
+        return sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("R"))
+
+    # the output pull-up alone has one 585 ohm cut in the flow's network
+    assert total("flow") - total("nodiffr") > 585
+
+
 def test_cli_writes_c_netlist(build):
     result = run_cli(build, "maj3_1", "--parasitics", "c")
     assert result.returncode == 0, result.stderr
@@ -169,7 +209,7 @@ def test_magic_without_netlist_fails(build, monkeypatch):
 
 def test_garbled_magic_netlist_fails(build, monkeypatch, tmp_path):
     fake = tmp_path / "fakemagic"
-    fake.write_text(f"#!/bin/sh\nprintf '.subckt {CELL} A Y\\nQ1 a b c\\n.ends\\n' > {CELL}.spice\n")
+    fake.write_text(f"#!/bin/sh\nprintf '.subckt {CELL} A Y\\nQ1 a b c\\n.ends\\n' > {CELL}.spice\ntouch {CELL}.sim\n")
     fake.chmod(0o755)
     monkeypatch.setenv("MAGIC", str(fake))
     with pytest.raises(ExtractionError, match="line 2 not understood"):
@@ -285,3 +325,114 @@ def test_capacitors_are_sorted_and_renumbered():
     second = "X0 a b c d m\nC0 a c 2f\nC1 a b 1f\nR0 a b 3\nC2 b a 1f\n.ends\n"
     assert extraction.canonical_capacitors(first) == extraction.canonical_capacitors(second)
     assert extraction.canonical_capacitors(first) == "X0 a b c d m\nC0 a b 1f\nC1 a c 2f\nR0 a b 3\nC2 b a 1f\n.ends\n"
+
+
+# devices matched to Magic's positions and the layout's gates
+
+SIM = """| units: 500000 tech: sky130A format: MIT
+x A VGND Y VNB s=4452,274 d=2352,140 l=30 w=84 x=268 y=47 sky130_fd_pr__nfet_01v8
+R A 1200
+x A Y VPWR VPB s=5400,254 d=5400,254 l=30 w=200 x=500 y=297 sky130_fd_pr__pfet_01v8_hvt
+"""
+NETLIST = """.subckt cell A VGND VNB VPB VPWR Y
+X0 Y.t12 A.t7 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.15
+R0 A A.t7 12.5
+X1 VPWR.t11 A.t14 Y.t11 VPB.t5 sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+.ends
+"""
+
+
+def gate(left, bottom, right, top):
+    import klayout.db as db
+    return Gate(box=db.Box(left, bottom, right, top), axis="x", length=0.15, width=0.42, sa=0.3, sb=0.4)
+
+
+def test_devices_pair_with_magic_positions():
+    positions = pair_devices(NETLIST, read_sim(SIM))
+    assert [name for name, _, _ in positions] == ["X0", "X1"]
+    assert positions[0][1:] == pytest.approx((268.5 * 0.005, 47.5 * 0.005))
+    assert positions[1][1:] == pytest.approx((500.5 * 0.005, 297.5 * 0.005))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("x A VGND Y VNB", "x A Y VGND VNB"),
+    ("s=4452,274", "s=4000,274"),
+    ("w=200", "w=180"),
+    ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"),
+])
+def test_device_unlike_its_magic_partner_fails(old, new):
+    with pytest.raises(ExtractionError, match="does not match Magic's device|do not scale alike"):
+        pair_devices(NETLIST, read_sim(SIM.replace(old, new, 1)))
+
+
+def test_device_count_unlike_sim_fails():
+    with pytest.raises(ExtractionError, match="netlist has 2 devices, the sim file 1"):
+        pair_devices(NETLIST, read_sim(SIM.splitlines()[0] + "\n" + SIM.splitlines()[1] + "\n"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("| units: 500000\n", "holds no devices"),
+    ("x A B C D s=1,2 d=1,2 l=30 w=84 x=1 model\n", "lacks y"),
+    ("x A B C D s=1,2 d=1,2 l=30 w=8.4 x=1 y=2 model\n", "cannot read 'w=8.4'"),
+    ("e A B C s=1,2 d=1,2 l=30 w=84 x=1 y=2\n", "not a subcircuit device"),
+    ("R A 12 extra\n", "not a subcircuit device"),
+])
+def test_garbled_sim_fails(text, message):
+    with pytest.raises(ExtractionError, match=message):
+        read_sim(text)
+
+
+def test_each_device_finds_its_gate():
+    gates = [gate(1340, 235, 1490, 655), gate(2500, 1485, 2650, 2485)]
+    matched = match_gates([("X0", 1.3425, 0.2375), ("X1", 2.5025, 1.4875)], gates, 0.001)
+    assert matched == {"X0": gates[0], "X1": gates[1]}
+
+
+def test_device_in_no_gate_fails():
+    with pytest.raises(ExtractionError, match="X0 at .* lies in 0 layout gates"):
+        match_gates([("X0", 1.3375, 0.2375)], [gate(1340, 235, 1490, 655)], 0.001)
+
+
+def test_device_in_two_gates_fails():
+    with pytest.raises(ExtractionError, match="lies in 2 layout gates"):
+        match_gates([("X0", 1.3425, 0.2375)], [gate(1340, 235, 1490, 655), gate(1300, 200, 1400, 300)], 0.001)
+
+
+def test_gate_with_two_devices_fails():
+    with pytest.raises(ExtractionError, match="matches devices X0 and X1"):
+        match_gates([("X0", 1.3425, 0.2375), ("X1", 1.3525, 0.2475)], [gate(1340, 235, 1490, 655)], 0.001)
+
+
+def test_gate_with_no_device_fails():
+    with pytest.raises(ExtractionError, match="layout gates match no device"):
+        match_gates([("X0", 1.3425, 0.2375)], [gate(1340, 235, 1490, 655), gate(2500, 1485, 2650, 2485)], 0.001)
+
+
+def test_parameters_are_appended_once():
+    text = add_parameters(NETLIST, {"X0": {"nrd": "0", "nrs": "0"}, "X1": {"sa": "0.26"}})
+    assert "w=0.42 l=0.15 nrd=0 nrs=0\n" in text
+    assert "w=1 l=0.15 sa=0.26\n" in text
+    with pytest.raises(ExtractionError, match="X1 already carries sa"):
+        add_parameters(text, {"X0": {}, "X1": {"sa": "0.3"}})
+    with pytest.raises(ExtractionError, match="X1 has no parameters to add"):
+        add_parameters(NETLIST, {"X0": {}})
+
+
+def test_uniform_lengths_come_from_one_cdl_set():
+    devices = [{"sa": "0.265", "sb": "0.265", "sd": "0.28"}] * 2
+    assert uniform_lengths(devices) == {"sa": "0.265", "sb": "0.265", "sd": "0.28"}
+    with pytest.raises(ExtractionError, match="not one set"):
+        uniform_lengths(devices + [{"sa": "0.3", "sb": "0.265", "sd": "0.28"}])
+    with pytest.raises(ExtractionError, match="not one set"):
+        uniform_lengths([{"sa": None, "sb": "0.265", "sd": "0.28"}])
+
+
+def test_tech_without_diffusion_resistance():
+    text = Kit().magicrc.with_suffix(".tech").read_text()
+    changed = tech_without_diffusion_resistance(text)
+    assert "resist (*pdiff,*psd)/active\t 1\n" in changed
+    assert "contact pdc,psc\t\t1\n" in changed
+    # only the default style's block changes; the corner styles keep theirs
+    assert changed.count("228000") == text.count("228000")
+    with pytest.raises(ExtractionError, match="no line matching"):
+        tech_without_diffusion_resistance(text.replace("contact pdc,psc", "contact pdc"))

@@ -412,4 +412,44 @@ def test_garbled_design_list_fails(tmp_path, text):
 
 def test_project_design_list_reads():
     designs = mapping.read_designs(ROOT / "designs" / "designs.toml")
-    assert all(path.is_file() for path, _ in designs)
+    assert all(design.path.is_file() for design in designs)
+    counts = {design.path.stem: design.count for design in designs}
+    assert counts["vote3"] == {"sky130_fd_sc_hd__maj3_1": 4}
+    assert counts["adder4"] == {"sky130_fd_sc_hd__fa_1": 4}
+
+
+# the voter and the adder, on Liberty cases of our own while the cells are left out
+
+MAJ3 = "sky130_fd_sc_hd__maj3_1"
+FA = "sky130_fd_sc_hd__fa_1"
+
+
+@pytest.mark.parametrize("library", ["map_maj3", "map_fa_maj3"])
+def test_voter_maps_onto_four_maj3(build, library):
+    run_map(CASES / f"{library}.lib", design=ROOT / "designs" / "vote3.v")
+    assert mapped_cells(build, library, "vote3") == [MAJ3] * 4
+
+
+@pytest.mark.parametrize("library", ["map_fa", "map_fa_maj3"])
+def test_adder_maps_onto_four_full_adders(build, library):
+    run_map(CASES / f"{library}.lib", design=ROOT / "designs" / "adder4.v")
+    assert mapped_cells(build, library, "adder4") == [FA] * 4
+
+
+def test_adder_needs_the_full_adder(build):
+    with pytest.raises(MappingError, match=r"cannot map adder4.v: 4 gates left \(\$fa x4\)"):
+        run_map(CASES / "map_maj3.lib", design=ROOT / "designs" / "adder4.v")
+
+
+@pytest.mark.parametrize("expected, message", [(3, "4 sky130_fd_sc_hd__fa_1, not 3"), (5, "not 5")])
+def test_count_other_than_listed_fails(build, tmp_path, expected, message):
+    designs = write_designs(tmp_path, f'[adder4]\nfile = "{ROOT / "designs" / "adder4.v"}"\n'
+                                      f'cells = ["{FA}"]\ncount = {{ "{FA}" = {expected} }}\n')
+    with pytest.raises(MappingError, match=message):
+        mapping.main(Namespace(libs=[str(CASES / "map_fa.lib")], design=None, designs=str(designs)))
+
+
+@pytest.mark.parametrize("count", ["count = 4", "count = { x = 0 }", "count = { x = 1.5 }"])
+def test_garbled_count_fails(tmp_path, count):
+    with pytest.raises(MappingError, match="counts cells by name"):
+        mapping.read_designs(write_designs(tmp_path, f'[a]\nfile = "x.v"\ncells = ["x"]\n{count}\n'))

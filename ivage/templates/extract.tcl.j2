@@ -19,6 +19,10 @@ if {[catch {
     ext2sim labels on
     ext2sim
     extresist all
+{% else %}
+
+    # device positions
+    ext2sim
 {% endif %}
 
     # flat ngspice subcircuit

@@ -1,0 +1,215 @@
+"""Extraction study: each netlist variant on the kit's grid, against the kit's own tables."""
+import json
+import re
+import statistics
+
+from ivage import char
+from ivage import corner as corners
+from ivage import states as cell_states
+from ivage.errors import IvageError
+from ivage.extract import PARASITICS, netlist_path
+from ivage.kit import CELLS, REFERENCE_LIB, Kit, build_dir, write_atomic
+from ivage.spice import render_deck, run
+
+TABLES = char.TABLES
+
+
+class StudyError(IvageError):
+    pass
+
+
+def arc_path(variant, cell, arc):
+    return build_dir() / "study" / variant / cell / f"{arc}.json"
+
+
+def study_arc(cell, variant, arc_name):
+    """One arc of one netlist variant at tt_025C_1v80, on the kit's grid with no refinement."""
+    if variant not in PARASITICS:
+        raise StudyError(f"unknown netlist variant {variant!r} (known: {', '.join(PARASITICS)})")
+    netlist = netlist_path(cell, variant)
+    if not netlist.is_file():
+        raise StudyError(f"no netlist {netlist}: run ivage extract {cell} --parasitics {variant}")
+    start = char.cpu_seconds()
+    result = char.characterise(cell, REFERENCE_LIB, arc_name, refine=False, netlist=netlist)
+    result["variant"] = variant
+    result["cpu_s"] = round(char.cpu_seconds() - start, 2)
+    write_atomic(arc_path(variant, cell, arc_name), json.dumps(result, indent=1))
+    return result
+
+
+# Kit tables
+
+def kit_tables(kit, cell, corner=REFERENCE_LIB):
+    """The kit's delay and slew tables of a cell, keyed by output, related pin and sense."""
+    from liberty.parser import parse_liberty
+
+    path = kit.liberty(corner)
+    if not path.is_file():
+        raise StudyError(f"the kit ships no library {path}")
+    library = parse_liberty(path.read_text())
+    group = library.get_group("cell", kit.full_name(cell))
+    if group is None:
+        raise StudyError(f"{kit.full_name(cell)} is not in {path}")
+    found = {}
+    for pin in group.get_groups("pin"):
+        output = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            key = (output, str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"'))
+            if key in found:
+                raise StudyError(f"{cell}: the kit has two timing groups for {' '.join(key)}")
+            entry = {}
+            for table in TABLES:
+                values = timing.get_group(table)
+                entry[table] = {
+                    "index_1": [float(x) for x in values.get_array("index_1").ravel()],
+                    "index_2": [float(x) for x in values.get_array("index_2").ravel()],
+                    "values": values.get_array("values").tolist(),
+                }
+            found[key] = entry
+    return found
+
+
+# Comparison
+
+def relative_errors(ours, theirs, index_1, index_2, kit_table):
+    """Signed relative error of every entry, where both tables are on the kit's grid."""
+    if [round(x, 9) for x in index_1] != [round(x, 9) for x in kit_table["index_1"]] or \
+            [round(x, 9) for x in index_2] != [round(x, 9) for x in kit_table["index_2"]]:
+        raise StudyError("the arc's grid is not the kit's grid")
+    errors = []
+    for row, kit_row in zip(ours, theirs):
+        for value, kit_value in zip(row, kit_row):
+            if kit_value == 0:
+                raise StudyError("a kit entry is zero, so its relative error is undefined")
+            errors.append((value - kit_value) / abs(kit_value))
+    return errors
+
+
+def compare(results, kit):
+    """Kit median (of absolute errors) and signed median per table over a set of arc results."""
+    if not results:
+        raise StudyError("no arc results to compare")
+    signed = {table: [] for table in TABLES}
+    for result in results:
+        if result.get("status") != "pass":
+            raise StudyError(f"arc {result.get('arc', {}).get('name')} did not pass: {result.get('status')}")
+        arc = result["arc"]
+        key = (arc["output"], arc["related"], arc["sense"])
+        if key not in kit:
+            raise StudyError(f"the kit has no table for {' '.join(key)}")
+        for table in TABLES:
+            signed[table] += relative_errors(result["tables"][table], kit[key][table]["values"],
+                                             result["index_1"], result["index_2"], kit[key][table])
+    every = [abs(error) for errors in signed.values() for error in errors]
+    return {
+        "entries": len(every),
+        "kit_median_pct": 100 * statistics.median(every),
+        "signed_median_pct": {table: 100 * statistics.median(errors) for table, errors in signed.items()},
+    }
+
+
+def load_results(variant, cell):
+    states = cell_states.load(cell)
+    results = []
+    for arc in states["arcs"]:
+        path = arc_path(variant, cell, arc["name"])
+        if not path.is_file():
+            raise StudyError(f"no study result {path}")
+        results.append(json.loads(path.read_text()))
+    return results
+
+
+def summary(variant, cell, kit=None):
+    kit = kit or Kit()
+    results = load_results(variant, cell)
+    figures = compare(results, kit_tables(kit, cell))
+    figures["cpu_s"] = round(sum(result.get("cpu_s", 0) for result in results), 1)
+    figures["arcs"] = len(results)
+    return figures
+
+
+# Single devices
+
+DEVICE_CASES = {
+    "model's own S/D resistance, no sa or sb": "",
+    "nrd=0 nrs=0": "nrd=0 nrs=0",
+    "nrd=0 nrs=0 sa=sb=0.265": "nrd=0 nrs=0 sa=0.265 sb=0.265",
+    "nrd=0 nrs=0 sa=sb=1.5": "nrd=0 nrs=0 sa=1.5 sb=1.5",
+}
+
+
+def device_currents(cases=DEVICE_CASES, corner_name=REFERENCE_LIB, width=1.0, linear_vds=0.05):
+    """Drain current of one w = 1 um PMOS and NMOS per parameter case, linear and saturated."""
+    kit = Kit()
+    corner = corners.parse(corner_name)
+    deck = render_deck("device.sp.j2", models=kit.models, corner=corner, width=width,
+                       linear_vds=linear_vds, cases=list(cases.values()))
+    records = run(deck, f"study/device/{corner.name}", expect=2 * len(cases))
+    currents = {}
+    for index, name in enumerate(cases):
+        linear, saturated = records[index], records[len(cases) + index]
+        if linear["case"] != index or saturated["case"] != index:
+            raise StudyError(f"device run printed case {linear['case']} and {saturated['case']} for case {index}")
+        currents[name] = {key: abs(value) for key, value in {**linear, **saturated}.items() if key != "case"}
+    return currents
+
+
+def model_sd_resistance(kit, model="sky130_fd_pr__pfet_01v8_hvt", width=1.0, fingers=1):
+    """rsh * nrd of one side of a device, from the model file's own expressions."""
+    text = (kit.tech / "combined" / "continuous" / "models_fet.spice").read_text()
+    start = re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, re.M)
+    if not start:
+        raise StudyError(f"no subcircuit {model} in the model file")
+    header = text[start.end():start.end() + 2000]
+    squares = re.search(r"nrd\s*=\s*\{([\d.]+)/w\}", header)
+    sheet = re.search(r"swx_nrds\s*=\s*\{([\d.]+)\*nf/w\+([\d.]+)\}", header)
+    if not squares or not sheet:
+        raise StudyError(f"cannot read nrd and rsh of {model} from the model file")
+    rsh = float(sheet.group(1)) * fingers / width + float(sheet.group(2))
+    return rsh * float(squares.group(1)) / width
+
+
+# Report
+
+VARIANT_TITLES = {
+    "flow": "flow RC of c25bff7",
+    "nrd0": "nrd=0 nrs=0 on every MOSFET",
+    "nodiffr": "diffusion and licon resistance left out of Magic's network, the model's kept",
+    "uniform": "nrd=0 nrs=0 and a uniform sa=sb=0.265 sd=0.28",
+    "rc": "resistance once, sa, sb and sd from the layout (the product's)",
+    "c": "C only, the model's S/D resistance, sa, sb and sd from the layout",
+}
+
+
+def report(cells=CELLS, variants=("flow", "nrd0", "nodiffr", "uniform", "rc", "c")):
+    kit = Kit()
+    lines = []
+    for variant in variants:
+        for cell in cells:
+            figures = summary(variant, cell, kit)
+            signed = figures["signed_median_pct"]
+            lines.append(f"{variant} {kit.short_name(cell)} entries={figures['entries']} "
+                         f"median={figures['kit_median_pct']:.1f} "
+                         + " ".join(f"{table}={signed[table]:+.1f}" for table in TABLES)
+                         + f" cpu_s={figures['cpu_s']}")
+    return lines
+
+
+def main(args):
+    if args.report:
+        for line in report():
+            print(line)
+        return
+    if args.devices:
+        kit = Kit()
+        print(f"rsh * 0.14 / w of a w = 1 um PMOS: {model_sd_resistance(kit):.1f} ohm a side")
+        for name, record in device_currents().items():
+            print(f"{name}: " + " ".join(f"{key}={value:.5g}" for key, value in record.items()))
+        return
+    if not args.cell or not args.variant:
+        raise StudyError("give a cell and a variant, or --report or --devices")
+    kit = Kit()
+    cell = kit.full_name(args.cell)
+    arcs = [args.arc] if args.arc else [arc["name"] for arc in cell_states.load(cell)["arcs"]]
+    for arc in arcs:
+        study_arc(cell, args.variant, arc)
