@@ -88,3 +88,53 @@ A second reading of the plan, without simulation, raised three more cases. We ra
      - The ring check compares one absolute frequency within 10%, which a drift wrong by a factor of 2 passes.
      - Compare the drift itself against the drift predicted from aged and fresh Liberty stage delays, within 25% of the drift.
      - not built yet: ``playback:ring`` carries the rule
+
+Review of the extraction, refinement and budget changes
+-------------------------------------------------------
+
+Measurements on commit c25bff7 showed five of the six cells outside the kit median, and the extraction, refinement and budget parts of the plan were changed and reviewed again. Where the part is not built yet, the last column names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The kit's device subcircuits add ``rsh * nrd`` and ``rsh * nrs`` (259 ohm a side on a w = 1 um PMOS) on top of Magic's diffusion and licon resistance, so every cell but clkinv_8 came out slow, with rise transitions up to 28% slow at every load.
+     - high
+     - Every MOSFET of an RC netlist gets ``nrd=0 nrs=0``.
+     - ``tests/test_extract.py::test_rc_netlist_matches_cdl`` (both on every device of the six cells); ``tests/test_study.py::test_zero_nrd_removes_the_model_resistance`` (one-device deck against ``2 * rsh * 0.14 / w`` from the model file); signoff's reference check on the written library
+   * - E2
+     - The netlists carry no ``sa``, ``sb`` or ``sd``, so the models' stress effect is off, and uniform values from the CDL move single and multi-finger devices the wrong way.
+     - high
+     - ``sa``, ``sb`` and ``sd`` of every gate measured from the kit's GDS with klayout and matched to Magic's devices by position.
+     - ``tests/test_layout.py`` (a single finger, clkinv_8's fingers, a rotated twin); ``tests/test_extract.py`` (pairing and matching, each failure); the study in ``doc/extraction.rst``
+   * - E3
+     - Refinement that splits both axes at every missed centre gives 275 to 751 points per arc.
+     - medium
+     - Refinement by axis from edge midpoints.
+     - not built yet: ``char:refine_by_axis``
+   * - E4
+     - Stress at 1.60 V and 1.95 V took gate voltages from a States run at 1.80 V.
+     - high
+     - States runs per operating point and Stress reads that corner's bias.
+     - ``tests/test_stress.py::test_sp50_below_dc_at_1v60``
+   * - E5
+     - The model library load takes 9 s of CPU on a slow machine and an arc pays it every round, so a corner misses its CPU goal.
+     - high
+     - One ngspice session per arc for all its rounds, and a corner goal of 50 CPU minutes.
+     - not built yet: ``bench:corner``
+   * - E6
+     - With refinement by axis, one level of splitting took two sessions, so three rounds confirmed only one level.
+     - medium
+     - One round is one level: new rows, their centres and their edge midpoints run together.
+     - not built yet: ``char:refine_by_axis``
+   * - E7
+     - fa_1 and maj3_1 have L-shaped diffusions, so a gate's ``sb`` differs across its width (fa_1's output PMOS: 0.26 um over 58% and 2.465 um over 42%).
+     - medium
+     - The gate is sliced at every change of the outline and the slices combined as BSIM4 does.
+     - ``tests/test_layout.py::test_fa_1_output_pmos_is_sliced`` (sb_eff = 0.452 um) and ``test_combination_by_hand``

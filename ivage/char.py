@@ -194,11 +194,12 @@ def misses(index_1, index_2, results):
     return found
 
 
-def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None):
+def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char"):
     """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
 
     Without `refine` only the grid points are run, for checks and studies that read the points
-    alone. `netlist` replaces the corner's netlist, for the extraction study.
+    alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
+    its own run `folder` so that it never shares one with the product's run of the same arc.
     """
     kit = Kit()
     cell = kit.full_name(cell)
@@ -218,7 +219,7 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
     if subgrid:
         index_1 = [index_1[i] for i in subgrid[0]]
         index_2 = [index_2[j] for j in subgrid[1]]
-    tag = f"char/{corner.name}/{cell}/{arc_name}"
+    tag = f"{folder}/{corner.name}/{cell}/{arc_name}"
 
     # grid and cell centres
     wanted = [(a, b) for a in index_1 for b in index_2]

@@ -94,15 +94,16 @@ def parse_results(log):
 def run(deck, tag, expect=None):
     """Run one deck in its own folder and return its result records.
 
-    `tag` names the run folder under build/work. With `expect`, a run that prints another
-    number of result lines is an error.
+    `tag` names the run folder under build/work, one per process. With `expect`, a run that
+    prints another number of result lines is an error.
     """
     key = deck_key(deck)
     cache = build_dir() / "cache" / f"{key}.json"
     if cache.is_file():
         records = json.loads(cache.read_text())["records"]
     else:
-        folder = build_dir() / "work" / tag
+        # the process id keeps two workers on the same arc out of each other's folder
+        folder = build_dir() / "work" / tag / str(os.getpid())
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(deck)

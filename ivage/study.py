@@ -30,7 +30,8 @@ def study_arc(cell, variant, arc_name):
     if not netlist.is_file():
         raise StudyError(f"no netlist {netlist}: run ivage extract {cell} --parasitics {variant}")
     start = char.cpu_seconds()
-    result = char.characterise(cell, REFERENCE_LIB, arc_name, refine=False, netlist=netlist)
+    result = char.characterise(cell, REFERENCE_LIB, arc_name, refine=False, netlist=netlist,
+                               folder=f"study/{variant}")
     result["variant"] = variant
     result["cpu_s"] = round(char.cpu_seconds() - start, 2)
     write_atomic(arc_path(variant, cell, arc_name), json.dumps(result, indent=1))

@@ -28,6 +28,7 @@ The project needs the `signoff` command, which judges the written libraries agai
 |---|---|---|
 | ngspice | 45 | operating points, transients, capacitance |
 | Magic | 8.3 | RC extraction of the kit layouts |
+| KLayout (Python module) | 0.30 | sa, sb and sd of every gate from the kit's GDS |
 | OpenSTA | 3.1 (through signoff) | reading the libraries |
 | Yosys | 0.69 | structural mapping and its SAT proof |
 | Icarus Verilog | 13 | the kit's Verilog models in the States tests |
@@ -45,6 +46,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), with the combined ngs
 | scipy | 1.17.1 |
 | lmfit | 1.3.4 |
 | Jinja2 | 3.1.6 |
+| klayout | 0.30.12 |
 | liberty-parser | 0.0.29 |
 | matplotlib | 3.11.2 |
 | pytest | 9.2.0 |
@@ -59,7 +61,7 @@ Every named package is served under its own name.
 | `ivage/templates/` | the Magic script, the ngspice decks (`*.sp.j2`), the Liberty and Yosys templates |
 | `ivage/checks/` | the project's own checks |
 | `corners/` | usage profiles (`sp50.toml`, `dc.toml`) and the stress model's parameters (`nbti.toml`) |
-| `designs/` | designs for `make map` |
+| `designs/` | designs for `make map`: `vote3.v` (four maj3_1), `adder4.v` (four fa_1) and two small ones |
 | `signoff/` | `ivage.toml`, the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
@@ -69,7 +71,8 @@ Every named package is served under its own name.
 
 | Command | Writes |
 |---|---|
-| `ivage extract CELL` | `build/extracted/CELL.spice` |
+| `ivage extract CELL` | `build/extracted/CELL.spice`, with `nrd=0 nrs=0` and the layout's `sa`, `sb` and `sd` on every device |
+| `ivage extract CELL --parasitics VARIANT` | `build/extracted/VARIANT/CELL.spice`, the extraction study's other netlists (`doc/extraction.rst`) |
 | `ivage states CELL` | `build/states/CELL.json` and `build/states/CELL.mk` (one make target per arc) |
 | `ivage states CELL --corner OP` | `build/states/bias/OP/CELL.json` (PMOS bias at an operating point) |
 | `ivage stress CELL CORNER` | `build/stress/CORNER/CELL.csv` (duty, stress bias and shift of every PMOS) |
@@ -78,5 +81,6 @@ Every named package is served under its own name.
 | `ivage cap CELL CORNER` | `build/arcs/CORNER/CELL/capacitance.json` |
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
+| `ivage study CELL VARIANT [ARC]` | `build/study/VARIANT/CELL/ARC.json`, an arc of a netlist variant on the kit's grid; `make study` runs them all and prints the medians |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
