@@ -67,6 +67,7 @@ def _parser():
     study.add_argument("arc", nargs="?")
     study.add_argument("--report", action="store_true", help="kit medians of every cell and variant")
     study.add_argument("--devices", action="store_true", help="single-device currents and the model's S/D resistance")
+    study.add_argument("--reference", metavar="CSV", help="kit median per cell from signoff's reference listing")
     study.set_defaults(module="study")
 
     check = commands.add_parser("check", help="the project's own checks")

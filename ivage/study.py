@@ -129,6 +129,40 @@ def summary(variant, cell, kit=None):
     return figures
 
 
+def cell_medians(path):
+    """Kit median and signed median per table of every cell in signoff's reference listing."""
+    import csv
+
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no reference listing {path}")
+    absolute = {}
+    signed = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = {"cell", "table", "own_ps", "kit_ps"} - set(reader.fieldnames or [])
+        if missing:
+            raise StudyError(f"reference listing {path} lacks the columns {', '.join(sorted(missing))}")
+        for number, row in enumerate(reader, 2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise StudyError(f"reference listing {path} line {number} is garbled") from None
+            if kit == 0:
+                raise StudyError(f"reference listing {path} line {number}: a kit entry is zero")
+            error = (own - kit) / abs(kit)
+            absolute.setdefault(row["cell"], []).append(abs(error))
+            signed.setdefault(row["cell"], {}).setdefault(row["table"], []).append(error)
+    if not absolute:
+        raise StudyError(f"reference listing {path} holds no entries")
+    return {cell: {"entries": len(errors), "kit_median_pct": 100 * statistics.median(errors),
+                   "signed_median_pct": {table: 100 * statistics.median(values)
+                                         for table, values in signed[cell].items()}}
+            for cell, errors in absolute.items()}
+
+
 # Single devices
 
 DEVICE_CASES = {
@@ -201,6 +235,12 @@ def main(args):
         for line in report():
             print(line)
         return
+    if args.reference:
+        for cell, figures in cell_medians(args.reference).items():
+            signed = figures["signed_median_pct"]
+            print(f"{cell} entries={figures['entries']} median={figures['kit_median_pct']:.2f} "
+                  + " ".join(f"{table}={signed[table]:+.1f}" for table in TABLES if table in signed))
+        return
     if args.devices:
         kit = Kit()
         print(f"rsh * 0.14 / w of a w = 1 um PMOS: {model_sd_resistance(kit):.1f} ohm a side")
@@ -208,7 +248,7 @@ def main(args):
             print(f"{name}: " + " ".join(f"{key}={value:.5g}" for key, value in record.items()))
         return
     if not args.cell or not args.variant:
-        raise StudyError("give a cell and a variant, or --report or --devices")
+        raise StudyError("give a cell and a variant, or --report, --devices or --reference")
     kit = Kit()
     cell = kit.full_name(args.cell)
     arcs = [args.arc] if args.arc else [arc["name"] for arc in cell_states.load(cell)["arcs"]]

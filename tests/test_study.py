@@ -1,7 +1,7 @@
 import pytest
 
 from ivage.kit import Kit
-from ivage.study import StudyError, compare, device_currents, kit_tables, model_sd_resistance
+from ivage.study import StudyError, cell_medians, compare, device_currents, kit_tables, model_sd_resistance
 
 GRID = {"index_1": [0.01, 0.5], "index_2": [0.001, 0.05]}
 KEY = ("Y", "A", "negative_unate")
@@ -83,3 +83,47 @@ def test_zero_nrd_removes_the_model_resistance(kit_build):
     for device, model in (("pmos", "sky130_fd_pr__pfet_01v8_hvt"), ("nmos", "sky130_fd_pr__nfet_01v8")):
         drop = 0.05 / currents["model"][f"{device}_linear_a"] - 0.05 / currents["zero"][f"{device}_linear_a"]
         assert drop == pytest.approx(2 * model_sd_resistance(Kit(), model), rel=0.05), device
+
+
+# kit median per cell from signoff's reference listing
+
+LISTING = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def listing(tmp_path, rows, header=LISTING):
+    path = tmp_path / "reference.csv"
+    path.write_text(header + "".join(f"{cell},A-Y,combinational,{table},0 0,{own},{kit}\n" for cell, table, own, kit in rows))
+    return path
+
+
+def test_medians_per_cell_in_both_orders(tmp_path):
+    # inv: +10% and -30%; nor: +5%, +6% and -50%
+    rows = [("inv", "cell_rise", 11, 10), ("nor", "cell_fall", 21, 20), ("inv", "cell_fall", 7, 10),
+            ("nor", "cell_fall", 10.6, 10), ("nor", "cell_rise", 5, 10)]
+    for ordered in (rows, list(reversed(rows))):
+        figures = cell_medians(listing(tmp_path, ordered))
+        assert figures["inv"]["kit_median_pct"] == pytest.approx(20.0)
+        assert figures["nor"]["kit_median_pct"] == pytest.approx(6.0)
+        assert figures["nor"]["signed_median_pct"]["cell_fall"] == pytest.approx(5.5)
+        assert figures["nor"]["entries"] == 3
+
+
+def test_cell_just_past_the_bound(tmp_path):
+    figures = cell_medians(listing(tmp_path, [("a", "cell_rise", 110.01, 100), ("b", "cell_rise", 110, 100)]))
+    assert figures["a"]["kit_median_pct"] > 10 >= figures["b"]["kit_median_pct"] - 1e-9
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    ([("a", "cell_rise", "x", 10)], LISTING, "garbled"),
+    ([("a", "cell_rise", 1, 0)], LISTING, "kit entry is zero"),
+    ([], LISTING, "holds no entries"),
+    ([("a", "cell_rise", 1, 1)], "cell,arc,timing_type,table,index,own_ps\n", "lacks the columns kit_ps"),
+])
+def test_bad_listing_fails(tmp_path, rows, header, message):
+    with pytest.raises(StudyError, match=message):
+        cell_medians(listing(tmp_path, rows, header))
+
+
+def test_missing_listing_fails(tmp_path):
+    with pytest.raises(StudyError, match="no reference listing"):
+        cell_medians(tmp_path / "none.csv")
