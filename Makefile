@@ -13,7 +13,7 @@ SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
 
 # Cells whose models miss are still characterised but left out of the written library.
 # Each has a row with its measured error in signoff/pending.
-LEFT_OUT ?= sky130_fd_sc_hd__nor3_4
+LEFT_OUT ?=
 LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
 
 LIBS := $(CORNERS:%=build/lib/%.lib)

@@ -1,88 +1,147 @@
 Results
 =======
 
-Every figure below names the run that made it. "CI run f73c173" and "CI run cf03da3" are ``bash .ci/run`` on a clean clone of that commit, with an empty HOME, on the 8-core development machine, on 2026-12-19.
+Every figure below names the run that made it. "CI run f73c173" and "CI run cf03da3" are ``bash .ci/run`` on a clean clone of that commit, with an empty HOME, on an 8-core machine of the first measurements, on 2026-12-19.
 
-Fresh corner tt_025C_1v80
--------------------------
+Runs
+----
 
-Each arc starts on the kit's grid for its pin pair and is refined at cell centres until bilinear interpolation agrees with ngspice within 2% or 1 ps. The table gives the state after refinement (CI run f73c173).
+Two newer runs give most figures below. Both ran on the 8-core development machine, where a load of the model library takes 9 s of CPU.
+
+- The full build of 2026-12-20 is ``make -j6`` of the per-cell libraries of all six cells at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762, which only gives each worker its own run folder). The extraction study ran on the same machine at the same time, so nine or more jobs shared eight cores, and the CPU times carry that load.
+- The sign-off run of 2026-12-20 is ``signoff run signoff/written.toml`` on the libraries merged from that build, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1.
+
+Fresh corner tt_025C_1v80 and its aged partner
+----------------------------------------------
+
+Each arc starts on the kit's grid for its pin pair and is refined at cell centres until bilinear interpolation agrees with ngspice within 2% or 1 ps, in at most three rounds. Every arc of the six cells passed at both corners (full build of 2026-12-20). The CPU time is the sum of ``cpu_s`` over the cell's arc files, the ngspice runs included.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Arc
-     - Rounds
-     - Points simulated
-     - Table
+     - Arcs
+     - Points per arc, fresh (least, mean, most)
+     - Tables, fresh
+     - CPU, fresh
+     - Points per arc, aged (least, mean, most)
+     - CPU, aged
    * - clkinv_8
-     - A_Y
-     - 2
+     - 1
      - 615
      - 17 x 17
+     - 364 s
+     - 751
+     - 483 s
    * - nor3_4
-     - A_Y__B0_C0
-     - 1
-     - 275
-     - 11 x 13
-   * - nor3_4
-     - B_Y__A0_C0
-     - 1
-     - 275
-     - 11 x 13
-   * - nor3_4
-     - C_Y__A0_B0
-     - 2
-     - 665
-     - 14 x 22
+     - 3
+     - 275, 415, 628
+     - 11 x 13 to 13 x 22
+     - 935 s
+     - 275, 477, 628
+     - 1099 s
+   * - maj3_1
+     - 6
+     - 199, 199, 199
+     - 9 x 11
+     - 777 s
+     - 180, 193, 199
+     - 766 s
+   * - mux2i_2
+     - 6
+     - 85, 237, 275
+     - 7 x 7 to 11 x 13
+     - 689 s
+     - 123, 243, 275
+     - 859 s
+   * - fa_1
+     - 18
+     - 85, 165, 299
+     - 7 x 7 to 9 x 15
+     - 4459 s
+     - 85, 178, 330
+     - 6604 s
+   * - a222oi_1
+     - 54
+     - 237, 259, 275
+     - 9 x 13 to 11 x 13
+     - 6256 s
+     - 237, 260, 315
+     - 8132 s
+
+The fresh corner took 3.7 CPU hours and the aged one 5.0, 8.7 in all. A fa_1 point costs about 2.4 s of CPU on this machine, three to five times a point of the other cells.
 
 Agreement with the kit
 ----------------------
 
-signoff's reference check takes the median of the relative error of every delay and slew entry against the kit's own tt_025C_1v80 tables. The bound is 10%.
+signoff's reference check takes the median of the relative error of every delay and slew entry against the kit's own tt_025C_1v80 tables, at our table points. The bound is 10%. ``ivage study --reference`` takes the same medians per cell from signoff's listing (``models/reference.tt_025C_1v80.csv``). Over all rows it gives 7.01%, signoff's own figure, and every cell is within the bound, so all six are written at both corners (sign-off run of 2026-12-20).
 
 .. list-table::
    :header-rows: 1
 
-   * - Library
+   * - Cell
      - Entries
      - Kit median
-     - Run
-   * - clkinv_8 (the written library)
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - clkinv_8
      - 1156
-     - 4.94%
-     - CI run f73c173, ``kit_median_error_tt_025C_1v80_extracted_pct``
-   * - clkinv_8 and nor3_4
-     - 3532
-     - 10.08%
-     - signoff run on the same tables with both cells listed, 2026-12-19
-   * - nor3_4 alone
-     - 2376
-     - 11.99%
-     - the same run, median over nor3_4's rows of ``reference.tt_025C_1v80.csv``
-
-nor3_4 is therefore left out of the written library and listed in ``signoff/pending``. Its tables agree with ngspice (signoff's arcs check, 27 of 27 items in the run with both cells), so the gap is between our extracted netlist and the kit's characterisation. Our RC netlist is slower than the kit's tables and the C-only netlist is faster. An extraction study of 2026-12-19 on a 3 x 3 sub-grid (slew index 0, 2 and 4, load index 1, 3 and 5) gave these median signed errors against the kit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist
-     - nor3_4 C to Y
-     - clkinv_8 A to Y
-   * - RC (``extresist all``, the flow's)
+     - 5.73%
+     - +2.4%
+     - +2.0%
+     - +2.1%
+     - +3.6%
+   * - nor3_4
+     - 2388
+     - 8.54%
+     - +2.1%
+     - +14.0%
      - +11.4%
-     - +3.1%
-   * - C only
-     - -9.4%
-     - -11.3%
+     - +9.9%
+   * - maj3_1
+     - 2376
+     - 4.63%
+     - -1.7%
+     - -2.7%
+     - +7.2%
+     - +4.2%
+   * - mux2i_2
+     - 2952
+     - 9.11%
+     - +2.1%
+     - +7.7%
+     - +9.9%
+     - +13.1%
+   * - fa_1
+     - 5976
+     - 5.62%
+     - +2.5%
+     - -1.3%
+     - +9.5%
+     - +4.5%
+   * - a222oi_1
+     - 28496
+     - 7.32%
+     - -10.0%
+     - +4.3%
+     - -4.1%
+     - +4.8%
+   * - all six
+     - 43344
+     - 7.01%
+     -
+     -
+     -
+     -
 
-Most of nor3_4's excess comes from the diffusion contact resistance that Magic's sky130A technology assigns to each licon cut (585 ohm on p diffusion). The layout has single cuts on both Y drain strips of the C-input PMOS and on the stack nodes. None of Magic's documented ``extresist`` options changes that resistance, so we keep the extraction as it is.
+The table columns are signed medians of (ours - kit) / kit. Before the extraction was changed (commit c25bff7), nor3_4 missed at 11.99% and was left out, and the other four cells were not built. ``doc/extraction.rst`` compares the netlist variants cell by cell.
 
 Aged corner tt_025C_1v80_nbti_10y_sp50
 --------------------------------------
 
-Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. ``doc/stress_model.rst`` states the model. Every PMOS of clkinv_8 sees Vgs = -1.80 V when A is low and 0 V when it is high, so each of the 12 gets the same shift (CI run cf03da3, ``build/stress/tt_025C_1v80_nbti_10y_sp50/sky130_fd_sc_hd__clkinv_8.csv``):
+Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. ``doc/stress_model.rst`` states the model. Every PMOS of clkinv_8 sees Vgs = -1.80 V when A is low and 0 V when it is high, so each of the 12 gets the same shift (full build of 2026-12-20, ``build/stress/tt_025C_1v80_nbti_10y_sp50/sky130_fd_sc_hd__clkinv_8.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +157,7 @@ Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. 
      - 1
      - 79.74 mV
 
-The aged minus fresh delay over the kit's 7 x 7 grid points, in ps (CI run cf03da3). nor3_4 is characterised at both corners but left out of the written libraries.
+The aged minus fresh delay over the kit's 7 x 7 grid points, in ps, from the arc tables of the full build of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -112,41 +171,41 @@ The aged minus fresh delay over the kit's 7 x 7 grid points, in ps (CI run cf03d
    * - clkinv_8
      - A_Y
      - rise
-     - 1.69
-     - 20.88
-     - 168.30
+     - 1.66
+     - 20.89
+     - 164.89
    * - clkinv_8
      - A_Y
      - fall
-     - -25.22
-     - -0.31
-     - 0.02
+     - -24.55
+     - -0.28
+     - 0.03
    * - nor3_4
      - A_Y__B0_C0
      - rise
-     - 13.19
-     - 45.68
-     - 217.50
+     - 12.97
+     - 45.11
+     - 214.14
    * - nor3_4
      - A_Y__B0_C0
      - fall
-     - -11.79
-     - -0.76
+     - -11.87
+     - -0.75
      - -0.28
    * - nor3_4
      - C_Y__A0_B0
      - rise
-     - 9.31
-     - 32.35
-     - 162.39
+     - 9.13
+     - 32.03
+     - 160.39
    * - nor3_4
      - C_Y__A0_B0
      - fall
-     - -9.76
-     - -0.19
-     - -0.11
+     - -9.67
+     - -0.18
+     - -0.10
 
-The rise grows with slew and load because the weakened pull-up sets it. The fall gets faster at large slews and small loads, where the weaker PMOS fights the pull-down for less of the input ramp. In nor3_4 the lower PMOS of the stack are stressed less: the A devices get 79.74 mV (duty 0.5), B 74.53 mV (duty 0.375) and C 57.81 mV (duty 0.125).
+The rise grows with slew and load because the weakened pull-up sets it. The fall gets faster at large slews and small loads, where the weaker PMOS fights the pull-down for less of the input ramp. In nor3_4 the lower PMOS of the stack are stressed less: the A devices get 79.74 mV (duty 0.5), B 74.55 mV (duty 0.375) and C 57.81 mV (duty 0.125).
 
 The aging check (``make check-aging``) runs Stress, Age, Characterise and Write itself for clkinv_8 on the sub-grid of slew indices 1 and 4 and load indices 2 and 5, and compares at the point of largest rise increment (CI run cf03da3):
 
