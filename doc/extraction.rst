@@ -55,3 +55,39 @@ The study below runs the same characterisation on six netlists of each cell, on 
      - the model's ``nrd`` and ``nrs``, ``sa``, ``sb``, ``sd`` from the layout
 
 The study reports. The product's netlist is fixed by the rules above, and the medians do not choose between the variants.
+
+Single devices
+--------------
+
+The two changes act on single devices as below: one w = 1 um, l = 0.15 um device of each kind at tt_025C_1v80 with |Vgs| = 1.80 V, in the linear region at |Vds| = 50 mV and in saturation at |Vds| = 1.80 V. The currents are in uA, and the percentages are against the row above (``ivage study --devices``, run of 2026-12-19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device parameters
+     - PMOS linear
+     - PMOS saturated
+     - NMOS linear
+     - NMOS saturated
+   * - the model's own nrd and nrs, no sa or sb
+     - 11.64
+     - 133.7
+     - 59.54
+     - 476.9
+   * - ``nrd=0 nrs=0``
+     - 13.22 (+13.5%)
+     - 143.1 (+7.0%)
+     - 72.03 (+21.0%)
+     - 502.5 (+5.4%)
+   * - ``nrd=0 nrs=0 sa=sb=0.265``
+     - 14.58 (+10.3%)
+     - 166.5 (+16.4%)
+     - 69.18 (-4.0%)
+     - 474.8 (-5.5%)
+   * - ``nrd=0 nrs=0 sa=sb=1.5``
+     - 13.07 (-1.1%)
+     - 140.7 (-1.7%)
+     - 72.33 (+0.4%)
+     - 505.5 (+0.6%)
+
+The last two rows are against the ``nrd=0 nrs=0`` row. In the linear region the on-resistance falls by 512 ohm for the PMOS and 146 ohm for the NMOS when ``nrd`` and ``nrs`` are zeroed. A hand calculation from the model file's expressions gives 2 x 259 = 518 ohm and 2 x 74.6 = 149 ohm, and ``tests/test_study.py`` holds the measured drop to within 5% of it. Short diffusions speed the PMOS up and slow the NMOS down, while the inner fingers of a multi-finger device, with 1.5 um or more on each side, see little of either.

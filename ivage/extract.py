@@ -398,12 +398,14 @@ def run_magic(kit, cell, parasitics):
                     resistance=variant.resistance, output=output)
     (work / "extract.tcl").write_text(script)
 
+    # the kit's startup file finds its tech file through PDK_ROOT alone
     magic = os.environ.get("MAGIC", "magic")
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile.resolve())]
+    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root))
     log = work / "magic.log"
     try:
         with log.open("w") as stream:
-            result = subprocess.run(command, cwd=work, input=script, text=True,
+            result = subprocess.run(command, cwd=work, input=script, text=True, env=environment,
                                     stdout=stream, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise ExtractionError(f"Magic not found: cannot run {magic!r}") from None

@@ -113,6 +113,11 @@ def test_magic_runs_in_work_folder(monkeypatch, tmp_path):
     assert [p.name for p in path.parent.iterdir() if p.is_file()] == [f"{CELL}.spice"]
 
 
+def test_extracts_without_pdk_root_in_the_environment(build, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert extract(Kit(), "clkinv_8").is_file()
+
+
 def test_short_name_is_accepted(build):
     assert extract(Kit(), "nor3_4") == netlist_path("sky130_fd_sc_hd__nor3_4")
 
