@@ -31,7 +31,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - ``abc -liberty`` cannot map with these libraries.
      - high
      - Yosys maps by structure against functional models written from each library's ``function`` strings, and a SAT proof checks the result.
-     - ``make map`` on every written library and ``tests/test_mapping.py``; adder4 and vote3 are not built yet (``map:every_library``)
+     - ``make map`` on every written library (``vote3.v`` onto four maj3_1 and ``adder4.v`` onto four fa_1 on the written tt libraries) and ``tests/test_mapping.py``, which also maps both on Liberty cases of our own; the CI sample holds neither cell (``map:every_library``)
    * - R5
      - One target per cell and corner ran fa_1's 18 arcs in series, and the CI sample was over budget.
      - high

@@ -56,6 +56,296 @@ The study below runs the same characterisation on six netlists of each cell, on 
 
 The study reports. The product's netlist is fixed by the rules above, and the medians do not choose between the variants.
 
+Results
+-------
+
+The first table gives each cell's kit median, the median of abs(ours - kit) / kit over every delay and slew entry of all its arcs, 49 grid points an arc. The second gives the signed median of (ours - kit) / kit per table. Both are the output of ``make study``, which ends with ``ivage study --report`` (study run of 2026-12-20, from commit d993286 with the run folders of commit a5ca762; 528 arcs, 5.6 CPU hours on the development machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - clkinv_8
+     - nor3_4
+     - maj3_1
+     - mux2i_2
+     - fa_1
+     - a222oi_1
+   * - ``flow``
+     - 3.6%
+     - 10.6%
+     - 10.2%
+     - 13.3%
+     - 12.8%
+     - 10.4%
+   * - ``nrd0``
+     - 5.7%
+     - 6.1%
+     - 5.9%
+     - 8.7%
+     - 7.6%
+     - 6.7%
+   * - ``nodiffr``
+     - 8.8%
+     - 5.8%
+     - 5.5%
+     - 5.8%
+     - 6.8%
+     - 8.0%
+   * - ``uniform``
+     - 10.2%
+     - 12.8%
+     - 4.0%
+     - 10.4%
+     - 6.1%
+     - 11.9%
+   * - ``rc``
+     - 5.0%
+     - 7.0%
+     - 4.9%
+     - 9.1%
+     - 5.2%
+     - 7.5%
+   * - ``c``
+     - 8.5%
+     - 8.2%
+     - 3.4%
+     - 11.9%
+     - 5.0%
+     - 7.4%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - clkinv_8
+     - ``flow``
+     - +1.8%
+     - +1.4%
+     - +5.5%
+     - +7.2%
+   * - clkinv_8
+     - ``nrd0``
+     - -1.2%
+     - -1.8%
+     - +2.1%
+     - +3.4%
+   * - clkinv_8
+     - ``nodiffr``
+     - -4.3%
+     - -4.3%
+     - -2.2%
+     - +1.1%
+   * - clkinv_8
+     - ``uniform``
+     - -14.1%
+     - +3.0%
+     - -2.1%
+     - +4.2%
+   * - clkinv_8
+     - ``rc``
+     - -0.3%
+     - -1.7%
+     - +2.1%
+     - +3.6%
+   * - clkinv_8
+     - ``c``
+     - -8.5%
+     - -9.0%
+     - -8.6%
+     - -8.1%
+   * - nor3_4
+     - ``flow``
+     - +5.1%
+     - +11.0%
+     - +17.5%
+     - +13.7%
+   * - nor3_4
+     - ``nrd0``
+     - -0.4%
+     - +8.1%
+     - +11.6%
+     - +9.0%
+   * - nor3_4
+     - ``nodiffr``
+     - -6.0%
+     - +4.8%
+     - +2.3%
+     - +1.7%
+   * - nor3_4
+     - ``uniform``
+     - -13.3%
+     - +16.8%
+     - +1.8%
+     - +13.3%
+   * - nor3_4
+     - ``rc``
+     - +1.1%
+     - +8.6%
+     - +12.5%
+     - +9.0%
+   * - nor3_4
+     - ``c``
+     - -10.0%
+     - -2.5%
+     - -8.7%
+     - -9.3%
+   * - maj3_1
+     - ``flow``
+     - +8.0%
+     - +1.7%
+     - +21.4%
+     - +9.9%
+   * - maj3_1
+     - ``nrd0``
+     - +1.1%
+     - -4.3%
+     - +13.4%
+     - +2.6%
+   * - maj3_1
+     - ``nodiffr``
+     - +2.8%
+     - -2.9%
+     - +11.7%
+     - +2.5%
+   * - maj3_1
+     - ``uniform``
+     - -2.3%
+     - -9.2%
+     - +1.1%
+     - +3.9%
+   * - maj3_1
+     - ``rc``
+     - -1.8%
+     - -2.6%
+     - +7.1%
+     - +4.6%
+   * - maj3_1
+     - ``c``
+     - +0.8%
+     - +2.3%
+     - +3.9%
+     - +3.7%
+   * - mux2i_2
+     - ``flow``
+     - +8.7%
+     - +10.6%
+     - +18.6%
+     - +21.2%
+   * - mux2i_2
+     - ``nrd0``
+     - +4.2%
+     - +5.6%
+     - +11.9%
+     - +12.5%
+   * - mux2i_2
+     - ``nodiffr``
+     - -11.2%
+     - -3.0%
+     - -4.5%
+     - +2.0%
+   * - mux2i_2
+     - ``uniform``
+     - -8.3%
+     - +12.6%
+     - +2.9%
+     - +18.2%
+   * - mux2i_2
+     - ``rc``
+     - +2.2%
+     - +6.6%
+     - +10.2%
+     - +13.8%
+   * - mux2i_2
+     - ``c``
+     - -17.3%
+     - -6.7%
+     - -18.0%
+     - -6.9%
+   * - fa_1
+     - ``flow``
+     - +13.4%
+     - +3.1%
+     - +28.1%
+     - +9.9%
+   * - fa_1
+     - ``nrd0``
+     - +6.4%
+     - -3.4%
+     - +20.1%
+     - +1.8%
+   * - fa_1
+     - ``nodiffr``
+     - +5.4%
+     - -1.3%
+     - +11.7%
+     - +2.1%
+   * - fa_1
+     - ``uniform``
+     - +1.8%
+     - -8.3%
+     - +6.7%
+     - +1.8%
+   * - fa_1
+     - ``rc``
+     - +2.3%
+     - -1.2%
+     - +9.6%
+     - +4.6%
+   * - fa_1
+     - ``c``
+     - +2.7%
+     - +4.4%
+     - +0.3%
+     - +6.2%
+   * - a222oi_1
+     - ``flow``
+     - +0.3%
+     - +7.9%
+     - +6.0%
+     - +11.9%
+   * - a222oi_1
+     - ``nrd0``
+     - -4.9%
+     - +1.7%
+     - -0.9%
+     - +3.9%
+   * - a222oi_1
+     - ``nodiffr``
+     - -7.7%
+     - +4.2%
+     - -3.2%
+     - +6.5%
+   * - a222oi_1
+     - ``uniform``
+     - -17.7%
+     - +10.4%
+     - -9.4%
+     - +9.2%
+   * - a222oi_1
+     - ``rc``
+     - -10.8%
+     - +3.8%
+     - -4.2%
+     - +5.2%
+   * - a222oi_1
+     - ``c``
+     - -17.4%
+     - +2.4%
+     - -14.7%
+     - +3.1%
+
+The product's netlist (``rc``) is within the 10% bound for every cell on the kit's grid. signoff's reference check on the refined tables of the written library gives 5.73, 8.54, 4.63, 9.11, 5.62 and 7.32% for the same cells (``doc/results.rst``), close to the ``rc`` row.
+
+Each arc is compared with the kit's timing group of the same output, related pin and sense. mux2i_2 (pin S) and fa_1 (the SUM arcs) are the only cells whose kit tables hold two groups for one pin pair, one for each sense. For these two the ``flow``, ``nrd0`` and ``uniform`` figures are lower than in the scratch run of commit c25bff7 that started this study (14.7, 9.8 and 12.8% for mux2i_2, and 15.2, 13.7 and 7.8% for fa_1). Matching every arc to the first group of its pin pair instead gives back exactly 14.7 and 9.8% for mux2i_2 and 15.2 and 13.7% for fa_1, so that run compared half of those arcs with tables of the other sense. The other four cells agree with it to the digit.
+
+The double count was the larger error. Zeroing ``nrd`` and ``nrs`` brings nor3_4, maj3_1 and a222oi_1 from about 10.5% to about 6%, and lowers every rise transition median by 3 to 8 points, but the rise transitions of nor3_4, maj3_1, mux2i_2 and fa_1 stay 11 to 20% slow. The layout's lengths of diffusion then speed up the rise where PMOS sit on short diffusions, most in fa_1 (rise transition from +20.1 to +9.6%) and maj3_1 (+13.4 to +7.1%), and raise every cell's fall delay median by 0.1 to 2.2 points, since short diffusions slow the NMOS. clkinv_8 is the one cell that the flow's netlist fits best (3.6%).
+
 Single devices
 --------------
 

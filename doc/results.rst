@@ -6,9 +6,10 @@ Every figure below names the run that made it. "CI run f73c173" and "CI run cf03
 Runs
 ----
 
-Two newer runs give most figures below. Both ran on the 8-core development machine, where a load of the model library takes 9 s of CPU.
+Three newer runs give most figures below. They ran on the 8-core development machine, where a load of the model library takes 7.2 s of CPU (see Cost).
 
 - The full build of 2026-12-20 is ``make -j6`` of the per-cell libraries of all six cells at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762, which only gives each worker its own run folder). The extraction study ran on the same machine at the same time, so nine or more jobs shared eight cores, and the CPU times carry that load.
+- CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, so on two cores, with an empty HOME but for pip's cache of an attempt a minute earlier. The study held the other six cores.
 - The sign-off run of 2026-12-20 is ``signoff run signoff/written.toml`` on the libraries merged from that build, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1.
 
 Fresh corner tt_025C_1v80 and its aged partner
@@ -69,7 +70,7 @@ Each arc starts on the kit's grid for its pin pair and is refined at cell centre
      - 237, 260, 315
      - 8132 s
 
-The fresh corner took 3.7 CPU hours and the aged one 5.0, 8.7 in all. A fa_1 point costs about 2.4 s of CPU on this machine, three to five times a point of the other cells.
+The fresh corner took 3.7 CPU hours and the aged one 5.0, 8.7 in all. Counting the library loads and retries, a fa_1 point cost 1.5 s of CPU at the fresh corner and 2.1 s at the aged one, against 0.45 to 0.75 s for the other cells at the fresh corner.
 
 Agreement with the kit
 ----------------------
@@ -207,7 +208,7 @@ The aged minus fresh delay over the kit's 7 x 7 grid points, in ps, from the arc
 
 The rise grows with slew and load because the weakened pull-up sets it. The fall gets faster at large slews and small loads, where the weaker PMOS fights the pull-down for less of the input ramp. In nor3_4 the lower PMOS of the stack are stressed less: the A devices get 79.74 mV (duty 0.5), B 74.55 mV (duty 0.375) and C 57.81 mV (duty 0.125).
 
-The aging check (``make check-aging``) runs Stress, Age, Characterise and Write itself for clkinv_8 on the sub-grid of slew indices 1 and 4 and load indices 2 and 5, and compares at the point of largest rise increment (CI run cf03da3):
+The aging check (``make check-aging``) runs Stress, Age, Characterise and Write itself for clkinv_8 on the sub-grid of slew indices 1 and 4 and load indices 2 and 5, and compares at the point of largest rise increment (CI run d36cbf6):
 
 .. list-table::
    :header-rows: 1
@@ -223,23 +224,23 @@ The aging check (``make check-aging``) runs Stress, Age, Characterise and Write 
      - 0.8717 V
      - 79.74 mV
      - 79.74 mV
-     - 42.11 ps
-     - 42.14 ps
-     - -0.18 ps
+     - 41.15 ps
+     - 41.17 ps
+     - -0.19 ps
    * - tt_125C_1v80_nbti_10y_sp50
      - 0.6585 V
      - 158.08 mV
      - 158.08 mV
-     - 70.96 ps
-     - 71.06 ps
-     - -0.85 ps
+     - 69.51 ps
+     - 69.61 ps
+     - -0.79 ps
    * - tt_n40C_1v80_nbti_10y_sp50
      - 1.0135 V
      - 37.31 mV
      - 37.31 mV
-     - 22.69 ps
-     - 22.69 ps
-     - -0.05 ps
+     - 22.17 ps
+     - 22.15 ps
+     - -0.07 ps
    * - ss_100C_1v60_nbti_10y_sp50
      - 0.7913 V
      - 87.27 mV
@@ -248,7 +249,7 @@ The aging check (``make check-aging``) runs Stress, Age, Characterise and Write 
      -
      -
 
-signoff plants the five faults of ``tests/faults/`` in copies of the project, and the aging check caught each one (CI run cf03da3, faults 5 of 5).
+signoff plants the five faults of ``tests/faults/`` in copies of the project, and the aging check caught each one (CI run d36cbf6, faults 5 of 5).
 
 Cost
 ----
@@ -266,6 +267,26 @@ The cost of a transient point and of a library load was measured with whole ngsp
      - 7.60 s
    * - one transient point
      - 0.12 s
+
+On the development machine of the newer runs the same measurement, with whole ngspice processes on the decks of the extraction study at the kit's 49 grid points, gave the figures below (medians of three runs after one warm-up, one run for fa_1, on 2026-12-20, with the machine otherwise idle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - library load (deck with one operating point)
+     - 7.24 s
+   * - clkinv_8 A_Y, 49 points
+     - 23.2 s
+   * - one clkinv_8 transient point
+     - 0.33 s
+   * - fa_1 A_COUT__B0_CIN1, 49 points
+     - 29.1 s
+   * - one fa_1 transient point
+     - 0.45 s
+
+A fa_1 point in one run costs only 1.4 times a clkinv_8 point, yet in the full build a fa_1 point cost two to three times as much as the others. The run folders show why: in fa_1 a ``.measure`` fails at some point of the first attempt, and the runner then runs the whole batch again with doubled stop times, for instance all 85 grid and centre points of A_COUT__B0_CIN1.
 
 CI time
 -------
@@ -308,4 +329,32 @@ Step times as ``.ci/run`` printed them in CI run f73c173, with the fresh corner 
 
 CI run cf03da3 used 16.1 minutes of CPU. The aging check in CI reads the simulations that its end-to-end test in pytest has just run, so it takes 2 s there and about 45 s alone.
 
-On 2 cores (the same script under ``taskset -c 0,1``, so ``make -j`` ran two jobs) commit 1dcb0e2 took 584 s in all: pytest 97 s, the CI sample 307 s, map 1 s, the aging check 1 s and signoff with its five faults 160 s. That is well inside the 60 minute limit.
+On 2 cores (the same script under ``taskset -c 0,1``, so ``make -j`` ran two jobs) commit 1dcb0e2 took 584 s in all: pytest 97 s, the CI sample 307 s, map 1 s, the aging check 1 s and signoff with its five faults 160 s.
+
+CI run d36cbf6, on two cores of the development machine, took 2857 s, 47.6 minutes, inside the 60 minute limit. It ended SIGNOFF PASS, with arcs 72 of 72 and faults 5 of 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - d36cbf6, 2 cores
+   * - install check
+     - 1 s
+   * - virtual environment
+     - 102 s
+   * - pytest (598 tests)
+     - 523 s
+   * - CI sample, clkinv_8 and nor3_4 at both corners
+     - 1391 s
+   * - map
+     - 3 s
+   * - aging check
+     - 12 s
+   * - open list
+     - 0 s
+   * - signoff run, with the five faults
+     - 825 s
+   * - total
+     - 2857 s
+
+The faults take 814 s of the signoff step, because each planted patch changes the aged netlists and the aging check simulates them afresh.

@@ -1,7 +1,9 @@
 """Extraction study: each netlist variant on the kit's grid, against the kit's own tables."""
+import csv
 import json
 import re
 import statistics
+from pathlib import Path
 
 from ivage import char
 from ivage import corner as corners
@@ -131,10 +133,6 @@ def summary(variant, cell, kit=None):
 
 def cell_medians(path):
     """Kit median and signed median per table of every cell in signoff's reference listing."""
-    import csv
-
-    from pathlib import Path
-
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no reference listing {path}")
@@ -206,27 +204,35 @@ def model_sd_resistance(kit, model="sky130_fd_pr__pfet_01v8_hvt", width=1.0, fin
 
 # Report
 
-VARIANT_TITLES = {
-    "flow": "flow RC of c25bff7",
-    "nrd0": "nrd=0 nrs=0 on every MOSFET",
-    "nodiffr": "diffusion and licon resistance left out of Magic's network, the model's kept",
-    "uniform": "nrd=0 nrs=0 and a uniform sa=sb=0.265 sd=0.28",
-    "rc": "resistance once, sa, sb and sd from the layout (the product's)",
-    "c": "C only, the model's S/D resistance, sa, sb and sd from the layout",
-}
+VARIANT_ORDER = ("flow", "nrd0", "nodiffr", "uniform", "rc", "c")
 
 
-def report(cells=CELLS, variants=("flow", "nrd0", "nodiffr", "uniform", "rc", "c")):
+def _list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {value}" for value in row[1:])
+    return lines
+
+
+def report(cells=CELLS, variants=VARIANT_ORDER):
+    """The study's two tables in reStructuredText: kit medians, then signed medians per table."""
     kit = Kit()
-    lines = []
-    for variant in variants:
-        for cell in cells:
-            figures = summary(variant, cell, kit)
-            signed = figures["signed_median_pct"]
-            lines.append(f"{variant} {kit.short_name(cell)} entries={figures['entries']} "
-                         f"median={figures['kit_median_pct']:.1f} "
-                         + " ".join(f"{table}={signed[table]:+.1f}" for table in TABLES)
-                         + f" cpu_s={figures['cpu_s']}")
+    figures = {(variant, cell): summary(variant, cell, kit) for variant in variants for cell in cells}
+    names = [kit.short_name(cell) for cell in cells]
+
+    medians = [[f"``{variant}``"] + [f"{figures[(variant, cell)]['kit_median_pct']:.1f}%" for cell in cells]
+               for variant in variants]
+    signed = []
+    for cell, name in zip(cells, names):
+        for variant in variants:
+            values = figures[(variant, cell)]["signed_median_pct"]
+            signed.append([name, f"``{variant}``"] + [f"{values[table]:+.1f}%" for table in TABLES])
+    cpu = sum(entry["cpu_s"] for entry in figures.values())
+
+    lines = _list_table(["Netlist"] + names, medians)
+    lines += ["", *_list_table(["Cell", "Netlist", *TABLES], signed)]
+    lines += ["", f"{sum(entry['arcs'] for entry in figures.values())} arcs, {cpu / 3600:.1f} CPU hours"]
     return lines
 
 

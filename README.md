@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nor3_4 at the fresh corner tt_025C_1v80 and the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). nor3_4 is characterised but left out of the written libraries, because its fresh tables lie 12% from the kit's (the bound is 10%). `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the fresh corner tt_025C_1v80 and the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Every cell lies within 10% of the kit's own tables, so all six are written at both corners. `make` builds them and `signoff run signoff/written.toml` signs them off, outside CI. CI builds the sample of clkinv_8 and nor3_4. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -62,7 +62,7 @@ Every named package is served under its own name.
 | `ivage/checks/` | the project's own checks |
 | `corners/` | usage profiles (`sp50.toml`, `dc.toml`) and the stress model's parameters (`nbti.toml`) |
 | `designs/` | designs for `make map`: `vote3.v` (four maj3_1), `adder4.v` (four fa_1) and two small ones |
-| `signoff/` | `ivage.toml`, the locked limits and the open list `pending` |
+| `signoff/` | `ivage.toml` (the CI sample), `written.toml` (every written cell and corner, outside CI), the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
