@@ -5,21 +5,25 @@ VENV := .venv
 IVAGE := $(VENV)/bin/python -m ivage
 LAUNCH ?=
 
+# every ivage command writes under BUILD
+BUILD ?= build
+export IVAGE_BUILD := $(BUILD)
+
 # cells and corners built so far, and the CI sample
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
 	sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
-SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
+SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__fa_1
 
 # Cells whose models miss are still characterised but left out of the written library.
 # Each has a row with its measured error in signoff/pending.
 LEFT_OUT ?=
 LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
 
-LIBS := $(CORNERS:%=build/lib/%.lib)
+LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging test clean
+.PHONY: all venv sample study map check-aging bench test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -33,18 +37,18 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build/extracted/%.spice: | $(VENV)/ready
+$(BUILD)/extracted/%.spice: | $(VENV)/ready
 	$(LAUNCH) $(IVAGE) extract $*
 
 # netlist variants of the extraction study
 STUDY_VARIANTS := flow nrd0 nodiffr uniform rc c
 define variant_rule
-build/extracted/$(1)/%.spice: | $(VENV)/ready
+$(BUILD)/extracted/$(1)/%.spice: | $(VENV)/ready
 	$$(LAUNCH) $$(IVAGE) extract $$* --parasitics $(1)
 endef
 $(foreach variant,$(filter-out rc,$(STUDY_VARIANTS)),$(eval $(call variant_rule,$(variant))))
 
-build/states/%.json build/states/%.mk &: build/extracted/%.spice
+$(BUILD)/states/%.json $(BUILD)/states/%.mk &: $(BUILD)/extracted/%.spice
 	$(LAUNCH) $(IVAGE) states $*
 
 # CORNER/CELL paths: the corner, its operating point and its profile
@@ -52,36 +56,46 @@ corner_of = $(patsubst %/,%,$(dir $(1)))
 operating_point = $(firstword $(subst _nbti_, ,$(1)))
 profile_of = $(lastword $(subst _, ,$(1)))
 
-# build/states/bias/OPERATING_POINT/CELL.json
-build/states/bias/%.json: build/extracted/$$(notdir $$*).spice build/states/$$(notdir $$*).json
+# $(BUILD)/states/bias/OPERATING_POINT/CELL.json
+$(BUILD)/states/bias/%.json: $(BUILD)/extracted/$$(notdir $$*).spice $(BUILD)/states/$$(notdir $$*).json
 	$(LAUNCH) $(IVAGE) states $(notdir $*) --corner $(call corner_of,$*)
 
-# build/stress/CORNER/CELL.csv
-build/stress/%.csv: build/states/bias/$$(call operating_point,$$(call corner_of,$$*))/$$(notdir $$*).json \
+# $(BUILD)/stress/CORNER/CELL.csv
+$(BUILD)/stress/%.csv: $(BUILD)/states/bias/$$(call operating_point,$$(call corner_of,$$*))/$$(notdir $$*).json \
 		corners/nbti.toml corners/$$(call profile_of,$$(call corner_of,$$*)).toml
 	$(LAUNCH) $(IVAGE) stress $(notdir $*) $(call corner_of,$*)
 
-# build/netlists/CORNER/CELL.spice, aged where the corner names a stress
-build/netlists/%.spice: build/extracted/$$(notdir $$*).spice $$(if $$(findstring _nbti_,$$*),build/stress/$$*.csv)
+# $(BUILD)/netlists/CORNER/CELL.spice, aged where the corner names a stress
+$(BUILD)/netlists/%.spice: $(BUILD)/extracted/$$(notdir $$*).spice $$(if $$(findstring _nbti_,$$*),$(BUILD)/stress/$$*.csv)
 	$(LAUNCH) $(IVAGE) age $(notdir $*) $(call corner_of,$*)
 
-build/lib/%.lib: $$(foreach cell,$$(CELLS),build/cells/$$*/$$(cell).lib)
+$(BUILD)/lib/%.lib: $$(foreach cell,$$(CELLS),$(BUILD)/cells/$$*/$$(cell).lib)
 	$(LAUNCH) $(IVAGE) merge $* $(LIB_CELLS)
 
 # per-arc targets, written by the States stage
-include $(CELLS:%=build/states/%.mk)
+# Goals that build no arc skip them, because make would otherwise extract every cell and run
+# States before it starts (the planted faults run check-aging in fresh copies five times).
+NO_ARC_GOALS := bench check-aging venv test clean
+ifneq ($(MAKECMDGOALS),)
+ifeq ($(filter-out $(NO_ARC_GOALS),$(MAKECMDGOALS)),)
+SKIP_ARCS := 1
+endif
+endif
+ifndef SKIP_ARCS
+include $(CELLS:%=$(BUILD)/states/%.mk)
+endif
 
 sample: $(LIBS)
 
-# build/study/VARIANT/CELL/ARC.json, each arc on the kit grid
+# $(BUILD)/study/VARIANT/CELL/ARC.json, each arc on the kit grid
 path_word = $(word $(1),$(subst /, ,$(2)))
-variant_netlist = build/extracted/$(if $(filter rc,$(1)),,$(1)/)$(2).spice
-build/study/%.json: $$(call variant_netlist,$$(call path_word,1,$$*),$$(call path_word,2,$$*)) \
-		build/states/$$(call path_word,2,$$*).json
+variant_netlist = $(BUILD)/extracted/$(if $(filter rc,$(1)),,$(1)/)$(2).spice
+$(BUILD)/study/%.json: $$(call variant_netlist,$$(call path_word,1,$$*),$$(call path_word,2,$$*)) \
+		$(BUILD)/states/$$(call path_word,2,$$*).json
 	$(LAUNCH) $(IVAGE) study $(call path_word,2,$*) $(call path_word,1,$*) $(call path_word,3,$*)
 
 STUDY_ARCS = $(foreach variant,$(STUDY_VARIANTS),$(foreach cell,$(CELLS),\
-	$(foreach arc,$(ARCS_$(cell)),build/study/$(variant)/$(cell)/$(arc).json)))
+	$(foreach arc,$(ARCS_$(cell)),$(BUILD)/study/$(variant)/$(cell)/$(arc).json)))
 
 study: $$(STUDY_ARCS)
 	$(IVAGE) study --devices
@@ -93,10 +107,15 @@ map: $(LIBS)
 check-aging: | $(VENV)/ready
 	$(IVAGE) check aging
 
-# the CI sample is rebuilt from extraction on; simulation results stay cached under build/cache
+# one fresh corner of all CELLS from an empty cache, with its CPU and points per arc
+BENCH_CORNER ?= ss_100C_1v60
+bench: | $(VENV)/ready
+	$(IVAGE) bench $(BENCH_CORNER) --build build/bench --jobs $(JOBS)
+
+# the CI sample is rebuilt from extraction on; simulation results stay cached under $(BUILD)/cache
 test: $(VENV)/ready
 	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
-	rm -rf build/extracted build/states build/stress build/vth0 build/netlists build/arcs build/cells build/lib build/map
+	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)"
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
@@ -104,4 +123,4 @@ test: $(VENV)/ready
 	.ci/step signoff signoff run signoff/ivage.toml
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

@@ -117,7 +117,7 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
      - Refinement that splits both axes at every missed centre gives 275 to 751 points per arc.
      - medium
      - Refinement by axis from edge midpoints.
-     - not built yet: ``char:refine_by_axis``
+     - ``tests/test_refine.py`` (``test_slew_curvature_adds_rows_only``, ``test_load_curvature_adds_columns_only``, ``test_pure_twist_adds_one_slew_and_one_load``); points per arc and table shapes before and after in ``doc/results.rst`` (full build and benchmark of 2026-12-20)
    * - E4
      - Stress at 1.60 V and 1.95 V took gate voltages from a States run at 1.80 V.
      - high
@@ -127,12 +127,12 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
      - The model library load takes 9 s of CPU on a slow machine and an arc pays it every round, so a corner misses its CPU goal.
      - high
      - One ngspice session per arc for all its rounds, and a corner goal of 50 CPU minutes.
-     - not built yet: ``bench:corner``
+     - ``tests/test_char.py::test_one_session_serves_every_round``; ``tests/test_spice.py`` (session, cache per point, against a batch run); ``make bench`` at ss_100C_1v60 against the tt_025C_1v80 build before, and the load measured on the development machine, in ``doc/results.rst``. The corner goal itself is still missed (``bench:corner``).
    * - E6
      - With refinement by axis, one level of splitting took two sessions, so three rounds confirmed only one level.
      - medium
      - One round is one level: new rows, their centres and their edge midpoints run together.
-     - not built yet: ``char:refine_by_axis``
+     - ``tests/test_refine.py::test_steep_surface_needs_two_levels`` and ``test_kink_ends_as_a_miss_after_three_rounds``
    * - E7
      - fa_1 and maj3_1 have L-shaped diffusions, so a gate's ``sb`` differs across its width (fa_1's output PMOS: 0.26 um over 58% and 2.465 um over 42%).
      - medium

@@ -6,16 +6,21 @@ Every figure below names the run that made it. "CI run f73c173" and "CI run cf03
 Runs
 ----
 
-Three newer runs give most figures below. They ran on the 8-core development machine, where a load of the model library takes 7.2 s of CPU (see Cost).
+The runs below ran on the 8-core development machine. Where several ran at once, each set of jobs was held to its own cores with ``taskset``, and the CPU times carry the load of the others.
 
-- The full build of 2026-12-20 is ``make -j6`` of the per-cell libraries of all six cells at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762, which only gives each worker its own run folder). The extraction study ran on the same machine at the same time, so nine or more jobs shared eight cores, and the CPU times carry that load.
-- CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, so on two cores, with an empty HOME but for pip's cache of an attempt a minute earlier. The study held the other six cores.
-- The sign-off run of 2026-12-20 is ``signoff run signoff/written.toml`` on the libraries merged from that build, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1.
+- The build before is ``make -k -j7`` of the per-cell libraries of all six cells at tt_025C_1v80 from commit d890685 (the extraction issue's code, one ngspice batch per round and retry), from an empty cache, on 2026-12-20. It gave the same points per arc as the extraction issue's build, and 202 CPU minutes where that build took 3.7 CPU hours.
+- The build after is ``make -k -j3`` of all six cells at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50 from commit 555cef8, from an empty cache, under ``taskset -c 0-5`` beside the benchmark.
+- The options study is ``ivage options CELL`` for the six cells at once, from the working tree of commit 555cef8 (the study's own code and candidates as committed there).
+- The benchmark of 2026-12-20 is ``ivage bench ss_100C_1v60 --jobs 3`` from commit 555cef8 under ``taskset -c 0-5``.
+- The sign-off run of the build after is ``signoff run signoff/written.toml`` on the libraries merged from it, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1, with a kit median of 6.62%.
+- CI_RUN_AFTER
+
+Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
 Fresh corner tt_025C_1v80 and its aged partner
 ----------------------------------------------
 
-Each arc starts on the kit's grid for its pin pair and is refined at cell centres until bilinear interpolation agrees with ngspice within 2% or 1 ps, in at most three rounds. Every arc of the six cells passed at both corners (full build of 2026-12-20). The CPU time is the sum of ``cpu_s`` over the cell's arc files, the ngspice runs included.
+Each arc starts on the kit's grid for its pin pair and is refined by axis until bilinear interpolation agrees with ngspice within 2% or 1 ps at every cell centre, in at most three rounds. Every arc of the six cells passed at both corners (build after). The CPU time is the sum of ``cpu_s`` over the cell's arc files, the ngspice sessions included.
 
 .. list-table::
    :header-rows: 1
@@ -29,53 +34,53 @@ Each arc starts on the kit's grid for its pin pair and is refined at cell centre
      - CPU, aged
    * - clkinv_8
      - 1
-     - 615
-     - 17 x 17
-     - 364 s
-     - 751
-     - 483 s
+     - 555
+     - 16 x 16
+     - 204 s
+     - 580
+     - 241 s
    * - nor3_4
      - 3
-     - 275, 415, 628
-     - 11 x 13 to 13 x 22
-     - 935 s
-     - 275, 477, 628
-     - 1099 s
+     - 337, 359, 403
+     - 13 x 14 to 15 x 10
+     - 426 s
+     - 288, 381, 456
+     - 428 s
    * - maj3_1
      - 6
-     - 199, 199, 199
-     - 9 x 11
-     - 777 s
-     - 180, 193, 199
-     - 766 s
+     - 133, 141, 150
+     - 9 x 7 to 9 x 8
+     - 195 s
+     - 112, 132, 150
+     - see below
    * - mux2i_2
      - 6
-     - 85, 237, 275
-     - 7 x 7 to 11 x 13
-     - 689 s
-     - 123, 243, 275
-     - 859 s
+     - 85, 259, 338
+     - 7 x 7 to 15 x 10
+     - 351 s
+     - 106, 258, 338
+     - see below
    * - fa_1
      - 18
-     - 85, 165, 299
-     - 7 x 7 to 9 x 15
-     - 4459 s
-     - 85, 178, 330
-     - 6604 s
+     - 85, 116, 150
+     - 7 x 7 to 9 x 8
+     - 1226 s
+     - 85, 117, 172
+     - 1277 s
    * - a222oi_1
      - 54
-     - 237, 259, 275
-     - 9 x 13 to 11 x 13
-     - 6256 s
-     - 237, 260, 315
-     - 8132 s
+     - 139, 215, 315
+     - 9 x 7 to 14 x 10
+     - 1927 s
+     - 139, 227, 337
+     - see below
 
-The fresh corner took 3.7 CPU hours and the aged one 5.0, 8.7 in all. Counting the library loads and retries, a fa_1 point cost 1.5 s of CPU at the fresh corner and 2.1 s at the aged one, against 0.45 to 0.75 s for the other cells at the fresh corner.
+The fresh corner took 72 CPU minutes. At the aged corner a second ``make`` was started on a222oi_1, mux2i_2 and maj3_1 beside the first, so 44 a222oi_1 arcs, 6 of mux2i_2 and 4 of maj3_1 ran twice, and the later run read some or all of its points from the other's cache. Their CPU sums undercount, so the aged corner's CPU is given only for the other three cells.
 
 Agreement with the kit
 ----------------------
 
-signoff's reference check takes the median of the relative error of every delay and slew entry against the kit's own tt_025C_1v80 tables, at our table points. The bound is 10%. ``ivage study --reference`` takes the same medians per cell from signoff's listing (``models/reference.tt_025C_1v80.csv``). Over all rows it gives 7.01%, signoff's own figure, and every cell is within the bound, so all six are written at both corners (sign-off run of 2026-12-20).
+signoff's reference check takes the median of the relative error of every delay and slew entry against the kit's own tt_025C_1v80 tables, at our table points. The bound is 10%. ``ivage study --reference`` takes the same medians per cell from signoff's listing (``models/reference.tt_025C_1v80.csv``). Over all rows signoff gives 6.62%, and every cell is within the bound, so all six are written at both corners (sign-off run of the build after, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -88,61 +93,63 @@ signoff's reference check takes the median of the relative error of every delay 
      - rise_transition
      - fall_transition
    * - clkinv_8
-     - 1156
-     - 5.73%
-     - +2.4%
-     - +2.0%
-     - +2.1%
-     - +3.6%
+     - 1024
+     - 5.41%
+     - +1.3%
+     - +1.2%
+     - +0.9%
+     - +1.6%
    * - nor3_4
-     - 2388
-     - 8.54%
-     - +2.1%
-     - +14.0%
-     - +11.4%
-     - +9.9%
+     - 1944
+     - 6.50%
+     - +1.3%
+     - +13.5%
+     - +7.3%
+     - +7.4%
    * - maj3_1
-     - 2376
-     - 4.63%
-     - -1.7%
-     - -2.7%
-     - +7.2%
-     - +4.2%
+     - 1620
+     - 4.49%
+     - -1.5%
+     - -2.2%
+     - +7.0%
+     - +4.0%
    * - mux2i_2
-     - 2952
-     - 9.11%
-     - +2.1%
-     - +7.7%
-     - +9.9%
-     - +13.1%
+     - 2860
+     - 8.03%
+     - +2.0%
+     - +7.9%
+     - +7.9%
+     - +12.1%
    * - fa_1
-     - 5976
-     - 5.62%
-     - +2.5%
+     - 4232
+     - 5.19%
+     - +2.7%
      - -1.3%
      - +9.5%
      - +4.5%
    * - a222oi_1
-     - 28496
-     - 7.32%
-     - -10.0%
-     - +4.3%
-     - -4.1%
-     - +4.8%
+     - 20916
+     - 7.00%
+     - -9.5%
+     - +4.6%
+     - -4.4%
+     - +3.8%
    * - all six
-     - 43344
-     - 7.01%
+     - 32596
+     - 6.62%
      -
      -
      -
      -
+
+The entries are our table points, so their number follows refinement. In the extraction issue's build, with both axes split and the older deck options, the medians were 5.73, 8.54, 4.63, 9.11, 5.62 and 7.32% in the order above, 7.01% over all.
 
 The table columns are signed medians of (ours - kit) / kit. Before the extraction was changed (commit c25bff7), nor3_4 missed at 11.99% and was left out, and the other four cells were not built. ``doc/extraction.rst`` compares the netlist variants cell by cell.
 
 Aged corner tt_025C_1v80_nbti_10y_sp50
 --------------------------------------
 
-Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. ``doc/stress_model.rst`` states the model. Every PMOS of clkinv_8 sees Vgs = -1.80 V when A is low and 0 V when it is high, so each of the 12 gets the same shift (full build of 2026-12-20, ``build/stress/tt_025C_1v80_nbti_10y_sp50/sky130_fd_sc_hd__clkinv_8.csv``):
+Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. ``doc/stress_model.rst`` states the model. Every PMOS of clkinv_8 sees Vgs = -1.80 V when A is low and 0 V when it is high, so each of the 12 gets the same shift (full build of the extraction issue, ``build/stress/tt_025C_1v80_nbti_10y_sp50/sky130_fd_sc_hd__clkinv_8.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +165,7 @@ Ten years of NBTI stress at 25 C and 1.80 V, every input high half of the time. 
      - 1
      - 79.74 mV
 
-The aged minus fresh delay over the kit's 7 x 7 grid points, in ps, from the arc tables of the full build of 2026-12-20.
+The aged minus fresh delay over the kit's 7 x 7 grid points, in ps, from the arc tables of the full build of the extraction issue.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +295,293 @@ On the development machine of the newer runs the same measurement, with whole ng
 
 A fa_1 point in one run costs only 1.4 times a clkinv_8 point, yet in the full build a fa_1 point cost two to three times as much as the others. The run folders show why: in fa_1 a ``.measure`` fails at some point of the first attempt, and the runner then runs the whole batch again with doubled stop times, for instance all 85 grid and centre points of A_COUT__B0_CIN1.
 
+Refinement by axis
+------------------
+
+After the grid and its cell centres, a centre that misses runs the four midpoints of its cell's edges in the same session. A slew row is added where a midpoint along the slew axis misses, a load column where one along the load axis misses, and both where only the centre does. One round adds one level and runs its new rows, columns and centres together. The table gives points per arc at tt_025C_1v80 before (build before, both axes split at every missed centre) and after (build after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Points per arc before (least, mean, most)
+     - Tables before
+     - Points per arc after (least, mean, most)
+     - Tables after
+   * - clkinv_8
+     - 1
+     - 615
+     - 17 x 17
+     - 555
+     - 16 x 16
+   * - nor3_4
+     - 3
+     - 275, 415, 628
+     - 11 x 13 to 13 x 22
+     - 337, 359, 403
+     - 13 x 14 to 15 x 10
+   * - maj3_1
+     - 6
+     - 199, 199, 199
+     - 9 x 11
+     - 133, 141, 150
+     - 9 x 7 to 9 x 8
+   * - mux2i_2
+     - 6
+     - 85, 237, 275
+     - 7 x 7 to 11 x 13
+     - 85, 259, 338
+     - 7 x 7 to 15 x 10
+   * - fa_1
+     - 18
+     - 85, 165, 299
+     - 7 x 7 to 9 x 15
+     - 85, 116, 150
+     - 7 x 7 to 9 x 8
+   * - a222oi_1
+     - 54
+     - 237, 259, 275
+     - 9 x 13 to 11 x 13
+     - 139, 215, 315
+     - 9 x 7 to 14 x 10
+   * - all 88 arcs, mean
+     -
+     - 243.5
+     -
+     - 201.6
+     -
+
+The mean fell by a sixth, and the plan's goal of at most 150 points per arc is still missed (``bench:corner``). Most tables now grow along the slew axis and lose load columns, as the plan expected. clkinv_8 and the large tables of mux2i_2 and a222oi_1 still need three rounds of slew rows, because delay bends at the smallest slews at every load. The table below lists every arc (``doc/points_tt_025C_1v80.csv``, written by ``ivage bench tt_025C_1v80 --compare`` from the two builds).
+
+.. csv-table:: Points and table shape of every arc at tt_025C_1v80, before and after
+   :file: points_tt_025C_1v80.csv
+   :header-rows: 2
+
+One session per arc
+-------------------
+
+Each arc now runs one ``ngspice -p`` session fed through a pipe. The session loads the model library once and then runs one block of commands per point, so refinement rounds and retries reuse the loaded circuit. Every block is cached under the hash of the circuit, the files that it reads and the block's own text, so a cached arc never starts ngspice. A point whose measure fails or whose output does not settle runs again alone with a doubled window, where the old runner ran the whole batch again. The figures below come from the arc files of the build after at tt_025C_1v80 (``load_cpu_s``, ``session_cpu_s``, ``blocks`` and ``retried``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Library load, mean per arc
+     - CPU per point
+     - Points that needed a longer window
+     - CPU per point before (arc CPU over points, loads included)
+   * - clkinv_8
+     - 6.30 s
+     - 0.36 s
+     - 0.0%
+     - 0.44 s
+   * - nor3_4
+     - 6.82 s
+     - 0.36 s
+     - 2.7%
+     - 0.70 s
+   * - maj3_1
+     - 6.53 s
+     - 0.17 s
+     - 4.8%
+     - 0.61 s
+   * - mux2i_2
+     - 5.62 s
+     - 0.20 s
+     - 2.5%
+     - 0.50 s
+   * - fa_1
+     - 6.30 s
+     - 0.48 s
+     - 11.1%
+     - 1.62 s
+   * - a222oi_1
+     - 6.50 s
+     - 0.12 s
+     - 9.2%
+     - 0.34 s
+
+CPU per point is the session's CPU less its load, over the points it ran (retries counted as points). Over the corner 8.0% of the points needed a longer window at tt_025C_1v80 and 27.3% at ss_100C_1v60 (benchmark), where the slower cells outgrow the first window more often. The last column is the build before, where a fa_1 point cost two to five times as much as a point of the other cells. The cause was the old runner: a single failed ``.measure`` in fa_1 ran the whole batch again with doubled stop times, for instance all 85 grid and centre points of A_COUT__B0_CIN1. With a retry per point, a fa_1 point costs 1.3 times a clkinv_8 point, close to the ratio of their sizes (28 devices against 20).
+
+Transient options
+-----------------
+
+The decks take their transient options from one place, ``TRANSIENT`` in ``ivage/char.py``, which the capacitance decks share. The options study runs, for each cell, the first arc of its States file on the smallest, middle and largest slew and load of the kit's grid (3 x 3 points), once with a tight reference (``method=gear reltol=1e-6 abstol=1e-15 vntol=1e-7 trtol=1``, largest step 1 ps and a hundredth of the ramp) and once with each candidate, each without the cache. The margin is a tenth of signoff's bound, 0.5% or 0.2 ps whichever is larger, and the study keeps the cheapest candidate, by the sum of CPU per point over the six cells, whose delays and slews all stay within it. "ngspice's step" leaves the largest step at ngspice's own bound, a fiftieth of the run, and "our step" holds it to 20 ps and a tenth of the input ramp, as the deck of the extraction issue did.
+
+Each entry gives the worst error as a share of the margin, then the same in ps and in percent, and the CPU per point (options study, six processes at once, so the CPU figures carry that load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - clkinv_8
+     - nor3_4
+     - maj3_1
+     - mux2i_2
+     - fa_1
+     - a222oi_1
+   * - defaults (``no options``, ngspice's step)
+     - 246.19 (191.97 ps, 123.10%), 0.10 s
+     - 231.08 (207.18 ps, 115.54%), 0.09 s
+     - 567.64 (148.97 ps, 283.82%), 0.05 s
+     - 159.21 (163.69 ps, 79.60%), 0.06 s
+     - 541.61 (151.94 ps, 270.80%), 0.16 s
+     - 83.20 (119.87 ps, 41.60%), 0.04 s
+   * - gear (``method=gear``, ngspice's step)
+     - 365.84 (76.15 ps, 182.92%), 0.12 s
+     - 218.98 (196.33 ps, 109.49%), 0.09 s
+     - 550.64 (144.51 ps, 275.32%), 0.05 s
+     - 179.24 (184.28 ps, 89.62%), 0.06 s
+     - 655.90 (221.15 ps, 327.95%), 0.10 s
+     - 111.17 (160.16 ps, 55.59%), 0.04 s
+   * - gear, reltol 1e-4 (``method=gear reltol=1e-4``, ngspice's step)
+     - 42.65 (8.88 ps, 21.32%), 0.09 s
+     - 46.86 (23.29 ps, 23.43%), 0.18 s
+     - 153.92 (49.78 ps, 76.96%), 0.08 s
+     - 37.09 (38.13 ps, 18.55%), 0.09 s
+     - 83.73 (23.49 ps, 41.86%), 0.12 s
+     - 52.09 (75.04 ps, 26.04%), 0.05 s
+   * - gear, reltol 1e-4, trtol 1 (``method=gear reltol=1e-4 trtol=1``, ngspice's step)
+     - 5.00 (3.90 ps, 2.50%), 0.14 s
+     - 8.06 (4.00 ps, 4.03%), 0.14 s
+     - 11.84 (3.11 ps, 5.92%), 0.07 s
+     - 7.40 (1.86 ps, 3.70%), 0.09 s
+     - 13.92 (3.87 ps, 6.96%), 0.22 s
+     - 8.68 (10.48 ps, 4.34%), 0.06 s
+   * - trap, reltol 1e-4, trtol 1 (``reltol=1e-4 trtol=1``, ngspice's step)
+     - 6.06 (4.54 ps, 3.03%), 0.15 s
+     - 14.31 (2.87 ps, 7.16%), 0.12 s
+     - 13.24 (3.29 ps, 6.62%), 0.06 s
+     - 9.82 (10.10 ps, 4.91%), 0.08 s
+     - 17.94 (4.98 ps, 8.97%), 0.19 s
+     - 16.07 (19.39 ps, 8.03%), 0.05 s
+   * - gear, reltol 1e-4, trtol 0.15 (``method=gear reltol=1e-4 trtol=0.15``, ngspice's step)
+     - 1.29 (1.01 ps, 0.64%), 0.16 s
+     - 2.59 (2.33 ps, 1.30%), 0.24 s
+     - 2.82 (0.74 ps, 1.41%), 0.12 s
+     - 1.68 (1.73 ps, 0.84%), 0.11 s
+     - 3.38 (0.95 ps, 1.69%), 0.29 s
+     - 1.90 (2.30 ps, 0.95%), 0.07 s
+   * - gear, reltol 1e-5 (``method=gear reltol=1e-5``, ngspice's step)
+     - 5.49 (1.10 ps, 3.47%), 0.13 s
+     - 6.29 (1.26 ps, 3.15%), 0.19 s
+     - 10.91 (2.86 ps, 5.46%), 0.08 s
+     - 4.55 (1.14 ps, 2.28%), 0.13 s
+     - 9.77 (2.74 ps, 4.88%), 0.30 s
+     - 6.18 (7.45 ps, 3.09%), 0.08 s
+   * - gear, reltol 1e-5, trtol 1 (``method=gear reltol=1e-5 trtol=1``, ngspice's step)
+     - 1.44 (0.29 ps, 0.91%), 0.26 s
+     - 1.70 (0.84 ps, 0.85%), 0.25 s
+     - 2.61 (0.68 ps, 1.30%), 0.10 s
+     - 1.32 (0.33 ps, 0.66%), 0.14 s
+     - 2.78 (0.78 ps, 1.39%), 0.27 s
+     - 1.48 (2.13 ps, 0.74%), 0.08 s
+   * - gear, reltol 1e-5, trtol 0.15 (``method=gear reltol=1e-5 trtol=0.15``, ngspice's step)
+     - 0.39 (0.31 ps, 0.20%), 0.27 s
+     - 0.54 (0.48 ps, 0.27%), 0.36 s
+     - 0.64 (0.21 ps, 0.32%), 0.15 s
+     - 0.46 (0.47 ps, 0.23%), 0.19 s
+     - 0.73 (0.20 ps, 0.36%), 0.46 s
+     - 0.58 (0.70 ps, 0.29%), 0.11 s
+   * - gear, reltol 1e-5, trtol 0.05 (``method=gear reltol=1e-5 trtol=0.05``, ngspice's step)
+     - 0.18 (0.14 ps, 0.09%), 0.36 s
+     - 0.26 (0.23 ps, 0.13%), 0.38 s
+     - 0.43 (0.11 ps, 0.21%), 0.26 s
+     - 0.18 (0.18 ps, 0.09%), 0.35 s
+     - 0.38 (0.11 ps, 0.19%), 0.56 s
+     - 0.28 (0.33 ps, 0.14%), 0.14 s
+   * - gear, reltol 1e-6, trtol 1 (``method=gear reltol=1e-6 trtol=1``, ngspice's step)
+     - 0.30 (0.24 ps, 0.15%), 0.41 s
+     - 0.40 (0.36 ps, 0.20%), 0.44 s
+     - 0.74 (0.19 ps, 0.37%), 0.17 s
+     - 0.39 (0.40 ps, 0.19%), 0.22 s
+     - 0.60 (0.17 ps, 0.30%), 0.62 s
+     - 0.46 (0.56 ps, 0.23%), 0.13 s
+   * - gear, reltol 1e-4, trtol 0.15, step 20 ps and ramp / 10 (``method=gear reltol=1e-4 trtol=0.15``, our step)
+     - 1.49 (1.16 ps, 0.75%), 0.64 s
+     - 0.94 (0.19 ps, 0.47%), 0.64 s
+     - 3.16 (0.83 ps, 1.58%), 0.40 s
+     - 1.19 (0.30 ps, 0.59%), 0.52 s
+     - 3.49 (0.98 ps, 1.74%), 0.96 s
+     - 1.34 (0.45 ps, 0.67%), 0.25 s
+   * - gear, reltol 1e-5, trtol 0.15, step 20 ps and ramp / 10 (``method=gear reltol=1e-5 trtol=0.15``, our step)
+     - 0.32 (0.25 ps, 0.16%), 0.72 s
+     - 0.50 (0.45 ps, 0.25%), 0.73 s
+     - 0.87 (0.23 ps, 0.44%), 0.37 s
+     - 0.42 (0.43 ps, 0.21%), 0.54 s
+     - 0.63 (0.18 ps, 0.32%), 0.97 s
+     - 0.41 (0.50 ps, 0.21%), 0.35 s
+   * - gear, reltol 1e-5, trtol 0.05, step 20 ps and ramp / 10 (``method=gear reltol=1e-5 trtol=0.05``, our step)
+     - 0.19 (0.15 ps, 0.10%), 0.79 s
+     - 0.24 (0.22 ps, 0.12%), 0.99 s
+     - 0.47 (0.12 ps, 0.23%), 0.38 s
+     - 0.17 (0.18 ps, 0.09%), 0.50 s
+     - 0.40 (0.11 ps, 0.20%), 1.21 s
+     - 0.21 (0.26 ps, 0.11%), 0.35 s
+
+The chosen set is ``method=gear reltol=1e-5 trtol=0.15`` with ngspice's own step bound. Its worst error is 0.73 of the margin (fa_1). The deck of the extraction issue (``reltol=1e-4 trtol=0.15`` with our step) misses the margin on five cells, by up to 3.5 times (fa_1). A first run of the study held the largest step at our bound for every candidate, and there chose ``reltol=1e-5 trtol=0.15`` as well, at two to three times the CPU per point. The step bound of a tenth of the input ramp was most of the cost, because it holds the smallest slews to steps of about a picosecond over the whole transient. A point that is run again with a doubled window also doubles ngspice's step bound. The study's points include such a retry in five of the six cells, and each stayed within the margin.
+
+Benchmark
+---------
+
+``make bench`` builds one fresh corner of all six cells, 88 arcs with their capacitance and the merged library, from an empty cache in ``build/bench``, and prints the CPU time per cell and for the whole run, and the points per arc. It is a benchmark, not a timed test. At ss_100C_1v60 (benchmark of 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Points per arc (least, mean, most)
+     - Tables
+     - Arc CPU
+     - Library loads
+     - Points that needed a longer window
+   * - clkinv_8
+     - 1
+     - 544
+     - 18 x 14
+     - 210 s
+     - 6 s
+     - 0.0%
+   * - nor3_4
+     - 3
+     - 218, 267, 293
+     - 11 x 9 to 13 x 10
+     - 334 s
+     - 20 s
+     - 10.5%
+   * - maj3_1
+     - 6
+     - 108, 112, 127
+     - 8 x 7 to 8 x 8
+     - 187 s
+     - 43 s
+     - 19.1%
+   * - mux2i_2
+     - 6
+     - 85, 220, 292
+     - 7 x 7 to 13 x 10
+     - 326 s
+     - 38 s
+     - 8.3%
+   * - fa_1
+     - 18
+     - 85, 96, 142
+     - 7 x 7 to 8 x 9
+     - 1255 s
+     - 120 s
+     - 32.8%
+   * - a222oi_1
+     - 54
+     - 129, 171, 251
+     - 8 x 8 to 12 x 9
+     - 1797 s
+     - 329 s
+     - 32.7%
+
+The whole run took 72.1 CPU minutes (68.5 in the arcs, the rest in extraction, States, capacitance and Liberty) and 1456 s of wall time on three cores, with a mean of 162.6 points per arc. Both of the plan's goals are missed: 72.1 against at most 50 CPU minutes, and 162.6 against at most 150 points per arc (``bench:corner``). The figure before is the tt_025C_1v80 build of the extraction issue, 3.7 CPU hours for the same 88 arcs, and 202 CPU minutes in the build before, so a corner now costs about a third. The library loads alone are 9.3 CPU minutes of the 72, and a222oi_1's 54 arcs are 30.
+
 CI time
 -------
 
@@ -358,3 +652,42 @@ CI run d36cbf6, on two cores of the development machine, took 2857 s, 47.6 minut
      - 2857 s
 
 The faults take 814 s of the signoff step, because each planted patch changes the aged netlists and the aging check simulates them afresh.
+
+With fa_1 in the CI sample at both corners, a trial run of commit 555cef8 (``bash .ci/run`` on a clean clone under ``taskset -c 6,7`` with an empty HOME, while the build after and the benchmark held the other six cores) took 3253 s, 54.2 minutes. Its only failure was signoff's rebuilt check, because ``libs/`` still held the extraction issue's samples. CI_FINAL_SENTENCE
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 555cef8, 2 cores, trial
+     - CI_FINAL_COLUMN
+   * - install check
+     - 0 s
+     - CI_FINAL_INSTALL
+   * - virtual environment
+     - 46 s
+     - CI_FINAL_VENV
+   * - pytest
+     - 456 s
+     - CI_FINAL_PYTEST
+   * - CI sample, clkinv_8, nor3_4 and fa_1 at both corners
+     - 2070 s
+     - CI_FINAL_SAMPLE
+   * - map
+     - 4 s
+     - CI_FINAL_MAP
+   * - aging check
+     - 8 s
+     - CI_FINAL_AGING
+   * - open list
+     - 0 s
+     - CI_FINAL_PENDING
+   * - signoff run, with the five faults
+     - 669 s
+     - CI_FINAL_SIGNOFF
+   * - total
+     - 3253 s
+     - CI_FINAL_TOTAL
+
+The faults take 641 s of the signoff step. Each copy now runs the aging check alone, without extracting the six cells first, and still simulates the patched aged netlists afresh. The plan's goal for CI on two cores, with the ring and fit tests that are not built yet, is at most 40 minutes. The trial is over it, and inside the limit of 60.
+

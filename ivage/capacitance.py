@@ -4,7 +4,7 @@ import json
 from ivage import corner as corners
 from ivage import states as cell_states
 from ivage.age import netlist_path
-from ivage.char import SETTLE_FRACTION, arc_path, connections, unit
+from ivage.char import SETTLE_FRACTION, TRANSIENT, arc_path, connections, largest_step, unit
 from ivage.errors import IvageError
 from ivage.kit import Kit, reference, write_atomic
 from ivage.spice import render_deck, run
@@ -44,12 +44,12 @@ def characterise(cell, corner_name):
     width = 3 * ramp + SETTLE_NS
     t1, t2 = 0.05, 0.05 + width
     stop = t2 + width
-    step = min(0.02, ramp / 10)
+    step = largest_step(TRANSIENT, ramp, stop)
     found = benches(kit, cell, states, grids)
     for bench in found:
         bench["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in bench["loads"]]
     deck = render_deck("capacitance.sp.j2", cell=cell, corner=corner, models=kit.models,
-                       netlist=netlist_path(cell, corner.name).resolve(), options="method=gear reltol=1e-4 trtol=0.15",
+                       netlist=netlist_path(cell, corner.name).resolve(), options=TRANSIENT["options"],
                        benches=found, t1=f"{t1 * time:.6e}", t1_end=f"{(t1 + ramp) * time:.6e}",
                        t2=f"{t2 * time:.6e}", t2_end=f"{(t2 + ramp) * time:.6e}",
                        stop=f"{stop * time:.6e}", last=f"{(stop - step) * time:.6e}", step=f"{step * time:.6e}")

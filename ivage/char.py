@@ -3,28 +3,38 @@ import json
 import resource
 
 from ivage import corner as corners
+from ivage import refine as refinement
 from ivage import states as cell_states
 from ivage.age import netlist_path
 from ivage.errors import IvageError, SimulationError
-from ivage.interp import bilinear
 from ivage.kit import Kit, build_dir, reference, write_atomic
-from ivage.spice import render_deck, run
+from ivage.refine import TABLES
+from ivage.spice import Session, render_deck
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-# refinement and retry limits
-MISS_PCT = 2.0
-MISS_NS = 0.001
-ROUNDS = 3
+# retry limits
 DOUBLINGS = 3
 SETTLE_FRACTION = 0.02
-MAX_STEP_NS = 0.02
+
+# transient options of every timing and capacitance deck, chosen by the options study
+TRANSIENT = {"options": "method=gear reltol=1e-5 trtol=0.15", "max_step_ns": None, "ramp_steps": None}
+
+MEASURES = ("delay1", "slew1", "delay2", "slew2", "settle1", "settle2")
 
 UNITS = {"1ns": 1e-9, "1ps": 1e-12, "1pf": 1e-12, "1ff": 1e-15}
 
 
 class ArcFailure(IvageError):
     pass
+
+
+def largest_step(transient, ramp, stop):
+    """The step bound of a transient; without bounds of our own it is ngspice's default of a fiftieth of the run."""
+    bounds = [stop / 50]
+    if transient.get("max_step_ns") is not None:
+        bounds.append(transient["max_step_ns"])
+    if transient.get("ramp_steps") is not None:
+        bounds.append(ramp / transient["ramp_steps"])
+    return min(bounds)
 
 
 def arc_path(corner, cell, arc):
@@ -59,17 +69,19 @@ def connections(kit, cell, arc, outputs, related_node, output_node):
 
 
 class Bench:
-    """One arc's deck settings; turns (slew, load) points into result tables."""
+    """One arc's circuit and point blocks; turns (slew, load) points into result tables."""
 
-    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None):
+    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None):
         self.kit = kit
         self.cell = cell
         self.corner = corner
         self.arc = arc
         self.header = header
         self.max_load = max_load
+        self.transient = transient or TRANSIENT
         self.time = unit(header, "time_unit")
         self.cap = unit(header, "capacitive_load_unit")
+        self.retried = 0
         vdd = corner.vdd
         lower = header["slew_lower_threshold_pct_rise"] / 100
         upper = header["slew_upper_threshold_pct_rise"] / 100
@@ -84,7 +96,7 @@ class Bench:
             "arc": arc,
             "models": kit.models,
             "netlist": (netlist or netlist_path(cell, corner.name)).resolve(),
-            "options": "method=gear reltol=1e-4 trtol=0.15",
+            "options": self.transient["options"],
             "connections": self._connections(states),
             "start": 0,
             "end": "{vdd}",
@@ -109,27 +121,34 @@ class Bench:
         ramp = slew * self.ramp_per_slew
         return scale * (3 * ramp + 0.2 + 6.0 * load / self.max_load)
 
-    def deck(self, points, scale):
-        rows = []
-        for slew, load in points:
-            ramp = slew * self.ramp_per_slew
-            width = self.window(slew, load, scale)
-            t1 = 0.05
-            t2 = t1 + width
-            stop = t2 + width
-            step = min(MAX_STEP_NS, ramp / 10)
-            rows.append({
-                "ramp": f"{ramp * self.time:.6e}",
-                "t1": f"{t1 * self.time:.6e}",
-                "t2": f"{t2 * self.time:.6e}",
-                "stop": f"{stop * self.time:.6e}",
-                "last": f"{(stop - step) * self.time:.6e}",
-                "step": f"{step * self.time:.6e}",
-                "load": f"{load * self.cap:.6e}",
-            })
-        return render_deck("arc.sp.j2", points=rows, **self.context)
+    def circuit(self):
+        return render_deck("arc.sp.j2", **self.context)
+
+    def block(self, slew, load, scale):
+        ramp = slew * self.ramp_per_slew
+        width = self.window(slew, load, scale)
+        t1 = 0.05
+        t2 = t1 + width
+        stop = t2 + width
+        step = largest_step(self.transient, ramp, stop)
+        point = {
+            "ramp": f"{ramp * self.time:.6e}",
+            "t1": f"{t1 * self.time:.6e}",
+            "t2": f"{t2 * self.time:.6e}",
+            "stop": f"{stop * self.time:.6e}",
+            "last": f"{(stop - step) * self.time:.6e}",
+            "step": f"{step * self.time:.6e}",
+            "load": f"{load * self.cap:.6e}",
+        }
+        return render_deck("arc_point.j2", point=point, **self.context)
 
     def values(self, record):
+        """Settled flag and the four table values of one point, or (False, None) where a measure failed."""
+        missing = [key for key in MEASURES if key not in record]
+        if missing:
+            raise SimulationError(f"result line lacks {', '.join(missing)}")
+        if any(record[key] is None for key in MEASURES):
+            return False, None
         vdd = self.corner.vdd
         first = self.positive
         delay1 = record["delay1"] / self.time
@@ -144,62 +163,35 @@ class Bench:
         return settled, {"cell_fall": delay1, "fall_transition": slew1,
                          "cell_rise": delay2, "rise_transition": slew2}
 
-    def simulate(self, points, tag):
-        """Values at each point; a point that fails to settle is run again with doubled times."""
+    def simulate(self, session, points):
+        """Values at each point; a point whose measure fails or that does not settle runs again with doubled times."""
         results = {}
-        pending = list(points)
-        for attempt in range(DOUBLINGS + 1):
-            if not pending:
-                break
-            scale = 2 ** attempt
-            try:
-                records = run(self.deck(pending, scale), f"{tag}-{attempt}", expect=len(pending))
-            except SimulationError as error:
-                if "measure failed" not in str(error):
-                    raise
-                last_error = str(error)
-                continue
-            retry = []
-            for point, record in zip(pending, records):
-                settled, values = self.values(record)
+        for slew, load in points:
+            for attempt in range(DOUBLINGS + 1):
+                records = session.run(self.block(slew, load, 2 ** attempt))
+                if len(records) != 1:
+                    raise SimulationError(f"point ({slew}, {load}) printed {len(records)} result lines, expected 1")
+                settled, values = self.values(records[0])
                 if settled:
-                    results[point] = values
-                else:
-                    retry.append(point)
-            last_error = f"output did not settle within {SETTLE_FRACTION:.0%} of a rail at {retry[:3]}"
-            pending = retry
-        if pending:
-            raise ArcFailure(f"{len(pending)} points failed after {DOUBLINGS} doublings of the stop time: {last_error}")
+                    break
+            else:
+                reason = "a measure failed" if values is None else \
+                    f"the output did not settle within {SETTLE_FRACTION:.0%} of a rail"
+                raise ArcFailure(f"point ({slew}, {load}) failed after {DOUBLINGS} doublings of the stop time: {reason}")
+            if attempt:
+                self.retried += 1
+            results[(slew, load)] = values
         return results
 
 
-def centres(index_1, index_2):
-    return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, i, j)
-            for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-
-
-def misses(index_1, index_2, results):
-    """Grid cells whose centre disagrees with bilinear interpolation by more than the bound."""
-    found = []
-    grids = {table: [[results[(a, b)][table] for b in index_2] for a in index_1] for table in TABLES}
-    for x1, x2, i, j in centres(index_1, index_2):
-        simulated = results[(x1, x2)]
-        for table, grid in grids.items():
-            estimate = bilinear(index_1, index_2, grid, x1, x2)
-            error = abs(estimate - simulated[table])
-            if error > max(MISS_PCT / 100 * abs(simulated[table]), MISS_NS):
-                found.append({"cell": [i, j], "table": table, "slew": x1, "load": x2,
-                              "table_value": estimate, "simulated": simulated[table], "error": error,
-                              "error_pct": 100 * error / abs(simulated[table]) if simulated[table] else None})
-    return found
-
-
-def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char"):
+def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char",
+                 transient=None, cached=True):
     """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
 
     Without `refine` only the grid points are run, for checks and studies that read the points
     alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
     its own run `folder` so that it never shares one with the product's run of the same arc.
+    `transient` replaces the deck options, for the options study.
     """
     kit = Kit()
     cell = kit.full_name(cell)
@@ -215,49 +207,33 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
     index_1 = list(grid["index_1"])
     index_2 = list(grid["index_2"])
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1], netlist)
+    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1], netlist, transient)
     if subgrid:
         index_1 = [index_1[i] for i in subgrid[0]]
         index_2 = [index_2[j] for j in subgrid[1]]
-    tag = f"{folder}/{corner.name}/{cell}/{arc_name}"
 
-    # grid and cell centres
-    wanted = [(a, b) for a in index_1 for b in index_2]
-    if refine:
-        wanted += [(x1, x2) for x1, x2, _, _ in centres(index_1, index_2)]
-    results = bench.simulate(wanted, f"{tag}/grid")
-    rounds = 0
-    found = misses(index_1, index_2, results) if refine else []
+    with Session(bench.circuit(), f"{folder}/{corner.name}/{cell}/{arc_name}", cached=cached) as session:
+        if refine:
+            result = refinement.refine(index_1, index_2, lambda points: bench.simulate(session, points))
+        else:
+            values = bench.simulate(session, [(a, b) for a in index_1 for b in index_2])
+            tables = {table: [[values[(a, b)][table] for b in index_2] for a in index_1] for table in TABLES}
+            result = {"index_1": index_1, "index_2": index_2, "tables": tables, "rounds": 0,
+                      "points": len(values), "status": "pass", "misses": 0, "worst_miss": None}
+        load_cpu = session.load_cpu
+        session_cpu = session.close()
+        blocks = session.blocks
 
-    # refinement rounds on the new points only
-    while found and rounds < ROUNDS:
-        rounds += 1
-        for miss in found:
-            i, j = miss["cell"]
-            index_1.append((index_1[i] + index_1[i + 1]) / 2)
-            index_2.append((index_2[j] + index_2[j + 1]) / 2)
-        index_1 = sorted(set(index_1))
-        index_2 = sorted(set(index_2))
-        wanted = [(a, b) for a in index_1 for b in index_2] + [(x1, x2) for x1, x2, _, _ in centres(index_1, index_2)]
-        new = [point for point in dict.fromkeys(wanted) if point not in results]
-        results.update(bench.simulate(new, f"{tag}/round{rounds}"))
-        found = misses(index_1, index_2, results)
-
-    tables = {table: [[results[(a, b)][table] for b in index_2] for a in index_1] for table in TABLES}
-    worst = max(found, key=lambda miss: miss["error"]) if found else None
     return {
         "cell": cell,
         "corner": corner.name,
         "arc": arc,
-        "index_1": index_1,
-        "index_2": index_2,
-        "tables": tables,
-        "rounds": rounds,
-        "points": len(results),
-        "status": "miss" if found else "pass",
+        **result,
         "refined": refine,
-        "misses": len(found),
-        "worst_miss": worst,
+        "retried": bench.retried,
+        "blocks": blocks,
+        "load_cpu_s": round(load_cpu, 2),
+        "session_cpu_s": round(session_cpu, 2),
     }
 
 

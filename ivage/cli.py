@@ -70,6 +70,20 @@ def _parser():
     study.add_argument("--reference", metavar="CSV", help="kit median per cell from signoff's reference listing")
     study.set_defaults(module="study")
 
+    options = commands.add_parser("options", help="transient options study against a tight reference")
+    options.add_argument("cells", nargs="*")
+    options.add_argument("--report", action="store_true", help="worst error and CPU per point of every candidate")
+    options.set_defaults(module="options")
+
+    bench = commands.add_parser("bench", help="build one fresh corner from an empty cache and report its cost")
+    bench.add_argument("corner")
+    bench.add_argument("--build", default="build/bench", help="scratch build folder, which must be empty or absent")
+    bench.add_argument("--jobs", type=int, default=None, help="make jobs (default: the number of cores)")
+    bench.add_argument("--compare", nargs=2, metavar=("BEFORE", "AFTER"),
+                       help="points and table shapes per arc of two build folders, as CSV")
+    bench.add_argument("--output", help="write the comparison here instead of printing it")
+    bench.set_defaults(module="bench")
+
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=("aging",))
     check.set_defaults(module="checks.aging")

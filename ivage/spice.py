@@ -14,6 +14,9 @@ from ivage.render import render
 
 RESULT_PREFIX = "ivage:"
 
+# a failed .measure is a result; these end the analysis itself
+_FATAL = re.compile(r"aren't any circuits loaded|Simulation interrupted|[Tt]imestep too small|aborted", re.I)
+
 # Each run folder gets the kit's ngspice settings: BSIM "nf" against "W" compatibility, and
 # no model check, which halves the library load.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -120,6 +123,144 @@ def run(deck, tag, expect=None):
     if expect is not None and len(records) != expect:
         raise SimulationError(f"run {tag} printed {len(records)} result lines, expected {expect}")
     return records
+
+
+def parse_record(line, number):
+    """One result line; an empty value is a .measure that failed in an interactive session."""
+    record = {}
+    for field in line[len(RESULT_PREFIX):].split():
+        key, separator, value = field.partition("=")
+        if not separator or not key:
+            raise SimulationError(f"garbled result on session line {number}: {line.strip()}")
+        if value == "":
+            record[key] = None
+            continue
+        try:
+            record[key] = float(value)
+        except ValueError:
+            raise SimulationError(f"garbled result on session line {number}: {line.strip()}") from None
+    if not record:
+        raise SimulationError(f"empty result on session line {number}")
+    return record
+
+
+class Session:
+    """One interactive ngspice that loads a circuit once and then runs block after block.
+
+    Each block is a list of control commands for one point. Its result is cached under the
+    hash of the circuit, the files it reads and the block text, so a cached point never starts
+    ngspice, and a session only starts at the first point that is not cached.
+    """
+
+    def __init__(self, circuit, tag, cached=True):
+        self.circuit = circuit
+        self.tag = tag
+        self.cached = cached
+        self.key = deck_key(circuit)
+        self.process = None
+        self.log = None
+        self.load_cpu = 0.0
+        self.blocks = 0
+        self.line = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def start(self):
+        folder = build_dir() / "work" / self.tag / str(os.getpid())
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "circuit.sp").write_text(self.circuit)
+        self.folder = folder
+        self.log = open(folder / "session.log", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # stdbuf keeps ngspice's output line-buffered on the pipe
+        command = ["ngspice", "-p", "circuit.sp"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL", "-eL"] + command
+        self.process = subprocess.Popen(command, cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, env=environment)
+        self._send("echo ivage-ready")
+        errors = [line for _, line in self._read_until("ivage-ready") if line.lstrip().startswith("Error")]
+        if errors:
+            self.close()
+            raise SimulationError(f"ngspice could not load the circuit of {self.tag}: {'; '.join(errors[:3])}")
+        self.load_cpu = self.cpu_seconds()
+
+    def cpu_seconds(self):
+        """CPU time of the running ngspice, from /proc."""
+        if self.process is None or self.process.poll() is not None:
+            return 0.0
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def _send(self, text):
+        try:
+            self.process.stdin.write(text + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._died()
+
+    def _died(self):
+        self.process.wait()
+        self.log.flush()
+        tail = "\n".join((self.folder / "session.log").read_text(errors="replace").splitlines()[-8:])
+        raise SimulationError(f"ngspice session {self.tag} ended with exit code {self.process.returncode}:\n{tail}")
+
+    def _read_until(self, marker):
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._died()
+            self.line += 1
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                return lines
+            lines.append((self.line, line))
+
+    def run(self, block):
+        """Result records of one block of control commands."""
+        digest = hashlib.sha256((self.key + "\n" + block).encode()).hexdigest()
+        cache = build_dir() / "cache" / f"{digest}.json"
+        if self.cached and cache.is_file():
+            return json.loads(cache.read_text())["records"]
+        if self.process is None:
+            self.start()
+        self.blocks += 1
+        marker = f"ivage-end {self.blocks}"
+        self._send(block.rstrip("\n") + f"\necho {marker}")
+        lines = self._read_until(marker)
+        for number, line in lines:
+            if _FATAL.search(line):
+                raise SimulationError(f"session {self.tag} block {self.blocks}, line {number}: {line.strip()}")
+        records = [parse_record(line, number) for number, line in lines if line.startswith(RESULT_PREFIX)]
+        if not records:
+            raise SimulationError(f"session {self.tag} printed no result for block {self.blocks}")
+        write_atomic(cache, json.dumps({"tag": self.tag, "records": records}))
+        return records
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        if self.process is None:
+            return 0.0
+        used = self.cpu_seconds()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.process.wait()
+        self.process.stdout.close()
+        self.log.close()
+        self.process = None
+        return used
 
 
 def render_deck(template, **context):

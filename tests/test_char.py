@@ -5,7 +5,7 @@ import pytest
 
 from ivage import char
 from ivage import corner as corners
-from ivage.char import TABLES, ArcFailure, Bench, arc_path, centres, misses
+from ivage.char import TABLES, Bench, arc_path
 from ivage.errors import IvageError, SimulationError
 from ivage.kit import Kit, reference
 from ivage.states import states_path
@@ -46,85 +46,6 @@ def write_states(cell):
     path = states_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(STATES[cell]))
-
-
-def sample(function, index_1, index_2):
-    points = [(a, b) for a in index_1 for b in index_2] + [(x1, x2) for x1, x2, _, _ in centres(index_1, index_2)]
-    return {point: {table: function(table, *point) for table in TABLES} for point in points}
-
-
-def bilinear_surface(table, slew, load):
-    return SCALES[table] * (0.02 + 0.5 * slew + 4.0 * load + 7.0 * slew * load)
-
-
-def curved_in_slew(table, slew, load):
-    return bilinear_surface(table, slew, load) + SCALES[table] * 4.0 * max(0.0, slew - 0.05) ** 2
-
-
-def curved_in_load(table, slew, load):
-    return bilinear_surface(table, slew, load) + SCALES[table] * 4000.0 * max(0.0, 0.004 - load) ** 2
-
-
-# centres and misses
-
-def test_centres_of_a_3x3_grid():
-    found = centres(SLEWS, LOADS)
-    expected = [(0.03, 0.0025, 0, 0), (0.03, 0.012, 0, 1), (0.125, 0.0025, 1, 0), (0.125, 0.012, 1, 1)]
-    assert [(i, j) for _, _, i, j in found] == [(i, j) for _, _, i, j in expected]
-    for (x1, x2, _, _), (slew, load, _, _) in zip(found, expected):
-        assert (x1, x2) == (pytest.approx(slew), pytest.approx(load))
-
-
-def test_bilinear_surface_has_no_misses():
-    assert misses(SLEWS, LOADS, sample(bilinear_surface, SLEWS, LOADS)) == []
-
-
-@pytest.mark.parametrize("function, cells", [
-    (curved_in_slew, [[1, 0], [1, 1]]),
-    (curved_in_load, [[0, 0], [1, 0]]),
-])
-def test_curved_surface_misses_at_its_curved_cells(function, cells):
-    found = misses(SLEWS, LOADS, sample(function, SLEWS, LOADS))
-    assert sorted({tuple(miss["cell"]) for miss in found}) == [tuple(cell) for cell in cells]
-    assert sorted(miss["table"] for miss in found) == sorted(TABLES * len(cells))
-    for miss in found:
-        i, j = miss["cell"]
-        assert miss["slew"] == pytest.approx((SLEWS[i] + SLEWS[i + 1]) / 2)
-        assert miss["load"] == pytest.approx((LOADS[j] + LOADS[j + 1]) / 2)
-        assert miss["simulated"] == pytest.approx(function(miss["table"], miss["slew"], miss["load"]))
-        assert miss["error"] == pytest.approx(abs(miss["table_value"] - miss["simulated"]))
-
-
-def one_cell(centre, error, table):
-    """A single grid cell, flat at the corners, whose centre is off by `error` in one table."""
-    index_1, index_2 = [0.1, 0.3], [0.01, 0.03]
-    results = {}
-    for a in index_1:
-        for b in index_2:
-            results[(a, b)] = {name: centre - error if name == table else centre for name in TABLES}
-    results[(0.2, 0.02)] = {name: centre for name in TABLES}
-    return index_1, index_2, results
-
-
-@pytest.mark.parametrize("table", TABLES)
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("centre, error, missed", [
-    # 2% of 1 ns is 20 ps, above 1 ps
-    (1.0, 0.0198, False),
-    (1.0, 0.0202, True),
-    # 2% of 20 ps is 0.4 ps, below 1 ps
-    (0.02, 0.00099, False),
-    (0.02, 0.00101, True),
-])
-def test_miss_bounds(table, sign, centre, error, missed):
-    index_1, index_2, results = one_cell(centre, sign * error, table)
-    found = misses(index_1, index_2, results)
-    if missed:
-        assert [(miss["cell"], miss["table"]) for miss in found] == [([0, 0], table)]
-        assert found[0]["error"] == pytest.approx(error)
-        assert found[0]["error_pct"] == pytest.approx(100 * error / centre)
-    else:
-        assert found == []
 
 
 # Bench.values
@@ -175,138 +96,182 @@ def test_unequal_delay_thresholds_fail():
         bench(NOR3, output_threshold_pct_rise=40.0)
 
 
-# refinement loop with a synthetic bench
+def test_result_without_a_measure_fails():
+    with pytest.raises(SimulationError, match="lacks slew2"):
+        bench(NOR3).values({key: value for key, value in RECORD.items() if key != "slew2"} | {"settle1": 0.0, "settle2": 1.95})
 
-class Recorder:
-    """Stands in for Bench.simulate and misses; keeps the points and indices of each call."""
 
-    def __init__(self, function, fail_on_call=None):
+def test_failed_measure_is_not_settled():
+    record = dict(RECORD, settle1=0.0, settle2=1.95, slew2=None)
+    assert bench(NOR3).values(record) == (False, None)
+
+
+# one session per arc, with a synthetic circuit
+
+def bilinear_surface(table, slew, load):
+    return SCALES[table] * (0.02 + 0.5 * slew + 4.0 * load + 7.0 * slew * load)
+
+
+def curved_in_slew(table, slew, load):
+    return bilinear_surface(table, slew, load) + SCALES[table] * 4.0 * max(0.0, slew - 0.05) ** 2
+
+
+class FakeSession:
+    """Stands in for spice.Session: reads each block's ramp, load and stop time and answers from a surface.
+
+    `failures` maps a point to the number of attempts that fail, and `how` says whether the output
+    stays off the rail or a measure fails.
+    """
+
+    made = []
+
+    def __init__(self, function, failures=None, how="settle"):
         self.function = function
-        self.fail_on_call = fail_on_call
-        self.calls = []
-        self.rounds = []
+        self.failures = dict(failures or {})
+        self.how = how
+        self.seen = []
+        self.closed = False
+        self.load_cpu = 1.5
+        FakeSession.made.append(self)
 
-    def simulate(self, bench, points, tag):
-        if self.fail_on_call == len(self.calls):
-            raise ArcFailure("2 points failed after 3 doublings of the stop time: output did not settle")
-        self.calls.append(list(points))
-        return {point: {table: self.function(table, *point) for table in TABLES} for point in points}
+    @property
+    def blocks(self):
+        return len(self.seen)
 
-    def misses(self, index_1, index_2, results):
-        found = misses(index_1, index_2, results)
-        self.rounds.append((list(index_1), list(index_2), found))
-        return found
+    def __call__(self, circuit, tag, cached=True):
+        self.circuit = circuit
+        return self
 
-    def install(self, monkeypatch):
-        recorder = self
-        monkeypatch.setattr(Bench, "simulate", lambda bench, points, tag: recorder.simulate(bench, points, tag))
-        monkeypatch.setattr(char, "misses", self.misses)
+    def __enter__(self):
+        return self
 
+    def __exit__(self, *exc):
+        self.closed = True
 
-def kink(scales):
-    """Piecewise planar with a crease at 0.2 ns that refinement never reaches. The load term breaks ties."""
-    def function(table, slew, load):
-        return 0.02 + 0.3 * slew + 4.0 * load + scales[table] * (1.0 + 10.0 * load) * abs(slew - 0.2)
-    return function
+    def close(self):
+        self.closed = True
+        return 4.0
 
-
-def check_rounds(recorder):
-    seen = set()
-    for number, points in enumerate(recorder.calls):
-        assert len(points) == len(set(points)), f"call {number} repeats a point"
-        assert not seen & set(points), f"call {number} simulates a point again"
-        index_1, index_2, _ = recorder.rounds[number]
-        wanted = set(sample(lambda *_: 0.0, index_1, index_2))
-        assert set(points) == wanted - seen, f"call {number} is not exactly the new points"
-        seen |= set(points)
-        if number:
-            before_1, before_2, found = recorder.rounds[number - 1]
-            cells = {tuple(miss["cell"]) for miss in found}
-            assert set(index_1) == set(before_1) | {(before_1[i] + before_1[i + 1]) / 2 for i, _ in cells}
-            assert set(index_2) == set(before_2) | {(before_2[j] + before_2[j + 1]) / 2 for _, j in cells}
-            assert index_1 == sorted(index_1) and index_2 == sorted(index_2)
+    def run(self, block):
+        fields = dict(line.split()[1].split("=") for line in block.splitlines() if line.startswith("alterparam"))
+        stop = float(next(line.split()[2] for line in block.splitlines() if line.startswith("tran ")))
+        bench = self.bench
+        slew = float(fields["ramp"]) / bench.time / bench.ramp_per_slew
+        load = float(fields["cload"]) / bench.cap
+        point = min(self.points, key=lambda known: abs(known[0] - slew) + abs(known[1] - load))
+        self.seen.append((point, stop))
+        first = {table: self.function(table, *point) for table in TABLES}
+        record = {"delay1": first["cell_fall"] * bench.time, "slew1": first["fall_transition"] * bench.time * bench.derate,
+                  "delay2": first["cell_rise"] * bench.time, "slew2": first["rise_transition"] * bench.time * bench.derate,
+                  "settle1": 0.0, "settle2": bench.corner.vdd}
+        if self.failures.get(point, 0) > 0:
+            self.failures[point] -= 1
+            if self.how == "settle":
+                record["settle2"] = 0.5 * bench.corner.vdd
+            else:
+                record["slew1"] = None
+        return [record]
 
 
-@pytest.mark.parametrize("worst_table, scales", [
-    ("cell_rise", {"cell_rise": 2.0, "cell_fall": 1.0, "rise_transition": 0.5, "fall_transition": 0.25}),
-    ("fall_transition", {"cell_rise": 0.25, "cell_fall": 0.5, "rise_transition": 1.0, "fall_transition": 2.0}),
-])
-def test_refinement_stops_after_three_rounds_with_the_worst_miss(monkeypatch, worst_table, scales):
+@pytest.fixture
+def session(monkeypatch):
+    """Install a FakeSession; the test sets its surface and failures."""
+    def install(function, failures=None, how="settle"):
+        fake = FakeSession(function, failures, how)
+        original = Bench.simulate
+
+        def simulate(bench, session, points):
+            fake.bench = bench
+            fake.points = set(getattr(fake, "points", set())) | set(points)
+            return original(bench, session, points)
+
+        monkeypatch.setattr(char, "Session", fake)
+        monkeypatch.setattr(Bench, "simulate", simulate)
+        return fake
+    return install
+
+
+def test_one_session_serves_every_round(session):
     write_states(CLKINV)
-    recorder = Recorder(kink(scales))
-    recorder.install(monkeypatch)
+    fake = session(curved_in_slew)
     result = char.characterise("clkinv_8", CORNER, "A_Y")
-
-    grid = reference()["grids"][CLKINV]["Y/A"]
-    assert len(recorder.calls[0]) == 7 * 7 + 6 * 6
-    assert recorder.rounds[0][:2] == (grid["index_1"], grid["index_2"])
-    assert len(recorder.calls) == 4
-    assert result["rounds"] == 3
-    check_rounds(recorder)
-
-    index_1, index_2, found = recorder.rounds[-1]
-    assert found
-    assert result["status"] == "miss"
-    assert result["misses"] == len(found)
-    assert (result["index_1"], result["index_2"]) == (index_1, index_2)
-    worst = max(found, key=lambda miss: miss["error"])
-    assert result["worst_miss"] == worst
-    assert result["worst_miss"]["table"] == worst_table
-    assert result["points"] == sum(len(points) for points in recorder.calls)
+    assert len([made for made in FakeSession.made if made is fake]) == 1
+    assert fake.closed
+    assert result["status"] == "pass"
+    assert result["rounds"] >= 1
+    assert len(result["index_1"]) > 7 and len(result["index_2"]) == 7
+    assert result["blocks"] == len(fake.seen) == result["points"]
+    assert (result["load_cpu_s"], result["session_cpu_s"], result["retried"]) == (1.5, 4.0, 0)
+    assert "reset" not in fake.circuit and ".end" in fake.circuit
 
 
-def test_refinement_ends_once_the_table_fits(monkeypatch):
-    def bend(table, slew, load):
-        return 0.05 + 0.3 * slew + 4.0 * load + 0.08 * max(0.0, slew - 0.122474) ** 2
-
+@pytest.mark.parametrize("how", ["settle", "measure"])
+def test_only_the_failed_point_runs_again_with_a_doubled_window(session, how):
     write_states(CLKINV)
-    recorder = Recorder(bend)
-    recorder.install(monkeypatch)
+    grid = reference()["grids"][CLKINV]["Y/A"]
+    point = (grid["index_1"][2], grid["index_2"][3])
+    fake = session(bilinear_surface, {point: 2}, how)
     result = char.characterise("clkinv_8", CORNER, "A_Y")
     assert result["status"] == "pass"
-    assert result["rounds"] == 1
-    assert result["worst_miss"] is None
-    assert len(recorder.calls) == 2
-    check_rounds(recorder)
-    assert recorder.rounds[0][2] and not recorder.rounds[1][2]
+    assert result["retried"] == 1
+    stops = [stop for seen, stop in fake.seen if seen == point]
+    assert len(stops) == 3
+    assert stops[1] - 0.05e-9 == pytest.approx(2 * (stops[0] - 0.05e-9), rel=1e-4)
+    assert stops[2] - 0.05e-9 == pytest.approx(4 * (stops[0] - 0.05e-9), rel=1e-4)
+    assert len(fake.seen) == result["points"] + 2
 
 
-def test_pass_without_refinement_keeps_table_orientation(monkeypatch):
+@pytest.mark.parametrize("how, reason", [("settle", "did not settle"), ("measure", "a measure failed")])
+def test_main_writes_a_failed_arc(session, capsys, how, reason):
     write_states(CLKINV)
-    recorder = Recorder(bilinear_surface)
-    recorder.install(monkeypatch)
+    grid = reference()["grids"][CLKINV]["Y/A"]
+    fake = session(bilinear_surface, {(grid["index_1"][0], grid["index_2"][0]): 4}, how)
+    char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
+
+    result = json.loads(arc_path(CORNER, CLKINV, "A_Y").read_text())
+    assert result["status"] == "fail"
+    assert result["arc"]["name"] == "A_Y"
+    assert "3 doublings" in result["reason"] and reason in result["reason"]
+    assert "fail" in capsys.readouterr().out
+    assert fake.closed
+
+
+def test_three_failed_attempts_still_pass(session):
+    write_states(CLKINV)
+    grid = reference()["grids"][CLKINV]["Y/A"]
+    session(bilinear_surface, {(grid["index_1"][0], grid["index_2"][0]): 3})
+    assert char.characterise("clkinv_8", CORNER, "A_Y")["retried"] == 1
+
+
+def test_pass_without_refinement_keeps_table_orientation(session):
+    write_states(CLKINV)
+    fake = session(bilinear_surface)
     char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
 
     result = json.loads(arc_path(CORNER, CLKINV, "A_Y").read_text())
     assert result["status"] == "pass"
     assert result["rounds"] == 0
-    assert len(recorder.calls) == 1
+    assert result["points"] == 7 * 7 + 6 * 6 == len(fake.seen)
     for table in TABLES:
         for i, slew in enumerate(result["index_1"]):
             for j, load in enumerate(result["index_2"]):
                 assert result["tables"][table][i][j] == pytest.approx(bilinear_surface(table, slew, load))
 
 
-@pytest.mark.parametrize("fail_on_call", [0, 1])
-def test_main_writes_a_failed_arc(monkeypatch, capsys, fail_on_call):
+def test_grid_only_run_has_no_centres(session):
     write_states(CLKINV)
-    recorder = Recorder(kink({table: 1.0 for table in TABLES}), fail_on_call=fail_on_call)
-    recorder.install(monkeypatch)
-    char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
-
-    result = json.loads(arc_path(CORNER, CLKINV, "A_Y").read_text())
-    assert result["status"] == "fail"
-    assert result["cell"] == CLKINV
-    assert result["arc"]["name"] == "A_Y"
-    assert "3 doublings" in result["reason"]
-    assert "fail" in capsys.readouterr().out
+    fake = session(curved_in_slew)
+    result = char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0, 3, 6], [0, 6]), refine=False)
+    assert result["points"] == 6 == len(fake.seen)
+    assert (len(result["index_1"]), len(result["index_2"])) == (3, 2)
 
 
 def test_main_passes_on_other_simulation_errors(monkeypatch):
-    def broken(bench, points, tag):
+    def broken(bench, session, points):
         raise SimulationError("ngspice exited with status 1")
 
     write_states(CLKINV)
+    monkeypatch.setattr(char, "Session", FakeSession(bilinear_surface))
     monkeypatch.setattr(Bench, "simulate", broken)
     with pytest.raises(SimulationError, match="status 1"):
         char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
@@ -317,3 +282,15 @@ def test_unknown_arc_fails():
     write_states(CLKINV)
     with pytest.raises(IvageError, match="no arc B_Y"):
         char.characterise("clkinv_8", CORNER, "B_Y")
+
+
+@pytest.mark.parametrize("transient, ramp, stop, step", [
+    ({"max_step_ns": None, "ramp_steps": None}, 0.1, 5.0, 0.1),
+    ({"max_step_ns": 0.02, "ramp_steps": None}, 0.1, 5.0, 0.02),
+    ({"max_step_ns": 0.02, "ramp_steps": 10}, 0.1, 5.0, 0.01),
+    ({"max_step_ns": 0.02, "ramp_steps": 10}, 0.3, 5.0, 0.02),
+    ({"max_step_ns": 0.02, "ramp_steps": 10}, 0.3, 0.5, 0.01),
+    ({"max_step_ns": None, "ramp_steps": 10}, 0.3, 2.0, 0.03),
+])
+def test_largest_step_is_the_least_bound(transient, ramp, stop, step):
+    assert char.largest_step(transient, ramp, stop) == pytest.approx(step)

@@ -86,3 +86,100 @@ def test_section_line_is_not_an_include(tmp_path):
     (tmp_path / "part.spice").write_text("* part\n")
     found = spice.included_files(f'.lib "{library}" tt\n', tmp_path)
     assert found == [library.resolve(), (tmp_path / "part.spice").resolve()]
+
+
+# interactive sessions
+
+CIRCUIT = """* session test
+.include "{model}"
+.param rload=1k
+Vdd vdd 0 pwl(0 0 1p 1.8)
+R1 vdd y {{rload}}
+C1 y 0 1p
+.end
+"""
+
+BLOCK = """alterparam rload={resistance}
+reset
+tran 10p 5n
+meas tran rise when v(y)={threshold}
+echo "ivage: rise=$&rise"
+destroy all
+"""
+
+
+def circuit(tmp_path):
+    model = tmp_path / "values.spice"
+    model.write_text("* nothing but a comment\n")
+    return CIRCUIT.format(model=model)
+
+
+def test_session_runs_blocks_in_one_ngspice(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        one = session.run(BLOCK.format(resistance="1k", threshold=0.9))
+        two = session.run(BLOCK.format(resistance="2k", threshold=0.9))
+        assert session.blocks == 2
+        assert session.load_cpu >= 0.0
+    assert one[0]["rise"] == pytest.approx(0.693e-9, rel=0.02)
+    assert two[0]["rise"] == pytest.approx(2 * 0.693e-9, rel=0.02)
+    assert len(list((build / "work" / "session").rglob("session.log"))) == 1
+
+
+def test_session_cache_skips_ngspice(build, tmp_path):
+    text = circuit(tmp_path)
+    block = BLOCK.format(resistance="1k", threshold=0.9)
+    with spice.Session(text, "first") as session:
+        first = session.run(block)
+    with spice.Session(text, "second") as session:
+        assert session.run(block) == first
+        assert session.process is None and session.blocks == 0
+    with spice.Session(text, "third", cached=False) as session:
+        assert session.run(block)[0]["rise"] == pytest.approx(first[0]["rise"])
+        assert session.blocks == 1
+
+
+def test_session_failed_measure_is_none(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        records = session.run(BLOCK.format(resistance="1k", threshold=5.0))
+    assert records == [{"rise": None}]
+
+
+def test_session_failed_transient_is_an_error(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        with pytest.raises(SimulationError, match="circuits loaded"):
+            session.run("destroy all\nremcirc\n" + BLOCK.format(resistance="1k", threshold=0.9).replace("reset\n", ""))
+
+
+def test_session_block_without_result_is_an_error(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        with pytest.raises(SimulationError, match="no result"):
+            session.run("echo nothing")
+
+
+def test_session_that_ends_is_an_error(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        with pytest.raises(SimulationError, match="ended"):
+            session.run("quit")
+
+
+def test_session_with_a_broken_circuit_is_an_error(build, tmp_path):
+    with pytest.raises(SimulationError):
+        broken = circuit(tmp_path).replace(".end", "X1 vdd z nosuchcell\n.end")
+        with spice.Session(broken, "broken") as session:
+            session.run(BLOCK.format(resistance="1k", threshold=0.9))
+
+
+@pytest.mark.parametrize("line", ["ivage: rise=fast", "ivage: rise", "ivage:"])
+def test_session_garbled_record_is_an_error(line):
+    with pytest.raises(SimulationError):
+        spice.parse_record(line, 1)
+
+
+def test_session_agrees_with_a_batch_run(build, tmp_path):
+    text = circuit(tmp_path)
+    block = BLOCK.format(resistance="3k", threshold=0.6)
+    with spice.Session(text, "session") as session:
+        interactive = session.run(block)
+    batch = spice.run(text.replace(".end", ".control\n" + block + ".endc\n.end"), "batch", expect=1)
+    assert interactive == batch
+    assert batch[0]["rise"] == pytest.approx(3e3 * 1e-12 * 0.4055, rel=0.02)

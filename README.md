@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the fresh corner tt_025C_1v80 and the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Every cell lies within 10% of the kit's own tables, so all six are written at both corners. `make` builds them and `signoff run signoff/written.toml` signs them off, outside CI. CI builds the sample of clkinv_8 and nor3_4. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the fresh corner tt_025C_1v80 and the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Every cell lies within 10% of the kit's own tables, so all six are written at both corners. `make` builds them and `signoff run signoff/written.toml` signs them off, outside CI. CI builds the sample of clkinv_8, nor3_4 and fa_1. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each. Simulation results stay cached under `build/cache`, keyed by the hash of each deck, the files it includes and the ngspice version, so a second run only re-simulates what changed.
 
-Characterisation is spread over cores by make, one target per arc:
+Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. The cache still keys every point by its own deck text. Characterisation is spread over cores by make, one target per arc:
 
     make -j 8
     make -j 64 LAUNCH="srun -n1 -c1"    # on a cluster, in front of every ivage command
@@ -82,5 +82,7 @@ Every named package is served under its own name.
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
 | `ivage study CELL VARIANT [ARC]` | `build/study/VARIANT/CELL/ARC.json`, an arc of a netlist variant on the kit's grid; `make study` runs them all and prints the medians |
+| `ivage options [CELL...]` | `build/options/CELL.json`, the transient options study; `--report` prints its table and the cheapest set within the margin |
+| `ivage bench CORNER` | a whole fresh corner built from an empty cache in `build/bench`, with CPU time per cell and points per arc; `make bench` runs it at ss_100C_1v60, and `--compare BEFORE AFTER` lists points and table shapes of two builds |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
