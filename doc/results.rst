@@ -13,7 +13,7 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The options study is ``ivage options CELL`` for the six cells at once, from the working tree of commit 555cef8 (the study's own code and candidates as committed there).
 - The benchmark of 2026-12-20 is ``ivage bench ss_100C_1v60 --jobs 3`` from commit 555cef8 under ``taskset -c 0-5``.
 - The sign-off run of the build after is ``signoff run signoff/written.toml`` on the libraries merged from it, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1, with a kit median of 6.62%.
-- CI_RUN_AFTER
+- CI run 056dba1 is ``bash .ci/run`` on a clean clone of commit 056dba1 under ``taskset -c 0,1`` with an empty HOME, with the rest of the machine idle.
 
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
@@ -352,7 +352,7 @@ After the grid and its cell centres, a centre that misses runs the four midpoint
      - 201.6
      -
 
-The mean fell by a sixth, and the plan's goal of at most 150 points per arc is still missed (``bench:corner``). Most tables now grow along the slew axis and lose load columns, as the plan expected. clkinv_8 and the large tables of mux2i_2 and a222oi_1 still need three rounds of slew rows, because delay bends at the smallest slews at every load. The table below lists every arc (``doc/points_tt_025C_1v80.csv``, written by ``ivage bench tt_025C_1v80 --compare`` from the two builds).
+The mean fell by a sixth, and the plan's goal of at most 150 points per arc is still missed (``bench:corner``). Of the 88 arcs, 7 passed on the kit's grid, 21 grew slew rows only and 60 grew both rows and columns. None needed a third round (40 took one and 41 two). The plan expected most arcs to gain slew rows only, and at tt_025C_1v80 most still gain load columns as well. The table below lists every arc (``doc/points_tt_025C_1v80.csv``, written by ``ivage bench tt_025C_1v80 --compare`` from the two builds).
 
 .. csv-table:: Points and table shape of every arc at tt_025C_1v80, before and after
    :file: points_tt_025C_1v80.csv
@@ -653,41 +653,41 @@ CI run d36cbf6, on two cores of the development machine, took 2857 s, 47.6 minut
 
 The faults take 814 s of the signoff step, because each planted patch changes the aged netlists and the aging check simulates them afresh.
 
-With fa_1 in the CI sample at both corners, a trial run of commit 555cef8 (``bash .ci/run`` on a clean clone under ``taskset -c 6,7`` with an empty HOME, while the build after and the benchmark held the other six cores) took 3253 s, 54.2 minutes. Its only failure was signoff's rebuilt check, because ``libs/`` still held the extraction issue's samples. CI_FINAL_SENTENCE
+With fa_1 in the CI sample at both corners, a trial run of commit 555cef8 (``bash .ci/run`` on a clean clone under ``taskset -c 6,7`` with an empty HOME, while the build after and the benchmark held the other six cores) took 3253 s, 54.2 minutes. Its only failure was signoff's rebuilt check, because ``libs/`` still held the extraction issue's samples. CI run 056dba1, the same script on a clean clone of commit 056dba1 under ``taskset -c 0,1`` with an empty HOME and the rest of the machine idle, took 3213 s, 53.6 minutes, inside the 60 minute limit. It ended SIGNOFF PASS, with rebuilt 2 of 2, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - 555cef8, 2 cores, trial
-     - CI_FINAL_COLUMN
+     - 056dba1, 2 cores
    * - install check
      - 0 s
-     - CI_FINAL_INSTALL
+     - 1 s
    * - virtual environment
      - 46 s
-     - CI_FINAL_VENV
+     - 52 s
    * - pytest
      - 456 s
-     - CI_FINAL_PYTEST
+     - 406 s (638 tests)
    * - CI sample, clkinv_8, nor3_4 and fa_1 at both corners
      - 2070 s
-     - CI_FINAL_SAMPLE
+     - 2007 s
    * - map
      - 4 s
-     - CI_FINAL_MAP
+     - 4 s
    * - aging check
      - 8 s
-     - CI_FINAL_AGING
+     - 6 s
    * - open list
      - 0 s
-     - CI_FINAL_PENDING
+     - 0 s
    * - signoff run, with the five faults
      - 669 s
-     - CI_FINAL_SIGNOFF
+     - 737 s
    * - total
      - 3253 s
-     - CI_FINAL_TOTAL
+     - 3213 s
 
-The faults take 641 s of the signoff step. Each copy now runs the aging check alone, without extracting the six cells first, and still simulates the patched aged netlists afresh. The plan's goal for CI on two cores, with the ring and fit tests that are not built yet, is at most 40 minutes. The trial is over it, and inside the limit of 60.
+The faults take 716 s of the signoff step in CI run 056dba1 (641 s in the trial). Each copy now runs the aging check alone, without extracting the six cells first, and still simulates the patched aged netlists afresh. The plan's goal for CI on two cores, with the ring and fit tests that are not built yet, is at most 40 minutes. Both runs are over it, and inside the limit of 60.
 

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine:
     make          # builds the default corner of the cells built so far (creates .venv on first use)
     make test     # the test command
 
-`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each. Simulation results stay cached under `build/cache`, keyed by the hash of each deck, the files it includes and the ngspice version, so a second run only re-simulates what changed.
+`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each. Simulation results stay cached under `build/cache`, keyed by the hash of each deck (for an arc, of its circuit and the commands of one point), the files it includes and the ngspice version, so a second run only re-simulates what changed.
 
 Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. The cache still keys every point by its own deck text. Characterisation is spread over cores by make, one target per arc:
 
