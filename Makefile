@@ -110,7 +110,7 @@ check-aging: | $(VENV)/ready
 # one fresh corner of all CELLS from an empty cache, with its CPU and points per arc
 BENCH_CORNER ?= ss_100C_1v60
 bench: | $(VENV)/ready
-	$(IVAGE) bench $(BENCH_CORNER) --build build/bench --jobs $(JOBS)
+	$(IVAGE) bench $(BENCH_CORNER) --build $(BUILD)/bench --jobs $(JOBS)
 
 # the CI sample is rebuilt from extraction on; simulation results stay cached under $(BUILD)/cache
 test: $(VENV)/ready

@@ -79,17 +79,9 @@ def parse_results(log):
             raise SimulationError(f"measure failed, log line {number}: {line.strip()}")
         if not line.startswith(RESULT_PREFIX):
             continue
-        record = {}
-        for field in line[len(RESULT_PREFIX):].split():
-            key, separator, value = field.partition("=")
-            try:
-                record[key] = float(value)
-            except ValueError:
-                raise SimulationError(f"garbled result on log line {number}: {line.strip()}") from None
-            if not separator or not key:
-                raise SimulationError(f"garbled result on log line {number}: {line.strip()}")
-        if not record:
-            raise SimulationError(f"empty result on log line {number}")
+        record = parse_record(line, number)
+        if any(value is None for value in record.values()):
+            raise SimulationError(f"garbled result on log line {number}: {line.strip()}")
         records.append(record)
     return records
 
@@ -131,16 +123,16 @@ def parse_record(line, number):
     for field in line[len(RESULT_PREFIX):].split():
         key, separator, value = field.partition("=")
         if not separator or not key:
-            raise SimulationError(f"garbled result on session line {number}: {line.strip()}")
+            raise SimulationError(f"garbled result on line {number}: {line.strip()}")
         if value == "":
             record[key] = None
             continue
         try:
             record[key] = float(value)
         except ValueError:
-            raise SimulationError(f"garbled result on session line {number}: {line.strip()}") from None
+            raise SimulationError(f"garbled result on line {number}: {line.strip()}") from None
     if not record:
-        raise SimulationError(f"empty result on session line {number}")
+        raise SimulationError(f"empty result on line {number}")
     return record
 
 
