@@ -12,18 +12,22 @@ export IVAGE_BUILD := $(BUILD)
 # cells and corners built so far, and the CI sample
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
 	sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
-CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
 SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__fa_1
+SAMPLE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
+# the corners of the release set that are built so far, all listed in signoff/release.toml
+RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
 
-# Cells whose models miss are still characterised but left out of the written library.
-# Each has a row with its measured error in signoff/pending.
+# Cells whose models miss are still characterised but left out of the written library:
+# LEFT_OUT at every corner, LEFT_OUT_CORNER at one. Each has a row with its measured error
+# in signoff/pending.
 LEFT_OUT ?=
-LIB_CELLS = $(filter-out $(LEFT_OUT),$(CELLS))
+lib_cells = $(filter-out $(LEFT_OUT) $(LEFT_OUT_$(1)),$(CELLS))
 
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging bench test clean
+.PHONY: all venv sample study map check-aging bench release test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -70,7 +74,7 @@ $(BUILD)/netlists/%.spice: $(BUILD)/extracted/$$(notdir $$*).spice $$(if $$(find
 	$(LAUNCH) $(IVAGE) age $(notdir $*) $(call corner_of,$*)
 
 $(BUILD)/lib/%.lib: $$(foreach cell,$$(CELLS),$(BUILD)/cells/$$*/$$(cell).lib)
-	$(LAUNCH) $(IVAGE) merge $* $(LIB_CELLS)
+	$(LAUNCH) $(IVAGE) merge $* $(call lib_cells,$*)
 
 # per-arc targets, written by the States stage
 # Goals that build no arc skip them, because make would otherwise extract every cell and run
@@ -116,11 +120,18 @@ bench: | $(VENV)/ready
 test: $(VENV)/ready
 	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
 	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map
-	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)"
-	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)"
+	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
+
+# the release set built so far, signed off outside CI. signoff 1.6c stops every run of
+# release.toml with SIGNOFF ERROR while the open list holds the locked row release:signoff
+# (row tool:release_key), so written.toml, which includes release.toml unchanged, runs first.
+release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib)
+	signoff run signoff/written.toml
+	signoff run signoff/release.toml
 
 clean:
 	rm -rf $(BUILD)

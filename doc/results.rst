@@ -146,6 +146,13 @@ The entries are our table points, so their number follows refinement. In the ext
 
 The table columns are signed medians of (ours - kit) / kit. Before the extraction was changed (commit c25bff7), nor3_4 missed at 11.99% and was left out, and the other four cells were not built. ``doc/extraction.rst`` compares the netlist variants cell by cell.
 
+The kit's other fresh corners
+-----------------------------
+
+Besides tt_025C_1v80 the kit ships Liberty for tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and each of its libraries has index grids of its own. For clkinv_8 from A, the kit's tt_025C_1v80 slews run from 0.01 to 1.5 ns and its loads to 1.38 pF, while at ss_100C_1v60 the slews run to 5 ns and the loads to 2.83 pF, and at tt_100C_1v80 and ff_n40C_1v95 the slews are those of tt_025C_1v80 and the loads end at 1.29 and 1.77 pF. Earlier builds started every corner on the tt_025C_1v80 grid, the benchmark of 2026-12-20 at ss_100C_1v60 included.
+
+The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair share their points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs. Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
+
 Aged corner tt_025C_1v80_nbti_10y_sp50
 --------------------------------------
 

@@ -31,7 +31,7 @@ def characterise(cell, corner_name):
     cell = kit.full_name(cell)
     corner = corners.parse(corner_name)
     states = cell_states.load(cell)
-    data = reference(kit)
+    data = reference(kit, corner.name)
     header = data["header"]
     grids = data["grids"][cell]
     time = unit(header, "time_unit")

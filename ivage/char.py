@@ -201,7 +201,7 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
     if arc_name not in arcs:
         raise IvageError(f"{cell} has no arc {arc_name}; arcs are {', '.join(arcs)}")
     arc = arcs[arc_name]
-    kit_reference = reference(kit)
+    kit_reference = reference(kit, corner.name)
     grid = kit_reference["grids"][cell].get(f"{arc['output']}/{arc['related']}")
     if grid is None:
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")

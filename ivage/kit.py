@@ -131,16 +131,33 @@ def _floats(array):
     return [float(x) for x in array.ravel()]
 
 
-def read_reference(kit, cells):
-    """Header conventions and index grids of the kit's tt library."""
-    from liberty.parser import parse_liberty
+def kit_library(kit, corner=REFERENCE_LIB):
+    """The kit's library whose grids a corner starts on: that of the corner's operating point (an aged
+    corner takes its fresh partner's), or tt_025C_1v80 for a tt corner at 1.80 V that the kit does not
+    ship, because the kit's two tt libraries at 1.80 V share their slews and differ by under 7% in
+    their loads. Any other corner the kit does not ship has no grid."""
+    from ivage import corner as corners
 
-    path = kit.liberty(REFERENCE_LIB)
-    library = parse_liberty(path.read_text())
+    point = corners.parse(corner).fresh_partner
+    path = kit.liberty(point.name)
+    if path.is_file():
+        return path
+    if point.process == "tt" and round(point.vdd, 2) == 1.8 and kit.liberty(REFERENCE_LIB).is_file():
+        return kit.liberty(REFERENCE_LIB)
+    raise KitError(f"the kit ships no library at {point.name} ({path} is missing), "
+                   f"so it gives no index grid for corner {corner}")
+
+
+def read_header(library):
+    """Units and thresholds of a parsed kit library."""
+    def value(key):
+        found = library.get(key)
+        if found is None:
+            raise KitError(f"the kit library {str(library.args[0]).strip(chr(34))} has no {key}")
+        return found
 
     def text(key):
-        value = library[key]
-        return str(value).strip('"')
+        return str(value(key)).strip('"')
 
     header = {
         "time_unit": text("time_unit"),
@@ -148,16 +165,25 @@ def read_reference(kit, cells):
         "current_unit": text("current_unit"),
         "pulling_resistance_unit": text("pulling_resistance_unit"),
         "leakage_power_unit": text("leakage_power_unit"),
-        "capacitive_load_unit": [float(library["capacitive_load_unit"][0]),
-                                 str(library["capacitive_load_unit"][1]).strip('"')],
-        "slew_derate_from_library": float(library["slew_derate_from_library"]),
+        "capacitive_load_unit": [float(value("capacitive_load_unit")[0]),
+                                 str(value("capacitive_load_unit")[1]).strip('"')],
+        "slew_derate_from_library": float(value("slew_derate_from_library")),
     }
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall",
                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
-        header[key] = float(library[key])
+        header[key] = float(value(key))
+    return header
 
+
+def read_reference(kit, cells, corner=REFERENCE_LIB):
+    """Header conventions and index grids of the kit's library at the corner's operating point."""
+    from liberty.parser import parse_liberty
+
+    path = kit_library(kit, corner)
+    library = parse_liberty(path.read_text())
+    header = read_header(library)
     grids = {}
     for cell in cells:
         group = library.get_group("cell", kit.full_name(cell))
@@ -178,17 +204,33 @@ def read_reference(kit, cells):
     return {"source": str(path), "header": header, "grids": grids}
 
 
-def reference(kit=None):
-    """The kit's conventions and grids for all release cells, cached under build/kit."""
+def reference(kit=None, corner=REFERENCE_LIB):
+    """The kit's conventions and grids for all release cells at a corner's operating point, cached
+    under build/kit. Each kit corner has index grids of its own (ss_100C_1v60 runs its slews up to
+    5 ns), and a corner is characterised on the grid of the kit's library at its operating point."""
     kit = kit or Kit()
-    path = kit.liberty(REFERENCE_LIB)
-    cache = build_dir() / "kit" / f"{kit.name}__{REFERENCE_LIB}.json"
+    path = kit_library(kit, corner)
+    cache = build_dir() / "kit" / f"{path.stem}.json"
     stamp = path.stat().st_mtime_ns
     if cache.is_file():
         data = json.loads(cache.read_text())
         if data.get("stamp") == stamp:
             return data
-    data = read_reference(kit, CELLS)
+    data = read_reference(kit, CELLS, corner)
     data["stamp"] = stamp
     write_atomic(cache, json.dumps(data, indent=1))
     return data
+
+
+def header(kit=None, corner=REFERENCE_LIB):
+    """Units and thresholds of the kit's library at a corner's operating point, read from the
+    library's own attributes ahead of its first cell, without its tables."""
+    from liberty.parser import parse_liberty
+
+    kit = kit or Kit()
+    path = kit_library(kit, corner)
+    text = path.read_text()
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if first_cell is None:
+        raise KitError(f"{path} holds no cell")
+    return read_header(parse_liberty(text[:first_cell.start()] + "\n}\n"))

@@ -266,6 +266,17 @@ def test_grid_only_run_has_no_centres(session):
     assert (len(result["index_1"]), len(result["index_2"])) == (3, 2)
 
 
+def test_each_corner_starts_on_the_kit_grid_of_its_operating_point(session):
+    write_states(CLKINV)
+    tt = reference()["grids"][CLKINV]["Y/A"]
+    ss = reference(Kit(), "ss_100C_1v60")["grids"][CLKINV]["Y/A"]
+    assert ss["index_1"][-1] > 3 * tt["index_1"][-1] and ss["index_2"][-1] > 2 * tt["index_2"][-1]
+    session(bilinear_surface)
+    for corner, grid in (("ss_100C_1v60", ss), ("ss_100C_1v60_nbti_10y_sp50", ss), (CORNER, tt)):
+        result = char.characterise("clkinv_8", corner, "A_Y", refine=False)
+        assert (result["index_1"], result["index_2"]) == (grid["index_1"], grid["index_2"])
+
+
 def test_main_passes_on_other_simulation_errors(monkeypatch):
     def broken(bench, session, points):
         raise SimulationError("ngspice exited with status 1")

@@ -1,0 +1,108 @@
+import pytest
+
+from ivage.kit import Kit, KitError, header, kit_library, reference
+
+CLKINV = "sky130_fd_sc_hd__clkinv_8"
+
+# The kit's clkinv_8 Y from A grid at two corners, as its libraries print them.
+TT_LOADS_LAST = 1.38154
+SS_SLEWS = [0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5.0]
+SS_LOADS_LAST = 2.82517
+
+
+def test_each_kit_corner_has_its_own_grid(kit_build):
+    kit = Kit()
+    tt = reference(kit)["grids"][CLKINV]["Y/A"]
+    ss = reference(kit, "ss_100C_1v60")
+    grid = ss["grids"][CLKINV]["Y/A"]
+    assert grid["index_1"] == pytest.approx(SS_SLEWS)
+    assert grid["index_2"][-1] == pytest.approx(SS_LOADS_LAST)
+    assert tt["index_2"][-1] == pytest.approx(TT_LOADS_LAST)
+    assert ss["source"].endswith("sky130_fd_sc_hd__ss_100C_1v60.lib")
+    assert ss["header"] == reference(kit)["header"]
+
+
+@pytest.mark.parametrize("corner, library", [
+    ("tt_025C_1v80", "tt_025C_1v80"),
+    ("tt_100C_1v80", "tt_100C_1v80"),
+    ("ff_n40C_1v95_nbti_10y_sp50", "ff_n40C_1v95"),
+    ("ss_100C_1v60_nbti_10y_dc", "ss_100C_1v60"),
+    ("tt_125C_1v80", "tt_025C_1v80"),
+    ("tt_n40C_1v80_nbti_10y_sp50", "tt_025C_1v80"),
+    ("tt_150C_1v80_nbti_10y_dc", "tt_025C_1v80"),
+])
+def test_a_corner_takes_the_library_of_its_operating_point(corner, library):
+    kit = Kit()
+    assert kit_library(kit, corner) == kit.liberty(library)
+
+
+@pytest.mark.parametrize("corner", ["ss_025C_1v60", "tt_125C_1v79", "ff_100C_1v80_nbti_10y_sp50"])
+def test_a_corner_the_kit_does_not_ship_fails(kit_build, corner):
+    with pytest.raises(KitError, match="ships no library"):
+        reference(Kit(), corner)
+    with pytest.raises(KitError, match="ships no library"):
+        header(Kit(), corner)
+
+
+def test_header_is_read_ahead_of_the_first_cell(kit_build):
+    assert header(Kit(), "ff_n40C_1v95") == reference(Kit())["header"]
+
+
+HEAD = """library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit(1.0, "pf");
+    slew_derate_from_library : 1.0;
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+"""
+CELL = """    cell ("sky130_fd_sc_hd__clkinv_8") {
+        area : 1.0;
+    }
+}
+"""
+
+
+@pytest.fixture
+def own_kit(tmp_path, monkeypatch):
+    """A kit folder of the test's own, holding one library file that the test writes."""
+    folder = tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "sky130A")
+    return folder / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def test_own_header_is_read(own_kit):
+    own_kit.write_text(HEAD + CELL)
+    found = header(Kit())
+    assert found["slew_upper_threshold_pct_fall"] == 80.0
+    assert found["capacitive_load_unit"] == [1.0, "pf"]
+
+
+def test_header_without_a_cell_fails(own_kit):
+    own_kit.write_text(HEAD + "}\n")
+    with pytest.raises(KitError, match="holds no cell"):
+        header(Kit())
+
+
+def test_header_missing_a_threshold_fails(own_kit):
+    own_kit.write_text(HEAD.replace("    slew_lower_threshold_pct_fall : 20.0;\n", "") + CELL)
+    with pytest.raises(KitError, match="has no slew_lower_threshold_pct_fall"):
+        header(Kit())
+
+
+def test_missing_library_fails(own_kit):
+    with pytest.raises(KitError, match="ships no library at tt_025C_1v80"):
+        header(Kit())
+    with pytest.raises(KitError, match="ships no library at tt_125C_1v80"):
+        header(Kit(), "tt_125C_1v80")
