@@ -22,6 +22,9 @@ RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_
 # LEFT_OUT at every corner, LEFT_OUT_CORNER at one. Each has a row with its measured error
 # in signoff/pending.
 LEFT_OUT ?=
+LEFT_OUT_ss_100C_1v60 ?= sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1
+LEFT_OUT_ff_n40C_1v95 ?= sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__mux2i_2 \
+	sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
 lib_cells = $(filter-out $(LEFT_OUT) $(LEFT_OUT_$(1)),$(CELLS))
 
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
@@ -126,10 +129,14 @@ test: $(VENV)/ready
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 
-# the release set built so far, signed off outside CI. signoff 1.6c stops every run of
-# release.toml with SIGNOFF ERROR while the open list holds the locked row release:signoff
-# (row tool:release_key), so written.toml, which includes release.toml unchanged, runs first.
+# the release set built so far, signed off outside CI. A corner that writes fewer cells than
+# the rest has its own configuration, because signoff judges every listed cell at every corner.
+# signoff 1.6c stops every run of release.toml with SIGNOFF ERROR while the open list holds the
+# locked row release:signoff (row tool:release_key), so written.toml, which includes release.toml
+# and adds nothing, runs first.
 release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib)
+	signoff run signoff/release_ss_100C_1v60.toml
+	signoff run signoff/release_ff_n40C_1v95.toml
 	signoff run signoff/written.toml
 	signoff run signoff/release.toml
 

@@ -14,6 +14,10 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The benchmark of 2026-12-20 is ``ivage bench ss_100C_1v60 --jobs 3`` from commit 555cef8 under ``taskset -c 0-5``.
 - The sign-off run of the build after is ``signoff run signoff/written.toml`` on the libraries merged from it, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1, with a kit median of 6.62%.
 - CI run 056dba1 is ``bash .ci/run`` on a clean clone of commit 056dba1 under ``taskset -c 0,1`` with an empty HOME, with the rest of the machine idle.
+- The release build is ``make -k -j7`` of the five corners built so far, all six cells each, from the working tree of commit b31793e, on 2026-12-20 (section "The kit's other fresh corners").
+- The benchmark of commit b31793e is ``make bench JOBS=4`` at ss_100C_1v60 from commit b31793e, beside the release build.
+- The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build.
+- The release run is ``make release`` on the release build, on 2026-12-20 (section "Release run").
 
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
@@ -152,6 +156,215 @@ The kit's other fresh corners
 Besides tt_025C_1v80 the kit ships Liberty for tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and each of its libraries has index grids of its own. For clkinv_8 from A, the kit's tt_025C_1v80 slews run from 0.01 to 1.5 ns and its loads to 1.38 pF, while at ss_100C_1v60 the slews run to 5 ns and the loads to 2.83 pF, and at tt_100C_1v80 and ff_n40C_1v95 the slews are those of tt_025C_1v80 and the loads end at 1.29 and 1.77 pF. Earlier builds started every corner on the tt_025C_1v80 grid, the benchmark of 2026-12-20 at ss_100C_1v60 included.
 
 The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair share their points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs. Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
+
+The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1v80, its aged partner and the three corners of this section) from the working tree of commit b31793e, on 2026-12-20, beside the benchmark of commit b31793e and two signoff runs on the same eight cores, so its CPU times carry that load. Its arc folder and cache were empty but for the points of a first start on the old grid, stopped after a few minutes, which share a handful of points of seven tt_100C_1v80 arcs. Every one of the 88 arcs passed refinement at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points per arc (mean, most)
+     - Arcs after 0, 1, 2, 3 rounds
+     - Points that needed a longer window
+     - Arc CPU
+   * - tt_025C_1v80
+     - 201.6, 555
+     - 7, 40, 41, 0
+     - 8.0%
+     - 105.4 min
+   * - tt_100C_1v80
+     - 202.1, 477
+     - 7, 40, 40, 1
+     - 7.7%
+     - 93.9 min
+   * - ss_100C_1v60
+     - 320.2, 691
+     - 0, 20, 68, 0
+     - 38.0%
+     - 172.0 min
+   * - ff_n40C_1v95
+     - 295.5, 630
+     - 2, 23, 63, 0
+     - 6.5%
+     - 133.5 min
+
+tt_025C_1v80 gave the same points per arc as the build after, where it took 72 CPU minutes with fewer jobs beside it. The ss_100C_1v60 grid is the widest, and its slow points outgrow their first window most often.
+
+signoff's arcs check passed 2892 of 2892 items over all six cells at the four kit corners (characterised run, below), so every written and every left-out table agrees with signoff's own ngspice runs of the same netlists within 5% or 2 ps. The misses below are therefore between the kit's tables and the kit's models as run on our extracted netlists, not between our tables and ngspice.
+
+Agreement with the kit at the four kit corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build, on 2026-12-20. That configuration reads every cell's own library at the four kit corners, so it judges the cells that are left out of a written library as well. It passed liberty 88 of 88, logic 28 of 28 and arcs 2892 of 2892, and its reference check failed only at ff_n40C_1v95 (SIGNOFF FAIL, as expected with the five left-out cells in it). ``ivage study --reference`` gives each cell's median from signoff's listings (``models/reference.CORNER.csv``). A cell above the bound of 10% at a corner is left out of that corner's library and has a ``cells:CELL/CORNER`` row in ``signoff/pending``; such entries are marked "left out".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80
+     - tt_100C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - clkinv_8
+     - 5.41%
+     - 5.41%
+     - 9.34%
+     - 8.44%
+   * - nor3_4
+     - 6.50%
+     - 5.42%
+     - 9.56%
+     - 12.84% (left out)
+   * - maj3_1
+     - 4.49%
+     - 4.78%
+     - 13.55% (left out)
+     - 12.47% (left out)
+   * - mux2i_2
+     - 8.03%
+     - 7.30%
+     - 10.08% (left out)
+     - 14.98% (left out)
+   * - fa_1
+     - 5.19%
+     - 4.85%
+     - 12.87% (left out)
+     - 19.51% (left out)
+   * - a222oi_1
+     - 7.00%
+     - 6.27%
+     - 9.28%
+     - 28.19% (left out)
+   * - all six, as signoff gives it
+     - 6.62%
+     - 6.02%
+     - 9.85%
+     - 22.18%
+
+The tt_025C_1v80 column equals that of the build after, as the release build gave the same tables there. At tt_100C_1v80 every cell is within the bound, and all six are written. At ss_100C_1v60 signoff's median over all entries, 9.85%, is within the bound, because a222oi_1 holds 36596 of the 51972 entries, but maj3_1, mux2i_2 and fa_1 each miss, so the written ss_100C_1v60 library holds clkinv_8, nor3_4 and a222oi_1. At ff_n40C_1v95 only clkinv_8 is within the bound, and it is the only cell written there.
+
+The signed medians, (ours - kit) / kit, show a pattern by process corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - clkinv_8
+     - tt_100C_1v80
+     - -0.2%
+     - -1.0%
+     - -1.2%
+     - -0.6%
+   * - nor3_4
+     - tt_100C_1v80
+     - +0.4%
+     - +11.6%
+     - +5.6%
+     - +6.5%
+   * - maj3_1
+     - tt_100C_1v80
+     - -2.0%
+     - -3.2%
+     - +6.4%
+     - +4.7%
+   * - mux2i_2
+     - tt_100C_1v80
+     - +0.8%
+     - +6.5%
+     - +6.2%
+     - +11.6%
+   * - fa_1
+     - tt_100C_1v80
+     - +2.3%
+     - -1.9%
+     - +8.8%
+     - +3.7%
+   * - a222oi_1
+     - tt_100C_1v80
+     - -10.0%
+     - +3.6%
+     - -4.7%
+     - +3.1%
+   * - clkinv_8
+     - ss_100C_1v60
+     - -4.8%
+     - -8.8%
+     - -9.0%
+     - -2.4%
+   * - nor3_4
+     - ss_100C_1v60
+     - -9.6%
+     - -11.0%
+     - -7.8%
+     - -1.6%
+   * - maj3_1
+     - ss_100C_1v60
+     - -13.2%
+     - -18.7%
+     - -8.7%
+     - -15.2%
+   * - mux2i_2
+     - ss_100C_1v60
+     - -8.7%
+     - -16.0%
+     - -5.7%
+     - -6.0%
+   * - fa_1
+     - ss_100C_1v60
+     - -10.4%
+     - -18.6%
+     - -5.3%
+     - -15.9%
+   * - a222oi_1
+     - ss_100C_1v60
+     - -15.1%
+     - -8.1%
+     - -12.1%
+     - -4.3%
+   * - clkinv_8
+     - ff_n40C_1v95
+     - +7.6%
+     - +7.1%
+     - +10.9%
+     - +0.1%
+   * - nor3_4
+     - ff_n40C_1v95
+     - +10.0%
+     - +51.2%
+     - +18.3%
+     - +6.2%
+   * - maj3_1
+     - ff_n40C_1v95
+     - +22.6%
+     - +7.1%
+     - +24.3%
+     - +5.4%
+   * - mux2i_2
+     - ff_n40C_1v95
+     - +12.9%
+     - +38.1%
+     - +14.0%
+     - +10.6%
+   * - fa_1
+     - ff_n40C_1v95
+     - +21.6%
+     - +12.6%
+     - +27.5%
+     - +8.7%
+   * - a222oi_1
+     - ff_n40C_1v95
+     - +36.8%
+     - +19.3%
+     - +50.3%
+     - +9.7%
+
+At tt_100C_1v80 the signs and sizes follow those of tt_025C_1v80. At ss_100C_1v60 every table of every cell is faster than the kit's, and at ff_n40C_1v95 every table is slower than the kit's, so the kit's tables lie further apart between its slow and fast corners than our netlists do under the kit's ss and ff model sections. The arcs check above rules out our own tables as the cause, since signoff's own ngspice runs agree with them at every corner. We have not found the cause. The library header of the kit's ff_n40C_1v95 Liberty names no model release and no parasitic corner (it gives the operating conditions, units and a ramp driver model), and no variant was tried against the kit's tables here: a change chosen because it moves the median would be a choice made after seeing the result.
+
 
 Aged corner tt_025C_1v80_nbti_10y_sp50
 --------------------------------------
@@ -588,6 +801,63 @@ Benchmark
      - 32.7%
 
 The whole run took 72.1 CPU minutes (68.5 in the arcs, the rest in extraction, States, capacitance and Liberty) and 1456 s of wall time on three cores, with a mean of 162.6 points per arc. Both of the plan's goals are missed: 72.1 against at most 50 CPU minutes, and 162.6 against at most 150 points per arc (``bench:corner``). The figure before is the tt_025C_1v80 build of the extraction issue, 3.7 CPU hours for the same 88 arcs, and 202 CPU minutes in the build before, so a corner now costs about a third. The library loads alone are 9.3 CPU minutes of the 72, and a222oi_1's 54 arcs are 30.
+
+Each corner now starts on the kit's grid at its own operating point (section "The kit's other fresh corners"), and at ss_100C_1v60 that grid runs the slews to 5 ns, 3.3 times as far as tt_025C_1v80's, and the largest loads are 2.0 to 2.3 times those of tt_025C_1v80. The benchmark of commit b31793e is ``make bench JOBS=4`` from commit b31793e, on 2026-12-20, while the release build ran seven jobs and two signoff runs ran beside it on the same eight cores, so its CPU times carry that load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Points per arc (least, mean, most)
+     - Tables
+     - Arc CPU
+     - Library loads
+     - Points that needed a longer window
+   * - clkinv_8
+     - 1
+     - 691
+     - 18 x 18
+     - 359 s
+     - 10 s
+     - 14.8%
+   * - nor3_4
+     - 3
+     - 490, 540, 629
+     - 16 x 14 to 17 x 17
+     - 1056 s
+     - 29 s
+     - 36.8%
+   * - maj3_1
+     - 6
+     - 137, 166, 220
+     - 9 x 7 to 11 x 9
+     - 311 s
+     - 46 s
+     - 27.4%
+   * - mux2i_2
+     - 6
+     - 159, 388, 513
+     - 10 x 7 to 15 x 16
+     - 840 s
+     - 52 s
+     - 31.7%
+   * - fa_1
+     - 18
+     - 112, 149, 239
+     - 8 x 7 to 11 x 10
+     - 2420 s
+     - 154 s
+     - 32.9%
+   * - a222oi_1
+     - 54
+     - 243, 368, 448
+     - 12 x 9 to 15 x 14
+     - 5906 s
+     - 537 s
+     - 40.9%
+
+The whole run took 187.3 CPU minutes (181.5 in the arcs) and 3921 s of wall time on four jobs, with a mean of 320.2 points per arc, so both goals are missed by more than before: 187.3 against at most 50 CPU minutes, and 320.2 against at most 150 points per arc (``bench:corner``). The wider grid costs in three ways. Its cells are wider (the slew steps grow by a factor of 2.8 where tt_025C_1v80's grow by 2.3), so more of them miss and split; every point's window grows with its slew and load; and 38.0% of the points outgrew their first window and ran again, against 27.3% on the tt_025C_1v80 grid. The points per arc equal those of the release build's ss_100C_1v60 to the point, as the build is deterministic.
 
 CI time
 -------
