@@ -15,7 +15,8 @@ CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
 SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__fa_1
 SAMPLE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
-# the corners of the release set that are built so far, all listed in signoff/release.toml
+# the corners of the release set that are built so far, listed in signoff/release.toml and
+# signoff/release_*.toml
 RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 # Cells whose models miss are still characterised but left out of the written library:
