@@ -14,7 +14,7 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The benchmark of 2026-12-20 is ``ivage bench ss_100C_1v60 --jobs 3`` from commit 555cef8 under ``taskset -c 0-5``.
 - The sign-off run of the build after is ``signoff run signoff/written.toml`` on the libraries merged from it, all six cells at both corners. It ended SIGNOFF PASS: liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446 and reference 1 of 1, with a kit median of 6.62%.
 - CI run 056dba1 is ``bash .ci/run`` on a clean clone of commit 056dba1 under ``taskset -c 0,1`` with an empty HOME, with the rest of the machine idle.
-- The release build is ``make -k -j7`` of the five corners built so far, all six cells each, from the working tree of commit b31793e, on 2026-12-20 (section "The kit's other fresh corners").
+- The release build is ``make -k -j7`` of the five corners built so far, all six cells each, from the working tree that became commit b31793e, on 2026-12-20 (section "The kit's other fresh corners").
 - The benchmark of commit b31793e is ``make bench JOBS=4`` at ss_100C_1v60 from commit b31793e, beside the release build.
 - The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build.
 - The release run is ``make release`` on the release build, on 2026-12-20 (section "Release run").
@@ -155,9 +155,9 @@ The kit's other fresh corners
 
 Besides tt_025C_1v80 the kit ships Liberty for tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and each of its libraries has index grids of its own. For clkinv_8 from A, the kit's tt_025C_1v80 slews run from 0.01 to 1.5 ns and its loads to 1.38 pF, while at ss_100C_1v60 the slews run to 5 ns and the loads to 2.83 pF, and at tt_100C_1v80 and ff_n40C_1v95 the slews are those of tt_025C_1v80 and the loads end at 1.29 and 1.77 pF. Earlier builds started every corner on the tt_025C_1v80 grid, the benchmark of 2026-12-20 at ss_100C_1v60 included.
 
-The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair share their points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs. Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
+The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair start from the same points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs. Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
 
-The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1v80, its aged partner and the three corners of this section) from the working tree of commit b31793e, on 2026-12-20, beside the benchmark of commit b31793e and two signoff runs on the same eight cores, so its CPU times carry that load. Its arc folder and cache were empty but for the points of a first start on the old grid, stopped after a few minutes, which share a handful of points of seven tt_100C_1v80 arcs. Every one of the 88 arcs passed refinement at each corner.
+The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1v80, its aged partner and the three corners of this section) from the working tree that became commit b31793e, on 2026-12-20, beside a pytest run, the benchmark of commit b31793e and two signoff runs on the same eight cores, so its CPU times carry that load. The rule for corners that the kit does not ship was added while it ran, and none of its corners uses it. Its ss_100C_1v60 and ff_n40C_1v95 libraries were merged again afterwards, with the cells that miss left out (``LEFT_OUT_CORNER`` in the Makefile). Its arc folder and cache were empty but for the points of a first start on the old grid, stopped after a few minutes, which share a handful of points of seven tt_100C_1v80 arcs. Every one of the 88 arcs passed refinement at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1
      - 7, 40, 41, 0
      - 8.0%
      - 105.4 min
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 209.2, 580
+     - 6, 33, 49, 0
+     - 10.8%
+     - 102.9 min
    * - tt_100C_1v80
      - 202.1, 477
      - 7, 40, 40, 1
@@ -190,7 +195,7 @@ The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1
 
 tt_025C_1v80 gave the same points per arc as the build after, where it took 72 CPU minutes with fewer jobs beside it. The ss_100C_1v60 grid is the widest, and its slow points outgrow their first window most often.
 
-signoff's arcs check passed 2892 of 2892 items over all six cells at the four kit corners (characterised run, below), so every written and every left-out table agrees with signoff's own ngspice runs of the same netlists within 5% or 2 ps. The misses below are therefore between the kit's tables and the kit's models as run on our extracted netlists, not between our tables and ngspice.
+signoff's arcs check passed 2892 of 2892 items over all six cells at the four kit corners (characterised run, below), so signoff's own ngspice runs of the same netlists agree with every written and every left-out table, within 5% or 2 ps, at the points that it checks (a grid point, a point between grid points and any sharp bend of each table). The misses below are therefore between the kit's tables and the kit's models as run on our extracted netlists, not between our tables and ngspice.
 
 Agreement with the kit at the four kit corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,7 +246,7 @@ The characterised run is ``signoff run signoff/characterised.toml --only liberty
      - 9.85%
      - 22.18%
 
-The tt_025C_1v80 column equals that of the build after, as the release build gave the same tables there. At tt_100C_1v80 every cell is within the bound, and all six are written. At ss_100C_1v60 signoff's median over all entries, 9.85%, is within the bound, because a222oi_1 holds 36596 of the 51972 entries, but maj3_1, mux2i_2 and fa_1 each miss, so the written ss_100C_1v60 library holds clkinv_8, nor3_4 and a222oi_1. At ff_n40C_1v95 only clkinv_8 is within the bound, and it is the only cell written there.
+The tt_025C_1v80 column equals that of the build after, whose points per arc the release build also gave. At tt_100C_1v80 every cell is within the bound, and all six are written. At ss_100C_1v60 signoff's median over all entries, 9.85%, is within the bound, because a222oi_1 holds 36596 of the 51972 entries, but maj3_1, mux2i_2 and fa_1 each miss, so the written ss_100C_1v60 library holds clkinv_8, nor3_4 and a222oi_1. At ff_n40C_1v95 only clkinv_8 is within the bound, and it is the only cell written there.
 
 The signed medians, (ours - kit) / kit, show a pattern by process corner:
 
