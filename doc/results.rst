@@ -155,7 +155,7 @@ The kit's other fresh corners
 
 Besides tt_025C_1v80 the kit ships Liberty for tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and each of its libraries has index grids of its own. For clkinv_8 from A, the kit's tt_025C_1v80 slews run from 0.01 to 1.5 ns and its loads to 1.38 pF, while at ss_100C_1v60 the slews run to 5 ns and the loads to 2.83 pF, and at tt_100C_1v80 and ff_n40C_1v95 the slews are those of tt_025C_1v80 and the loads end at 1.29 and 1.77 pF. Earlier builds started every corner on the tt_025C_1v80 grid, the benchmark of 2026-12-20 at ss_100C_1v60 included.
 
-The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair start from the same points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs. Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
+The rule, fixed before any corner was built on it: each arc starts on the kit's grid for its pin pair in the kit library of its corner's operating point, so that its tables span the slews and loads that the kit itself finds at that corner, and an aged corner takes the grid of its fresh partner, so that the two libraries of a pair start from the same points. The units, the delay and slew thresholds and the slew derate come from the same library (the four kit libraries agree on them). Pin capacitance is measured at the middle slew of that grid. The kit ships no library at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 (the aging check characterises clkinv_8 at the first two). A tt corner at 1.80 V that the kit does not ship takes the grid of tt_025C_1v80, because the kit's two tt libraries at 1.80 V share their slew axes and their loads differ by at most 7.0% over the six cells' pin pairs (both read from the kit's two Liberty files). Any other corner the kit does not ship stops with an error naming the missing file. Refinement, its bound and the transient options are those of tt_025C_1v80.
 
 The release build is ``make -k -j7`` of the five corners built so far (tt_025C_1v80, its aged partner and the three corners of this section) from the working tree that became commit b31793e, on 2026-12-20, beside a pytest run, the benchmark of commit b31793e and two signoff runs on the same eight cores, so its CPU times carry that load. The rule for corners that the kit does not ship was added while it ran, and none of its corners uses it. Its ss_100C_1v60 and ff_n40C_1v95 libraries were merged again afterwards, with the cells that miss left out (``LEFT_OUT_CORNER`` in the Makefile). Its arc folder and cache were empty but for the points of a first start on the old grid, stopped after a few minutes, which share a handful of points of seven tt_100C_1v80 arcs. Every one of the 88 arcs passed refinement at each corner.
 
@@ -835,7 +835,7 @@ Benchmark
 
 The whole run took 72.1 CPU minutes (68.5 in the arcs, the rest in extraction, States, capacitance and Liberty) and 1456 s of wall time on three cores, with a mean of 162.6 points per arc. Both of the plan's goals are missed: 72.1 against at most 50 CPU minutes, and 162.6 against at most 150 points per arc (``bench:corner``). The figure before is the tt_025C_1v80 build of the extraction issue, 3.7 CPU hours for the same 88 arcs, and 202 CPU minutes in the build before, so a corner now costs about a third. The library loads alone are 9.3 CPU minutes of the 72, and a222oi_1's 54 arcs are 30.
 
-Each corner now starts on the kit's grid at its own operating point (section "The kit's other fresh corners"), and at ss_100C_1v60 that grid runs the slews to 5 ns, 3.3 times as far as tt_025C_1v80's, and the largest loads are 2.0 to 2.3 times those of tt_025C_1v80. The benchmark of commit b31793e is ``make bench JOBS=4`` from commit b31793e, on 2026-12-20, while the release build ran seven jobs and two signoff runs ran beside it on the same eight cores, so its CPU times carry that load:
+Each corner now starts on the kit's grid at its own operating point (section "The kit's other fresh corners"), and at ss_100C_1v60 that grid runs the slews to 5 ns, 3.3 times as far as tt_025C_1v80's, and the largest loads are 2.0 to 2.3 times those of tt_025C_1v80, over the six cells' pin pairs (read from the kit's Liberty files). The benchmark of commit b31793e is ``make bench JOBS=4`` from commit b31793e, on 2026-12-20, while the release build ran seven jobs and two signoff runs ran beside it on the same eight cores, so its CPU times carry that load:
 
 .. list-table::
    :header-rows: 1
