@@ -5,9 +5,12 @@ VENV := .venv
 IVAGE := $(VENV)/bin/python -m ivage
 LAUNCH ?=
 
-# every ivage command writes under BUILD
+# every ivage command writes under BUILD, and reads and writes simulation results in IVAGE_CACHE,
+# which every checkout, test run and signoff fault copy that names it shares
 BUILD ?= build
 export IVAGE_BUILD := $(BUILD)
+IVAGE_CACHE ?= $(abspath $(BUILD))/cache
+export IVAGE_CACHE
 
 # cells and corners built so far, and the CI sample
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
@@ -120,11 +123,13 @@ BENCH_CORNER ?= ss_100C_1v60
 bench: | $(VENV)/ready
 	$(IVAGE) bench $(BENCH_CORNER) --build $(BUILD)/bench --jobs $(JOBS)
 
-# the CI sample is rebuilt from extraction on; simulation results stay cached under $(BUILD)/cache
+# The CI sample is rebuilt from extraction on, ahead of pytest, whose runs of the same cells then
+# read its points from the cache. pytest writes in a build folder of its own, so that nothing it
+# writes reaches the libraries that signoff reads.
 test: $(VENV)/ready
-	.ci/step pytest $(VENV)/bin/python -m pytest -q tests
-	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map
+	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/pytest
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	.ci/step pytest env IVAGE_BUILD=$(BUILD)/pytest $(VENV)/bin/python -m pytest -q --durations=25 tests
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
@@ -132,13 +137,9 @@ test: $(VENV)/ready
 
 # the release set built so far, signed off outside CI. A corner that writes fewer cells than
 # the rest has its own configuration, because signoff judges every listed cell at every corner.
-# signoff 1.6c stops every run of release.toml with SIGNOFF ERROR while the open list holds the
-# locked row release:signoff (row tool:release_key), so written.toml, which includes release.toml
-# and adds nothing, runs first.
 release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib)
 	signoff run signoff/release_ss_100C_1v60.toml
 	signoff run signoff/release_ff_n40C_1v95.toml
-	signoff run signoff/written.toml
 	signoff run signoff/release.toml
 
 clean:

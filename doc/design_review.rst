@@ -56,7 +56,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
      - Per-arc targets and a restated budget, to be replaced by the measured release run.
-     - ``make release`` over the five corners built so far, and the corner CPU of its build, in ``doc/results.rst``; open: ``release:signoff`` (14 of the 19 corners not built yet, and ``tool:release_key``)
+     - ``make release`` over the five corners built so far, and the corner CPU of its build, in ``doc/results.rst``; open: ``cut:release`` (14 of the 19 corners not built yet)
    * - R10
      - The ring sensitivity curve stopped at 200 mV while the fit's bounds reach 205 mV.
      - medium
@@ -138,3 +138,43 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
      - medium
      - The gate is sliced at every change of the outline and the slices combined as BSIM4 does.
      - ``tests/test_layout.py::test_fa_1_output_pmos_is_sliced`` (sb_eff = 0.452 um) and ``test_combination_by_hand``
+
+Review of the cost, draw and corner changes
+-------------------------------------------
+
+Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a corner at 72 to 187 CPU minutes and 38% of the ss_100C_1v60 points run twice. The simulation runner, characterisation, proof, sign-off and budget parts of the plan were changed and reviewed once more. Where the part is not built yet, the last column names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The cache key held the deck text, and the deck names the netlist by its absolute path, so in signoff's copy of the project every deck missed the cache and the five faults took 786 s. Even with a key free of paths, a copy still simulates the aged half of the aging check, because every planted patch changes the aged netlists.
+     - high
+     - The key is taken over the deck text with each included path replaced by the digest of that file's content. ``IVAGE_CACHE`` names one cache for the checkout, pytest, the sample build and signoff's fault copies, and CI is timed again.
+     - ``tests/test_spice.py`` (two checkouts at different paths give one key, one changed byte gives another, a missing file fails); ``tests/test_faults.py`` (no planted patch touches the code whose result a cache entry keeps); CI timed idle and busy in ``doc/results.rst``
+   * - F2
+     - A saddle passes the centre probe: along slew and along load the interpolation errors have opposite signs, so they cancel at the centre of a grid cell while an edge midpoint is off by 5%. On the kit's ss tables 112 of 2600 interior cells have this shape.
+     - medium
+     - Each axis runs its edge midpoints where its own curvature estimate exceeds a fraction of the bound, whatever the centre shows, and every probe that was run is compared.
+     - not built yet: the probe policy comes with ``bench:corner``, and a saddle that the method does not catch is listed under ``refine:*``
+   * - F3
+     - A draw uniform over each table's range lands in the last grid cell 42 to 49% of the time and in the curved cells at the smallest slew and load under 1% of the time, so it measures the flat part of the table.
+     - medium
+     - ``ivage draw`` picks a grid cell uniformly and then a point uniform inside it.
+     - not built yet: ``draw:command``
+   * - F4
+     - The account of the ss and ff misses leaves nor3_4 at ff_n40C_1v95 unexplained: it has one side state per pin, so the kit's best_edges tables cannot be the cause, and its cell_fall is 51% slower than the kit's while a weaker pull-up would make it faster.
+     - medium
+     - The cause is stated as open, with the near-zero fall delays at large slews as the share still to be measured.
+     - open: ``study:ss_ff_cause``
+   * - F5
+     - A probe policy from the centre estimate alone skips about 10 of 36 centres per table, which leaves about 191 points per arc and 68 to 99 CPU minutes a corner, over both goals.
+     - medium
+     - The policy is chosen by a written rule from a tt_025C_1v80 build in which every centre was simulated, so its cost and its misses are known before it is adopted.
+     - not built yet: ``bench:corner``

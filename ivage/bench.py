@@ -230,6 +230,9 @@ def build_corner(build, corner, jobs):
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
+    # a cache of its own, so that a shared IVAGE_CACHE serves none of the corner's points
+    environment["IVAGE_CACHE"] = str(Path(build) / "cache")
+
     before = children_cpu()
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, env=environment)

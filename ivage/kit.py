@@ -1,4 +1,7 @@
 """Paths and facts read from the process kit."""
+import functools
+import hashlib
+import inspect
 import json
 import os
 import re
@@ -28,6 +31,12 @@ class KitError(IvageError):
 
 def build_dir():
     return Path(os.environ.get("IVAGE_BUILD", "build"))
+
+
+def cache_dir():
+    """Simulation results, shared by every checkout that names the same IVAGE_CACHE."""
+    folder = os.environ.get("IVAGE_CACHE")
+    return Path(folder) if folder else build_dir() / "cache"
 
 
 def write_atomic(path, text):
@@ -204,20 +213,36 @@ def read_reference(kit, cells, corner=REFERENCE_LIB):
     return {"source": str(path), "header": header, "grids": grids}
 
 
+def reference_key(path):
+    """Digest of a kit library's content and of the code that reads it."""
+    status = Path(path).stat()
+    return _reference_key(str(path), (status.st_mtime_ns, status.st_size))
+
+
+@functools.lru_cache(maxsize=16)
+def _reference_key(path, stamp):
+    digest = hashlib.sha256(Path(path).read_bytes())
+    for function in (read_header, read_reference):
+        digest.update(inspect.getsource(function).encode())
+    digest.update(" ".join(CELLS).encode())
+    return digest.hexdigest()
+
+
 def reference(kit=None, corner=REFERENCE_LIB):
     """The kit's conventions and grids for all release cells at a corner's operating point, cached
-    under build/kit. Each kit corner has index grids of its own (ss_100C_1v60 runs its slews up to
-    5 ns), and a corner is characterised on the grid of the kit's library at its operating point."""
+    in the cache folder under the digest of the library and its reader. Each kit corner has index
+    grids of its own (ss_100C_1v60 runs its slews up to 5 ns), and a corner is characterised on the
+    grid of the kit's library at its operating point."""
     kit = kit or Kit()
     path = kit_library(kit, corner)
-    cache = build_dir() / "kit" / f"{path.stem}.json"
-    stamp = path.stat().st_mtime_ns
+    key = reference_key(path)
+    cache = cache_dir() / "kit" / f"{path.stem}.{key[:16]}.json"
     if cache.is_file():
         data = json.loads(cache.read_text())
-        if data.get("stamp") == stamp:
+        if data.get("key") == key:
             return data
     data = read_reference(kit, CELLS, corner)
-    data["stamp"] = stamp
+    data["key"] = key
     write_atomic(cache, json.dumps(data, indent=1))
     return data
 

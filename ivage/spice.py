@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from ivage.errors import SimulationError
-from ivage.kit import build_dir, write_atomic
+from ivage.kit import build_dir, cache_dir, write_atomic
 from ivage.render import render
 
 RESULT_PREFIX = "ivage:"
@@ -36,6 +36,12 @@ def ngspice_version():
     return lines[0]
 
 
+def _included_path(name, base):
+    name = name.strip("\"'")
+    path = Path(name) if os.path.isabs(name) else Path(base) / name
+    return path.resolve()
+
+
 def included_files(text, folder):
     """Every file that a deck reads through .include and .lib, followed down the tree."""
     seen = []
@@ -43,9 +49,7 @@ def included_files(text, folder):
     while pending:
         body, base = pending.pop()
         for match in _INCLUDE.finditer(body):
-            name = match.group(1).strip("\"'")
-            path = Path(name) if os.path.isabs(name) else base / name
-            path = path.resolve()
+            path = _included_path(match.group(1), base)
             if path in seen:
                 continue
             if not path.is_file():
@@ -60,13 +64,31 @@ def _file_digest(path, stamp):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def content_digest(path):
+    status = path.stat()
+    return _file_digest(str(path), (status.st_mtime_ns, status.st_size))
+
+
+def keyed_text(deck, folder="."):
+    """The deck with each included path replaced by the digest of that file's content."""
+    def replace(match):
+        path = _included_path(match.group(1), folder)
+        if not path.is_file():
+            raise SimulationError(f"deck includes {path}, which does not exist")
+        whole = match.group(0)
+        start, end = match.start(1) - match.start(0), match.end(1) - match.start(0)
+        return whole[:start] + "sha256:" + content_digest(path) + whole[end:]
+
+    return _INCLUDE.sub(replace, deck)
+
+
 def deck_key(deck, folder="."):
+    """Cache key of a deck: its text with included paths replaced by content digests, the digests of
+    every file below those, and the ngspice version. No path enters, so two checkouts share keys."""
     digest = hashlib.sha256()
-    digest.update(deck.encode())
+    digest.update(keyed_text(deck, folder).encode())
     for path in included_files(deck, folder):
-        status = path.stat()
-        digest.update(str(path).encode())
-        digest.update(_file_digest(str(path), (status.st_mtime_ns, status.st_size)).encode())
+        digest.update(content_digest(path).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
@@ -93,7 +115,7 @@ def run(deck, tag, expect=None):
     prints another number of result lines is an error.
     """
     key = deck_key(deck)
-    cache = build_dir() / "cache" / f"{key}.json"
+    cache = cache_dir() / f"{key}.json"
     if cache.is_file():
         records = json.loads(cache.read_text())["records"]
     else:
@@ -219,7 +241,7 @@ class Session:
     def run(self, block):
         """Result records of one block of control commands."""
         digest = hashlib.sha256((self.key + "\n" + block).encode()).hexdigest()
-        cache = build_dir() / "cache" / f"{digest}.json"
+        cache = cache_dir() / f"{digest}.json"
         if self.cached and cache.is_file():
             return json.loads(cache.read_text())["records"]
         if self.process is None:

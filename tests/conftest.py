@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from ivage.kit import REFERENCE_LIB, Kit, reference
+from ivage.kit import REFERENCE_LIB, Kit, cache_dir, reference
 
 # the kit corners whose grids the tests read
 KIT_CORNERS = (REFERENCE_LIB, "ss_100C_1v60")
@@ -10,21 +10,24 @@ KIT_CORNERS = (REFERENCE_LIB, "ss_100C_1v60")
 
 @pytest.fixture(scope="session")
 def kit_cache(tmp_path_factory):
-    """The kit's header and grids at the corners the tests read, each read once per session."""
+    """The kit's header and grids at the corners the tests read, each read once per session, or
+    found in a shared cache that IVAGE_CACHE names."""
     folder = tmp_path_factory.mktemp("kit_reference")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("IVAGE_BUILD", str(folder))
         for corner in KIT_CORNERS:
             reference(Kit(), corner)
-    return sorted((folder / "kit").glob("*.json"))
+        return sorted((cache_dir() / "kit").glob("*.json"))
 
 
 @pytest.fixture
 def kit_build(tmp_path, monkeypatch, kit_cache):
-    """An empty build folder of the test's own, holding only the kit cache."""
+    """An empty build folder of the test's own, whose cache holds the kit's grids."""
     folder = tmp_path / "build"
     monkeypatch.setenv("IVAGE_BUILD", str(folder))
-    (folder / "kit").mkdir(parents=True)
+    (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
     for path in kit_cache:
-        shutil.copy(path, folder / "kit" / path.name)
+        target = cache_dir() / "kit" / path.name
+        if not target.exists():
+            shutil.copy(path, target)
     return folder

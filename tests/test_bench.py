@@ -141,12 +141,14 @@ def make(monkeypatch):
 
     def fake(command, cwd, env):
         commands.append(command)
+        fake.environments.append(env)
         build = next(word for word in command if word.startswith("BUILD=")).split("=", 1)[1]
         write_build(Path(build), **NEWER)
         return subprocess.CompletedProcess(command, fake.returncode)
 
     fake.returncode = 0
     fake.commands = commands
+    fake.environments = []
     monkeypatch.setattr(bench.subprocess, "run", fake)
     return fake
 
@@ -160,6 +162,13 @@ def test_run_writes_figures(tmp_path, make, capsys):
     saved = json.loads((build / "bench.json").read_text())
     assert saved["arcs"] == 5 and saved["jobs"] == 3
     assert f"{CORNER}: 5 arcs of 2 cells" in capsys.readouterr().out
+
+
+def test_run_ignores_a_shared_cache(tmp_path, make, monkeypatch):
+    monkeypatch.setenv("IVAGE_CACHE", str(tmp_path / "shared"))
+    build = tmp_path / "bench"
+    bench.run(CORNER, build, 2)
+    assert make.environments[0]["IVAGE_CACHE"] == str(build / "cache")
 
 
 def test_run_needs_an_empty_folder(tmp_path, make):

@@ -314,6 +314,22 @@ def test_a_stage_error_is_a_failure(capsys):
     assert len(report.failures) == 1
 
 
+def test_own_build_reads_the_cache_of_the_build_it_runs_in(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("IVAGE_BUILD", "outer")
+    monkeypatch.delenv("IVAGE_CACHE", raising=False)
+    with aging.own_build(tmp_path / "outer" / "check_aging"):
+        assert aging.build_dir() == tmp_path / "outer" / "check_aging"
+        assert aging.cache_dir() == tmp_path / "outer" / "cache"
+    assert aging.build_dir().as_posix() == "outer"
+    assert "IVAGE_CACHE" not in aging.os.environ
+
+    monkeypatch.setenv("IVAGE_CACHE", str(tmp_path / "shared"))
+    with aging.own_build(tmp_path / "check"):
+        assert aging.cache_dir() == tmp_path / "shared"
+    assert aging.os.environ["IVAGE_CACHE"] == str(tmp_path / "shared")
+
+
 # Whole check
 
 def test_whole_check_passes(capsys):

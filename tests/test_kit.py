@@ -1,5 +1,6 @@
 import pytest
 
+from ivage import kit as kit_module
 from ivage.kit import Kit, KitError, header, kit_library, reference
 
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
@@ -106,3 +107,24 @@ def test_missing_library_fails(own_kit):
         header(Kit())
     with pytest.raises(KitError, match="ships no library at tt_125C_1v80"):
         header(Kit(), "tt_125C_1v80")
+
+
+def test_reference_is_read_once_for_each_library_content(own_kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
+    monkeypatch.delenv("IVAGE_CACHE", raising=False)
+    calls = []
+
+    def read(kit, cells, corner):
+        calls.append(corner)
+        return {"source": str(kit.liberty(corner)), "header": {}, "grids": {"read": len(calls)}}
+
+    monkeypatch.setattr(kit_module, "read_reference", read)
+    own_kit.write_text(HEAD + CELL)
+    first = reference(Kit())
+    assert reference(Kit()) == first
+    assert len(calls) == 1
+    assert len(list((tmp_path / "build" / "cache" / "kit").glob("*.json"))) == 1
+
+    own_kit.write_text(HEAD.replace("80.0", "70.0") + CELL)
+    assert reference(Kit())["grids"] == {"read": 2}
+    assert len(list((tmp_path / "build" / "cache" / "kit").glob("*.json"))) == 2

@@ -2,6 +2,7 @@ import pytest
 
 from ivage import spice
 from ivage.errors import SimulationError
+from ivage.kit import Kit
 
 DECK = """* runner test
 .include "{model}"
@@ -20,6 +21,7 @@ echo "ivage: rise=$&rise"
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
+    monkeypatch.delenv("IVAGE_CACHE", raising=False)
     return tmp_path / "build"
 
 
@@ -46,6 +48,69 @@ def test_changed_included_file_misses_cache(build, tmp_path):
     second = spice.run(text, "case")
     assert len(list((build / "cache").glob("*.json"))) == 2
     assert second[0]["rise"] == pytest.approx(2 * first[0]["rise"], rel=0.02)
+
+
+def test_cache_folder_is_named_by_ivage_cache(build, tmp_path, monkeypatch):
+    shared = tmp_path / "shared"
+    monkeypatch.setenv("IVAGE_CACHE", str(shared))
+    spice.run(deck(tmp_path), "case", expect=1)
+    assert len(list(shared.glob("*.json"))) == 1
+    assert not (build / "cache").exists()
+
+
+# cache keys
+
+def checkout(root, netlist_text="* netlist\n.subckt cell a y\nR1 a y 1k\n.ends\n"):
+    """A netlist under a checkout's build folder and an arc deck rendered against it."""
+    netlist = root / "build" / "netlists" / "tt_025C_1v80" / "cell.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(netlist_text)
+    arc = {"name": "A_Y"}
+    corner = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": 1.8}
+    text = spice.render_deck("arc.sp.j2", arc=arc, cell="cell", corner=corner, models=Kit().models,
+                             netlist=netlist.resolve(), options="method=gear", connections=["rel", "out"],
+                             start=0, end="{vdd}")
+    assert str(netlist.resolve()) in text
+    return text, netlist
+
+
+def test_two_checkouts_give_one_key(tmp_path):
+    first, _ = checkout(tmp_path / "one")
+    second, _ = checkout(tmp_path / "elsewhere" / "two")
+    assert first != second
+    assert spice.deck_key(first) == spice.deck_key(second)
+
+
+def test_one_changed_byte_in_an_included_file_gives_another_key(tmp_path):
+    text, netlist = checkout(tmp_path / "one")
+    before = spice.deck_key(text)
+    netlist.write_text(netlist.read_text().replace("1k", "2k"))
+    assert spice.deck_key(text) != before
+
+
+def test_a_changed_file_below_an_include_gives_another_key(tmp_path):
+    inner = tmp_path / "inner.spice"
+    inner.write_text(".param r=1k\n")
+    outer = tmp_path / "outer.spice"
+    outer.write_text(".include inner.spice\n")
+    text = f'.include "{outer}"\n'
+    before = spice.deck_key(text)
+    inner.write_text(".param r=1K\n")
+    assert spice.deck_key(text) != before
+
+
+def test_a_missing_included_file_fails_the_key(tmp_path):
+    text, netlist = checkout(tmp_path / "one")
+    netlist.unlink()
+    with pytest.raises(SimulationError, match="does not exist"):
+        spice.deck_key(text)
+
+
+def test_a_missing_file_below_an_include_fails_the_key(tmp_path):
+    outer = tmp_path / "outer.spice"
+    outer.write_text(".include gone.spice\n")
+    with pytest.raises(SimulationError, match="does not exist"):
+        spice.deck_key(f'.include "{outer}"\n')
 
 
 def test_failed_measure_is_an_error(build, tmp_path):

@@ -13,7 +13,7 @@ from pathlib import Path
 from ivage import age, capacitance, char, extract, liberty, spice, states, stress
 from ivage.corner import PROFILE_DIR, parse
 from ivage.errors import IvageError
-from ivage.kit import Kit, build_dir, reference, write_atomic
+from ivage.kit import Kit, build_dir, cache_dir, reference, write_atomic
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 ARC = "A_Y"
@@ -55,8 +55,8 @@ MAX_STEP_PS = 5.0
 SETTLE_FRACTION = 0.02
 
 # Stage outputs are removed before every run, so nothing built before can stand in for a stage.
-# The ngspice cache is kept because its key covers the deck and every file the deck reads.
-KEEP = ("cache", "kit")
+# The check reads the product's cache, whose keys cover each deck and every file that it reads,
+# and each kit library with the code that reads it.
 
 PHRASES = {
     "dvth": "dVth off the hand calculation at",
@@ -419,22 +419,23 @@ class Report:
 
 @contextmanager
 def own_build(folder):
-    before = os.environ.get("IVAGE_BUILD")
+    """The check's own build folder, with the cache of the build that it runs in."""
+    before = {name: os.environ.get(name) for name in ("IVAGE_BUILD", "IVAGE_CACHE")}
+    os.environ["IVAGE_CACHE"] = str(cache_dir().resolve())
     os.environ["IVAGE_BUILD"] = str(folder)
     try:
         yield
     finally:
-        if before is None:
-            os.environ.pop("IVAGE_BUILD", None)
-        else:
-            os.environ["IVAGE_BUILD"] = before
+        for name, value in before.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
 
 
 def clean(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for path in folder.iterdir():
-        if path.name in KEEP:
-            continue
         if path.is_dir() and not path.is_symlink():
             shutil.rmtree(path)
         else:

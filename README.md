@@ -12,7 +12,9 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` runs pytest, rebuilds the CI sample from extraction on, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each. Simulation results stay cached under `build/cache`, keyed by the hash of each deck (for an arc, of its circuit and the commands of one point), the files it includes and the ngspice version, so a second run only re-simulates what changed.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+
+Simulation results are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The cache keeps parsed results, so a patch in the reading of ngspice's result lines would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
 Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. The cache still keys every point by its own deck text. Characterisation is spread over cores by make, one target per arc:
 
@@ -23,7 +25,9 @@ Each arc runs in one ngspice session, which loads the model library once and the
 
 The project needs the `signoff` command, which judges the written libraries against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR` are not.
 
-`signoff/ivage.toml` is the CI sample. `signoff/release.toml` lists every built corner that writes all six cells, and the five planted faults. signoff judges every listed cell at every listed corner, so `release_ss_100C_1v60.toml` and `release_ff_n40C_1v95.toml` list those corners with the cells written there. `signoff/characterised.toml` reads every cell's own library at the four kit corners, left-out cells included, and `signoff run signoff/characterised.toml --only liberty,logic,arcs,reference` lists the kit median of each (it fails at ff_n40C_1v95, where five cells miss). signoff 1.6c stops every run of `release.toml` with SIGNOFF ERROR while the open list holds the locked row `release:signoff`, which it reads as a check of that file (`tool:release_key` in `signoff/pending`). `make release` therefore runs `signoff/written.toml` first, which includes `release.toml` and adds nothing, and then `release.toml` itself.
+`signoff/ivage.toml` is the CI sample. `signoff/release.toml` lists every built corner that writes all six cells, and the five planted faults. signoff judges every listed cell at every listed corner, so `release_ss_100C_1v60.toml` and `release_ff_n40C_1v95.toml` list those corners with the cells written there, and `make release` runs all three. `signoff/characterised.toml` reads every cell's own library at the four kit corners, left-out cells included, and `signoff run signoff/characterised.toml --only liberty,logic,arcs,reference` lists the kit median of each (it fails at ff_n40C_1v95, where five cells miss).
+
+signoff reads a pending key as NAME:CHECK, where NAME is a configuration's file name, so no row of ours begins with the name of a configuration (`release:` would be read as a check of `release.toml`).
 
 ## Tools
 
@@ -65,7 +69,7 @@ Every named package is served under its own name.
 | `ivage/checks/` | the project's own checks |
 | `corners/` | usage profiles (`sp50.toml`, `dc.toml`) and the stress model's parameters (`nbti.toml`) |
 | `designs/` | designs for `make map`: `vote3.v` (four maj3_1), `adder4.v` (four fa_1) and two small ones |
-| `signoff/` | `ivage.toml` (the CI sample), `release.toml` and `release_*.toml` (every built corner with its written cells, outside CI), `written.toml` (`release.toml` under a second name), `characterised.toml` (every characterised cell at the kit corners), the locked limits and the open list `pending` |
+| `signoff/` | `ivage.toml` (the CI sample), `release.toml` and `release_*.toml` (every built corner with its written cells, outside CI), `characterised.toml` (every characterised cell at the kit corners), the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
