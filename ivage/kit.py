@@ -34,7 +34,7 @@ def build_dir():
 
 
 def cache_dir():
-    """Simulation results, shared by every checkout that names the same IVAGE_CACHE."""
+    """Simulation results and kit grids, shared by every checkout that names the same IVAGE_CACHE."""
     folder = os.environ.get("IVAGE_CACHE")
     return Path(folder) if folder else build_dir() / "cache"
 

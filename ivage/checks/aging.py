@@ -54,10 +54,6 @@ STEP_PS = 1.0
 MAX_STEP_PS = 5.0
 SETTLE_FRACTION = 0.02
 
-# Stage outputs are removed before every run, so nothing built before can stand in for a stage.
-# The check reads the product's cache, whose keys cover each deck and every file that it reads,
-# and each kit library with the code that reads it.
-
 PHRASES = {
     "dvth": "dVth off the hand calculation at",
     "deck": "rise increment off the second deck at",
@@ -434,6 +430,8 @@ def own_build(folder):
 
 
 def clean(folder):
+    """Every stage output goes before a run, so nothing built before can stand in for a stage. The
+    cache lies outside the folder, and its keys cover each deck with every file that it reads."""
     folder.mkdir(parents=True, exist_ok=True)
     for path in folder.iterdir():
         if path.is_dir() and not path.is_symlink():
