@@ -19,6 +19,16 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build.
 - The release run is ``make release`` on the release build, on 2026-12-20 (section "Release run").
 
+The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 GHz, 24 GB), on 2026-12-20, where the same work takes longer than on the development machine above (the CI sample 2624 to 2857 s against 2007 s). Each CI run is ``bash .ci/run`` on a clean clone of the commit with an empty HOME of its own, under ``taskset -c 0,1``:
+
+- CI run b75b4a5 idle: commit b75b4a5, the other six cores idle but for editing and under a minute of unit tests on core 7. It was the first run after the machine started.
+- CI run b75b4a5 busy: commit b75b4a5, while a second clean clone of the same commit ran the same script under ``taskset -c 2,3``, the other four cores idle. The second run's figures are given beside it.
+- CI run df97012 idle: the same for commit df97012, which adds ``patch`` to the tools that ``.ci/run`` installs to commit d852da9, the first commit with the shared cache, with the other six cores idle.
+- CI run 90e413f busy: the busy pair for commit 90e413f, which changes only comments and the README from df97012. A first busy pair of df97012 was stopped part way through its sample build when the session that started it ended, and gave no figures.
+- The trial run of commit d852da9: the same script under ``taskset -c 0,1`` while the release build and the release run held cores 2 to 7.
+- The pytest profile: ``pytest --durations=60`` of the working tree that became commit d852da9, before its kit grids moved to the cache folder, in a build folder and an empty cache of its own, under ``taskset -c 0,1`` beside the release build.
+- The release build and the release run of 2026-12-20 (section "Release run").
+
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
 Fresh corner tt_025C_1v80 and its aged partner
@@ -397,7 +407,59 @@ The release run, on the release build:
      - the same as written
      - SIGNOFF ERROR: "signoff/pending: release:signoff must name one check of this configuration"
 
-So ``make release`` ended with exit code 2 at its last step. Every check of every written cell at the five corners passed, and the release itself stays open (``release:signoff``), as do the corners and rows of the plan that are not built yet. The faults copy the project with its build folder, which held 1.4 GB in about 133,000 files after the release build, and took 749 s in all.
+So ``make release`` ended with exit code 2 at its last step. Every check of every written cell at the five corners passed. The faults copy the project with its build folder, which held 1.4 GB in about 133,000 files after the release build, and took 749 s in all.
+
+The row ``release:signoff`` was ours, and signoff did what its help says with it: a pending key that begins with a configuration's name is read as a check of that configuration. The row is now ``cut:release``, ``written.toml`` is gone, and ``make release`` runs the two per-corner configurations and then ``release.toml`` itself. The release run of 2026-12-20 is ``signoff run signoff/release.toml`` on the build of its three corners (release build of 2026-12-20, below), with ``IVAGE_CACHE`` set to that build's cache as ``make release`` sets it. It ran whole and ended SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Items
+     - Time
+   * - lock
+     - 2 of 2
+     - 0 s
+   * - liberty
+     - 66 of 66
+     - 4 s
+   * - logic
+     - 21 of 21
+     - 18 s
+   * - reference
+     - 2 of 2: kit median 6.62% at tt_025C_1v80 and 6.02% at tt_100C_1v80 (mux2i_2 furthest, at 8.03% and 7.30%); the aged corner carries ``unlike_kit``
+     - 33 s
+   * - arcs
+     - 2169 of 2169
+     - 41 s
+   * - faults
+     - 5 of 5
+     - 458 s
+   * - rebuilt, spec, goals
+     - not applicable (none listed)
+     -
+
+The per-corner configurations were not run again, because ss_100C_1v60 and ff_n40C_1v95 were not built on this machine; their last verdicts are those of the table above. The release itself is not cut (``cut:release``): 14 of the 19 corners are not built yet, and the open list holds other rows.
+
+The release build of 2026-12-20 is ``make -k -j6`` of tt_025C_1v80, tt_025C_1v80_nbti_10y_sp50 and tt_100C_1v80, all six cells, under ``taskset -c 2-7`` on the machine of this issue's CI runs (section "CI time on two cores"), from an empty cache and the working tree that became commit d852da9. The kit grids' cache moved from the build folder to the cache folder while it ran, which changes no value. A pytest run and the trial CI run held the other two cores. Every arc passed refinement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes, 88 arcs
+     - Points per arc, mean
+   * - tt_025C_1v80
+     - 98.9
+     - 201.6
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 110.4
+     - 209.2
+   * - tt_100C_1v80
+     - 94.0
+     - 202.1
+
+The points per arc at tt_025C_1v80 equal those of the build after, and the CPU is 37% above its 72 CPU minutes, because this machine is slower per core and six jobs ran at once.
 
 Aged corner tt_025C_1v80_nbti_10y_sp50
 --------------------------------------
@@ -1000,4 +1062,214 @@ With fa_1 in the CI sample at both corners, a trial run of commit 555cef8 (``bas
      - 3213 s
 
 The faults take 716 s of the signoff step in CI run 056dba1 (641 s in the trial). Each copy now runs the aging check alone, without extracting the six cells first, and still simulates the patched aged netlists afresh. The plan's goal for CI on two cores, with the ring and fit tests that are not built yet, is at most 40 minutes. Both runs are over it, and inside the limit of 60.
+
+One cache for every checkout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rendered decks name the netlist by its absolute path, and the cache key was the hash of the deck text, the contents of the files that it includes and the ngspice version. A deck rendered in signoff's copy of the project therefore never matched the same deck in the checkout, and every fault copy ran its aging check from nothing. The key is now taken over the deck text with each included path replaced by the SHA-256 of that file's content, then the digests of every file below it in the include tree (the kit's model files), then the ngspice version. No path enters it, so a deck rendered in two checkouts gives one key, and a changed byte in any included file gives another (``tests/test_spice.py``).
+
+``IVAGE_CACHE`` names the cache folder. It defaults to ``build/cache``, the Makefile passes it on as an absolute path, and ``.ci/run`` sets it to the checkout's ``build/cache``. signoff runs the command of a ``[[fault]]`` with the environment that it was started with, so the sample build, pytest, the aging check and the fault copies all read and write that one folder. ``ivage bench`` gives its make a cache of its own, so a corner's benchmark still starts from nothing.
+
+The kit's grids and conventions were cached per build folder, stamped with the library's modification time, so pytest, the sample build and the aging check each read the tt_025C_1v80 library again, at about 18 s of CPU a time with liberty-parser. They are now cached in the cache folder under the digest of the library and of the functions that read it. What a fault copy's aging check does now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage of the aging check in a fault copy
+     - Keyed by content
+     - In the copy
+   * - Extract (Magic and klayout, 1.5 s for clkinv_8)
+     - no
+     - run again, so that a patch in extraction reaches the check
+   * - kit grids and conventions
+     - the library and the code that reads it
+     - read from the cache
+   * - States and the PMOS bias of each operating point
+     - deck
+     - read from the cache
+   * - \|Vth0\| runs
+     - deck
+     - read from the cache
+   * - fresh arcs and capacitance at 25, 125 and -40 C
+     - deck
+     - read from the cache
+   * - aged arcs and capacitance at the three temperatures
+     - deck, which names the aged netlist that the patch changes
+     - simulated
+   * - second decks
+     - deck, whose shifts come from the hand calculation
+     - read from the cache
+
+The cache keeps parsed result records and kit grids, so a planted patch in the code that reads ngspice's result lines or the kit's library would not reach a point or grid that is already cached. None of the five faults touches that code. ``tests/test_faults.py`` applies every patch of ``tests/faults/`` to a copy of the files that it names and compares the syntax tree of each function and constant before and after. It fails for a patch that changes one that reads result lines or the kit library, and it fails when a function elsewhere in the package reads result lines without being on its list. Such a fault would have to run with an empty cache of its own.
+
+Each fault copy's aging check, in seconds as it printed them (signoff runs two copies at once on two cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - b75b4a5 idle
+     - b75b4a5 busy
+     - df97012 idle
+     - 90e413f busy
+   * - clean copy
+     - 248
+     - 303
+     - 14
+     - 9 (8)
+   * - nmos_shift
+     - 255
+     - 300
+     - 68
+     - 56 (52)
+   * - sign_flip
+     - 256
+     - 311
+     - 71
+     - 51 (56)
+   * - mv_as_v
+     - 97
+     - 116
+     - 6
+     - 6 (6)
+   * - arrhenius_inverted
+     - 221
+     - 296
+     - 71
+     - 50 (56)
+   * - duty_ignored
+     - 195
+     - 295
+     - 70
+     - 46 (56)
+   * - signoff's faults check in all
+     - 833
+     - 1081
+     - 180
+     - 130 (138)
+
+A copy now simulates only the six aged runs of its three temperatures. mv_as_v ends soonest in every run, because a 55.9 V amplitude stops the aged characterisation at its first point.
+
+Duplicated work in CI
+~~~~~~~~~~~~~~~~~~~~~
+
+Before, pytest ran first, each of its tests in a build folder with a cache of its own, and the sample build followed with another. The sample build now runs first, and pytest runs after it in ``build/pytest`` with the shared cache, so that its runs of the sample's cells read the sample's points: the aging check's 25 C arcs and capacitance, and the States runs of clkinv_8, nor3_4 and fa_1. The tests that took 4 s or more, with what they run (the pytest profile, and the ``--durations`` listing of CI run df97012 idle):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Runs
+     - Profile
+     - df97012 idle
+   * - ``test_check_aging.py::test_whole_check_passes``
+     - the aging check: Magic, States and bias, \|Vth0\|, 6 arc sessions, 6 capacitance runs, 3 second decks
+     - 275.0 s
+     - 163.2 s
+   * - ``test_states.py`` session build (setup of its first test)
+     - Magic and States of the six cells
+     - 54.4 s
+     - 34.3 s
+   * - ``test_capacitance.py`` setup (the session's kit grids)
+     - liberty-parser on the kit's tt_025C_1v80 and ss_100C_1v60 libraries
+     - 36.0 s
+     - 9.2 s
+   * - ``test_study.py::test_kit_tables_keep_both_senses_of_a_select_pin``
+     - liberty-parser on the kit's tt_025C_1v80 library
+     - 16.1 s
+     - 13.5 s
+   * - ``test_stress.py::test_vth0_agrees_with_model_vth``
+     - \|Vth0\| runs
+     - 9.4 s
+     - 10.8 s
+   * - ``test_stress.py::test_vth0_failed_measure``
+     - one ngspice run whose measure fails
+     - 8.8 s
+     - 10.7 s
+   * - ``test_study.py::test_zero_nrd_removes_the_model_resistance``
+     - single-device runs
+     - 8.3 s
+     - 8.8 s
+   * - ``test_states.py``: garbled result line, fighting outputs, nor3_4 bias at 1.95 V
+     - one ngspice run each
+     - 8.7 to 8.9 s each
+     - 5.4 to 6.2 s each
+   * - ``test_extract.py``
+     - Magic and klayout
+     - at most 2.0 s each
+     - at most 2.3 s each
+   * - pytest in all
+     -
+     - 492 s
+     - 327 s
+
+Every other test takes under 4 s. The aging check in pytest still simulates its 125 C and -40 C corners, the second decks, and the \|Vth0\| and bias runs of those operating points, which the sample does not hold; ``make check-aging`` in the next step and signoff's clean copy then read all of it from the cache. The tests of failing runs load the model library each time, and a failed run is never cached.
+
+CI time on two cores
+~~~~~~~~~~~~~~~~~~~~
+
+Step times as ``.ci/run`` printed them. "Idle" and "busy" are the CI runs of that name (section "Runs"); a busy run's second run, under ``taskset -c 2,3``, is in parentheses. Before, pytest ran ahead of the sample build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - b75b4a5 idle
+     - b75b4a5 busy
+     - df97012 idle
+     - 90e413f busy
+   * - install check
+     - 0 s
+     - 0 s (0 s)
+     - 0 s
+     - 0 s (0 s)
+   * - virtual environment
+     - 60 s
+     - 64 s (66 s)
+     - 43 s
+     - 72 s (64 s)
+   * - CI sample, clkinv_8, nor3_4 and fa_1 at both corners
+     - 2857 s
+     - 2722 s (2689 s)
+     - 2624 s
+     - 2715 s (2689 s)
+   * - pytest
+     - 647 s
+     - 562 s (570 s)
+     - 328 s
+     - 354 s (351 s)
+   * - map
+     - 3 s
+     - 4 s (5 s)
+     - 5 s
+     - 4 s (3 s)
+   * - aging check
+     - 6 s
+     - 8 s (8 s)
+     - 10 s
+     - 6 s (7 s)
+   * - open list
+     - 0 s
+     - 0 s (0 s)
+     - 0 s
+     - 0 s (0 s)
+   * - signoff run
+     - 855 s
+     - 1113 s (1133 s)
+     - 207 s
+     - 157 s (166 s)
+   * - of which the five faults
+     - 833 s
+     - 1081 s (1100 s)
+     - 180 s
+     - 130 s (138 s)
+   * - total
+     - 4428 s (73.8 min)
+     - 4473 s (74.6 min), (4471 s)
+     - 3217 s (53.6 min)
+     - 3309 s (55.2 min), (3280 s)
+
+Every run ended SIGNOFF PASS, with rebuilt 2 of 2, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5. Before the shared cache, CI on this machine was over the 60-minute limit, idle and busy. With it, the faults take a fifth of their time idle and an eighth busy, pytest a half to two thirds, and CI takes 53.6 minutes idle and 55.2 minutes busy. The faults and pytest ran faster in the busy pair than in the idle run of the same code, by 50 s and less; like the sample's, differences of that size between runs are the machine's, as in the sample below. That is still over the plan's 40 minutes, and ``ci:time`` in ``signoff/pending`` holds these figures.
+
+The CI sample is four fifths of what is left. It does the same work in every run, from an empty cache, and its time varied from 2624 to 2857 s over the runs of this section, so differences of that size between runs are noise of the machine. Idle run b75b4a5 was the first after the machine started and was slower in the sample and in pytest than the busy runs of the same commit. Its cost is that of characterisation itself: 5272 CPU seconds in the arcs of CI run b75b4a5 idle, of which clkinv_8 ran 555 and 580 points in its one arc at the two corners and fa_1 retried 11 to 14% of its points. Fewer points per arc and fewer retries (``bench:corner``) are what can bring CI to 40 minutes. On this machine a model library load took a median of 7.7 s of CPU per arc session in the sample of CI run df97012 idle (5.0 to 11.0 s over its 44 arcs, from the arc files' ``load_cpu_s``), and 8.3 to 8.8 s in the release build with six jobs at once.
 
