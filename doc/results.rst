@@ -1070,7 +1070,7 @@ The rendered decks name the netlist by its absolute path, and the cache key was 
 
 ``IVAGE_CACHE`` names the cache folder. It defaults to ``build/cache``, the Makefile passes it on as an absolute path, and ``.ci/run`` sets it to the checkout's ``build/cache``. signoff runs the command of a ``[[fault]]`` with the environment that it was started with, so the sample build, pytest, the aging check and the fault copies all read and write that one folder. ``ivage bench`` gives its make a cache of its own, so a corner's benchmark still starts from nothing.
 
-The kit's grids and conventions were cached per build folder, stamped with the library's modification time, so pytest, the sample build and the aging check each read the tt_025C_1v80 library again, at about 18 s of CPU a time with liberty-parser. They are now cached in the cache folder under the digest of the library and of the functions that read it. What a fault copy's aging check does now:
+The kit's grids and conventions were cached per build folder, stamped with the library's modification time, so pytest, the sample build and the aging check each read the tt_025C_1v80 library again, at about 18 s of CPU a time with liberty-parser. They are now cached in the cache folder under the digest of the library, of the functions that read it and of liberty-parser's version (the version and the helper ``_floats`` entered the key after the CI runs of this section, which it does not change; ``tests/test_kit.py``). What a fault copy's aging check does now:
 
 .. list-table::
    :header-rows: 1
@@ -1082,7 +1082,7 @@ The kit's grids and conventions were cached per build folder, stamped with the l
      - no
      - run again, so that a patch in extraction reaches the check
    * - kit grids and conventions
-     - the library and the code that reads it
+     - the library, the code that reads it and liberty-parser's version
      - read from the cache
    * - States and the PMOS bias of each operating point
      - deck

@@ -1,6 +1,7 @@
 """Paths and facts read from the process kit."""
 import functools
 import hashlib
+import importlib.metadata
 import inspect
 import json
 import os
@@ -219,20 +220,26 @@ def reference_key(path):
     return _reference_key(str(path), (status.st_mtime_ns, status.st_size))
 
 
+def parser_version():
+    """The version of liberty-parser, which reads the kit's libraries for read_reference."""
+    return importlib.metadata.version("liberty-parser")
+
+
 @functools.lru_cache(maxsize=16)
 def _reference_key(path, stamp):
     digest = hashlib.sha256(Path(path).read_bytes())
-    for function in (read_header, read_reference):
+    for function in (read_header, read_reference, _floats):
         digest.update(inspect.getsource(function).encode())
+    digest.update(f"liberty-parser {parser_version()}".encode())
     digest.update(" ".join(CELLS).encode())
     return digest.hexdigest()
 
 
 def reference(kit=None, corner=REFERENCE_LIB):
     """The kit's conventions and grids for all release cells at a corner's operating point, cached
-    in the cache folder under the digest of the library and its reader. Each kit corner has index
-    grids of its own (ss_100C_1v60 runs its slews up to 5 ns), and a corner is characterised on the
-    grid of the kit's library at its operating point."""
+    in the cache folder under the digest of the library, of its reader and of liberty-parser's
+    version. Each kit corner has index grids of its own (ss_100C_1v60 runs its slews up to 5 ns),
+    and a corner is characterised on the grid of the kit's library at its operating point."""
     kit = kit or Kit()
     path = kit_library(kit, corner)
     key = reference_key(path)

@@ -15,7 +15,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 CACHED = {
     "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "SPICEINIT", "run", "parse_results", "parse_record",
                        "Session.start", "Session._read_until", "Session.run"},
-    "ivage/kit.py": {"read_header", "read_reference", "reference"},
+    "ivage/kit.py": {"read_header", "read_reference", "_floats", "reference"},
 }
 
 # names that only the result readers use

@@ -109,6 +109,35 @@ def test_missing_library_fails(own_kit):
         header(Kit(), "tt_125C_1v80")
 
 
+def test_reference_key_follows_the_liberty_parser_version(own_kit, monkeypatch):
+    own_kit.write_text(HEAD + CELL)
+    path = kit_module.kit_library(Kit())
+    keys = []
+    for version in ("0.0.29", "0.0.30", "0.0.29"):
+        monkeypatch.setattr(kit_module, "parser_version", lambda version=version: version)
+        kit_module._reference_key.cache_clear()
+        keys.append(kit_module.reference_key(path))
+    kit_module._reference_key.cache_clear()
+    assert keys[0] != keys[1]
+    assert keys[0] == keys[2]
+
+
+def test_reference_key_fails_without_liberty_parser(own_kit, monkeypatch):
+    own_kit.write_text(HEAD + CELL)
+    path = kit_module.kit_library(Kit())
+
+    def missing(name):
+        raise kit_module.importlib.metadata.PackageNotFoundError(name)
+
+    monkeypatch.setattr(kit_module.importlib.metadata, "version", missing)
+    kit_module._reference_key.cache_clear()
+    try:
+        with pytest.raises(kit_module.importlib.metadata.PackageNotFoundError):
+            kit_module.reference_key(path)
+    finally:
+        kit_module._reference_key.cache_clear()
+
+
 def test_reference_is_read_once_for_each_library_content(own_kit, tmp_path, monkeypatch):
     monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
     monkeypatch.delenv("IVAGE_CACHE", raising=False)

@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
-Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content and the code that reads it. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
+Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
 Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. The cache still keys every point by its own deck text. Characterisation is spread over cores by make, one target per arc:
 
