@@ -19,12 +19,13 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build.
 - The release run is ``make release`` on the release build, on 2026-12-20 (section "Release run").
 
-The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 GHz, 24 GB), on 2026-12-20, where the same work takes longer than on the development machine above (the CI sample 2624 to 2857 s against 2007 s). Each CI run is ``bash .ci/run`` on a clean clone of the commit with an empty HOME of its own, under ``taskset -c 0,1``:
+The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 GHz, 24 GB), on 2026-12-20, where the same work takes longer than on the development machine above (the CI sample 2113 to 2857 s against 2007 s). Each CI run is ``bash .ci/run`` on a clean clone of the commit with an empty HOME of its own, under ``taskset -c 0,1``:
 
 - CI run b75b4a5 idle: commit b75b4a5, the other six cores idle but for editing and under a minute of unit tests on core 7. It was the first run after the machine started.
 - CI run b75b4a5 busy: commit b75b4a5, while a second clean clone of the same commit ran the same script under ``taskset -c 2,3``, the other four cores idle. The second run's figures are given beside it.
 - CI run df97012 idle: the same for commit df97012, which adds ``patch`` to the tools that ``.ci/run`` installs to commit d852da9, the first commit with the shared cache, with the other six cores idle.
 - CI run 90e413f busy: the busy pair for commit 90e413f, which changes only comments and the README from df97012. A first busy pair of df97012 was stopped part way through its sample build when the session that started it ended, and gave no figures.
+- CI run c67f3a5 idle: commit c67f3a5, which adds liberty-parser's version and a helper of the kit reader to the kit grids' key, with the other six cores idle.
 - The trial run of commit d852da9: the same script under ``taskset -c 0,1`` while the release build and the release run held cores 2 to 7.
 - The pytest profile: ``pytest --durations=60`` of the working tree that became commit d852da9, before its kit grids moved to the cache folder, in a build folder and an empty cache of its own, under ``taskset -c 0,1`` beside the release build.
 - The release build and the release run of 2026-12-20 (section "Release run").
@@ -1112,41 +1113,49 @@ Each fault copy's aging check, in seconds as it printed them (signoff runs two c
      - b75b4a5 busy
      - df97012 idle
      - 90e413f busy
+     - c67f3a5 idle
    * - clean copy
      - 248
      - 303
      - 14
      - 9 (8)
+     - 8
    * - nmos_shift
      - 255
      - 300
      - 68
      - 56 (52)
+     - 56
    * - sign_flip
      - 256
      - 311
      - 71
      - 51 (56)
+     - 57
    * - mv_as_v
      - 97
      - 116
      - 6
      - 6 (6)
+     - 7
    * - arrhenius_inverted
      - 221
      - 296
      - 71
      - 50 (56)
+     - 63
    * - duty_ignored
      - 195
      - 295
      - 70
      - 46 (56)
+     - 63
    * - signoff's faults check in all
      - 833
      - 1081
      - 180
      - 130 (138)
+     - 160
 
 A copy now simulates only the six aged runs of its three temperatures. mv_as_v ends soonest in every run, because a 55.9 V amplitude stops the aged characterisation at its first point.
 
@@ -1218,58 +1227,69 @@ Step times as ``.ci/run`` printed them. "Idle" and "busy" are the CI runs of tha
      - b75b4a5 busy
      - df97012 idle
      - 90e413f busy
+     - c67f3a5 idle
    * - install check
      - 0 s
      - 0 s (0 s)
      - 0 s
      - 0 s (0 s)
+     - 1 s
    * - virtual environment
      - 60 s
      - 64 s (66 s)
      - 43 s
      - 72 s (64 s)
+     - 42 s
    * - CI sample, clkinv_8, nor3_4 and fa_1 at both corners
      - 2857 s
      - 2722 s (2689 s)
      - 2624 s
      - 2715 s (2689 s)
+     - 2113 s
    * - pytest
      - 647 s
      - 562 s (570 s)
      - 328 s
      - 354 s (351 s)
+     - 296 s
    * - map
      - 3 s
      - 4 s (5 s)
      - 5 s
      - 4 s (3 s)
+     - 2 s
    * - aging check
      - 6 s
      - 8 s (8 s)
      - 10 s
      - 6 s (7 s)
+     - 6 s
    * - open list
      - 0 s
      - 0 s (0 s)
      - 0 s
      - 0 s (0 s)
+     - 0 s
    * - signoff run
      - 855 s
      - 1113 s (1133 s)
      - 207 s
      - 157 s (166 s)
+     - 182 s
    * - of which the five faults
      - 833 s
      - 1081 s (1100 s)
      - 180 s
      - 130 s (138 s)
+     - 160 s
    * - total
      - 4428 s (73.8 min)
      - 4473 s (74.6 min), (4471 s)
      - 3217 s (53.6 min)
      - 3309 s (55.2 min), (3280 s)
+     - 2642 s (44.0 min)
 
-Every run ended SIGNOFF PASS, with rebuilt 2 of 2, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5. Before the shared cache, CI on this machine was over the 60-minute limit, idle and busy. With it, the faults take a fifth of their time idle and an eighth busy, pytest a half to two thirds, and CI takes 53.6 minutes idle and 55.2 minutes busy. The faults and pytest ran faster in the busy pair than in the idle run of the same code, by 50 s and less; like the sample's, differences of that size between runs are the machine's, as in the sample below. That is still over the plan's 40 minutes, and ``ci:time`` in ``signoff/pending`` holds these figures.
+Every run ended SIGNOFF PASS, with rebuilt 2 of 2, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5. Before the shared cache, CI on this machine was over the 60-minute limit, idle and busy. With it, the faults take a fifth of their time idle and an eighth busy, pytest a half to two thirds, and CI takes 44.0 to 53.6 minutes idle and 55.2 minutes busy. The faults and pytest ran faster in the busy pair than in the idle run df97012, by 50 s and less; like the sample's below, differences of that size between runs are the machine's. That is still over the plan's 40 minutes, and ``ci:time`` in ``signoff/pending`` holds these figures.
 
-The CI sample is four fifths of what is left. It does the same work in every run, from an empty cache, and its time varied from 2624 to 2857 s over the runs of this section, so differences of that size between runs are noise of the machine. Idle run b75b4a5 was the first after the machine started and was slower in the sample and in pytest than the busy runs of the same commit. Its cost is that of characterisation itself: 5272 CPU seconds in the arcs of CI run b75b4a5 idle, of which clkinv_8 ran 555 and 580 points in its one arc at the two corners and fa_1 retried 11 to 14% of its points. Fewer points per arc and fewer retries (``bench:corner``) are what can bring CI to 40 minutes. On this machine a model library load took a median of 7.7 s of CPU per arc session in the sample of CI run df97012 idle (5.0 to 11.0 s over its 44 arcs, from the arc files' ``load_cpu_s``), and 8.3 to 8.8 s in the release build with six jobs at once.
+The CI sample is four fifths of what is left. It does the same work in every run, from an empty cache: 7553 points over its 44 arcs in every run of this section. Its time varied from 2113 to 2857 s, and the CPU seconds of its arcs from 3963 (CI run c67f3a5 idle) to 5272 (CI run b75b4a5 idle), so the machine's speed per core changed by a fifth between runs, and differences of that size between runs are the machine's, not the code's. Idle run b75b4a5 was the first after the machine started and was slower in the sample and in pytest than the busy runs of the same commit. Its cost is that of characterisation itself: 5272 CPU seconds in the arcs of CI run b75b4a5 idle, of which clkinv_8 ran 555 and 580 points in its one arc at the two corners and fa_1 retried 11 to 14% of its points. Fewer points per arc and fewer retries (``bench:corner``) are what can bring CI to 40 minutes. On this machine a model library load took a median of 7.7 s of CPU per arc session in the sample of CI run df97012 idle (5.0 to 11.0 s over its 44 arcs, from the arc files' ``load_cpu_s``), and 8.3 to 8.8 s in the release build with six jobs at once.
 
