@@ -142,7 +142,7 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
 Review of the cost, draw and corner changes
 -------------------------------------------
 
-Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a corner at 72 to 187 CPU minutes and 38% of the ss_100C_1v60 points run twice. The simulation runner, characterisation, proof, sign-off and budget parts of the plan were changed and reviewed once more. Where the part is not built yet, the last column names its row in ``signoff/pending``.
+Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a corner at 72 to 187 CPU minutes and 38% of the ss_100C_1v60 points run twice. The simulation runner, characterisation, proof, sign-off and budget parts of the plan were changed and reviewed once more. The figures of the failing cases below are the reviewers', from the design review of the plan, section "Review of the cost, draw and corner changes"; the CI runs that cover F1 are named in ``doc/results.rst``. Where the part is not built yet, the last column names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ The runs below ran on the 8-core development machine. Where several ran at once,
 - The characterised run is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build.
 - The release run is ``make release`` on the release build, on 2026-12-20 (section "Release run").
 
-The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 GHz, 24 GB), on 2026-12-20, where the same work takes longer than on the development machine above (the CI sample 2113 to 2857 s against 2007 s). Each CI run is ``bash .ci/run`` on a clean clone of the commit with an empty HOME of its own, under ``taskset -c 0,1``:
+The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 GHz, 24 GB), on 2026-12-20, where the same work takes longer than on the development machine above (the CI sample 2113 to 2857 s in the CI runs below against 2007 s in CI run 056dba1). Each CI run is ``bash .ci/run`` on a clean clone of the commit with an empty HOME of its own, under ``taskset -c 0,1``:
 
 - CI run b75b4a5 idle: commit b75b4a5, the other six cores idle but for editing and under a minute of unit tests on core 7. It was the first run after the machine started.
 - CI run b75b4a5 busy: commit b75b4a5, while a second clean clone of the same commit ran the same script under ``taskset -c 2,3``, the other four cores idle. The second run's figures are given beside it.
@@ -29,6 +29,7 @@ The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 
 - The trial run of commit d852da9: the same script under ``taskset -c 0,1`` while the release build and the release run held cores 2 to 7.
 - The pytest profile: ``pytest --durations=60`` of the working tree that became commit d852da9, before its kit grids moved to the cache folder, in a build folder and an empty cache of its own, under ``taskset -c 0,1`` beside the release build.
 - The release build and the release run of 2026-12-20 (section "Release run").
+- The extraction timing: ``ivage extract sky130_fd_sc_hd__clkinv_8`` three times under ``taskset -c 5``, each into an empty build folder, from the code of commit f008d5c, on 2026-12-21.
 
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
@@ -1071,7 +1072,7 @@ The rendered decks name the netlist by its absolute path, and the cache key was 
 
 ``IVAGE_CACHE`` names the cache folder. It defaults to ``build/cache``, the Makefile passes it on as an absolute path, and ``.ci/run`` sets it to the checkout's ``build/cache``. signoff runs the command of a ``[[fault]]`` with the environment that it was started with, so the sample build, pytest, the aging check and the fault copies all read and write that one folder. ``ivage bench`` gives its make a cache of its own, so a corner's benchmark still starts from nothing.
 
-The kit's grids and conventions were cached per build folder, stamped with the library's modification time, so pytest, the sample build and the aging check each read the tt_025C_1v80 library again, at about 18 s of CPU a time with liberty-parser. They are now cached in the cache folder under the digest of the library, of the functions that read it and of liberty-parser's version (the version and the helper ``_floats`` entered the key after the CI runs of this section, which it does not change; ``tests/test_kit.py``). What a fault copy's aging check does now:
+The kit's grids and conventions were cached per build folder, stamped with the library's modification time, so pytest, the sample build and the aging check each read the tt_025C_1v80 library again, at about 18 s of CPU a time with liberty-parser (the setup of ``test_capacitance.py`` read the tt_025C_1v80 and ss_100C_1v60 libraries in 36.0 s in the pytest profile). They are now cached in the cache folder under the digest of the library, of the functions that read it and of liberty-parser's version (the version and the helpers ``_floats`` and ``Kit.full_name`` entered the key after the CI runs of this section, which it does not change; ``tests/test_kit.py``). ``kit.GRID_READERS`` is the one list of that code, for the key and for the guard of the planted faults below. What a fault copy's aging check does now:
 
 .. list-table::
    :header-rows: 1
@@ -1079,7 +1080,7 @@ The kit's grids and conventions were cached per build folder, stamped with the l
    * - Stage of the aging check in a fault copy
      - Keyed by content
      - In the copy
-   * - Extract (Magic and klayout, 1.5 s for clkinv_8)
+   * - Extract (Magic and klayout, 1.0 to 1.8 s for clkinv_8 in the extraction timing)
      - no
      - run again, so that a patch in extraction reaches the check
    * - kit grids and conventions

@@ -214,6 +214,11 @@ def read_reference(kit, cells, corner=REFERENCE_LIB):
     return {"source": str(path), "header": header, "grids": grids}
 
 
+# The code whose output the kit-grid cache keeps: its source enters the key, and no planted fault
+# may touch it (tests/test_faults.py).
+GRID_READERS = (read_header, read_reference, _floats, Kit.full_name)
+
+
 def reference_key(path):
     """Digest of a kit library's content and of the code that reads it."""
     status = Path(path).stat()
@@ -228,7 +233,7 @@ def parser_version():
 @functools.lru_cache(maxsize=16)
 def _reference_key(path, stamp):
     digest = hashlib.sha256(Path(path).read_bytes())
-    for function in (read_header, read_reference, _floats):
+    for function in GRID_READERS:
         digest.update(inspect.getsource(function).encode())
     digest.update(f"liberty-parser {parser_version()}".encode())
     digest.update(" ".join(CELLS).encode())

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ivage.kit import GRID_READERS
+
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -15,7 +17,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 CACHED = {
     "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "SPICEINIT", "run", "parse_results", "parse_record",
                        "Session.start", "Session._read_until", "Session.run"},
-    "ivage/kit.py": {"read_header", "read_reference", "_floats", "reference"},
+    "ivage/kit.py": {function.__qualname__ for function in GRID_READERS} | {"reference"},
 }
 
 # names that only the result readers use

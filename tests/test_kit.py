@@ -109,20 +109,27 @@ def test_missing_library_fails(own_kit):
         header(Kit(), "tt_125C_1v80")
 
 
-def test_reference_key_follows_the_liberty_parser_version(own_kit, monkeypatch):
+@pytest.fixture
+def fresh_key():
+    """The key of each library is computed anew, before and after the test."""
+    kit_module._reference_key.cache_clear()
+    yield kit_module.reference_key
+    kit_module._reference_key.cache_clear()
+
+
+def test_reference_key_follows_the_liberty_parser_version(own_kit, monkeypatch, fresh_key):
     own_kit.write_text(HEAD + CELL)
     path = kit_module.kit_library(Kit())
     keys = []
     for version in ("0.0.29", "0.0.30", "0.0.29"):
         monkeypatch.setattr(kit_module, "parser_version", lambda version=version: version)
         kit_module._reference_key.cache_clear()
-        keys.append(kit_module.reference_key(path))
-    kit_module._reference_key.cache_clear()
+        keys.append(fresh_key(path))
     assert keys[0] != keys[1]
     assert keys[0] == keys[2]
 
 
-def test_reference_key_fails_without_liberty_parser(own_kit, monkeypatch):
+def test_reference_key_fails_without_liberty_parser(own_kit, monkeypatch, fresh_key):
     own_kit.write_text(HEAD + CELL)
     path = kit_module.kit_library(Kit())
 
@@ -130,12 +137,8 @@ def test_reference_key_fails_without_liberty_parser(own_kit, monkeypatch):
         raise kit_module.importlib.metadata.PackageNotFoundError(name)
 
     monkeypatch.setattr(kit_module.importlib.metadata, "version", missing)
-    kit_module._reference_key.cache_clear()
-    try:
-        with pytest.raises(kit_module.importlib.metadata.PackageNotFoundError):
-            kit_module.reference_key(path)
-    finally:
-        kit_module._reference_key.cache_clear()
+    with pytest.raises(kit_module.importlib.metadata.PackageNotFoundError):
+        fresh_key(path)
 
 
 def test_reference_is_read_once_for_each_library_content(own_kit, tmp_path, monkeypatch):
