@@ -675,6 +675,21 @@ The mean fell by a sixth, and the plan's goal of at most 150 points per arc is s
    :file: points_tt_025C_1v80.csv
    :header-rows: 2
 
+Probe policy
+------------
+
+Until this change every centre of every grid cell was run, 36 of the 85 points of a 7 x 7 table that needs no split. Now the probes are picked from an estimate of the interpolation error. Linear interpolation at the middle of an interval of width h errs by about h^2 f''/8, where f'' is the larger, in magnitude, of the second differences at the interval's two nodes along that grid line. An edge midpoint runs where its own axis's estimate exceeds a fraction of the miss bound (2% or 1 ps), and a centre runs where the sum of the two axes' estimates does. The cells at the smallest slew or load always run their centre. The policy is the fraction and whether a cell whose edge midpoints run also runs its centre.
+
+The policy is chosen by the rule below, which was written and committed before the replay that applies it was run.
+
+- The build is the tt_025C_1v80 build of the release build of 2026-12-20 (the working tree that became commit d852da9, whose refinement ran every centre of every round and the four edge midpoints of every cell whose centre missed). ``ivage probes tt_025C_1v80 CELL...`` replays its refinement of every arc from its cache, with the fixed first window of that code and no simulation, and records each round's grid, its tables, the cells whose centre missed and which of their edge midpoints missed. A point that is not in the cache stops the replay.
+- The candidates are the fractions 0.05 to 1.00 in steps of 0.05, each with and without centres in the cells whose edge midpoints run, 40 in all.
+- A candidate catches a missed cell of a round when, on that round's grid, it runs that cell's centre, or one of that cell's edge midpoints that missed.
+- Its cost is the number of points it would run over every round of the 88 arcs: the grid points, its probes, and the four edge midpoints of each missed cell that it catches.
+- The policy is the cheapest candidate that catches every missed cell. A tie goes to the larger fraction, and then to running centres. If no candidate catches every missed cell, the rule takes the cheapest of those that miss the fewest, and those cells are listed here.
+
+The replay cannot show a saddle, where the two axes' errors cancel at the centre, because that build ran edge midpoints only where a centre missed. A saddle surface built from finding F2 of the design review is a test instead (``tests/test_refine.py``). The chosen policy is measured at ss_100C_1v60 and tt_025C_1v80_nbti_10y_sp50, which did not choose it, with the random draw.
+
 One session per arc
 -------------------
 
