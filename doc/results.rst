@@ -688,6 +688,14 @@ The policy is chosen by the rule below, which was written and committed before t
 - Its cost is the number of points it would run over every round of the 88 arcs: the grid points, its probes, and the four edge midpoints of each missed cell that it catches.
 - The policy is the cheapest candidate that catches every missed cell. A tie goes to the larger fraction, and then to running centres. If no candidate catches every missed cell, the rule takes the cheapest of those that miss the fewest, and those cells are listed here.
 
+The replay run of 2026-12-21 is ``ivage probes tt_025C_1v80`` on the six cells and then ``ivage probes tt_025C_1v80 --report``, from the working tree that became the commit which sets the policy, with ``IVAGE_BUILD`` and ``IVAGE_CACHE`` naming that release build and its cache. Every point of the 88 arcs came from the cache. Over their rounds 1191 grid cells had a centre that missed. Every candidate up to a fraction of 0.80 caught all of them, and from 0.85 on one to five were left. The rule therefore chose a fraction of 0.80 without centres in the cells whose edge midpoints run, at 149.0 points per arc against 149.9 with those centres. The build itself, with every centre, ran 201.6. The table below is the report (``doc/probe_policy_tt_025C_1v80.csv``, written by the same command).
+
+.. csv-table:: Candidate probe policies over the replayed tt_025C_1v80 build
+   :file: probe_policy_tt_025C_1v80.csv
+   :header-rows: 2
+
+These points per arc assume the splits of the build that was replayed. The new refinement also splits where an edge midpoint misses while its centre does not, which that build never ran, so a build with the policy can need more.
+
 The replay cannot show a saddle, where the two axes' errors cancel at the centre, because that build ran edge midpoints only where a centre missed. A saddle surface built from finding F2 of the design review is a test instead (``tests/test_refine.py``). The chosen policy is measured at ss_100C_1v60 and tt_025C_1v80_nbti_10y_sp50, which did not choose it, with the random draw.
 
 One session per arc

@@ -1,5 +1,6 @@
 """Characterisation of one timing arc at one corner, on the kit's grid with refinement."""
 import json
+import math
 import resource
 
 from ivage import corner as corners
@@ -14,6 +15,11 @@ from ivage.spice import Session, render_deck
 # retry limits
 DOUBLINGS = 3
 SETTLE_FRACTION = 0.02
+
+# Predicted first window: the output settles within about 2.3 transitions of its threshold for an
+# exponential edge, and we allow 3, then half as much again.
+SETTLE_TRANSITIONS = 3.0
+WINDOW_MARGIN = 1.5
 
 # transient options of every timing and capacitance deck, chosen by the options study
 TRANSIENT = {"options": "method=gear reltol=1e-5 trtol=0.15", "max_step_ns": None, "ramp_steps": None}
@@ -71,7 +77,8 @@ def connections(kit, cell, arc, outputs, related_node, output_node):
 class Bench:
     """One arc's circuit and point blocks; turns (slew, load) points into result tables."""
 
-    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None):
+    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None,
+                 predict=True):
         self.kit = kit
         self.cell = cell
         self.corner = corner
@@ -82,11 +89,14 @@ class Bench:
         self.time = unit(header, "time_unit")
         self.cap = unit(header, "capacitive_load_unit")
         self.retried = 0
+        self.predict = predict
+        self.measured = {}
         vdd = corner.vdd
         lower = header["slew_lower_threshold_pct_rise"] / 100
         upper = header["slew_upper_threshold_pct_rise"] / 100
         self.ramp_per_slew = header["slew_derate_from_library"] / (upper - lower)
         self.derate = header["slew_derate_from_library"]
+        self.threshold = header["input_threshold_pct_rise"] / 100
         positive = arc["sense"] == "positive_unate"
         self.positive = positive
         low, high = f"{vdd * lower:.6g}", f"{vdd * upper:.6g}"
@@ -117,16 +127,40 @@ class Bench:
         return connections(self.kit, self.cell, self.arc, states["outputs"], "rel",
                            lambda port: "out" if port == self.arc["output"] else f"open_{port.lower()}")
 
-    def window(self, slew, load, scale):
+    def fixed_window(self, slew, load):
         ramp = slew * self.ramp_per_slew
-        return scale * (3 * ramp + 0.2 + 6.0 * load / self.max_load)
+        return 3 * ramp + 0.2 + 6.0 * load / self.max_load
+
+    def output_time(self, values):
+        """From the input threshold until the later of the two outputs settles, in library time."""
+        return max(values["cell_rise"] + SETTLE_TRANSITIONS * self.derate * values["rise_transition"],
+                   values["cell_fall"] + SETTLE_TRANSITIONS * self.derate * values["fall_transition"])
+
+    def window(self, slew, load):
+        """First window of a point, predicted from the nearest point that this session has run.
+
+        The neighbour's output time grows with the fixed formula's load and slew terms, never
+        shrinks, and the input ramp of the new point is added as it is. Only the first point of
+        an arc, or a bench that does not predict, takes the fixed formula.
+        """
+        if not self.predict or not self.measured:
+            return self.fixed_window(slew, load)
+        if slew <= 0 or load <= 0:
+            raise IvageError(f"point ({slew}, {load}) needs a positive slew and load for the predicted window")
+        (near_slew, near_load), values = min(
+            self.measured.items(),
+            key=lambda item: (math.log(item[0][0] / slew) ** 2 + math.log(item[0][1] / load) ** 2, item[0]))
+        ramp = slew * self.ramp_per_slew
+        growth = ((0.2 + ramp + 6.0 * load / self.max_load)
+                  / (0.2 + near_slew * self.ramp_per_slew + 6.0 * near_load / self.max_load))
+        output = max(self.output_time(values), 0.0) * max(1.0, growth)
+        return WINDOW_MARGIN * max(ramp, self.threshold * ramp + output)
 
     def circuit(self):
         return render_deck("arc.sp.j2", **self.context)
 
-    def block(self, slew, load, scale):
+    def block(self, slew, load, width):
         ramp = slew * self.ramp_per_slew
-        width = self.window(slew, load, scale)
         t1 = 0.05
         t2 = t1 + width
         stop = t2 + width
@@ -167,8 +201,9 @@ class Bench:
         """Values at each point; a point whose measure fails or that does not settle runs again with doubled times."""
         results = {}
         for slew, load in points:
+            first = self.window(slew, load)
             for attempt in range(DOUBLINGS + 1):
-                records = session.run(self.block(slew, load, 2 ** attempt))
+                records = session.run(self.block(slew, load, first * 2 ** attempt))
                 if len(records) != 1:
                     raise SimulationError(f"point ({slew}, {load}) printed {len(records)} result lines, expected 1")
                 settled, values = self.values(records[0])
@@ -181,6 +216,7 @@ class Bench:
             if attempt:
                 self.retried += 1
             results[(slew, load)] = values
+            self.measured[(slew, load)] = values
         return results
 
 
@@ -244,6 +280,31 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def progress(corner):
+    """Arcs of the corner with an arc file, against the arcs that States lists for its cells."""
+    expected = []
+    for path in sorted((build_dir() / "states").glob("*.json")):
+        try:
+            data = json.loads(path.read_text())
+            expected += [(data["cell"], arc["name"]) for arc in data["arcs"]]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise IvageError(f"{path} cannot be read as a States file: {error}") from None
+    done = sum(arc_path(corner, cell, arc).is_file() for cell, arc in expected)
+    return done, len(expected)
+
+
+def summary(result):
+    name = f"{result['corner']} {Kit().short_name(result['cell'])} {result['arc']['name']}"
+    if result["status"] == "fail":
+        return f"{name}: failed: {result['reason']}"
+    line = f"{name}: {result['points']} points, {result['retried']} retried, {result['cpu_s']:.1f} s CPU"
+    if result["status"] != "pass":
+        worst = result["worst_miss"]
+        line += (f", {result['status']} after {result['rounds']} rounds, worst {worst['table']} {worst['kind']} "
+                 f"at ({worst['slew']:.4g}, {worst['load']:.4g}) off by {worst['error']:.4g}")
+    return line
+
+
 def main(args):
     kit = Kit()
     cell = kit.full_name(args.cell)
@@ -256,6 +317,5 @@ def main(args):
                   "status": "fail", "reason": str(error)}
     result["cpu_s"] = round(cpu_seconds() - start, 2)
     write_atomic(path, json.dumps(result, indent=1))
-    if result["status"] != "pass":
-        print(f"ivage char: {cell} {args.arc} at {args.corner}: {result['status']}: "
-              f"{result.get('reason') or result.get('worst_miss')}")
+    done, total = progress(args.corner)
+    print(f"ivage char: {summary(result)} [{done}/{total}]", flush=True)

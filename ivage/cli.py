@@ -84,6 +84,19 @@ def _parser():
     bench.add_argument("--output", help="write the comparison here instead of printing it")
     bench.set_defaults(module="bench")
 
+    draw = commands.add_parser("draw", help="random off-grid score of a corner's merged library against ngspice")
+    draw.add_argument("seed", type=int)
+    draw.add_argument("points", type=int, metavar="K", help="points per arc")
+    draw.add_argument("corner")
+    draw.add_argument("cells", nargs="*", help="short or full names (default: every cell of the library)")
+    draw.set_defaults(module="draw")
+
+    probes = commands.add_parser("probes", help="replay a build's refinement from its cache and choose the probe policy")
+    probes.add_argument("corner")
+    probes.add_argument("cells", nargs="*")
+    probes.add_argument("--report", action="store_true", help="score every candidate policy over the replayed arcs")
+    probes.set_defaults(module="probes")
+
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=("aging",))
     check.set_defaults(module="checks.aging")

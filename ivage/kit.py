@@ -196,9 +196,11 @@ def read_reference(kit, cells, corner=REFERENCE_LIB):
     header = read_header(library)
     grids = {}
     for cell in cells:
-        group = library.get_group("cell", kit.full_name(cell))
-        if group is None:
-            raise KitError(f"{kit.full_name(cell)} is not in {path}")
+        # get_group asserts that the group exists, so a missing cell would end in an AssertionError
+        found = library.get_groups("cell", kit.full_name(cell))
+        if len(found) != 1:
+            raise KitError(f"{path} holds {len(found)} cells named {kit.full_name(cell)}, expected 1")
+        group = found[0]
         pairs = {}
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):

@@ -106,6 +106,49 @@ def test_failed_measure_is_not_settled():
     assert bench(NOR3).values(record) == (False, None)
 
 
+# first window
+
+NEIGHBOUR = {"cell_rise": 0.05, "rise_transition": 0.04, "cell_fall": 0.03, "fall_transition": 0.06}
+
+
+def test_first_point_takes_the_fixed_window():
+    # 20 to 80% at a derate of 0.5: the full ramp is 0.5 / 0.6 of the slew
+    first = bench(NOR3, slew_derate_from_library=0.5)
+    assert first.window(0.2, 0.4) == pytest.approx(3 * 0.2 * 0.5 / 0.6 + 0.2 + 6.0 * 0.4 / 1.0)
+
+
+def test_window_predicted_from_the_neighbour():
+    predicted = bench(NOR3, slew_derate_from_library=0.5)
+    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
+    # ramp 0.16667, growth (0.2 + 0.16667 + 2.4) / (0.2 + 0.08333 + 1.2) = 1.8652,
+    # neighbour output max(0.05 + 1.5 * 0.04, 0.03 + 1.5 * 0.06) = 0.12, so 0.22382 here,
+    # and 1.5 * (0.5 * 0.16667 + 0.22382)
+    assert predicted.window(0.2, 0.4) == pytest.approx(0.46074, rel=1e-4)
+
+
+def test_window_never_shrinks_below_the_neighbour_output():
+    predicted = bench(NOR3, slew_derate_from_library=0.5)
+    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
+    # a smaller point keeps the neighbour's 0.12 of output time
+    assert predicted.window(0.05, 0.1) == pytest.approx(1.5 * (0.5 * 0.05 * 0.5 / 0.6 + 0.12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_takes_the_nearest_neighbour(order):
+    far = {"cell_rise": 0.5, "rise_transition": 0.4, "cell_fall": 0.3, "fall_transition": 0.6}
+    predicted = bench(NOR3, slew_derate_from_library=0.5)
+    for point, values in [((0.1, 0.2), NEIGHBOUR), ((0.01, 0.01), far)][::order]:
+        predicted.measured[point] = values
+    assert predicted.window(0.2, 0.4) == pytest.approx(0.46074, rel=1e-4)
+
+
+def test_predicted_window_needs_a_positive_point():
+    predicted = bench(NOR3)
+    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
+    with pytest.raises(IvageError, match="positive"):
+        predicted.window(0.1, 0.0)
+
+
 # one session per arc, with a synthetic circuit
 
 def bilinear_surface(table, slew, load):
@@ -221,6 +264,57 @@ def test_only_the_failed_point_runs_again_with_a_doubled_window(session, how):
     assert len(fake.seen) == result["points"] + 2
 
 
+def test_second_point_runs_in_the_window_predicted_from_the_first(session):
+    write_states(CLKINV)
+    grid = reference()["grids"][CLKINV]["Y/A"]
+    first, second = (grid["index_1"][0], grid["index_2"][0]), (grid["index_1"][0], grid["index_2"][1])
+    fake = session(bilinear_surface)
+    char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0, 1]), refine=False)
+    bench = fake.bench
+    assert [point for point, _ in fake.seen] == [first, second]
+    fixed = bench.fixed_window(*first)
+    assert fake.seen[0][1] == pytest.approx((0.05 + 2 * fixed) * bench.time, rel=1e-5)
+    values = {table: bilinear_surface(table, *first) for table in TABLES}
+    ramp = second[0] * bench.ramp_per_slew
+    growth = ((0.2 + ramp + 6.0 * second[1] / bench.max_load)
+              / (0.2 + first[0] * bench.ramp_per_slew + 6.0 * first[1] / bench.max_load))
+    output = max(values["cell_rise"] + 3 * bench.derate * values["rise_transition"],
+                 values["cell_fall"] + 3 * bench.derate * values["fall_transition"]) * max(1.0, growth)
+    width = 1.5 * max(ramp, bench.threshold * ramp + output)
+    assert fake.seen[1][1] == pytest.approx((0.05 + 2 * width) * bench.time, rel=1e-5)
+
+
+def test_too_short_a_prediction_runs_again_doubled(session):
+    write_states(CLKINV)
+    grid = reference()["grids"][CLKINV]["Y/A"]
+    second = (grid["index_1"][0], grid["index_2"][1])
+    fake = session(bilinear_surface, {second: 1})
+    result = char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0, 1]), refine=False)
+    stops = [stop for point, stop in fake.seen if point == second]
+    assert len(stops) == 2
+    assert stops[1] - 0.05e-9 == pytest.approx(2 * (stops[0] - 0.05e-9), rel=1e-4)
+    assert result["retried"] == 1
+    assert result["tables"]["cell_rise"][0][1] == pytest.approx(bilinear_surface("cell_rise", *second))
+
+
+def test_main_prints_progress_over_the_arcs_of_states(session, capsys):
+    write_states(CLKINV)
+    write_states(NOR3)
+    session(bilinear_surface)
+    char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
+    line = capsys.readouterr().out.strip()
+    assert line.startswith(f"ivage char: {CORNER} clkinv_8 A_Y: 60 points, 0 retried, ")
+    assert line.endswith("s CPU [1/2]")
+
+
+def test_progress_with_a_garbled_states_file_fails(session):
+    write_states(CLKINV)
+    states_path(NOR3).write_text("{")
+    session(bilinear_surface)
+    with pytest.raises(IvageError, match="States file"):
+        char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
+
+
 @pytest.mark.parametrize("how, reason", [("settle", "did not settle"), ("measure", "a measure failed")])
 def test_main_writes_a_failed_arc(session, capsys, how, reason):
     write_states(CLKINV)
@@ -232,7 +326,8 @@ def test_main_writes_a_failed_arc(session, capsys, how, reason):
     assert result["status"] == "fail"
     assert result["arc"]["name"] == "A_Y"
     assert "3 doublings" in result["reason"] and reason in result["reason"]
-    assert "fail" in capsys.readouterr().out
+    line = capsys.readouterr().out.strip()
+    assert line.startswith(f"ivage char: {CORNER} clkinv_8 A_Y: failed: ") and line.endswith("[1/1]")
     assert fake.closed
 
 
@@ -251,7 +346,8 @@ def test_pass_without_refinement_keeps_table_orientation(session):
     result = json.loads(arc_path(CORNER, CLKINV, "A_Y").read_text())
     assert result["status"] == "pass"
     assert result["rounds"] == 0
-    assert result["points"] == 7 * 7 + 6 * 6 == len(fake.seen)
+    # the grid and the centres of the cells at the smallest slew or load
+    assert result["points"] == 7 * 7 + 6 + 5 == len(fake.seen)
     for table in TABLES:
         for i, slew in enumerate(result["index_1"]):
             for j, load in enumerate(result["index_2"]):

@@ -1,7 +1,7 @@
 import pytest
 
 from ivage import kit as kit_module
-from ivage.kit import Kit, KitError, header, kit_library, reference
+from ivage.kit import Kit, KitError, header, kit_library, read_reference, reference
 
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 
@@ -100,6 +100,14 @@ def test_header_missing_a_threshold_fails(own_kit):
     own_kit.write_text(HEAD.replace("    slew_lower_threshold_pct_fall : 20.0;\n", "") + CELL)
     with pytest.raises(KitError, match="has no slew_lower_threshold_pct_fall"):
         header(Kit())
+
+
+@pytest.mark.parametrize("cells", [[], [CELL, CELL]])
+def test_grid_of_a_cell_missing_or_twice_fails(own_kit, cells):
+    other = CELL.replace("clkinv_8", "nor3_4")[:-2]
+    own_kit.write_text(HEAD + other + "".join(cell[:-2] for cell in cells) + "}\n")
+    with pytest.raises(KitError, match=f"holds {len(cells)} cells named sky130_fd_sc_hd__clkinv_8"):
+        read_reference(Kit(), ["clkinv_8"])
 
 
 def test_missing_library_fails(own_kit):
