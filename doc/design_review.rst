@@ -162,12 +162,12 @@ Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a cor
      - A saddle passes the centre probe: along slew and along load the interpolation errors have opposite signs, so they cancel at the centre of a grid cell while an edge midpoint is off by 5%. On the kit's ss tables 112 of 2600 interior cells have this shape.
      - medium
      - Each axis runs its edge midpoints where its own curvature estimate exceeds a fraction of the bound, whatever the centre shows, and every probe that was run is compared.
-     - not built yet: the probe policy comes with ``bench:corner``, and a saddle that the method does not catch is listed under ``refine:*``
+     - ``tests/test_refine.py::test_saddle_is_caught_by_its_edge_midpoints`` (the cell of F2, -6.9 ps along slew and +8.1 ps along load); the draw at ss_100C_1v60 in ``doc/results.rst``. A bump that no grid line shows is not caught (``refine:bump_between_probes``)
    * - F3
      - A draw uniform over each table's range lands in the last grid cell 42 to 49% of the time and in the curved cells at the smallest slew and load under 1% of the time, so it measures the flat part of the table.
      - medium
      - ``ivage draw`` picks a grid cell uniformly and then a point uniform inside it.
-     - not built yet: ``draw:command``
+     - ``tests/test_draw.py`` (cell-uniform sampling on a table with unequal cells); the draw before and after the probe change in ``doc/results.rst``
    * - F4
      - The account of the ss and ff misses leaves nor3_4 at ff_n40C_1v95 unexplained: it has one side state per pin, so the kit's best_edges tables cannot be the cause, and its cell_fall is 51% slower than the kit's while a weaker pull-up would make it faster.
      - medium
@@ -177,4 +177,4 @@ Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a cor
      - A probe policy from the centre estimate alone skips about 10 of 36 centres per table, which leaves about 191 points per arc and 68 to 99 CPU minutes a corner, over both goals.
      - medium
      - The policy is chosen by a written rule from a tt_025C_1v80 build in which every centre was simulated, so its cost and its misses are known before it is adopted.
-     - not built yet: ``bench:corner``
+     - the replay of the tt_025C_1v80 build and the policy it chose, and ``make bench`` at tt_025C_1v80 and ss_100C_1v60 before and after, in ``doc/results.rst`` (section "Probe policy")

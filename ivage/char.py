@@ -220,15 +220,8 @@ class Bench:
         return results
 
 
-def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char",
-                 transient=None, cached=True):
-    """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
-
-    Without `refine` only the grid points are run, for checks and studies that read the points
-    alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
-    its own run `folder` so that it never shares one with the product's run of the same arc.
-    `transient` replaces the deck options, for the options study.
-    """
+def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None, predict=True):
+    """The bench of one arc and the kit grid of its pin pair at the corner's operating point."""
     kit = Kit()
     cell = kit.full_name(cell)
     corner = corners.parse(corner_name)
@@ -241,9 +234,24 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
     grid = kit_reference["grids"][cell].get(f"{arc['output']}/{arc['related']}")
     if grid is None:
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
+    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], netlist, transient,
+                  predict)
+    return bench, grid
+
+
+def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char",
+                 transient=None, cached=True):
+    """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
+
+    Without `refine` only the grid points are run, for checks and studies that read the points
+    alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
+    its own run `folder` so that it never shares one with the product's run of the same arc.
+    `transient` replaces the deck options, for the options study.
+    """
+    bench, grid = arc_bench(cell, corner_name, arc_name, netlist, transient)
+    cell, corner, arc = bench.cell, bench.corner, bench.arc
     index_1 = list(grid["index_1"])
     index_2 = list(grid["index_2"])
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], index_2[-1], netlist, transient)
     if subgrid:
         index_1 = [index_1[i] for i in subgrid[0]]
         index_2 = [index_2[j] for j in subgrid[1]]

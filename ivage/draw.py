@@ -8,10 +8,10 @@ import re
 
 from ivage import corner as corners
 from ivage import states as cell_states
-from ivage.char import Bench
+from ivage.char import arc_bench
 from ivage.errors import IvageError
 from ivage.interp import bilinear
-from ivage.kit import Kit, build_dir, reference, write_atomic
+from ivage.kit import Kit, build_dir, write_atomic
 from ivage.liberty import commit
 from ivage.refine import TABLES
 from ivage.spice import Session
@@ -204,12 +204,9 @@ def arc_tables(library, cell, arc):
 
 # Simulation
 
-def simulate(kit, cell, corner, arc, states, kit_reference, library, points, tag):
+def simulate(cell, corner, arc, library, points, tag):
     """Simulated tables at (slew, load) points in library units, on the product's bench."""
-    grid = kit_reference["grids"].get(cell, {}).get(f"{arc['output']}/{arc['related']}")
-    if grid is None:
-        raise DrawError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1])
+    bench, _ = arc_bench(cell, corner.name, arc["name"])
 
     # The bench works in the kit header's units, which need not be the library's.
     time_scale = library["time"] / bench.time
@@ -248,16 +245,14 @@ def score(seed, count, corner_name, cells=None):
         if not states["arcs"]:
             raise DrawError(f"{cell} has no arcs in its states")
         for arc in states["arcs"]:
-            plan.append((cell, states, arc, arc_tables(library, cell, arc)))
+            plan.append((cell, arc, arc_tables(library, cell, arc)))
 
-    kit_reference = reference(kit, corner.name)
     rows = []
-    for cell, states, arc, tables in plan:
+    for cell, arc, tables in plan:
         grid = tables["cell_rise"]
         points = draw_points(seed, corner.name, cell, arc["name"], grid["index_1"], grid["index_2"], count)
         tag = f"draw/{seed}/{corner.name}/{cell}/{arc['name']}"
-        simulated = simulate(kit, cell, corner, arc, states, kit_reference, library,
-                             [(slew, load) for _, _, slew, load in points], tag)
+        simulated = simulate(cell, corner, arc, library, [(slew, load) for _, _, slew, load in points], tag)
         for (i, j, slew, load), values in zip(points, simulated):
             for name in TABLES:
                 value = lookup(tables[name], slew, load)

@@ -3,13 +3,11 @@ import csv
 import io
 import json
 import sys
-from pathlib import Path
 
-from ivage import corner as corners
 from ivage import states as cell_states
-from ivage.char import Bench
+from ivage.char import arc_bench
 from ivage.errors import IvageError
-from ivage.kit import Kit, build_dir, reference, write_atomic
+from ivage.kit import Kit, build_dir, write_atomic
 from ivage.refine import (ROUNDS, TABLES, Policy, Results, cell_edges, cells, centre, checked_axis, grid_points,
                           plan_probes, probe_misses, split)
 from ivage.spice import Session
@@ -76,17 +74,8 @@ def replay(index_1, index_2, simulate, rounds=ROUNDS, tables=TABLES):
 def replay_arc(cell, corner_name, arc_name):
     """Replay of one arc of the build in IVAGE_BUILD from the cache, with the fixed first window of
     the build before predicted windows."""
-    kit = Kit()
-    cell = kit.full_name(cell)
-    corner = corners.parse(corner_name)
-    states = cell_states.load(cell)
-    arcs = {arc["name"]: arc for arc in states["arcs"]}
-    if arc_name not in arcs:
-        raise IvageError(f"{cell} has no arc {arc_name}")
-    arc = arcs[arc_name]
-    kit_reference = reference(kit, corner.name)
-    grid = kit_reference["grids"][cell][f"{arc['output']}/{arc['related']}"]
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], predict=False)
+    bench, grid = arc_bench(cell, corner_name, arc_name, predict=False)
+    cell, corner = bench.cell, bench.corner
     with CachedSession(bench.circuit(), f"char/{corner.name}/{cell}/{arc_name}") as session:
         steps = replay(grid["index_1"], grid["index_2"], lambda points: bench.simulate(session, points))
     return {"cell": cell, "corner": corner.name, "arc": arc_name, "rounds": steps}
