@@ -31,6 +31,16 @@ The runs of the CI-time issue ran on another 8-core machine (Intel Xeon at 2.00 
 - The release build and the release run of 2026-12-20 (section "Release run").
 - The extraction timing: ``ivage extract sky130_fd_sc_hd__clkinv_8`` three times under ``taskset -c 5``, each into an empty build folder, from the code of commit f008d5c, on 2026-12-21.
 
+The runs of the issue on the cost of a corner ran on the same machine, on 2026-12-21:
+
+- The benchmarks before are ``make bench BENCH_CORNER=ss_100C_1v60 JOBS=6`` and then the same at tt_025C_1v80, each in a build folder of its own, from a clean clone of commit b75b4a5 under ``taskset -c 2-7``. Cores 0 and 1 meanwhile ran unit tests, three trial arcs at ss_100C_1v60, the window comparison and most of CI run 2b90caa.
+- The benchmarks after are the same from a clean clone of commit 1219b3a. CI run 2b90caa's pytest and signoff steps ran on cores 0 and 1 during the first ten minutes of the ss_100C_1v60 benchmark, and then the other cores were idle but for editing.
+- The window comparison is the refinement of one a222oi_1 arc at ss_100C_1v60 with the code of commit 2b90caa, once with ``Bench(predict=False)`` and once with predicted windows, two processes on core 1, each with an empty cache.
+- The aged build is ``make bench BENCH_CORNER=tt_025C_1v80_nbti_10y_sp50 JOBS=4`` from the clone of commit 1219b3a under ``taskset -c 0-3``, beside the four draws below.
+- The draws are ``ivage draw 15 4 CORNER`` from commit 7f4888c (the draw code of commit 1219b3a), each on a core of its own, with ``IVAGE_BUILD`` naming a benchmark's build folder and a cache of its own, so each draw reads that build's library and netlists.
+- The replay run of the probe policy is described in section "Probe policy".
+- CI run 2b90caa is ``bash .ci/run`` on a clean clone of commit 2b90caa under ``taskset -c 0,1`` with an empty HOME, beside the benchmarks on cores 2 to 7, and with unit tests and the window comparison beside it on cores 0 and 1 during its sample build. It ended SIGNOFF FAIL on the rebuilt check alone, because the committed Liberty samples were older than the new refinement. They were rewritten from its build in commit 7f4888c.
+
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
 Fresh corner tt_025C_1v80 and its aged partner
@@ -979,6 +989,243 @@ Each corner now starts on the kit's grid at its own operating point (section "Th
 
 The whole run took 187.3 CPU minutes (181.5 in the arcs) and 3921 s of wall time on four jobs, with a mean of 320.2 points per arc, so both goals are missed by more than before: 187.3 against at most 50 CPU minutes, and 320.2 against at most 150 points per arc (``bench:corner``). The wider grid costs in three ways. Its cells are wider (the slew steps grow by a factor of 2.8 where tt_025C_1v80's grow by 2.3), so more of them miss and split; every point's window grows with its slew and load; and 38.0% of the points outgrew their first window and ran again, against 27.3% on the tt_025C_1v80 grid. The points per arc equal those of the release build's ss_100C_1v60 to the point, as the build is deterministic.
 
+Predicted windows and estimated probes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two changes cut the cost of a corner. The first window of a point now comes from the nearest point, in the logarithms of slew and load, that the arc's session has already run. That neighbour's output time (the later edge's delay plus three of its transitions) is scaled up by the growth of the fixed formula's slew and load terms between the two points, never down, the new point's input ramp to its threshold is added, and the sum is given half as much again. Only the first point of an arc takes the fixed formula, and a point that still does not settle runs again with its window doubled, as before. No value is filled in. The second change is the probe policy of section "Probe policy".
+
+The prediction alone was measured on one arc, a222oi_1 A1_Y__A21_B10_B20_C10_C20 at ss_100C_1v60, refined with the code of commit 2b90caa once with the fixed formula for every point and once with predicted windows, both from an empty cache and side by side on one core (window comparison of 2026-12-21). The fixed formula ran 215 points in 294 runs and 52.0 s of session CPU, the prediction 214 points in 216 runs and 39.0 s. A run cost 0.14 s either way, so the saving is the retries. The refinement also differs by one point, because a different window moves the values slightly.
+
+``make bench`` before (commit b75b4a5) and after (commit 1219b3a) at ss_100C_1v60, both with ``JOBS=6`` (benchmarks of 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Points per arc before (least, mean, most)
+     - after
+     - Arc CPU minutes before
+     - after
+     - Retried before
+     - after
+   * - a222oi_1
+     - 54
+     - 243, 367.8, 448
+     - 173, 231.0, 281
+     - 86.2
+     - 39.0
+     - 40.9%
+     - 0.4%
+   * - clkinv_8
+     - 1
+     - 691, 691.0, 691
+     - 418, 418.0, 418
+     - 5.1
+     - 3.2
+     - 14.8%
+     - 0.0%
+   * - fa_1
+     - 18
+     - 112, 148.6, 239
+     - 102, 137.7, 180
+     - 37.5
+     - 29.0
+     - 32.9%
+     - 0.7%
+   * - maj3_1
+     - 6
+     - 137, 166.3, 220
+     - 134, 154.0, 185
+     - 6.3
+     - 6.2
+     - 27.4%
+     - 0.6%
+   * - mux2i_2
+     - 6
+     - 159, 388.3, 513
+     - 123, 244.3, 304
+     - 14.2
+     - 8.2
+     - 31.7%
+     - 0.4%
+   * - nor3_4
+     - 3
+     - 490, 539.7, 629
+     - 306, 341.3, 383
+     - 17.6
+     - 8.1
+     - 36.8%
+     - 0.3%
+   * - corner
+     - 88
+     - 320.2 mean
+     - 213.5 mean
+     - 166.9 (171.4 whole run)
+     - 93.7 (98.3 whole run)
+     - 38.0%
+     - 0.5%
+
+The whole run took 98.3 CPU minutes after against 171.4 before, and 1050 s of wall time against 1923 s. ngspice ran 18,948 transients against 41,892. Both of the plan's goals are still missed: 98.3 against at most 50 CPU minutes, and 213.5 against at most 150 points per arc (``bench:corner``). The share of points retried fell from 38.0% to 0.5%, under the goal of 2%. The table shapes hardly change (the same range for five of the six cells, and maj3_1's largest grows from 11 x 9 to 12 x 9), so the points saved are probes.
+
+At tt_025C_1v80, the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Points per arc before (least, mean, most)
+     - after
+     - Arc CPU minutes before
+     - after
+     - Retried before
+     - after
+   * - a222oi_1
+     - 54
+     - 139, 215.1, 315
+     - 117, 156.3, 206
+     - 40.7
+     - 29.3
+     - 9.2%
+     - 0.6%
+   * - clkinv_8
+     - 1
+     - 555, 555.0, 555
+     - 332, 332.0, 332
+     - 4.3
+     - 2.4
+     - 0.0%
+     - 0.0%
+   * - fa_1
+     - 18
+     - 85, 115.9, 150
+     - 70, 102.8, 143
+     - 27.2
+     - 22.4
+     - 11.1%
+     - 1.0%
+   * - maj3_1
+     - 6
+     - 133, 141.2, 150
+     - 102, 118.5, 129
+     - 4.8
+     - 4.7
+     - 4.8%
+     - 0.8%
+   * - mux2i_2
+     - 6
+     - 85, 259.3, 338
+     - 83, 176.3, 214
+     - 9.6
+     - 6.4
+     - 2.5%
+     - 0.6%
+   * - nor3_4
+     - 3
+     - 337, 359.3, 403
+     - 222, 238.0, 268
+     - 10.5
+     - 5.7
+     - 2.7%
+     - 0.4%
+   * - corner
+     - 88
+     - 201.6 mean
+     - 149.0 mean
+     - 97.1 (102.4 whole run)
+     - 70.8 (75.8 whole run)
+     - 8.0%
+     - 0.7%
+
+The whole run took 75.8 CPU minutes after against 102.4 before, and 805 s of wall time against 1057 s. The mean of 149.0 points per arc meets the goal of at most 150, as the replay of section "Probe policy" predicted (149.0), and the CPU goal is missed (``bench:corner``). The share of points retried fell from 8.0% to 0.7%. The first point of every fa_1 arc still runs twice, because the fixed formula leaves its second edge too little time (at the smallest slew and load fa_1's SUM takes about 100 ps).
+
+What is left of the CPU is mostly grid points. The refinement splits a grid cell until its probes agree within 2% or 1 ps, half of signoff's bound, and at ss_100C_1v60 a222oi_1's tables still grow to 12 x 9 to 15 x 14, 108 to 210 grid points per arc, at 0.15 s of CPU a run. A fa_1 run costs 0.64 s. The library loads are 11.7 CPU minutes of the 98.3 at ss_100C_1v60 and 11.9 of the 75.8 at tt_025C_1v80.
+
+The aged corner tt_025C_1v80_nbti_10y_sp50, which did not choose the policy, was built with it by ``make bench`` with four jobs beside the draws (aged build of 2026-12-21): 64.6 CPU minutes, 151.8 points per arc (least 70, most 338) and 0.7% of its points retried. Every arc passed. The release build of 2026-12-20 took 110.4 CPU minutes and 209.2 points per arc for the same corner with six jobs.
+
+Random draw
+~~~~~~~~~~~
+
+``ivage draw SEED K CORNER`` picks K points per arc, each in a grid cell of the written table drawn uniformly and then uniform inside that cell, simulates them with the product's bench and session, and compares them with bilinear lookup of the merged library. The bound is signoff's, 5% or 2 ps, and a share of 1 is on it. The draws of 2026-12-21 used seed 15 and K = 4 on the libraries of the benchmarks before and after, with all six cells at tt_025C_1v80 and the three cells written at ss_100C_1v60 (1408 and 928 compared values). The worst share per cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80 before
+     - after
+     - ss_100C_1v60 before
+     - after
+   * - clkinv_8
+     - 0.134
+     - 0.135
+     - 0.287
+     - 0.082
+   * - nor3_4
+     - 0.175
+     - 0.173
+     - 0.159
+     - 0.259
+   * - maj3_1
+     - 0.325
+     - 0.300
+     - not written
+     - not written
+   * - mux2i_2
+     - 0.360
+     - 0.359
+     - not written
+     - not written
+   * - fa_1
+     - 0.444
+     - 0.276
+     - not written
+     - not written
+   * - a222oi_1
+     - 0.932
+     - 0.704
+     - 0.837
+     - 0.857
+   * - values beyond the bound
+     - 0 of 1408
+     - 0 of 1408
+     - 0 of 928
+     - 0 of 928
+
+At the aged corner tt_025C_1v80_nbti_10y_sp50, built with the policy (aged build above, draw of the same seed), the worst shares were 0.096 (clkinv_8), 0.227 (nor3_4), 0.254 (maj3_1), 0.218 (mux2i_2), 0.329 (fa_1) and 0.596 (a222oi_1), with 0 of 1408 values beyond the bound.
+
+No point lies beyond the bound, before or after, at any of the three corners. The probe policy runs fewer probes than the build before, and the draw finds the tables no further from ngspice. The largest shares are all a222oi_1, at the smallest slew and load (tt_025C_1v80, A2_Y__A11_B10_B21_C10_C21 cell_rise at 0.0196 ns and 0.69 fF: 217.5 ps simulated against 207.4 ps before and 209.8 ps after), or at the largest slew and smallest load (ss_100C_1v60, A1_Y__A21_B10_B20_C10_C21 rise_transition at 2.057 ns and 0.60 fF).
+
+Window history
+~~~~~~~~~~~~~~
+
+Those largest shares come mostly from the deck, not from interpolation. Each point runs both edges in one transient, so the second edge starts from the state that the first window left, and an internal node of a series stack is still settling when it starts. The window sweep of 2026-12-21 ran the same points with first windows of 1, 2, 4 and 8 ns (the arcs of the worst shares, on the netlists of the benchmark after, with the code of commit 7f4888c). The second edge moved by about 2 ps at every doubling and had not settled at 8 ns, while the first edge did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc at tt_025C_1v80, point
+     - Second edge at 1, 2, 4 and 8 ns
+     - First edge
+   * - a222oi_1 A2_Y__A11_B10_B21_C10_C21, 0.01 ns and 0.5 fF
+     - cell_rise 201.5, 204.8, 207.4, 209.7 ps
+     - cell_fall 51.41 ps at all four
+   * - nor3_4 A_Y__B0_C0, 0.01 ns and 0.5 fF
+     - cell_rise 130.2, 132.3, 134.1, 135.6 ps
+     - cell_fall 19.52 ps
+   * - nor3_4 A_Y__B0_C0, 0.122 ns and 8.8 fF
+     - cell_rise 226.4, 229.1, 231.3, 233.1 ps
+     - cell_fall 69.26 ps
+   * - fa_1 B_COUT__A1_CIN0, 0.01 ns and 0.5 fF
+     - cell_fall 292.8, 294.2, 295.6, 297.0 ps
+     - cell_rise 116.96 ps
+   * - clkinv_8 A_Y, 0.01 ns and 0.5 fF
+     - cell_fall 19.04 ps at all four
+     - cell_rise 18.42 ps
+
+So the table value of the second edge depends on the window that its point ran with, by about 1.5% of the delay for every doubling. Before this change each point had its fixed window, or twice it when it was retried. Now the window follows the neighbour, and a draw point, which runs in another session, gets another window, so its value differs from the table by this much beside the interpolation error. The committed Liberty samples moved by up to 1.1% (nor3_4 cell_rise) for this reason. The remedy is to start each edge from its own settled state, a change to the deck that needs its own rule and a new measurement of the kit median. It is not part of this change. Until then, two doublings of the window move the second edge of a stacked cell by about 3%, a draw share of about 0.6, by this effect alone.
+
 CI time
 -------
 
@@ -1317,3 +1564,5 @@ Every run ended SIGNOFF PASS, with rebuilt 2 of 2, liberty 26 of 26, logic 8 of 
 
 The CI sample is four fifths of what is left. It does the same work in every run, from an empty cache: 7553 points over its 44 arcs in every run of this section. Its time varied from 2113 to 2857 s, and the CPU seconds of its arcs from 3963 (CI run c67f3a5 idle) to 5272 (CI run b75b4a5 idle), so the machine's speed per core changed by a fifth between runs, and differences of that size between runs are the machine's, not the code's. Idle run b75b4a5 was the first after the machine started and was slower in the sample and in pytest than the busy runs of the same commit. Its cost is that of characterisation itself: 5272 CPU seconds in the arcs of CI run b75b4a5 idle, of which clkinv_8 ran 555 and 580 points in its one arc at the two corners and fa_1 retried 11 to 14% of its points. Fewer points per arc and fewer retries (``bench:corner``) are what can bring CI to 40 minutes. On this machine a model library load took a median of 7.7 s of CPU per arc session in the sample of CI run df97012 idle (5.0 to 11.0 s over its 44 arcs, from the arc files' ``load_cpu_s``), and 8.3 to 8.8 s in the release build with six jobs at once.
 
+
+With predicted windows and the probe policy, CI run 2b90caa did the sample in 5801 points (2897 at tt_025C_1v80 and 2904 at the aged corner) against 7553, with 42 points retried, and its arcs took 3730 CPU seconds. It ran beside the benchmarks on cores 2 to 7 and beside unit tests and the window comparison on its own two cores, and took 2148 s in the sample, 414 s in pytest (765 passed), 4 s in map, 8 s in the aging check and 209 s in signoff (faults 180 s), 2840 s (47.3 min) in all. Its signoff ended SIGNOFF FAIL on the rebuilt check alone, which compares the committed Liberty samples with the build, because the samples predated the change. Every other check passed: lock 3 of 3, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5.
