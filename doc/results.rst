@@ -40,6 +40,7 @@ The runs of the issue on the cost of a corner ran on the same machine, on 2026-1
 - The draws are ``ivage draw 15 4 CORNER`` from commit 7f4888c (the draw code of commit 1219b3a), each on a core of its own, with ``IVAGE_BUILD`` naming a benchmark's build folder and a cache of its own, so each draw reads that build's library and netlists.
 - The replay run of the probe policy is described in section "Probe policy".
 - CI run 2b90caa is ``bash .ci/run`` on a clean clone of commit 2b90caa under ``taskset -c 0,1`` with an empty HOME, beside the benchmarks on cores 2 to 7, and with unit tests and the window comparison beside it on cores 0 and 1 during its sample build. It ended SIGNOFF FAIL on the rebuilt check alone, because the committed Liberty samples were older than the new refinement. They were rewritten from its build in commit 7f4888c.
+- CI run ae4ed9c idle is ``bash .ci/run`` on a clean clone of commit ae4ed9c under ``taskset -c 0,1`` with an empty HOME, with the other six cores idle but for editing.
 
 Older runs named below: the full build of the extraction issue is ``make -j6`` of the same libraries from commit d993286 (six fa_1 arcs at tt were run again under commit a5ca762), beside the extraction study. CI run d36cbf6 is ``bash .ci/run`` on a clean clone of commit d36cbf6 under ``taskset -c 0,1``, with an empty HOME but for pip's cache of an attempt a minute earlier. The sign-off run of the extraction issue is ``signoff run signoff/written.toml`` on the libraries of its full build; it ended SIGNOFF PASS (liberty 44 of 44, logic 14 of 14, arcs 1446 of 1446, reference 1 of 1).
 
@@ -698,7 +699,7 @@ The policy is chosen by the rule below, which was written and committed before t
 - Its cost is the number of points it would run over every round of the 88 arcs: the grid points, its probes, and the four edge midpoints of each missed cell that it catches.
 - The policy is the cheapest candidate that catches every missed cell. A tie goes to the larger fraction, and then to running centres. If no candidate catches every missed cell, the rule takes the cheapest of those that miss the fewest, and those cells are listed here.
 
-The replay run of 2026-12-21 is ``ivage probes tt_025C_1v80`` on the six cells and then ``ivage probes tt_025C_1v80 --report``, from the working tree that became the commit which sets the policy, with ``IVAGE_BUILD`` and ``IVAGE_CACHE`` naming that release build and its cache. Every point of the 88 arcs came from the cache. Over their rounds 1191 grid cells had a centre that missed. Every candidate up to a fraction of 0.80 caught all of them, and from 0.85 on one to five were left. The rule therefore chose a fraction of 0.80 without centres in the cells whose edge midpoints run, at 149.0 points per arc against 149.9 with those centres. The build itself, with every centre, ran 201.6. The table below is the report (``doc/probe_policy_tt_025C_1v80.csv``, written by the same command).
+The replay run of 2026-12-21 is ``ivage probes tt_025C_1v80`` on the six cells and then ``ivage probes tt_025C_1v80 --report``, from the working tree that became commit 2b90caa, which sets the policy, with ``IVAGE_BUILD`` and ``IVAGE_CACHE`` naming that release build and its cache. Every point of the 88 arcs came from the cache. Over their rounds 1191 grid cells had a centre that missed. Every candidate up to a fraction of 0.80 caught all of them, and from 0.85 on one to five were left. The rule therefore chose a fraction of 0.80 without centres in the cells whose edge midpoints run, at 149.0 points per arc against 149.9 with those centres. The build itself, with every centre, ran 201.6. The table below is the report (``doc/probe_policy_tt_025C_1v80.csv``, written by the same command).
 
 .. csv-table:: Candidate probe policies over the replayed tt_025C_1v80 build
    :file: probe_policy_tt_025C_1v80.csv
@@ -1566,3 +1567,5 @@ The CI sample is four fifths of what is left. It does the same work in every run
 
 
 With predicted windows and the probe policy, CI run 2b90caa did the sample in 5801 points (2897 at tt_025C_1v80 and 2904 at the aged corner) against 7553, with 42 points retried, and its arcs took 3730 CPU seconds. It ran beside the benchmarks on cores 2 to 7 and beside unit tests and the window comparison on its own two cores, and took 2148 s in the sample, 414 s in pytest (765 passed), 4 s in map, 8 s in the aging check and 209 s in signoff (faults 180 s), 2840 s (47.3 min) in all. Its signoff ended SIGNOFF FAIL on the rebuilt check alone, which compares the committed Liberty samples with the build, because the samples predated the change. Every other check passed: lock 3 of 3, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5.
+
+CI run ae4ed9c idle, with the same sample and code, ended SIGNOFF PASS in 2475 s (41.3 min): venv 56 s, sample 1840 s (its arcs 3236 CPU seconds for the same 5801 points and 42 retries), pytest 385 s (765 passed, one listed miss), map 4 s, aging check 7 s and signoff 182 s, with lock 3 of 3, rebuilt 2 of 2, liberty 26 of 26, reference 1 of 1, logic 8 of 8, arcs 366 of 366 and faults 5 of 5 in 155 s. That is the fastest CI on this machine so far and still 1.3 minutes over the plan's 40 (``ci:time``).
