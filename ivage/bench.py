@@ -66,8 +66,12 @@ def expected_arcs(build, corner):
     for path in states:
         data = read_json(path)
         cell = data.get("cell", path.stem)
-        for arc in data.get("arcs", []):
-            expected[(cell, arc["name"])] = Path(build) / "arcs" / corner / cell / f"{arc['name']}.json"
+        try:
+            names = [arc["name"] for arc in data["arcs"]]
+        except (KeyError, TypeError):
+            raise BenchError(f"{path} cannot be read as a States file: it lists no arcs by name") from None
+        for name in names:
+            expected[(cell, name)] = Path(build) / "arcs" / corner / cell / f"{name}.json"
     return expected
 
 

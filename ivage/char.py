@@ -7,6 +7,7 @@ from ivage import corner as corners
 from ivage import refine as refinement
 from ivage import states as cell_states
 from ivage.age import netlist_path
+from ivage.bench import expected_arcs
 from ivage.errors import IvageError, SimulationError
 from ivage.kit import Kit, build_dir, reference, write_atomic
 from ivage.refine import TABLES
@@ -290,15 +291,8 @@ def cpu_seconds():
 
 def progress(corner):
     """Arcs of the corner with an arc file, against the arcs that States lists for its cells."""
-    expected = []
-    for path in sorted((build_dir() / "states").glob("*.json")):
-        try:
-            data = json.loads(path.read_text())
-            expected += [(data["cell"], arc["name"]) for arc in data["arcs"]]
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise IvageError(f"{path} cannot be read as a States file: {error}") from None
-    done = sum(arc_path(corner, cell, arc).is_file() for cell, arc in expected)
-    return done, len(expected)
+    expected = expected_arcs(build_dir(), corner)
+    return sum(path.is_file() for path in expected.values()), len(expected)
 
 
 def summary(result):

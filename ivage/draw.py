@@ -4,11 +4,10 @@ import io
 import math
 import platform
 import random
-import re
 
 from ivage import corner as corners
 from ivage import states as cell_states
-from ivage.char import arc_bench
+from ivage.char import arc_bench, unit
 from ivage.errors import IvageError
 from ivage.interp import bilinear
 from ivage.kit import Kit, build_dir, write_atomic
@@ -19,8 +18,6 @@ from ivage.spice import Session
 # bound on the library's error
 BOUND_FRACTION = 0.05
 BOUND_SECONDS = 2e-12
-
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 GENERATOR = (f"Python {platform.python_version()} random.Random (Mersenne Twister), "
              "one per arc seeded with the string SEED/CORNER/CELL/ARC")
@@ -87,13 +84,13 @@ def text(value):
     return str(value).strip().strip('"')
 
 
-def unit_scale(name, suffix, where):
-    """Seconds or farads of one unit such as 1ns, 100ps or pf."""
-    match = re.fullmatch(rf"(\d+(?:\.\d*)?|\.\d+)?\s*([fpnum]?){suffix}", name.strip().lower())
-    if match is None:
-        raise DrawError(f"{where}: cannot read the unit {name!r}")
-    number = float(match[1]) if match[1] else 1.0
-    return number * PREFIXES[match[2]]
+def units(time_unit, cap_number, cap_name, where):
+    """Seconds and farads of the library's units, from the table that the bench uses."""
+    header = {"time_unit": time_unit, "capacitive_load_unit": [cap_number, cap_name]}
+    try:
+        return unit(header, "time_unit"), unit(header, "capacitive_load_unit")
+    except KeyError:
+        raise DrawError(f"{where}: cannot read the units {time_unit!r} and {cap_name!r}") from None
 
 
 def numbers(table, key, where):
@@ -159,6 +156,7 @@ def read_library(path):
         cap_number = float(cap_unit[0])
     except ValueError:
         raise DrawError(f"{path}: capacitive_load_unit {cap_unit} has no number") from None
+    time_scale, cap_scale = units(text(time_unit), cap_number, text(cap_unit[1]), path)
     cells = {}
     for group in library.get_groups("cell"):
         name = text(group.args[0])
@@ -169,8 +167,8 @@ def read_library(path):
         "path": path,
         "time_unit": text(time_unit),
         "cap_unit": f"{cap_number:g}{text(cap_unit[1])}",
-        "time": unit_scale(text(time_unit), "s", path),
-        "cap": cap_number * unit_scale(text(cap_unit[1]), "f", path),
+        "time": time_scale,
+        "cap": cap_scale,
         "cells": cells,
     }
 

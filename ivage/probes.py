@@ -5,11 +5,12 @@ import json
 import sys
 
 from ivage import states as cell_states
+from ivage.bench import expected_arcs
 from ivage.char import arc_bench
 from ivage.errors import IvageError
 from ivage.kit import Kit, build_dir, write_atomic
 from ivage.refine import (ROUNDS, TABLES, Policy, Results, cell_edges, cells, centre, checked_axis, grid_points,
-                          plan_probes, probe_misses, split)
+                          plan_probes, probe_misses, split, splits)
 from ivage.spice import Session
 
 # candidates of the selection rule
@@ -48,26 +49,18 @@ def replay(index_1, index_2, simulate, rounds=ROUNDS, tables=TABLES):
         last = not missed or done == rounds
         if not last:
             session.run([point for i, j in missed for point in cell_edges(index_1, index_2, i, j)])
-        edge_misses = {(entry["slew"], entry["load"]) for entry in probe_misses(session, index_1, index_2)
-                       if entry["kind"] != "centre"}
+
+        # that refinement compared only the edge midpoints of missed cells
+        own = {point for i, j in missed for point in cell_edges(index_1, index_2, i, j)}
+        found += [entry for entry in probe_misses(session, index_1, index_2)
+                  if entry["kind"] != "centre" and (entry["slew"], entry["load"]) in own]
+        edge_misses = {(entry["slew"], entry["load"]) for entry in found if entry["kind"] != "centre"}
         steps.append({"index_1": index_1, "index_2": index_2, "tables": session.grids(index_1, index_2),
                       "missed": [list(cell) for cell in missed],
-                      "edge_misses": sorted([list(point) for point in edge_misses
-                                             if any(point in cell_edges(index_1, index_2, i, j) for i, j in missed)])})
+                      "edge_misses": sorted([list(point) for point in edge_misses])})
         if last:
             return steps
-
-        # the split of the old rule, from each missed cell's own edge midpoints
-        slews, loads = set(), set()
-        for i, j in missed:
-            own = cell_edges(index_1, index_2, i, j)
-            slew_miss = any(point in edge_misses for point in own[:2])
-            load_miss = any(point in edge_misses for point in own[2:])
-            if slew_miss or not load_miss:
-                slews.add(i)
-            if load_miss or not slew_miss:
-                loads.add(j)
-        index_1, index_2 = split(index_1, index_2, slews, loads)
+        index_1, index_2 = split(index_1, index_2, *splits(found))
         done += 1
 
 
@@ -137,19 +130,11 @@ def read_replays(corner):
     return replays
 
 
-def expected_arcs():
-    found = []
-    for path in sorted((build_dir() / "states").glob("*.json")):
-        data = json.loads(path.read_text())
-        found += [(data["cell"], arc["name"]) for arc in data["arcs"]]
-    return found
-
-
 def report(corner):
     """CSV of every candidate over every replayed arc of the corner, and the chosen policy."""
     replays = read_replays(corner)
     replayed = {(data["cell"], data["arc"]) for data in replays}
-    absent = [f"{cell} {arc}" for cell, arc in expected_arcs() if (cell, arc) not in replayed]
+    absent = [f"{cell} {arc}" for cell, arc in expected_arcs(build_dir(), corner) if (cell, arc) not in replayed]
     if absent:
         raise IvageError(f"{len(absent)} arcs of States are not replayed at {corner}: {', '.join(absent[:5])}")
     missed = sum(len(step["missed"]) for data in replays for step in data["rounds"])

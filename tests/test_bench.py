@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ivage import bench, cli
-from ivage.bench import BenchError
+from ivage.bench import BenchError, expected_arcs
 
 CORNER = "ss_100C_1v60"
 NOR3 = "sky130_fd_sc_hd__nor3_4"
@@ -117,6 +117,14 @@ def test_arc_that_did_not_pass(tmp_path, damage):
     damage(path)
     with pytest.raises(BenchError, match="S_Y__A00_A11"):
         bench.passed_arcs(build, CORNER)
+
+
+@pytest.mark.parametrize("text", ['{"cell": "cell_a"}', '{"cell": "cell_a", "arcs": [{"label": "A_Y"}]}'])
+def test_states_file_without_arc_names_fails(tmp_path, text):
+    (tmp_path / "states").mkdir()
+    (tmp_path / "states" / "cell_a.json").write_text(text)
+    with pytest.raises(BenchError, match="lists no arcs by name"):
+        expected_arcs(tmp_path, "tt_025C_1v80")
 
 
 def test_missed_arc_is_named_with_the_others(tmp_path):

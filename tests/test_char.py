@@ -311,7 +311,7 @@ def test_progress_with_a_garbled_states_file_fails(session):
     write_states(CLKINV)
     states_path(NOR3).write_text("{")
     session(bilinear_surface)
-    with pytest.raises(IvageError, match="States file"):
+    with pytest.raises(IvageError, match="cannot be read"):
         char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
 
 

@@ -271,16 +271,18 @@ def test_fewer_than_one_point_fails(count):
         draw.score(1, count, CORNER)
 
 
-@pytest.mark.parametrize("name, suffix, scale", [
-    ("1ns", "s", 1e-9), ("100ps", "s", 1e-10), ("1ps", "s", 1e-12), ("pf", "f", 1e-12), ("ff", "f", 1e-15),
+@pytest.mark.parametrize("time_unit, cap_number, cap_name, scales", [
+    ("1ns", 1.0, "pf", (1e-9, 1e-12)), ("1ps", 1.0, "ff", (1e-12, 1e-15)), ("1NS", 2.0, "pF", (1e-9, 2e-12)),
 ])
-def test_units(name, suffix, scale):
-    assert draw.unit_scale(name, suffix, "case") == pytest.approx(scale)
+def test_units(time_unit, cap_number, cap_name, scales):
+    assert draw.units(time_unit, cap_number, cap_name, "case") == pytest.approx(scales)
 
 
 def test_unknown_unit_fails():
-    with pytest.raises(DrawError, match="cannot read the unit 'ns2'"):
-        draw.unit_scale("ns2", "s", "case")
+    with pytest.raises(DrawError, match="cannot read the units 'ns2'"):
+        draw.units("ns2", 1.0, "pf", "case")
+    with pytest.raises(DrawError, match="cannot read the units '1ns' and 'nf'"):
+        draw.units("1ns", 1.0, "nf", "case")
 
 
 # Whole draw with a fake simulation
