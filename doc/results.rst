@@ -1569,3 +1569,22 @@ The CI sample is four fifths of what is left. It does the same work in every run
 With predicted windows and the probe policy, CI run 2b90caa did the sample in 5801 points (2897 at tt_025C_1v80 and 2904 at the aged corner) against 7553, with 42 points retried, and its arcs took 3730 CPU seconds. It ran beside the benchmarks on cores 2 to 7 and beside unit tests and the window comparison on its own two cores, and took 2148 s in the sample, 414 s in pytest (765 passed), 4 s in map, 8 s in the aging check and 209 s in signoff (faults 180 s), 2840 s (47.3 min) in all. Its signoff ended SIGNOFF FAIL on the rebuilt check alone, which compares the committed Liberty samples with the build, because the samples predated the change. Every other check passed: lock 3 of 3, liberty 26 of 26, logic 8 of 8, arcs 366 of 366, reference 1 of 1 and faults 5 of 5.
 
 CI run ae4ed9c idle, with the same sample and code, ended SIGNOFF PASS in 2475 s (41.3 min): venv 56 s, sample 1840 s (its arcs 3236 CPU seconds for the same 5801 points and 42 retries), pytest 385 s (765 passed, one listed miss), map 4 s, aging check 7 s and signoff 182 s, with lock 3 of 3, rebuilt 2 of 2, liberty 26 of 26, reference 1 of 1, logic 8 of 8, arcs 366 of 366 and faults 5 of 5 in 155 s. That is the fastest CI on this machine so far and still 1.3 minutes over the plan's 40 (``ci:time``).
+
+Each edge from its DC state
+---------------------------
+
+Until commit 4c5ade5 each point ran both edges of its related pin in one transient, so the second edge started from the state that the first had left. A series PMOS stack whose internal nodes were pulled toward ground through a conducting PMOS then started the second edge with those nodes near \|Vtp\| instead of at their DC level, and the tables of the stacked cells came out fast (section "Window history").
+
+Deck rule
+~~~~~~~~~
+
+The rule below was written before any corner was built on it and before any kit median or draw was taken with it.
+
+- One circuit per arc, its related pin driven by a piecewise-linear source and its side inputs tied to their rails as the arc's ``when`` says. Each point runs two transients, one for each edge of the related pin, rising first. Each starts from the DC operating point with the pin at the level it holds before its edge, so its state is the one that ``when`` names and nothing that the session ran before reaches it.
+- The ramp and the load are set with ``alter`` on the source and the capacitor, which needs no ``reset``. The ramp starts at 50 ps, as before, and is straight, with its 20 to 80% time equal to the slew index times the slew derate, from the kit library of the corner's operating point.
+- A transient stops once the output is within 2% of its final rail (``stop when``, cleared with ``delete all`` after the run), which is the bound that the old deck's settling check used.
+- Its first stop time is a limit: 50 ps plus twice the old fixed window (three ramps, 0.2 ns and 6 ns times the load over the grid's largest load), which is the length of the old two-edge transient, so no edge gets less time than both edges got before. A transient that reaches its limit before the output settles, or whose measure fails, runs again with the limit doubled, at most three times, and the arc then fails with no value.
+- The options are those of the options study (``method=gear reltol=1e-5 trtol=0.15`` with ngspice's own largest step of a fiftieth of the run). The largest step is taken at the first limit and kept when the limit doubles, and the print step is a hundredth of the first limit, so that ngspice's first step (a tenth of the lesser of the print step and a hundredth of the stop time) stays put as well. A doubled limit then leaves a point's values unchanged. ``noinit`` is added, which only keeps each run's initial solution out of the session's log.
+- The runner reads "simulation interrupted" as the normal end of a run only after that run's "condition met" line, and as a failure otherwise.
+- Pin capacitance runs one instance of the cell for each arc and each edge of its related pin, each from its own DC state, in one transient whose largest step is again a fiftieth of the run.
+- An aged arc starts from its fresh partner's final grid, refined rows and columns included, and refines from there.
