@@ -94,6 +94,15 @@ endif
 endif
 ifndef SKIP_ARCS
 include $(CELLS:%=$(BUILD)/states/%.mk)
+
+# An aged arc starts from the final grid of its fresh partner. These rules name the partner as a
+# prerequisite and take their recipe from the pattern rules of the States files, which make cannot
+# chain into themselves.
+define partner_rule
+$(BUILD)/arcs/$(1)/$(2)/$(3).json: $(BUILD)/arcs/$(call operating_point,$(1))/$(2)/$(3).json
+endef
+$(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$(foreach cell,$(CELLS),\
+	$(foreach arc,$(ARCS_$(cell)),$(eval $(call partner_rule,$(corner),$(cell),$(arc)))))))
 endif
 
 sample: $(LIBS)

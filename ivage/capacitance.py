@@ -4,25 +4,31 @@ import json
 from ivage import corner as corners
 from ivage import states as cell_states
 from ivage.age import netlist_path
-from ivage.char import SETTLE_FRACTION, TRANSIENT, arc_path, connections, largest_step, unit
+from ivage.char import RAMP_START, SETTLE_FRACTION, TRANSIENT, arc_path, connections, largest_step, unit
 from ivage.errors import IvageError
 from ivage.kit import Kit, reference, write_atomic
 from ivage.spice import render_deck, run
 
-# settling time after each edge, on top of three ramp times
+# settling time after the edge, on top of three ramp times
 SETTLE_NS = 2.0
 
 
 def benches(kit, cell, states, grids):
-    """One instance per arc: its related pin driven, its side state tied, each output loaded."""
+    """Two instances per arc, one for each edge of its related pin: side state tied, each output loaded."""
     found = []
     for index, arc in enumerate(states["arcs"]):
-        def output_node(port, index=index, arc=arc):
-            return f"out{index}" if port == arc["output"] else f"other{index}_{port.lower()}"
+        edges = []
+        for edge in ("rise", "fall"):
+            name = f"{edge}{index}"
 
-        nodes = connections(kit, cell, arc, states["outputs"], f"in{index}", output_node)
-        loads = [(output_node(port), grids[f"{port}/{arc['related']}"]["index_2"][1]) for port in states["outputs"]]
-        found.append({"index": index, "arc": arc, "connections": nodes, "loads": loads})
+            def output_node(port, name=name, arc=arc):
+                return f"out{name}" if port == arc["output"] else f"other{name}_{port.lower()}"
+
+            nodes = connections(kit, cell, arc, states["outputs"], f"in{name}", output_node)
+            loads = [(output_node(port), grids[f"{port}/{arc['related']}"]["index_2"][1])
+                     for port in states["outputs"]]
+            edges.append({"name": name, "edge": edge, "connections": nodes, "loads": loads})
+        found.append({"index": index, "arc": arc, "edges": edges})
     return found
 
 
@@ -41,17 +47,17 @@ def characterise(cell, corner_name):
     lower = header["slew_lower_threshold_pct_rise"] / 100
     upper = header["slew_upper_threshold_pct_rise"] / 100
     ramp = slew * header["slew_derate_from_library"] / (upper - lower)
-    width = 3 * ramp + SETTLE_NS
-    t1, t2 = 0.05, 0.05 + width
-    stop = t2 + width
+    t1 = RAMP_START
+    stop = t1 + 3 * ramp + SETTLE_NS
     step = largest_step(TRANSIENT, ramp, stop)
     found = benches(kit, cell, states, grids)
     for bench in found:
-        bench["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in bench["loads"]]
+        for edge in bench["edges"]:
+            edge["start"], edge["end"] = (0, corner.vdd) if edge["edge"] == "rise" else (corner.vdd, 0)
+            edge["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in edge["loads"]]
     deck = render_deck("capacitance.sp.j2", cell=cell, corner=corner, models=kit.models,
                        netlist=netlist_path(cell, corner.name).resolve(), options=TRANSIENT["options"],
                        benches=found, t1=f"{t1 * time:.6e}", t1_end=f"{(t1 + ramp) * time:.6e}",
-                       t2=f"{t2 * time:.6e}", t2_end=f"{(t2 + ramp) * time:.6e}",
                        stop=f"{stop * time:.6e}", last=f"{(stop - step) * time:.6e}", step=f"{step * time:.6e}")
     record = run(deck, f"cap/{corner.name}/{cell}", expect=1)[0]
     pins = {}

@@ -1,6 +1,5 @@
 """Characterisation of one timing arc at one corner, on the kit's grid with refinement."""
 import json
-import math
 import resource
 
 from ivage import corner as corners
@@ -17,15 +16,16 @@ from ivage.spice import Session, render_deck
 DOUBLINGS = 3
 SETTLE_FRACTION = 0.02
 
-# Predicted first window: the output settles within about 2.3 transitions of its threshold for an
-# exponential edge, and we allow 3, then half as much again.
-SETTLE_TRANSITIONS = 3.0
-WINDOW_MARGIN = 1.5
+# the related pin's ramp starts here in every transient, in library time
+RAMP_START = 0.05
 
 # transient options of every timing and capacitance deck, chosen by the options study
 TRANSIENT = {"options": "method=gear reltol=1e-5 trtol=0.15", "max_step_ns": None, "ramp_steps": None}
 
-MEASURES = ("delay1", "slew1", "delay2", "slew2", "settle1", "settle2")
+# edges of the related pin, in the order a point runs them
+EDGES = ("rise", "fall")
+
+MEASURES = ("delay", "slew", "settle")
 
 UNITS = {"1ns": 1e-9, "1ps": 1e-12, "1pf": 1e-12, "1ff": 1e-15}
 
@@ -76,10 +76,14 @@ def connections(kit, cell, arc, outputs, related_node, output_node):
 
 
 class Bench:
-    """One arc's circuit and point blocks; turns (slew, load) points into result tables."""
+    """One arc's circuit and edge blocks; turns (slew, load) points into result tables.
 
-    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None,
-                 predict=True):
+    Each point runs one transient per edge of the related pin, each from the DC operating point
+    with the pin at the level it holds before its edge, so no value depends on what the session
+    ran before. A transient stops once the output is within 2% of its final rail.
+    """
+
+    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None):
         self.kit = kit
         self.cell = cell
         self.corner = corner
@@ -90,17 +94,12 @@ class Bench:
         self.time = unit(header, "time_unit")
         self.cap = unit(header, "capacitive_load_unit")
         self.retried = 0
-        self.predict = predict
-        self.measured = {}
         vdd = corner.vdd
-        lower = header["slew_lower_threshold_pct_rise"] / 100
-        upper = header["slew_upper_threshold_pct_rise"] / 100
-        self.ramp_per_slew = header["slew_derate_from_library"] / (upper - lower)
+        self.lower = header["slew_lower_threshold_pct_rise"] / 100
+        self.upper = header["slew_upper_threshold_pct_rise"] / 100
+        self.ramp_per_slew = header["slew_derate_from_library"] / (self.upper - self.lower)
         self.derate = header["slew_derate_from_library"]
-        self.threshold = header["input_threshold_pct_rise"] / 100
-        positive = arc["sense"] == "positive_unate"
-        self.positive = positive
-        low, high = f"{vdd * lower:.6g}", f"{vdd * upper:.6g}"
+        self.positive = arc["sense"] == "positive_unate"
         self.context = {
             "cell": cell,
             "corner": corner,
@@ -109,17 +108,7 @@ class Bench:
             "netlist": (netlist or netlist_path(cell, corner.name)).resolve(),
             "options": self.transient["options"],
             "connections": self._connections(states),
-            "start": 0,
-            "end": "{vdd}",
             "vmid": f"{vdd * header['input_threshold_pct_rise'] / 100:.6g}",
-            "in1": "rise",
-            "in2": "fall",
-            "out1": "rise" if positive else "fall",
-            "out2": "fall" if positive else "rise",
-            "slew1_from": low if positive else high,
-            "slew1_to": high if positive else low,
-            "slew2_from": high if positive else low,
-            "slew2_to": low if positive else high,
         }
         if header["output_threshold_pct_rise"] != header["input_threshold_pct_rise"]:
             raise IvageError("input and output delay thresholds differ; the deck assumes one")
@@ -128,100 +117,99 @@ class Bench:
         return connections(self.kit, self.cell, self.arc, states["outputs"], "rel",
                            lambda port: "out" if port == self.arc["output"] else f"open_{port.lower()}")
 
-    def fixed_window(self, slew, load):
+    def window(self, slew, load):
+        """Time from the start of the ramp in which the output is expected to settle, in library time."""
         ramp = slew * self.ramp_per_slew
         return 3 * ramp + 0.2 + 6.0 * load / self.max_load
 
-    def output_time(self, values):
-        """From the input threshold until the later of the two outputs settles, in library time."""
-        return max(values["cell_rise"] + SETTLE_TRANSITIONS * self.derate * values["rise_transition"],
-                   values["cell_fall"] + SETTLE_TRANSITIONS * self.derate * values["fall_transition"])
+    def limit(self, slew, load):
+        """First stop time of a transient: twice the expected window after the ramp starts."""
+        return RAMP_START + 2 * self.window(slew, load)
 
-    def window(self, slew, load):
-        """First window of a point, predicted from the nearest point that this session has run.
-
-        The neighbour's output time grows with the fixed formula's load and slew terms, never
-        shrinks, and the input ramp of the new point is added as it is. Only the first point of
-        an arc, or a bench that does not predict, takes the fixed formula.
-        """
-        if not self.predict or not self.measured:
-            return self.fixed_window(slew, load)
-        if slew <= 0 or load <= 0:
-            raise IvageError(f"point ({slew}, {load}) needs a positive slew and load for the predicted window")
-        (near_slew, near_load), values = min(
-            self.measured.items(),
-            key=lambda item: (math.log(item[0][0] / slew) ** 2 + math.log(item[0][1] / load) ** 2, item[0]))
-        ramp = slew * self.ramp_per_slew
-        growth = ((0.2 + ramp + 6.0 * load / self.max_load)
-                  / (0.2 + near_slew * self.ramp_per_slew + 6.0 * near_load / self.max_load))
-        output = max(self.output_time(values), 0.0) * max(1.0, growth)
-        return WINDOW_MARGIN * max(ramp, self.threshold * ramp + output)
+    def output_rises(self, edge):
+        return (edge == "rise") == self.positive
 
     def circuit(self):
         return render_deck("arc.sp.j2", **self.context)
 
-    def block(self, slew, load, width):
-        ramp = slew * self.ramp_per_slew
-        t1 = 0.05
-        t2 = t1 + width
-        stop = t2 + width
-        step = largest_step(self.transient, ramp, stop)
-        point = {
-            "ramp": f"{ramp * self.time:.6e}",
-            "t1": f"{t1 * self.time:.6e}",
-            "t2": f"{t2 * self.time:.6e}",
-            "stop": f"{stop * self.time:.6e}",
-            "last": f"{(stop - step) * self.time:.6e}",
-            "step": f"{step * self.time:.6e}",
-            "load": f"{load * self.cap:.6e}",
-        }
-        return render_deck("arc_point.j2", point=point, **self.context)
+    def block(self, edge, slew, load, stop):
+        """Control commands of one transient, the related pin's `edge` at (slew, load), stopped at `stop` at the latest.
 
-    def values(self, record):
-        """Settled flag and the four table values of one point, or (False, None) where a measure failed."""
+        The step bounds follow the first limit, never `stop`, so a doubled limit leaves the values unchanged.
+        """
+        vdd = self.corner.vdd
+        ramp = slew * self.ramp_per_slew
+        first = self.limit(slew, load)
+        rises = self.output_rises(edge)
+        low, high = f"{vdd * self.lower:.6g}", f"{vdd * self.upper:.6g}"
+        start, end = (0, vdd) if edge == "rise" else (vdd, 0)
+        settled = f"> {vdd * (1 - SETTLE_FRACTION):.6g}" if rises else f"< {vdd * SETTLE_FRACTION:.6g}"
+        values = {
+            "start": f"{start:g}",
+            "end": f"{end:g}",
+            "t1": f"{RAMP_START * self.time:.6e}",
+            "t1_end": f"{(RAMP_START + ramp) * self.time:.6e}",
+            "load": f"{load * self.cap:.6e}",
+            "settled_when": settled,
+            "step": f"{first / 100 * self.time:.6e}",
+            "stop": f"{stop * self.time:.6e}",
+            "max_step": f"{largest_step(self.transient, ramp, first) * self.time:.6e}",
+            "input": edge,
+            "output": "rise" if rises else "fall",
+            "slew_from": low if rises else high,
+            "slew_to": high if rises else low,
+        }
+        return render_deck("arc_edge.j2", edge=values, **self.context)
+
+    def values(self, edge, record):
+        """Settled flag and the delay and transition of one edge, or (False, None) where a measure failed."""
         missing = [key for key in MEASURES if key not in record]
         if missing:
-            raise SimulationError(f"result line lacks {', '.join(missing)}")
+            raise SimulationError(f"result line of the {edge} edge lacks {', '.join(missing)}")
         if any(record[key] is None for key in MEASURES):
             return False, None
         vdd = self.corner.vdd
-        first = self.positive
-        delay1 = record["delay1"] / self.time
-        delay2 = record["delay2"] / self.time
-        slew1 = record["slew1"] / self.time / self.derate
-        slew2 = record["slew2"] / self.time / self.derate
-        settled = (abs(record["settle1"] - (vdd if first else 0)) <= SETTLE_FRACTION * vdd
-                   and abs(record["settle2"] - (0 if first else vdd)) <= SETTLE_FRACTION * vdd)
-        if first:
-            return settled, {"cell_rise": delay1, "rise_transition": slew1,
-                             "cell_fall": delay2, "fall_transition": slew2}
-        return settled, {"cell_fall": delay1, "fall_transition": slew1,
-                         "cell_rise": delay2, "rise_transition": slew2}
+        rises = self.output_rises(edge)
+        settled = abs(record["settle"] - (vdd if rises else 0)) <= SETTLE_FRACTION * vdd
+        delay = record["delay"] / self.time
+        slew = record["slew"] / self.time / self.derate
+        if rises:
+            return settled, {"cell_rise": delay, "rise_transition": slew}
+        return settled, {"cell_fall": delay, "fall_transition": slew}
+
+    def run_edge(self, session, edge, slew, load):
+        """Values of one edge; a transient that does not settle or whose measure fails runs again with its limit doubled."""
+        first = self.limit(slew, load)
+        for attempt in range(DOUBLINGS + 1):
+            records = session.run(self.block(edge, slew, load, first * 2 ** attempt))
+            if len(records) != 1:
+                raise SimulationError(f"point ({slew}, {load}) {edge} edge printed {len(records)} result lines, "
+                                      "expected 1")
+            settled, values = self.values(edge, records[0])
+            if settled:
+                return values, attempt
+        reason = "a measure failed" if values is None else \
+            f"the output did not settle within {SETTLE_FRACTION:.0%} of a rail"
+        raise ArcFailure(f"point ({slew}, {load}) {edge} edge failed after {DOUBLINGS} doublings of the stop time: "
+                         f"{reason}")
 
     def simulate(self, session, points):
-        """Values at each point; a point whose measure fails or that does not settle runs again with doubled times."""
+        """The four table values at each point, from one transient per edge."""
         results = {}
         for slew, load in points:
-            first = self.window(slew, load)
-            for attempt in range(DOUBLINGS + 1):
-                records = session.run(self.block(slew, load, first * 2 ** attempt))
-                if len(records) != 1:
-                    raise SimulationError(f"point ({slew}, {load}) printed {len(records)} result lines, expected 1")
-                settled, values = self.values(records[0])
-                if settled:
-                    break
-            else:
-                reason = "a measure failed" if values is None else \
-                    f"the output did not settle within {SETTLE_FRACTION:.0%} of a rail"
-                raise ArcFailure(f"point ({slew}, {load}) failed after {DOUBLINGS} doublings of the stop time: {reason}")
-            if attempt:
+            values = {}
+            attempts = 0
+            for edge in EDGES:
+                found, attempt = self.run_edge(session, edge, slew, load)
+                values.update(found)
+                attempts = max(attempts, attempt)
+            if attempts:
                 self.retried += 1
             results[(slew, load)] = values
-            self.measured[(slew, load)] = values
         return results
 
 
-def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None, predict=True):
+def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None):
     """The bench of one arc and the kit grid of its pin pair at the corner's operating point."""
     kit = Kit()
     cell = kit.full_name(cell)
@@ -235,14 +223,16 @@ def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None, predict
     grid = kit_reference["grids"][cell].get(f"{arc['output']}/{arc['related']}")
     if grid is None:
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], netlist, transient,
-                  predict)
+    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], netlist, transient)
     return bench, grid
 
 
 def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char",
-                 transient=None, cached=True):
+                 transient=None, cached=True, start=None):
     """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
+
+    `start` replaces the kit grid by another (index_1, index_2) to begin from, such as the final
+    grid of an aged arc's fresh partner.
 
     Without `refine` only the grid points are run, for checks and studies that read the points
     alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
@@ -251,8 +241,8 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
     """
     bench, grid = arc_bench(cell, corner_name, arc_name, netlist, transient)
     cell, corner, arc = bench.cell, bench.corner, bench.arc
-    index_1 = list(grid["index_1"])
-    index_2 = list(grid["index_2"])
+    index_1, index_2 = start if start else (grid["index_1"], grid["index_2"])
+    index_1, index_2 = list(index_1), list(index_2)
     if subgrid:
         index_1 = [index_1[i] for i in subgrid[0]]
         index_2 = [index_2[j] for j in subgrid[1]]
@@ -307,13 +297,35 @@ def summary(result):
     return line
 
 
+def partner_grid(cell, corner, arc_name):
+    """Final grid of the arc at the aged corner's fresh partner, refined rows and columns included."""
+    path = arc_path(corner.fresh_partner.name, cell, arc_name)
+    if not path.is_file():
+        raise IvageError(f"{corner.name} starts from its fresh partner's grid, and {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise IvageError(f"{path} cannot be read: {error}") from None
+    if not isinstance(data, dict) or data.get("status") != "pass":
+        status = data.get("status") if isinstance(data, dict) else None
+        raise IvageError(f"{path} has status {status}, so {corner.name} has no grid to start from")
+    try:
+        index_1 = refinement.checked_axis(f"{path} index_1", data["index_1"])
+        index_2 = refinement.checked_axis(f"{path} index_2", data["index_2"])
+    except KeyError as error:
+        raise IvageError(f"{path} has no {error.args[0]}") from None
+    return index_1, index_2
+
+
 def main(args):
     kit = Kit()
     cell = kit.full_name(args.cell)
-    path = arc_path(args.corner, cell, args.arc)
+    corner = corners.parse(args.corner)
+    path = arc_path(corner.name, cell, args.arc)
+    grid = None if corner.fresh else partner_grid(cell, corner, args.arc)
     start = cpu_seconds()
     try:
-        result = characterise(cell, args.corner, args.arc)
+        result = characterise(cell, corner.name, args.arc, start=grid)
     except ArcFailure as error:
         result = {"cell": cell, "corner": args.corner, "arc": {"name": args.arc},
                   "status": "fail", "reason": str(error)}

@@ -65,9 +65,8 @@ def replay(index_1, index_2, simulate, rounds=ROUNDS, tables=TABLES):
 
 
 def replay_arc(cell, corner_name, arc_name):
-    """Replay of one arc of the build in IVAGE_BUILD from the cache, with the fixed first window of
-    the build before predicted windows."""
-    bench, grid = arc_bench(cell, corner_name, arc_name, predict=False)
+    """Replay of one arc of the build in IVAGE_BUILD from the cache."""
+    bench, grid = arc_bench(cell, corner_name, arc_name)
     cell, corner = bench.cell, bench.corner
     with CachedSession(bench.circuit(), f"char/{corner.name}/{cell}/{arc_name}") as session:
         steps = replay(grid["index_1"], grid["index_2"], lambda points: bench.simulate(session, points))

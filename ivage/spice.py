@@ -15,7 +15,13 @@ from ivage.render import render
 RESULT_PREFIX = "ivage:"
 
 # a failed .measure is a result; these end the analysis itself
-_FATAL = re.compile(r"aren't any circuits loaded|Simulation interrupted|[Tt]imestep too small|aborted", re.I)
+_FATAL = re.compile(r"aren't any circuits loaded|[Tt]imestep too small|aborted", re.I)
+
+# A transient ended by its `stop when` prints the condition, then "simulation interrupted". An
+# interruption without that line before it, in the same run, is a failure.
+_STOPPED = re.compile(r"condition met: stop\b", re.I)
+_INTERRUPTED = re.compile(r"simulation interrupted", re.I)
+_RUN_START = re.compile(r"^Doing analysis at\b")
 
 # Each run folder gets the kit's ngspice settings: BSIM "nf" against "W" compatibility, and
 # no model check, which halves the library load.
@@ -158,6 +164,22 @@ def parse_record(line, number):
     return record
 
 
+def check_session_lines(lines, where):
+    """Fail on a fatal message, or on an interrupted run whose stop condition was not met before it."""
+    stopped = False
+    for number, line in lines:
+        if _RUN_START.search(line):
+            stopped = False
+        elif _STOPPED.search(line):
+            stopped = True
+        elif _INTERRUPTED.search(line):
+            if not stopped:
+                raise SimulationError(f"{where}, line {number}: {line.strip()}, with no stop condition met before it")
+            stopped = False
+        elif _FATAL.search(line):
+            raise SimulationError(f"{where}, line {number}: {line.strip()}")
+
+
 class Session:
     """One interactive ngspice that loads a circuit once and then runs block after block.
 
@@ -250,9 +272,7 @@ class Session:
         marker = f"ivage-end {self.blocks}"
         self._send(block.rstrip("\n") + f"\necho {marker}")
         lines = self._read_until(marker)
-        for number, line in lines:
-            if _FATAL.search(line):
-                raise SimulationError(f"session {self.tag} block {self.blocks}, line {number}: {line.strip()}")
+        check_session_lines(lines, f"session {self.tag} block {self.blocks}")
         records = [parse_record(line, number) for number, line in lines if line.startswith(RESULT_PREFIX)]
         if not records:
             raise SimulationError(f"session {self.tag} printed no result for block {self.blocks}")

@@ -31,3 +31,23 @@ def kit_build(tmp_path, monkeypatch, kit_cache):
         if not target.exists():
             shutil.copy(path, target)
     return folder
+
+
+@pytest.fixture(scope="session")
+def nor3_build(tmp_path_factory, kit_cache):
+    """nor3_4 extracted, its States file and its tt_025C_1v80 netlist, in a build folder of the session's own."""
+    import argparse
+
+    from ivage import age, states
+    from ivage.extract import extract
+
+    folder = tmp_path_factory.mktemp("nor3_build")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IVAGE_BUILD", str(folder))
+        (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
+        for path in kit_cache:
+            shutil.copy(path, cache_dir() / "kit" / path.name)
+        extract(Kit(), "sky130_fd_sc_hd__nor3_4")
+        states.main(argparse.Namespace(cell="sky130_fd_sc_hd__nor3_4"))
+        age.age("sky130_fd_sc_hd__nor3_4", REFERENCE_LIB)
+    return folder

@@ -41,3 +41,12 @@ def test_capacitance_runs_at_the_middle_slew_of_the_corner_grid(fake_run, corner
     assert f"{grid['index_2'][1]:.6e}".split("e")[0] in fake_run[-1]
     # 30 fC over the swing, in pF
     assert result["pins"]["A"]["rise"] == pytest.approx(30e-15 / vdd / 1e-12)
+
+
+def test_each_edge_has_an_instance_of_its_own_from_its_dc_state(fake_run):
+    capacitance.characterise("clkinv_8", "tt_025C_1v80")
+    sources = [line.split() for line in fake_run[-1].splitlines() if line.startswith("Vin")]
+    assert [(fields[0], fields[4], fields[-1].rstrip(")")) for fields in sources] == [
+        ("Vinrise0", "0", "1.8"), ("Vinfall0", "1.8", "0")]
+    instances = [line.split()[0] for line in fake_run[-1].splitlines() if line.startswith("Xdut")]
+    assert instances == ["Xdutrise0", "Xdutfall0"]

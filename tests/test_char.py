@@ -1,9 +1,11 @@
 import argparse
 import json
+from pathlib import Path
 
+import jinja2
 import pytest
 
-from ivage import char
+from ivage import age, char, spice
 from ivage import corner as corners
 from ivage.char import TABLES, Bench, arc_path
 from ivage.errors import IvageError, SimulationError
@@ -57,38 +59,38 @@ def bench(cell, corner_name="ff_n40C_1v95", **header_changes):
     return Bench(kit, cell, corners.parse(corner_name), arc, STATES[cell], header, 1.0)
 
 
-RECORD = {"delay1": 31e-12, "slew1": 47e-12, "delay2": 53e-12, "slew2": 67e-12}
+RECORD = {"delay": 31e-12, "slew": 47e-12}
 
 
-@pytest.mark.parametrize("cell, expected", [
-    (MAJ3, {"cell_rise": 0.031, "rise_transition": 0.047, "cell_fall": 0.053, "fall_transition": 0.067}),
-    (NOR3, {"cell_fall": 0.031, "fall_transition": 0.047, "cell_rise": 0.053, "rise_transition": 0.067}),
+@pytest.mark.parametrize("cell, edge, expected", [
+    (MAJ3, "rise", {"cell_rise": 0.031, "rise_transition": 0.047}),
+    (MAJ3, "fall", {"cell_fall": 0.031, "fall_transition": 0.047}),
+    (NOR3, "rise", {"cell_fall": 0.031, "fall_transition": 0.047}),
+    (NOR3, "fall", {"cell_rise": 0.031, "rise_transition": 0.047}),
 ])
-def test_values_follow_the_sense(cell, expected):
+def test_values_follow_the_sense(cell, edge, expected):
     vdd = 1.95
-    first, second = (vdd, 0.0) if cell == MAJ3 else (0.0, vdd)
-    settled, values = bench(cell).values(dict(RECORD, settle1=first, settle2=second))
+    rises = (edge == "rise") == (cell == MAJ3)
+    settled, values = bench(cell).values(edge, dict(RECORD, settle=vdd if rises else 0.0))
     assert settled
     assert values == pytest.approx(expected)
 
 
 def test_transition_is_derated():
-    settled, values = bench(NOR3, slew_derate_from_library=0.5).values(dict(RECORD, settle1=0.0, settle2=1.95))
+    settled, values = bench(NOR3, slew_derate_from_library=0.5).values("fall", dict(RECORD, settle=1.95))
     assert settled
-    assert values == pytest.approx({"cell_fall": 0.031, "fall_transition": 0.094,
-                                    "cell_rise": 0.053, "rise_transition": 0.134})
+    assert values == pytest.approx({"cell_rise": 0.031, "rise_transition": 0.094})
 
 
 @pytest.mark.parametrize("cell", [MAJ3, NOR3])
-@pytest.mark.parametrize("which", ["settle1", "settle2"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("offset, settled", [(0.0385, True), (0.0395, False)])
-def test_settling_within_two_percent_of_the_rail(cell, which, offset, settled):
+def test_settling_within_two_percent_of_the_rail(cell, edge, offset, settled):
     # 2% of 1.95 V is 39 mV
     vdd = 1.95
-    rails = {"settle1": vdd, "settle2": 0.0} if cell == MAJ3 else {"settle1": 0.0, "settle2": vdd}
-    record = dict(RECORD, **rails)
-    record[which] += -offset if record[which] else offset
-    assert bench(cell).values(record)[0] is settled
+    rises = (edge == "rise") == (cell == MAJ3)
+    record = dict(RECORD, settle=vdd - offset if rises else offset)
+    assert bench(cell).values(edge, record)[0] is settled
 
 
 def test_unequal_delay_thresholds_fail():
@@ -96,57 +98,56 @@ def test_unequal_delay_thresholds_fail():
         bench(NOR3, output_threshold_pct_rise=40.0)
 
 
-def test_result_without_a_measure_fails():
-    with pytest.raises(SimulationError, match="lacks slew2"):
-        bench(NOR3).values({key: value for key, value in RECORD.items() if key != "slew2"} | {"settle1": 0.0, "settle2": 1.95})
+@pytest.mark.parametrize("missing", ["delay", "slew", "settle"])
+def test_result_without_a_measure_fails(missing):
+    record = {key: value for key, value in dict(RECORD, settle=1.95).items() if key != missing}
+    with pytest.raises(SimulationError, match=f"fall edge lacks {missing}"):
+        bench(NOR3).values("fall", record)
 
 
 def test_failed_measure_is_not_settled():
-    record = dict(RECORD, settle1=0.0, settle2=1.95, slew2=None)
-    assert bench(NOR3).values(record) == (False, None)
+    record = dict(RECORD, settle=1.95, slew=None)
+    assert bench(NOR3).values("fall", record) == (False, None)
 
 
-# first window
+# edge blocks
 
-NEIGHBOUR = {"cell_rise": 0.05, "rise_transition": 0.04, "cell_fall": 0.03, "fall_transition": 0.06}
+@pytest.mark.parametrize("cell, edge, start, end, condition, output", [
+    (NOR3, "rise", "0", "1.95", "< 0.039", "fall"),
+    (NOR3, "fall", "1.95", "0", "> 1.911", "rise"),
+    (MAJ3, "rise", "0", "1.95", "> 1.911", "rise"),
+    (MAJ3, "fall", "1.95", "0", "< 0.039", "fall"),
+])
+def test_each_edge_starts_from_the_level_before_it_and_stops_once_settled(cell, edge, start, end, condition,
+                                                                         output):
+    bench_ = bench(cell)
+    block = bench_.block(edge, 0.1, 0.01, bench_.limit(0.1, 0.01))
+    pwl = next(line for line in block.splitlines() if line.startswith("alter @vrel[pwl]"))
+    values = pwl.split("[")[2].split("]")[0].split()
+    assert (values[0], values[1], values[3], values[5]) == ("0", start, start, end)
+    assert f"stop when v(out) {condition}" in block
+    assert f"targ v(out) val=0.975 {output}=1" in block
+    assert block.index("stop when") < block.index("tran ") < block.index("delete all")
+    assert "reset" not in block and "alterparam" not in block
 
 
-def test_first_point_takes_the_fixed_window():
+def test_a_doubled_limit_leaves_the_step_bounds_alone():
+    bench_ = bench(NOR3)
+    first = bench_.limit(0.1, 0.01)
+    tran = [next(line for line in bench_.block("rise", 0.1, 0.01, stop).splitlines() if line.startswith("tran "))
+            for stop in (first, 2 * first, 8 * first)]
+    fields = [line.split() for line in tran]
+    assert [float(field[2]) for field in fields] == pytest.approx([first * 1e-9, 2 * first * 1e-9, 8 * first * 1e-9])
+    assert len({(field[1], field[3], field[4]) for field in fields}) == 1
+    assert float(fields[0][4]) == pytest.approx(first / 50 * 1e-9, rel=1e-5)
+
+
+def test_first_limit_is_twice_the_window_after_the_ramp_starts():
     # 20 to 80% at a derate of 0.5: the full ramp is 0.5 / 0.6 of the slew
     first = bench(NOR3, slew_derate_from_library=0.5)
-    assert first.window(0.2, 0.4) == pytest.approx(3 * 0.2 * 0.5 / 0.6 + 0.2 + 6.0 * 0.4 / 1.0)
-
-
-def test_window_predicted_from_the_neighbour():
-    predicted = bench(NOR3, slew_derate_from_library=0.5)
-    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
-    # ramp 0.16667, growth (0.2 + 0.16667 + 2.4) / (0.2 + 0.08333 + 1.2) = 1.8652,
-    # neighbour output max(0.05 + 1.5 * 0.04, 0.03 + 1.5 * 0.06) = 0.12, so 0.22382 here,
-    # and 1.5 * (0.5 * 0.16667 + 0.22382)
-    assert predicted.window(0.2, 0.4) == pytest.approx(0.46074, rel=1e-4)
-
-
-def test_window_never_shrinks_below_the_neighbour_output():
-    predicted = bench(NOR3, slew_derate_from_library=0.5)
-    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
-    # a smaller point keeps the neighbour's 0.12 of output time
-    assert predicted.window(0.05, 0.1) == pytest.approx(1.5 * (0.5 * 0.05 * 0.5 / 0.6 + 0.12))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_window_takes_the_nearest_neighbour(order):
-    far = {"cell_rise": 0.5, "rise_transition": 0.4, "cell_fall": 0.3, "fall_transition": 0.6}
-    predicted = bench(NOR3, slew_derate_from_library=0.5)
-    for point, values in [((0.1, 0.2), NEIGHBOUR), ((0.01, 0.01), far)][::order]:
-        predicted.measured[point] = values
-    assert predicted.window(0.2, 0.4) == pytest.approx(0.46074, rel=1e-4)
-
-
-def test_predicted_window_needs_a_positive_point():
-    predicted = bench(NOR3)
-    predicted.measured[(0.1, 0.2)] = NEIGHBOUR
-    with pytest.raises(IvageError, match="positive"):
-        predicted.window(0.1, 0.0)
+    window = 3 * 0.2 * 0.5 / 0.6 + 0.2 + 6.0 * 0.4 / 1.0
+    assert first.window(0.2, 0.4) == pytest.approx(window)
+    assert first.limit(0.2, 0.4) == pytest.approx(0.05 + 2 * window)
 
 
 # one session per arc, with a synthetic circuit
@@ -160,10 +161,10 @@ def curved_in_slew(table, slew, load):
 
 
 class FakeSession:
-    """Stands in for spice.Session: reads each block's ramp, load and stop time and answers from a surface.
+    """Stands in for spice.Session: reads each block's edge, ramp, load and stop time and answers from a surface.
 
-    `failures` maps a point to the number of attempts that fail, and `how` says whether the output
-    stays off the rail or a measure fails.
+    `failures` maps a point to the number of attempts of its falling edge that fail, and `how`
+    says whether the output stays off the rail or a measure fails.
     """
 
     made = []
@@ -196,23 +197,27 @@ class FakeSession:
         return 4.0
 
     def run(self, block):
-        fields = dict(line.split()[1].split("=") for line in block.splitlines() if line.startswith("alterparam"))
-        stop = float(next(line.split()[2] for line in block.splitlines() if line.startswith("tran ")))
+        lines = block.splitlines()
+        pwl = next(line for line in lines if line.startswith("alter @vrel[pwl]")).split("[")[2].split("]")[0].split()
+        load = float(next(line for line in lines if line.startswith("alter cload")).split()[2])
+        stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
         bench = self.bench
-        slew = float(fields["ramp"]) / bench.time / bench.ramp_per_slew
-        load = float(fields["cload"]) / bench.cap
+        edge = "rise" if float(pwl[5]) > float(pwl[1]) else "fall"
+        slew = (float(pwl[4]) - float(pwl[2])) / bench.time / bench.ramp_per_slew
+        load /= bench.cap
         point = min(self.points, key=lambda known: abs(known[0] - slew) + abs(known[1] - load))
-        self.seen.append((point, stop))
-        first = {table: self.function(table, *point) for table in TABLES}
-        record = {"delay1": first["cell_fall"] * bench.time, "slew1": first["fall_transition"] * bench.time * bench.derate,
-                  "delay2": first["cell_rise"] * bench.time, "slew2": first["rise_transition"] * bench.time * bench.derate,
-                  "settle1": 0.0, "settle2": bench.corner.vdd}
-        if self.failures.get(point, 0) > 0:
+        self.seen.append((point, edge, stop))
+        rises = bench.output_rises(edge)
+        delay, transition = ("cell_rise", "rise_transition") if rises else ("cell_fall", "fall_transition")
+        record = {"delay": self.function(delay, *point) * bench.time,
+                  "slew": self.function(transition, *point) * bench.time * bench.derate,
+                  "settle": bench.corner.vdd if rises else 0.0}
+        if edge == "fall" and self.failures.get(point, 0) > 0:
             self.failures[point] -= 1
             if self.how == "settle":
-                record["settle2"] = 0.5 * bench.corner.vdd
+                record["settle"] = 0.5 * bench.corner.vdd
             else:
-                record["slew1"] = None
+                record["slew"] = None
         return [record]
 
 
@@ -243,13 +248,21 @@ def test_one_session_serves_every_round(session):
     assert result["status"] == "pass"
     assert result["rounds"] >= 1
     assert len(result["index_1"]) > 7 and len(result["index_2"]) == 7
-    assert result["blocks"] == len(fake.seen) == result["points"]
+    assert result["blocks"] == len(fake.seen) == 2 * result["points"]
     assert (result["load_cpu_s"], result["session_cpu_s"], result["retried"]) == (1.5, 4.0, 0)
     assert "reset" not in fake.circuit and ".end" in fake.circuit
 
 
+def test_each_point_runs_a_rising_then_a_falling_edge(session):
+    write_states(CLKINV)
+    fake = session(bilinear_surface)
+    char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0, 6], [0, 6]), refine=False)
+    assert [edge for _, edge, _ in fake.seen] == ["rise", "fall"] * 4
+    assert [point for point, _, _ in fake.seen[::2]] == [point for point, _, _ in fake.seen[1::2]]
+
+
 @pytest.mark.parametrize("how", ["settle", "measure"])
-def test_only_the_failed_point_runs_again_with_a_doubled_window(session, how):
+def test_only_the_failed_edge_runs_again_with_a_doubled_limit(session, how):
     write_states(CLKINV)
     grid = reference()["grids"][CLKINV]["Y/A"]
     point = (grid["index_1"][2], grid["index_2"][3])
@@ -257,44 +270,24 @@ def test_only_the_failed_point_runs_again_with_a_doubled_window(session, how):
     result = char.characterise("clkinv_8", CORNER, "A_Y")
     assert result["status"] == "pass"
     assert result["retried"] == 1
-    stops = [stop for seen, stop in fake.seen if seen == point]
+    stops = [stop for seen, edge, stop in fake.seen if seen == point and edge == "fall"]
     assert len(stops) == 3
-    assert stops[1] - 0.05e-9 == pytest.approx(2 * (stops[0] - 0.05e-9), rel=1e-4)
-    assert stops[2] - 0.05e-9 == pytest.approx(4 * (stops[0] - 0.05e-9), rel=1e-4)
-    assert len(fake.seen) == result["points"] + 2
+    assert stops == pytest.approx([stops[0], 2 * stops[0], 4 * stops[0]], rel=1e-5)
+    assert len([seen for seen, edge, _ in fake.seen if seen == point and edge == "rise"]) == 1
+    assert len(fake.seen) == 2 * result["points"] + 2
+    assert result["tables"]["cell_rise"][2][3] == pytest.approx(bilinear_surface("cell_rise", *point))
 
 
-def test_second_point_runs_in_the_window_predicted_from_the_first(session):
+def test_every_point_starts_at_its_own_limit_whatever_ran_before(session):
     write_states(CLKINV)
     grid = reference()["grids"][CLKINV]["Y/A"]
     first, second = (grid["index_1"][0], grid["index_2"][0]), (grid["index_1"][0], grid["index_2"][1])
     fake = session(bilinear_surface)
     char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0, 1]), refine=False)
     bench = fake.bench
-    assert [point for point, _ in fake.seen] == [first, second]
-    fixed = bench.fixed_window(*first)
-    assert fake.seen[0][1] == pytest.approx((0.05 + 2 * fixed) * bench.time, rel=1e-5)
-    values = {table: bilinear_surface(table, *first) for table in TABLES}
-    ramp = second[0] * bench.ramp_per_slew
-    growth = ((0.2 + ramp + 6.0 * second[1] / bench.max_load)
-              / (0.2 + first[0] * bench.ramp_per_slew + 6.0 * first[1] / bench.max_load))
-    output = max(values["cell_rise"] + 3 * bench.derate * values["rise_transition"],
-                 values["cell_fall"] + 3 * bench.derate * values["fall_transition"]) * max(1.0, growth)
-    width = 1.5 * max(ramp, bench.threshold * ramp + output)
-    assert fake.seen[1][1] == pytest.approx((0.05 + 2 * width) * bench.time, rel=1e-5)
-
-
-def test_too_short_a_prediction_runs_again_doubled(session):
-    write_states(CLKINV)
-    grid = reference()["grids"][CLKINV]["Y/A"]
-    second = (grid["index_1"][0], grid["index_2"][1])
-    fake = session(bilinear_surface, {second: 1})
-    result = char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0, 1]), refine=False)
-    stops = [stop for point, stop in fake.seen if point == second]
-    assert len(stops) == 2
-    assert stops[1] - 0.05e-9 == pytest.approx(2 * (stops[0] - 0.05e-9), rel=1e-4)
-    assert result["retried"] == 1
-    assert result["tables"]["cell_rise"][0][1] == pytest.approx(bilinear_surface("cell_rise", *second))
+    assert [point for point, _, _ in fake.seen] == [first, first, second, second]
+    for point, _, stop in fake.seen:
+        assert stop == pytest.approx(bench.limit(*point) * bench.time, rel=1e-5)
 
 
 def test_main_prints_progress_over_the_arcs_of_states(session, capsys):
@@ -347,7 +340,7 @@ def test_pass_without_refinement_keeps_table_orientation(session):
     assert result["status"] == "pass"
     assert result["rounds"] == 0
     # the grid and the centres of the cells at the smallest slew or load
-    assert result["points"] == 7 * 7 + 6 + 5 == len(fake.seen)
+    assert result["points"] == 7 * 7 + 6 + 5 == len(fake.seen) / 2
     for table in TABLES:
         for i, slew in enumerate(result["index_1"]):
             for j, load in enumerate(result["index_2"]):
@@ -358,7 +351,7 @@ def test_grid_only_run_has_no_centres(session):
     write_states(CLKINV)
     fake = session(curved_in_slew)
     result = char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0, 3, 6], [0, 6]), refine=False)
-    assert result["points"] == 6 == len(fake.seen)
+    assert result["points"] == 6 == len(fake.seen) / 2
     assert (len(result["index_1"]), len(result["index_2"])) == (3, 2)
 
 
@@ -401,3 +394,94 @@ def test_unknown_arc_fails():
 ])
 def test_largest_step_is_the_least_bound(transient, ramp, stop, step):
     assert char.largest_step(transient, ramp, stop) == pytest.approx(step)
+
+
+# aged grids
+
+AGED = "tt_025C_1v80_nbti_10y_sp50"
+
+
+def test_every_fresh_grid_point_is_an_aged_grid_point(session):
+    write_states(CLKINV)
+    session(curved_in_slew)
+    char.main(argparse.Namespace(cell="clkinv_8", corner=CORNER, arc="A_Y"))
+    fresh = json.loads(arc_path(CORNER, CLKINV, "A_Y").read_text())
+    assert len(fresh["index_1"]) > 7
+
+    # the aged surface curves along load as well, so the aged grid grows past the fresh one
+    session(lambda table, slew, load: curved_in_slew(table, slew, load) + 3.0 * max(0.0, load - 0.01) ** 2)
+    char.main(argparse.Namespace(cell="clkinv_8", corner=AGED, arc="A_Y"))
+    aged = json.loads(arc_path(AGED, CLKINV, "A_Y").read_text())
+    assert aged["status"] == "pass"
+    assert set(fresh["index_1"]) <= set(aged["index_1"]) and set(fresh["index_2"]) <= set(aged["index_2"])
+    assert len(aged["index_2"]) > len(fresh["index_2"])
+
+
+def test_aged_arc_without_its_fresh_partner_fails(session):
+    write_states(CLKINV)
+    session(bilinear_surface)
+    with pytest.raises(IvageError, match="fresh partner's grid.*missing"):
+        char.main(argparse.Namespace(cell="clkinv_8", corner=AGED, arc="A_Y"))
+    assert not arc_path(AGED, CLKINV, "A_Y").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"status": "fail", "reason": "point failed"}', "status fail"),
+    ('{"status": "pass", "index_1": [0.01, 0.1]}', "no index_2"),
+    ('{"status": "pass", "index_1": [0.1, 0.01], "index_2": [0.001, 0.01]}', "ascending order"),
+    ('{"status": "pa', "cannot be read"),
+])
+def test_aged_arc_on_a_failed_or_garbled_fresh_partner_fails(session, text, message):
+    write_states(CLKINV)
+    session(bilinear_surface)
+    path = arc_path(CORNER, CLKINV, "A_Y")
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(IvageError, match=message):
+        char.main(argparse.Namespace(cell="clkinv_8", corner=AGED, arc="A_Y"))
+
+
+# each edge from its DC state, on the extracted nor3_4
+
+HOLD_DECK = Path(__file__).parent / "cases" / "nor3_hold.sp.j2"
+
+
+def nor3_point(nor3_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(nor3_build))
+    bench_, grid = char.arc_bench("nor3_4", CORNER, "A_Y__B0_C0")
+    return bench_, (grid["index_1"][0], grid["index_2"][0])
+
+
+def test_a_point_is_the_same_first_in_a_session_after_others_and_with_a_doubled_limit(nor3_build, monkeypatch):
+    bench_, _ = nor3_point(nor3_build, monkeypatch)
+    point, others = (0.0531329, 0.00337533), [(1.5, 0.0005), (0.01, 0.153819)]
+    with spice.Session(bench_.circuit(), "first", cached=False) as session:
+        first = bench_.simulate(session, [point])[point]
+    with spice.Session(bench_.circuit(), "after", cached=False) as session:
+        bench_.simulate(session, others)
+        after = bench_.simulate(session, [point])[point]
+        doubled = {}
+        for edge in char.EDGES:
+            record = session.run(bench_.block(edge, *point, 2 * bench_.limit(*point)))[0]
+            settled, values = bench_.values(edge, record)
+            assert settled
+            doubled.update(values)
+    for table in TABLES:
+        assert after[table] == pytest.approx(first[table], rel=1e-6)
+        assert doubled[table] == pytest.approx(first[table], rel=1e-6)
+
+
+def test_nor3_cell_rise_agrees_with_a_deck_that_holds_a_high_for_64_us(nor3_build, monkeypatch):
+    bench_, point = nor3_point(nor3_build, monkeypatch)
+    with spice.Session(bench_.circuit(), "hold") as session:
+        product = bench_.simulate(session, [point])[point]["cell_rise"]
+
+    # a straight ramp whose 20 to 80% time is the slew
+    ramp = point[0] * 1e-9 / 0.6
+    fall = 64e-6
+    deck = jinja2.Template(HOLD_DECK.read_text()).render(
+        models=Kit().models, netlist=age.netlist_path("sky130_fd_sc_hd__nor3_4", CORNER).resolve(),
+        ramp=ramp, fall=fall, load=point[1] * 1e-12, stop=fall + 2e-9, max_step=1e-7)
+    record = spice.run(deck, "hold_64us", expect=1)[0]
+    assert record["high"] == pytest.approx(1.8, abs=0.036)
+    assert product == pytest.approx(record["rise"] / 1e-9, rel=0.005)

@@ -15,13 +15,15 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 # grids and conventions read from its Liberty. A planted patch in any of these would not reach a
 # point or grid that is already cached, so no fault of tests/faults may touch them.
 CACHED = {
-    "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "SPICEINIT", "run", "parse_results", "parse_record",
-                       "Session.start", "Session._read_until", "Session.run"},
+    "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "_STOPPED", "_INTERRUPTED", "_RUN_START", "SPICEINIT", "run",
+                       "parse_results", "parse_record", "check_session_lines", "Session.start",
+                       "Session._read_until", "Session.run"},
     "ivage/kit.py": {function.__qualname__ for function in GRID_READERS} | {"reference"},
 }
 
 # names that only the result readers use
-RESULT_NAMES = {"RESULT_PREFIX", "_FATAL", "parse_record", "parse_results", "_read_until"}
+RESULT_NAMES = {"RESULT_PREFIX", "_FATAL", "_STOPPED", "_INTERRUPTED", "_RUN_START", "parse_record", "parse_results",
+                "check_session_lines", "_read_until"}
 
 
 def definitions(source):

@@ -248,3 +248,51 @@ def test_session_agrees_with_a_batch_run(build, tmp_path):
     batch = spice.run(text.replace(".end", ".control\n" + block + ".endc\n.end"), "batch", expect=1)
     assert interactive == batch
     assert batch[0]["rise"] == pytest.approx(3e3 * 1e-12 * 0.4055, rel=0.02)
+
+
+# runs ended by their stop condition
+
+STOPPED_BLOCK = """alterparam rload=1k
+reset
+stop when v(y) > 1.2
+tran 10p 5n
+let last = time[length(time) - 1]
+echo "ivage: last=$&last"
+delete all
+destroy all
+"""
+
+
+def test_session_run_stopped_by_its_condition_passes(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        records = session.run(STOPPED_BLOCK)
+    log = next((build / "work" / "session").rglob("session.log")).read_text()
+    assert "condition met" in log and "simulation interrupted" in log
+    # v(y) = 1.8 (1 - exp(-t / 1 ns)) reaches 1.2 V at 1.10 ns, long before the stop time
+    assert records[0]["last"] == pytest.approx(1.0986e-9, rel=0.03)
+
+
+CONDITION = " Reference value :  0.00000e+001 : condition met: stop  when v(out) > 1.764"
+INTERRUPTED = "tran simulation interrupted"
+RUN = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
+
+
+@pytest.mark.parametrize("lines", [
+    [RUN, CONDITION, "doAnalyses: pause requested", INTERRUPTED],
+    [RUN, CONDITION, INTERRUPTED, RUN, CONDITION, INTERRUPTED],
+    [RUN, "ivage: delay=1e-11"],
+])
+def test_interruption_after_its_condition_is_a_normal_end(lines):
+    spice.check_session_lines(list(enumerate(lines, 1)), "block")
+
+
+@pytest.mark.parametrize("lines", [
+    [RUN, INTERRUPTED],
+    [RUN, INTERRUPTED, CONDITION],
+    [RUN, CONDITION, RUN, INTERRUPTED],
+    [RUN, CONDITION, INTERRUPTED, RUN, INTERRUPTED],
+    [RUN, CONDITION, "Error: Timestep too small; time = 1e-10, timestep = 1e-25: trouble with node out"],
+])
+def test_interruption_without_its_condition_fails(lines):
+    with pytest.raises(SimulationError, match="line"):
+        spice.check_session_lines(list(enumerate(lines, 1)), "block")

@@ -2,12 +2,12 @@
 .lib "{{ models }}" {{ corner.process }}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
-{% if options %}.option {{ options }}{% endif %}
+* noinit keeps the initial transient solution of every edge out of the session's log
+.option {% if options %}{{ options }} {% endif %}noinit
 
-.param vdd={{ corner.vdd }} ramp=10p t1=50p t2=1n cload=1f
-Vpwr vpwr 0 {vdd}
+Vpwr vpwr 0 {{ corner.vdd }}
 Vgnd vgnd 0 0
-Vrel rel 0 pwl(0 {{ start }} {t1} {{ start }} {t1+ramp} {{ end }} {t2} {{ end }} {t2+ramp} {{ start }})
+Vrel rel 0 pwl(0 0 50p 0 60p {{ corner.vdd }})
 Xdut {{ connections | join(" ") }} {{ cell }}
-Cload out 0 {cload}
+Cload out 0 1f
 .end

@@ -6,22 +6,26 @@
 
 Vpwr vpwr 0 {{ corner.vdd }}
 Vgnd vgnd 0 0
+
+* one instance per arc and input edge, each from its own DC state
 {% for bench in benches %}
-Vin{{ loop.index0 }} in{{ loop.index0 }} 0 pwl(0 0 {{ t1 }} 0 {{ t1_end }} {{ corner.vdd }} {{ t2 }} {{ corner.vdd }} {{ t2_end }} 0)
-Xdut{{ loop.index0 }} {{ bench.connections | join(" ") }} {{ cell }}
-{% for load in bench.loads %}
-C{{ loop.index0 }}_{{ bench.index }} {{ load.node }} 0 {{ load.value }}
+{% for edge in bench.edges %}
+Vin{{ edge.name }} in{{ edge.name }} 0 pwl(0 {{ edge.start }} {{ t1 }} {{ edge.start }} {{ t1_end }} {{ edge.end }})
+Xdut{{ edge.name }} {{ edge.connections | join(" ") }} {{ cell }}
+{% for load in edge.loads %}
+C{{ loop.index0 }}_{{ edge.name }} {{ load.node }} 0 {{ load.value }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 
 .control
 tran {{ step }} {{ stop }}
 {% for bench in benches %}
-meas tran qrise{{ loop.index0 }} integ i(vin{{ loop.index0 }}) from={{ t1 }} to={{ t2 }}
-meas tran qfall{{ loop.index0 }} integ i(vin{{ loop.index0 }}) from={{ t2 }} to={{ stop }}
-meas tran high{{ loop.index0 }} find v(out{{ loop.index0 }}) at={{ t2 }}
-meas tran low{{ loop.index0 }} find v(out{{ loop.index0 }}) at={{ last }}
+{% for edge in bench.edges %}
+meas tran q{{ edge.name }} integ i(vin{{ edge.name }}) from={{ t1 }} to={{ stop }}
+meas tran out{{ edge.name }} find v(out{{ edge.name }}) at={{ last }}
 {% endfor %}
-echo "ivage:{% for bench in benches %} qrise{{ loop.index0 }}=$&qrise{{ loop.index0 }} qfall{{ loop.index0 }}=$&qfall{{ loop.index0 }} high{{ loop.index0 }}=$&high{{ loop.index0 }} low{{ loop.index0 }}=$&low{{ loop.index0 }}{% endfor %}"
+{% endfor %}
+echo "ivage:{% for bench in benches %} qrise{{ bench.index }}=$&qrise{{ bench.index }} qfall{{ bench.index }}=$&qfall{{ bench.index }} high{{ bench.index }}=$&outrise{{ bench.index }} low{{ bench.index }}=$&outfall{{ bench.index }}{% endfor %}"
 .endc
 .end

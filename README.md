@@ -16,7 +16,7 @@ Two commands do all the set-up on a fresh machine:
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
-Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. The cache still keys every point by its own deck text. A point's first window is predicted from the nearest point that the session has already run, and only the first point of an arc takes the fixed formula. After the grid, centres and edge midpoints of grid cells are run where an estimate from the grid's second differences says that interpolation can miss (`doc/results.rst`, section "Probe policy"). Characterisation is spread over cores by make, one target per arc:
+Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. A point runs one transient for each edge of the related pin, each from the DC operating point with the pin at its level before the edge, and each stops once the output has settled within 2% of its rail, so no value depends on what ran before it. The ramp and the load are changed with `alter`, and the cache keys every edge by its own commands. An aged arc starts from the final grid of its fresh partner. After the grid, centres and edge midpoints of grid cells are run where an estimate from the grid's second differences says that interpolation can miss (`doc/results.rst`, section "Probe policy"). Characterisation is spread over cores by make, one target per arc:
 
     make -j 8
     make -j 64 LAUNCH="srun -n1 -c1"    # on a cluster, in front of every ivage command
@@ -84,14 +84,14 @@ Every named package is served under its own name.
 | `ivage states CELL --corner OP` | `build/states/bias/OP/CELL.json` (PMOS bias at an operating point) |
 | `ivage stress CELL CORNER` | `build/stress/CORNER/CELL.csv` (duty, stress bias and shift of every PMOS) |
 | `ivage age CELL CORNER` | `build/netlists/CORNER/CELL.spice`, with a gate source on each stressed PMOS at an aged corner |
-| `ivage char CELL CORNER ARC` | `build/arcs/CORNER/CELL/ARC.json`, and one line with its points, retries, CPU and the corner's arcs done so far |
+| `ivage char CELL CORNER ARC` | `build/arcs/CORNER/CELL/ARC.json`, and one line with its points, retries, CPU and the corner's arcs done so far; an aged corner reads its fresh partner's arc file for the grid to start from |
 | `ivage cap CELL CORNER` | `build/arcs/CORNER/CELL/capacitance.json` |
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
 | `ivage study CELL VARIANT [ARC]` | `build/study/VARIANT/CELL/ARC.json`, an arc of a netlist variant on the kit's grid; `make study` runs them all and prints the medians |
 | `ivage options [CELL...]` | `build/options/CELL.json`, the transient options study; `--report` prints its table and the cheapest set within the margin |
 | `ivage bench CORNER` | a whole fresh corner built from an empty cache in `build/bench`, with CPU time per cell and points per arc; `make bench` runs it at ss_100C_1v60, and `--compare BEFORE AFTER` lists points and table shapes of two builds |
-| `ivage draw SEED K CORNER [CELL...]` | `build/draw/SEED/CORNER.csv`, the random off-grid score: K points per arc, each in a grid cell of the written table drawn uniformly, simulated and compared with bilinear lookup of `build/lib/CORNER.lib`; it prints each cell's worst share of the 5% or 2 ps bound and every point beyond it |
+| `ivage draw SEED K CORNER [CELL...]` | `build/draw/SEED/CORNER.csv`, the random off-grid score: K points per arc, each in a grid cell of the written table drawn uniformly, simulated with the draw's own deck (`ivage/templates/draw.sp.j2`, apart from the product's) and compared with bilinear lookup of `build/lib/CORNER.lib`; it prints each cell's worst share of the 5% or 2 ps bound and every point beyond it |
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
