@@ -100,6 +100,11 @@ class Bench:
         self.ramp_per_slew = header["slew_derate_from_library"] / (self.upper - self.lower)
         self.derate = header["slew_derate_from_library"]
         self.positive = arc["sense"] == "positive_unate"
+
+        # The stop condition and the settling check share these levels, written as the deck writes
+        # them, so a settle value that ngspice printed on the level itself counts as settled.
+        self.settled_high = float(f"{vdd * (1 - SETTLE_FRACTION):.6g}")
+        self.settled_low = float(f"{vdd * SETTLE_FRACTION:.6g}")
         self.context = {
             "cell": cell,
             "corner": corner,
@@ -143,7 +148,7 @@ class Bench:
         rises = self.output_rises(edge)
         low, high = f"{vdd * self.lower:.6g}", f"{vdd * self.upper:.6g}"
         start, end = (0, vdd) if edge == "rise" else (vdd, 0)
-        settled = f"> {vdd * (1 - SETTLE_FRACTION):.6g}" if rises else f"< {vdd * SETTLE_FRACTION:.6g}"
+        settled = f"> {self.settled_high:.6g}" if rises else f"< {self.settled_low:.6g}"
         values = {
             "start": f"{start:g}",
             "end": f"{end:g}",
@@ -168,9 +173,8 @@ class Bench:
             raise SimulationError(f"result line of the {edge} edge lacks {', '.join(missing)}")
         if any(record[key] is None for key in MEASURES):
             return False, None
-        vdd = self.corner.vdd
         rises = self.output_rises(edge)
-        settled = abs(record["settle"] - (vdd if rises else 0)) <= SETTLE_FRACTION * vdd
+        settled = record["settle"] >= self.settled_high if rises else record["settle"] <= self.settled_low
         delay = record["delay"] / self.time
         slew = record["slew"] / self.time / self.derate
         if rises:

@@ -165,7 +165,11 @@ def parse_record(line, number):
 
 
 def check_session_lines(lines, where):
-    """Fail on a fatal message, or on an interrupted run whose stop condition was not met before it."""
+    """Fail on a fatal message, or on an interrupted run whose stop condition was not met before it.
+
+    Returns True where the last run met its stop condition at its final time point. ngspice then
+    ends that run normally but keeps the stop request, which interrupts the next run at its start.
+    """
     stopped = False
     for number, line in lines:
         if _RUN_START.search(line):
@@ -178,6 +182,7 @@ def check_session_lines(lines, where):
             stopped = False
         elif _FATAL.search(line):
             raise SimulationError(f"{where}, line {number}: {line.strip()}")
+    return stopped
 
 
 class Session:
@@ -272,12 +277,26 @@ class Session:
         marker = f"ivage-end {self.blocks}"
         self._send(block.rstrip("\n") + f"\necho {marker}")
         lines = self._read_until(marker)
-        check_session_lines(lines, f"session {self.tag} block {self.blocks}")
+        if check_session_lines(lines, f"session {self.tag} block {self.blocks}"):
+            self._clear_stop()
         records = [parse_record(line, number) for number, line in lines if line.startswith(RESULT_PREFIX)]
         if not records:
             raise SimulationError(f"session {self.tag} printed no result for block {self.blocks}")
         write_atomic(cache, json.dumps({"tag": self.tag, "records": records}))
         return records
+
+    def _clear_stop(self):
+        """Take up a stop request left by a run that met its condition at its final point.
+
+        A run of one step takes the request and is interrupted; without it the next block's run
+        would stop at its first step.
+        """
+        marker = f"ivage-cleared {self.blocks}"
+        self._send(f"tran 1e-12 1e-12\ndestroy all\necho {marker}")
+        lines = self._read_until(marker)
+        if not any(_INTERRUPTED.search(line) for _, line in lines):
+            raise SimulationError(f"session {self.tag} block {self.blocks}: the stop request left by its run "
+                                  "was not taken up")
 
     def close(self):
         """End ngspice and return its CPU seconds."""

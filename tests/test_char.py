@@ -84,7 +84,7 @@ def test_transition_is_derated():
 
 @pytest.mark.parametrize("cell", [MAJ3, NOR3])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("offset, settled", [(0.0385, True), (0.0395, False)])
+@pytest.mark.parametrize("offset, settled", [(0.0385, True), (0.039, True), (0.0395, False)])
 def test_settling_within_two_percent_of_the_rail(cell, edge, offset, settled):
     # 2% of 1.95 V is 39 mV
     vdd = 1.95

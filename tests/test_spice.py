@@ -296,3 +296,12 @@ def test_interruption_after_its_condition_is_a_normal_end(lines):
 def test_interruption_without_its_condition_fails(lines):
     with pytest.raises(SimulationError, match="line"):
         spice.check_session_lines(list(enumerate(lines, 1)), "block")
+
+
+def test_a_condition_met_at_the_final_point_does_not_stop_the_next_run(build, tmp_path):
+    # `time ge 5e-9` is met at the run's last point, so ngspice ends that run normally and keeps the request
+    final = STOPPED_BLOCK.replace("stop when v(y) > 1.2", "stop when time ge 5e-9")
+    with spice.Session(circuit(tmp_path), "session") as session:
+        assert session.run(final)[0]["last"] == pytest.approx(5e-9)
+        assert session.run(STOPPED_BLOCK.replace("stop when v(y) > 1.2\n", ""))[0]["last"] == pytest.approx(5e-9)
+        assert session.run(STOPPED_BLOCK)[0]["last"] == pytest.approx(1.0986e-9, rel=0.03)
