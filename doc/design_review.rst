@@ -178,3 +178,43 @@ Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a cor
      - medium
      - The policy is chosen by a written rule from a tt_025C_1v80 build in which every centre was simulated, so its cost and its misses are known before it is adopted.
      - the replay of the tt_025C_1v80 build and the policy it chose, and ``make bench`` at tt_025C_1v80 and ss_100C_1v60 before and after, in ``doc/results.rst`` (section "Probe policy")
+
+Review of the deck, draw and derate changes
+-------------------------------------------
+
+Review runs on commit 4c5ade5 found that the second edge of every point started from the state that the first edge had left, so the tables of the stacked cells were up to 11.2% fast at the smallest slew and load (nor3_4 A to Y cell_rise 127.7 ps against 143.8 ps from the DC state), where neither signoff's sampled arcs check nor our own draw looked. The characterisation, simulation runner, derate, ring, proof and budget parts of the plan were changed and reviewed once more. The figures of the failing cases below are the reviewers', from the design review of the plan, section "Review of the deck, draw and derate changes". Where the part is not built yet, the last column names the open row or the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Aging speeds some falling edges up, and the dc profile more than sp50 (clkinv_8 cell_fall at 1.5 ns and 0.5 fF: 41.6 ps fresh, 17.2 ps at sp50, 13.7 ps at dc). A worst profile taken by the largest increment then picks sp50 for a hold check, and a derate check on one late path passes even with a doubled factor or with rise and fall swapped.
+     - high
+     - Two worst profiles per arc and edge, the largest increment for late paths and the smallest for early ones. Each derate factor is given with the point that sets it and its median ratio, and is recomputed from the two Liberty tables in a test. The path playback also times an early path.
+     - not built yet: ``derate:report``, ``derate:worst_profile``, ``derate:sta_tcl`` and ``playback:derate``, in the issues on the derate report and on aged timing in OpenSTA
+   * - G2
+     - The fresh and aged arcs refined their grids each on its own, so 48 of the 88 arcs at tt_025C_1v80 had other grids than their aged partners, and an increment at an aged-only point subtracted an interpolated fresh value (clkinv_8 cell_fall at 1.2877 ns and 0.622 pF: +2.88 ps, where two direct runs give -0.64 ps).
+     - medium
+     - An aged arc starts from its fresh partner's final grid and refines from there, so every fresh grid point is an aged one, and the Makefile makes the fresh arc first. Increments are taken only at points that both tables hold.
+     - ``tests/test_char.py::test_every_fresh_grid_point_is_an_aged_grid_point``, and the tests of an aged arc whose fresh partner is missing, failed or garbled. The increments themselves belong to the derate report (``derate:report``)
+   * - G3
+     - The ring's sensitivity curve ends at 300 mV, but parameters inside the fit's bounds give 640 mV after ten years at 125 C, so a fit step or a test at the bounds leaves the curve.
+     - medium
+     - The upper bound of A follows the curve at the series' longest time and hottest temperature, and a series past the curve fails with a message that names the point.
+     - not built yet: ``ring:bench`` and ``ring:fit``, in the issue on the ring oscillator and the fit
+   * - G4
+     - One transient per edge with a ``reset`` before each cost 1.41 times the two-edge blocks on 120 a222oi_1 points, which would put a corner near 72 CPU minutes and a slow CI host past its limit.
+     - medium
+     - The ramp and the load are changed with ``alter`` on the source and the capacitor, which needs no ``reset``, and each transient stops once its output has settled.
+     - ``tests/test_char.py`` (an edge block holds no ``reset``, and a doubled limit leaves its step bounds alone); ``make bench`` at tt_025C_1v80 before and after, and CI on two cores, in ``doc/results.rst``, section "Each edge from its DC state"
+   * - G5
+     - In a piped ngspice session a transient ended by ``stop when`` prints "simulation interrupted", which the runner's list of fatal messages matched, so every point would have failed.
+     - low
+     - The runner reads an interrupted run as its normal end only after that run's "condition met" line. A run that meets its condition at its final point leaves ngspice's stop request pending, and the runner takes it up before the next block.
+     - ``tests/test_spice.py`` (a run stopped by its condition passes, an interruption without its condition line fails, a condition met at the final point does not stop the next run)

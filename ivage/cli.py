@@ -91,6 +91,16 @@ def _parser():
     draw.add_argument("cells", nargs="*", help="short or full names (default: every cell of the library)")
     draw.set_defaults(module="draw")
 
+    limits = commands.add_parser("limits", help="one point's values at several stop-time limits")
+    limits.add_argument("cell")
+    limits.add_argument("corner")
+    limits.add_argument("arc")
+    limits.add_argument("slew", type=float)
+    limits.add_argument("load", type=float)
+    limits.add_argument("--limits", type=float, nargs="+", default=[1.0, 2.0, 4.0, 8.0],
+                        help="stop-time limits in the library's time unit")
+    limits.set_defaults(module="limits")
+
     probes = commands.add_parser("probes", help="replay a build's refinement from its cache and choose the probe policy")
     probes.add_argument("corner")
     probes.add_argument("cells", nargs="*")
