@@ -81,6 +81,8 @@ def _parser():
     bench.add_argument("--jobs", type=int, default=None, help="make jobs (default: the number of cores)")
     bench.add_argument("--compare", nargs=2, metavar=("BEFORE", "AFTER"),
                        help="points and table shapes per arc of two build folders, as CSV")
+    bench.add_argument("--changes", nargs=2, metavar=("BEFORE", "AFTER"),
+                       help="the largest change of every table of every arc at the points both builds hold, as CSV")
     bench.add_argument("--output", help="write the comparison here instead of printing it")
     bench.set_defaults(module="bench")
 

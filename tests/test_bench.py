@@ -1,3 +1,4 @@
+import csv
 import json
 import subprocess
 from pathlib import Path
@@ -261,3 +262,69 @@ def test_compare_garbled_arc(tmp_path):
     arc_file(after, MUX2I, "A0_Y__A10_S0").write_text("{")
     with pytest.raises(BenchError, match="A0_Y__A10_S0.json cannot be read"):
         bench.compare(CORNER, before, after)
+
+
+# table changes between two builds
+
+def with_tables(folder, cell, name, index_1, index_2, function):
+    path = arc_file(folder, cell, name)
+    data = json.loads(path.read_text())
+    data["index_1"], data["index_2"] = index_1, index_2
+    data["tables"] = {table: [[function(table, slew, load) for load in index_2] for slew in index_1]
+                      for table in bench.TABLES}
+    path.write_text(json.dumps(data))
+
+
+def tabled_builds(tmp_path, before_value, after_value):
+    folders = [write_build(tmp_path / name, arcs={NOR3: [("A_Y__B0_C0", 9, 3, 3)]}) for name in ("before", "after")]
+    with_tables(folders[0], NOR3, "A_Y__B0_C0", [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], before_value)
+    # the after grid has a refined row and column of its own
+    with_tables(folders[1], NOR3, "A_Y__B0_C0", [0.01, 0.05, 0.1, 1.0], [0.001, 0.01, 0.03, 0.1], after_value)
+    return folders
+
+
+def base(table, slew, load):
+    return 0.02 + 0.5 * slew + 4.0 * load + bench.TABLES.index(table) * 0.01
+
+
+@pytest.mark.parametrize("large, small", [((0.01, 0.01), (0.1, 0.001)), ((0.1, 0.001), (0.01, 0.01))])
+def test_changes_take_the_largest_share_at_shared_points_in_either_order(tmp_path, large, small):
+    # cell_rise moves by 3 ps at one shared point and by 1 ps at another, and by far more at the
+    # refined points, which the before grid lacks
+    def after(table, slew, load):
+        value = base(table, slew, load)
+        if table == "cell_rise" and (slew, load) == large:
+            return value + 0.003
+        if table == "cell_rise" and (slew, load) == small:
+            return value + 0.001
+        return value + (1.0 if slew == 0.05 or load == 0.03 else 0.0)
+
+    for first, second in ((base, after), (after, base)):
+        before_folder, after_folder = tabled_builds(tmp_path / first.__name__, first, second)
+        rows = list(csv.DictReader(bench.changes(CORNER, before_folder, after_folder).splitlines()[1:]))
+        rise = next(row for row in rows if row["table"] == "cell_rise")
+        assert (float(rise["slew"]), float(rise["load"])) == large
+        old, new = float(rise["before"]), float(rise["after"])
+        assert abs(old - new) == pytest.approx(0.003, rel=1e-3)
+        assert float(rise["share"]) == pytest.approx(0.003 / max(0.002, 0.05 * new), rel=1e-3)
+        assert float(rise["change_pct"]) == pytest.approx(100 * (old - new) / new, abs=1e-3)
+        assert {row["table"]: float(row["share"]) for row in rows if row["table"] != "cell_rise"} == {
+            "cell_fall": 0.0, "rise_transition": 0.0, "fall_transition": 0.0}
+
+
+def test_changes_without_shared_points_fail(tmp_path):
+    before_folder, after_folder = tabled_builds(tmp_path, base, base)
+    with_tables(after_folder, NOR3, "A_Y__B0_C0", [0.02, 0.2], [0.002, 0.02], base)
+    with pytest.raises(BenchError, match="share no point"):
+        bench.changes(CORNER, before_folder, after_folder)
+
+
+def test_changes_of_a_failed_or_garbled_arc_fail(tmp_path):
+    before_folder, after_folder = tabled_builds(tmp_path, base, base)
+    path = arc_file(after_folder, NOR3, "A_Y__B0_C0")
+    path.write_text(json.dumps({"status": "fail", "reason": "point failed"}))
+    with pytest.raises(BenchError, match="has no tables"):
+        bench.changes(CORNER, before_folder, after_folder)
+    path.write_text("{")
+    with pytest.raises(BenchError, match="cannot be read"):
+        bench.changes(CORNER, before_folder, after_folder)

@@ -90,8 +90,9 @@ Every named package is served under its own name.
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
 | `ivage study CELL VARIANT [ARC]` | `build/study/VARIANT/CELL/ARC.json`, an arc of a netlist variant on the kit's grid; `make study` runs them all and prints the medians |
 | `ivage options [CELL...]` | `build/options/CELL.json`, the transient options study; `--report` prints its table and the cheapest set within the margin |
-| `ivage bench CORNER` | a whole fresh corner built from an empty cache in `build/bench`, with CPU time per cell and points per arc; `make bench` runs it at ss_100C_1v60, and `--compare BEFORE AFTER` lists points and table shapes of two builds |
+| `ivage bench CORNER` | a whole fresh corner built from an empty cache in `build/bench`, with CPU time per cell and points per arc; `make bench` runs it at ss_100C_1v60, `--compare BEFORE AFTER` lists points and table shapes of two builds, and `--changes BEFORE AFTER` the largest change of each table at the points both hold |
 | `ivage draw SEED K CORNER [CELL...]` | `build/draw/SEED/CORNER.csv`, the random off-grid score: K points per arc, each in a grid cell of the written table drawn uniformly, simulated with the draw's own deck (`ivage/templates/draw.sp.j2`, apart from the product's) and compared with bilinear lookup of `build/lib/CORNER.lib`; it prints each cell's worst share of the 5% or 2 ps bound and every point beyond it |
+| `ivage limits CELL CORNER ARC SLEW LOAD` | one point's four values at stop-time limits of 1, 2, 4 and 8 ns (`--limits`), which must not move them |
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
