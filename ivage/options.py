@@ -67,8 +67,8 @@ def run(cell, settings, arc_name, subgrid, name):
         return {"status": "fail", "reason": str(error)}
     spent = result["session_cpu_s"] - result["load_cpu_s"]
     return {"status": "pass", "tables": result["tables"], "index_1": result["index_1"], "index_2": result["index_2"],
-            "points": result["blocks"], "retried": result["retried"], "load_cpu_s": result["load_cpu_s"],
-            "cpu_per_point_s": spent / result["blocks"]}
+            "points": result["points"], "runs": result["blocks"], "retried": result["retried"],
+            "load_cpu_s": result["load_cpu_s"], "cpu_per_point_s": spent / result["points"]}
 
 
 def compare(candidate, tight):
