@@ -16,7 +16,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 # point or grid that is already cached, so no fault of tests/faults may touch them.
 CACHED = {
     "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "_STOPPED", "_INTERRUPTED", "_RUN_START", "SPICEINIT", "run",
-                       "parse_results", "parse_record", "check_session_lines", "Session.start",
+                       "parse_results", "parse_record", "check_session_lines", "Session.start", "Session._clear_stop",
                        "Session._read_until", "Session.run"},
     "ivage/kit.py": {function.__qualname__ for function in GRID_READERS} | {"reference"},
 }
