@@ -1222,8 +1222,8 @@ Those largest shares come mostly from the deck, not from interpolation. Each poi
      - cell_fall 292.8, 294.2, 295.6, 297.0 ps
      - cell_rise 116.96 ps
    * - clkinv_8 A_Y, 0.01 ns and 0.5 fF
-     - cell_fall 19.04 ps at all four
-     - cell_rise 18.42 ps
+     - cell_rise 18.42 ps at all four
+     - cell_fall 19.04 ps
 
 So the table value of the second edge depends on the window that its point ran with, by about 1.5% of the delay for every doubling. Before this change each point had its fixed window, or twice it when it was retried. Now the window follows the neighbour, and a draw point, which runs in another session, gets another window, so its value differs from the table by this much beside the interpolation error. The committed Liberty samples moved by up to 1.1% (nor3_4 cell_rise) for this reason. The remedy is to start each edge from its own settled state, a change to the deck that needs its own rule and a new measurement of the kit median. It is not part of this change. Until then, two doublings of the window move the second edge of a stacked cell by about 3%, a draw share of about 0.6, by this effect alone.
 
@@ -1588,3 +1588,363 @@ The rule below was written before any corner was built on it and before any kit 
 - The runner reads "simulation interrupted" as the normal end of a run only after that run's "condition met" line, and as a failure otherwise.
 - Pin capacitance runs one instance of the cell for each arc and each edge of its related pin, each from its own DC state, in one transient whose largest step is again a fiftieth of the run.
 - An aged arc starts from its fresh partner's final grid, refined rows and columns included, and refines from there.
+
+Two faults of the first implementation showed in its first benchmark (commit 2d1de03), which stopped with eight arcs failed, and neither changes the rule. A transient stopped by its condition can end on a point that ngspice prints as the stop level itself (1.764 V), and the settling check, computed as a distance from the rail, found that a hair beyond 2% of the rail in floating point and so unsettled at every doubling. The check now compares the printed value with the stop levels as the deck writes them. And where the condition is met at the run's very last point, ngspice ends that run normally but keeps the stop request, so the next run of the session stopped at its first step with no condition line, which the runner rightly failed. The runner now takes up such a request with a run of one step before the next block (``tests/test_spice.py``). Both were fixed in commit cffce46, before any figure below was taken.
+
+Runs
+~~~~
+
+The runs of this section ran on the 8-core machine of the CI-time issue's runs (Intel Xeon at 2.00 GHz), on 2026-12-21.
+
+- The benchmark before is ``make bench BENCH_CORNER=tt_025C_1v80 JOBS=6`` from a clean clone of commit 4c5ade5 under ``taskset -c 2-7``, while unit tests ran on cores 0 and 1.
+- The benchmark after is the same from a clean clone of commit cffce46.
+- The draws are ``ivage draw 22 4 tt_025C_1v80`` from a clean clone of commit 9288242, each on a core of its own (0 and 1), with ``IVAGE_BUILD`` naming a benchmark's build folder and a cache of its own, so each scores that build's library on its netlists. The draw before scores the library of the benchmark before, written with the two-edge deck, and the draw after the library of the benchmark after.
+- The table changes are ``ivage bench tt_025C_1v80 --changes BEFORE AFTER`` on the two benchmarks' build folders (commit 859ff7f).
+- The limit sweep is ``ivage limits CELL tt_025C_1v80 ARC SLEW LOAD`` at stop-time limits of 1, 2, 4 and 8 ns, from the same clone as the draws, on core 0, with ``IVAGE_BUILD`` naming the build folder of the benchmark after.
+- The characterised run of 2026-12-21 is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build below, under ``taskset -c 2-7``.
+- The release run of 2026-12-21 is ``make release`` on the same build, after the characterised run, under ``taskset -c 2-7``.
+- The release build is ``make -k -j6`` of the five corners built so far from a clean clone of commit 9288242 under ``taskset -c 2-7``, with a cache that held the points of the benchmark after, so its tt_025C_1v80 arcs whose netlists came out byte for byte as in the benchmark read their points from it. Magic writes the coupling capacitors of nor3_4 and a222oi_1 in another order from one extraction to the next, so those two cells were simulated again.
+
+Tables before and after
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest change of each table between the benchmark before and the benchmark after, at the points that both grids hold, as (before - after) / after and as a share of signoff's bound of 5% or 2 ps (table changes). Every delay table of a stacked cell was fast before, at the smallest slews and loads, where the stack's internal nodes matter most next to the load. A share above 1 is beyond signoff's bound, and the last column counts the arcs with such a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Largest change
+     - Share
+     - At (ns, pF)
+     - Arcs beyond
+   * - clkinv_8
+     - every table
+     - at most 0.15%
+     - 0.025
+     -
+     - 0 of 1
+   * - nor3_4
+     - cell_rise
+     - -11.19%
+     - 2.238
+     - A_Y__B0_C0 (0.01, 0.0005)
+     - 2 of 3
+   * - nor3_4
+     - rise_transition
+     - +9.07%
+     - 1.814
+     - A_Y__B0_C0 (1.288, 0.0005)
+     - 1 of 3
+   * - nor3_4
+     - cell_fall, fall_transition
+     - at most 0.07%
+     - 0.014
+     -
+     - 0 of 3
+   * - maj3_1
+     - cell_fall
+     - -5.11%
+     - 1.022
+     - C_X__A1_B0 (0.01, 0.0005)
+     - 1 of 6
+   * - maj3_1
+     - fall_transition
+     - -1.90%
+     - 0.380
+     - A_X__B0_C1 (0.0231, 0.0088)
+     - 0 of 6
+   * - mux2i_2
+     - rise_transition
+     - -8.65%
+     - 1.730
+     - A0_Y__A10_S0 (0.01, 0.0005)
+     - 2 of 6
+   * - mux2i_2
+     - cell_rise
+     - -3.20%
+     - 0.639
+     - S_Y__A00_A11 (0.01, 0.0005)
+     - 0 of 6
+   * - fa_1
+     - cell_fall
+     - -8.67%
+     - 1.734
+     - CIN_SUM__A1_B1 (0.01, 0.0005)
+     - 2 of 18
+   * - fa_1
+     - cell_rise
+     - -5.55%
+     - 1.110
+     - B_SUM__A1_CIN0 (0.01, 0.0005)
+     - 1 of 18
+   * - a222oi_1
+     - cell_rise
+     - -14.27%
+     - 2.853
+     - A1_Y__A21_B10_B20_C10_C20 (0.01, 0.0005)
+     - 32 of 54
+   * - a222oi_1
+     - rise_transition
+     - +11.14%
+     - 2.227
+     - A1_Y__A21_B10_B20_C10_C21 (1.5, 0.0005)
+     - 17 of 54
+   * - a222oi_1
+     - cell_fall, fall_transition
+     - at most 0.14%
+     - 0.028
+     -
+     - 0 of 54
+
+The tables not listed moved by less than a fifth of the bound. nor3_4 A_Y__B0_C0 cell_rise at 0.01 ns and 0.5 fF went from 127.7 ps (design review) to 143.79 ps, which is the value from the DC state that the review's own second deck gave (143.75 ps), and ``tests/test_char.py`` holds it within 0.5% of a deck that keeps A high for 64 us before its falling edge (143.71 ps). Where the related pin's rise now comes first, the stack was precharged before and is now at its DC level, so some transitions at the largest slews grew, as in nor3_4 and a222oi_1 above.
+
+Random draw with the draw's own deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ivage draw`` now simulates with a deck of its own (``ivage/templates/draw.sp.j2``). It takes the thresholds, slew derate, supply and temperature from the library's header, the side inputs from each timing group's ``when``, the edge directions from its ``timing_sense`` and the port order from the netlist's ``.subckt`` line, and runs one batch deck per arc in which every drawn point has one instance whose output rises and one whose output falls, each from its own DC state, at ``method=gear reltol=1e-8``. It shares no code with the product's bench. The draw's deck and the product's agree within 0.1% at eleven of twelve values of nor3_4 A to Y, and the twelfth, fall_transition at 0.41 ns and 41.3 fF, is 0.102% apart, because of the product deck's own transient options (``draw:deck_agreement``).
+
+The draws of seed 22 with K = 4, 1408 values each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst share, before (two-edge deck)
+     - Worst share, after
+   * - clkinv_8
+     - 0.208
+     - 0.201
+   * - nor3_4
+     - 1.925
+     - 0.187
+   * - maj3_1
+     - 0.804
+     - 0.261
+   * - mux2i_2
+     - 0.802
+     - 0.265
+   * - fa_1
+     - 0.854
+     - 0.262
+   * - a222oi_1
+     - 2.149
+     - 0.397
+   * - values beyond the bound
+     - 34 of 1408
+     - 0 of 1408
+
+With its own deck the draw finds what the product's bench could not: 34 values of the library written with the two-edge deck lie beyond the bound, 32 of them a222oi_1 cell_rise or rise_transition and two nor3_4 A_Y__B0_C0 cell_rise, the worst a222oi_1 A1_Y__A21_B10_B20_C10_C21 cell_rise at 0.0258 ns and 0.95 fF (170.3 ps in the library against 190.8 ps from the DC state). After the change no value lies beyond the bound, and the worst share is a222oi_1 C2_Y__A11_A20_B11_B20_C11 cell_fall at 1.36 ns and 45.1 fF, 0.397.
+
+Limit sweep
+~~~~~~~~~~~
+
+The window sweep of section "Window history" again, now as the stop-time limit of every transient (limit sweep, values in ps). No value moves at the limits of 1, 2, 4 and 8 ns, except at nor3_4's second point, whose own first limit is 2.36 ns. There the limits of 1 and 2 ns are shorter than the first limit and so change ngspice's first step, and the values moved by at most 0.009 ps (fall_transition, 0.018%). At 4 and 8 ns, as at every doubling that the product runs, the values are equal to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc at tt_025C_1v80, point
+     - Values at 1, 2, 4 and 8 ns
+   * - a222oi_1 A2_Y__A11_B10_B21_C10_C21, 0.01 ns and 0.5 fF
+     - cell_rise 223.301, cell_fall 51.407 ps at all four
+   * - nor3_4 A_Y__B0_C0, 0.01 ns and 0.5 fF
+     - cell_rise 143.790, cell_fall 19.522 ps at all four
+   * - nor3_4 A_Y__B0_C0, 0.122 ns and 8.8 fF
+     - cell_rise 242.698, 242.698, 242.697, 242.697 ps; cell_fall 69.259, 69.259, 69.257, 69.257 ps
+   * - fa_1 B_COUT__A1_CIN0, 0.01 ns and 0.5 fF
+     - cell_rise 116.965, cell_fall 308.406 ps at all four
+   * - clkinv_8 A_Y, 0.01 ns and 0.5 fF
+     - cell_rise 18.418, cell_fall 19.040 ps at all four
+
+The values of the window sweep were those of the second edge, which started where the first edge had left the stack: a222oi_1 cell_rise rose from 201.5 ps with a 1 ns window to 209.7 ps with 8 ns, and from its DC state it is 223.3 ps. fa_1 B_COUT__A1_CIN0 cell_fall went from 292.8 to 297.0 ps and is 308.4 ps from the DC state.
+
+Benchmark
+~~~~~~~~~
+
+The whole of tt_025C_1v80 from an empty cache, six jobs (benchmarks before and after). "Simulated" counts ngspice runs: one per point before, one per edge after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points per arc, before (least, mean, most)
+     - after
+     - Arc CPU, before
+     - after
+     - Simulated, before
+     - after
+     - Points run again, before
+     - after
+   * - clkinv_8
+     - 332
+     - 332
+     - 109.0 s
+     - 83.8 s
+     - 332
+     - 664
+     - 0.0%
+     - 0.0%
+   * - nor3_4
+     - 222, 238.0, 268
+     - 224, 239.3, 268
+     - 254.1 s
+     - 285.3 s
+     - 717
+     - 1436
+     - 0.4%
+     - 0.0%
+   * - maj3_1
+     - 102, 118.5, 129
+     - 102, 119.8, 133
+     - 162.8 s
+     - 204.0 s
+     - 717
+     - 1438
+     - 0.8%
+     - 0.0%
+   * - mux2i_2
+     - 83, 176.3, 214
+     - 83, 176.3, 214
+     - 351.4 s
+     - 236.9 s
+     - 1064
+     - 2116
+     - 0.6%
+     - 0.0%
+   * - fa_1
+     - 70, 102.8, 143
+     - 70, 102.4, 143
+     - 1125.5 s
+     - 1096.3 s
+     - 1872
+     - 3689
+     - 1.0%
+     - 0.2%
+   * - a222oi_1
+     - 117, 156.3, 206
+     - 117, 156.4, 206
+     - 1454.0 s
+     - 1149.0 s
+     - 8509
+     - 16907
+     - 0.6%
+     - 0.2%
+
+The whole run took 57.8 CPU minutes after against 61.8 before (arcs 50.9 against 57.6, model loads 10.8 against 9.6), with 633 s of wall time both times, and 149.05 points per arc against 148.95. Two transients from the DC state, each stopped once its output settles, cost less than one transient that ran both edges to the end of fixed windows, so the finding G4 (a ``reset`` before each edge, 1.41 times the old cost) does not arise: the ``alter`` on the source and the capacitor needs no ``reset``. The mean of points per arc meets the goal of at most 150, and the CPU misses the goal of at most 50 minutes (``bench:corner``). The points run again fell from 87 to 18 of 13,116.
+
+The five corners rebuilt
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every one of the 88 arcs passed at each corner (release build). The arc CPU of tt_025C_1v80 is that of the benchmark after, since the release build read most of its points from the benchmark's cache. The aged corner now starts from its fresh partner's final grid, so 72 of its 88 arcs needed no refinement round and it runs fewer points per arc than its partner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points per arc (mean, most)
+     - Arcs after 0, 1, 2, 3 rounds
+     - Points run again
+     - Arc CPU
+   * - tt_025C_1v80
+     - 149.0, 332
+     - 7, 40, 41, 0
+     - 0.1%
+     - 50.9 min (benchmark after)
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 124.3, 295
+     - 72, 16, 0, 0
+     - 0.4%
+     - 57.9 min
+   * - tt_100C_1v80
+     - 146.9, 292
+     - 7, 40, 40, 1
+     - 0.1%
+     - 46.0 min
+   * - ss_100C_1v60
+     - 213.3, 418
+     - 0, 19, 69, 0
+     - 11.4%
+     - 77.8 min
+   * - ff_n40C_1v95
+     - 203.0, 394
+     - 2, 22, 64, 0
+     - 0.0%
+     - 71.3 min
+
+At ss_100C_1v60 11.4% of the points needed a doubled limit, because the slow corner's outputs take longer than twice the fixed window at its widest slews and loads. A doubled limit runs the transient again from the start, and this is most of the corner's cost beyond tt.
+
+Agreement with the kit after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterised run of 2026-12-21 passed liberty 88 of 88, logic 28 of 28 and arcs 2892 of 2892, and its reference check failed only at ff_n40C_1v95, as before (SIGNOFF FAIL). The kit median of each cell, from ``ivage study --reference`` on its listings, with that of the characterised run of 2026-12-20 in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80
+     - tt_100C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - clkinv_8
+     - 5.41% (5.41%)
+     - 5.41% (5.41%)
+     - 9.34% (9.34%)
+     - 8.44% (8.44%)
+   * - nor3_4
+     - 6.98% (6.50%)
+     - 5.88% (5.42%)
+     - 9.05% (9.56%)
+     - 13.49% (12.84%), left out
+   * - maj3_1
+     - 4.38% (4.49%)
+     - 4.70% (4.78%)
+     - 13.35% (13.55%), left out
+     - 12.58% (12.47%), left out
+   * - mux2i_2
+     - 8.03% (8.03%)
+     - 7.36% (7.30%)
+     - 10.10% (10.08%), left out
+     - 15.55% (14.98%), left out
+   * - fa_1
+     - 5.04% (5.19%)
+     - 4.70% (4.85%)
+     - 12.78% (12.87%), left out
+     - 19.45% (19.51%), left out
+   * - a222oi_1
+     - 6.89% (7.00%)
+     - 6.20% (6.27%)
+     - 9.08% (9.28%)
+     - 28.64% (28.19%), left out
+   * - all six, as signoff gives it
+     - 6.57% (6.62%)
+     - 5.98% (6.02%)
+     - 9.64% (9.85%)
+     - 22.40% (22.18%)
+
+No cell crosses the bound either way, so the written libraries hold the same cells as before. nor3_4's cell_rise, which was fast against the DC state, moved from +1.3% to +4.0% against the kit at tt_025C_1v80 and its median from 6.50% to 6.98%; a222oi_1's cell_rise moved from -9.5% to -7.6%, toward the kit.
+
+Release run
+~~~~~~~~~~~
+
+The release run of 2026-12-21 signed off every configuration. signoff found no ``../shared/lock`` beside the clone it ran in and so marked its lock check as not applicable; ``signoff lock`` on the checkout gives LOCK PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Corners and cells
+     - Verdict and checks
+   * - release_ss_100C_1v60
+     - ss_100C_1v60: clkinv_8, nor3_4, a222oi_1
+     - SIGNOFF PASS: liberty 13 of 13, logic 3 of 3, reference 1 of 1, arcs 474 of 474
+   * - release_ff_n40C_1v95
+     - ff_n40C_1v95: clkinv_8
+     - SIGNOFF PASS: liberty 7 of 7, logic 1 of 1, arcs 9 of 9, reference 1 of 1
+   * - release
+     - tt_025C_1v80, tt_025C_1v80_nbti_10y_sp50 and tt_100C_1v80: all six cells; the five faults
+     - SIGNOFF PASS: liberty 66 of 66, logic 21 of 21, reference 2 of 2, arcs 2169 of 2169, faults 5 of 5 in 851 s
+
+The committed samples under ``libs/`` were merged from this build's clkinv_8, nor3_4 and fa_1 libraries at tt_025C_1v80 and its aged partner, with ``ivage merge`` of commit 9288242.

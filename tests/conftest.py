@@ -46,7 +46,9 @@ def nor3_build(tmp_path_factory, kit_cache):
         patch.setenv("IVAGE_BUILD", str(folder))
         (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
         for path in kit_cache:
-            shutil.copy(path, cache_dir() / "kit" / path.name)
+            target = cache_dir() / "kit" / path.name
+            if not target.exists():
+                shutil.copy(path, target)
         extract(Kit(), "sky130_fd_sc_hd__nor3_4")
         states.main(argparse.Namespace(cell="sky130_fd_sc_hd__nor3_4"))
         age.age("sky130_fd_sc_hd__nor3_4", REFERENCE_LIB)

@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the kit's four fresh corners, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and at the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Each corner starts on the kit's own index grid at its operating point. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written, as they are at the aged corner. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.6%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.5 to 28.2%), so those are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-20 in `doc/results.rst`). `make` builds them, and `make release` builds them and signs them off with `signoff/release.toml` and one configuration each for ss_100C_1v60 and ff_n40C_1v95, outside CI. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its aged partner. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the kit's four fresh corners, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and at the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Each corner starts on the kit's own index grid at its operating point. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written, as they are at the aged corner. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%), so those are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). `make` builds them, and `make release` builds them and signs them off with `signoff/release.toml` and one configuration each for ss_100C_1v60 and ff_n40C_1v95, outside CI. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its aged partner. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
