@@ -1603,6 +1603,7 @@ The runs of this section ran on the 8-core machine of the CI-time issue's runs (
 - The limit sweep is ``ivage limits CELL tt_025C_1v80 ARC SLEW LOAD`` at stop-time limits of 1, 2, 4 and 8 ns, from the same clone as the draws, on core 0, with ``IVAGE_BUILD`` naming the build folder of the benchmark after.
 - The characterised run of 2026-12-21 is ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build below, under ``taskset -c 2-7``.
 - The release run of 2026-12-21 is ``make release`` on the same build, after the characterised run, under ``taskset -c 2-7``.
+- CI run 6f01d32 idle is ``bash .ci/run`` on a clean clone of commit 6f01d32 in an empty folder, with an empty HOME, under ``taskset -c 0,1``, with the other six cores idle. An earlier run of commit 9e61795, beside the release run on the other cores, stopped in pytest, because the new nor3_4 fixture copied the kit's grids onto themselves in the shared cache; its sample build took 1707 s. The fixture was mended in commit 71107af.
 - The release build is ``make -k -j6`` of the five corners built so far from a clean clone of commit 9288242 under ``taskset -c 2-7``, with a cache that held the points of the benchmark after, so its tt_025C_1v80 arcs whose netlists came out byte for byte as in the benchmark read their points from it. Magic writes the coupling capacitors of nor3_4 and a222oi_1 in another order from one extraction to the next, so those two cells were simulated again.
 
 Tables before and after
@@ -1948,3 +1949,8 @@ The release run of 2026-12-21 signed off every configuration. signoff found no `
      - SIGNOFF PASS: liberty 66 of 66, logic 21 of 21, reference 2 of 2, arcs 2169 of 2169, faults 5 of 5 in 851 s
 
 The committed samples under ``libs/`` were merged from this build's clkinv_8, nor3_4 and fa_1 libraries at tt_025C_1v80 and its aged partner, with ``ivage merge`` of commit 9288242.
+
+CI time on two cores
+~~~~~~~~~~~~~~~~~~~~
+
+CI run 6f01d32 idle ended SIGNOFF PASS in 1936 s (32.3 min): install check 0 s, virtual environment 45 s, CI sample 1301 s, pytest 381 s (853 passed, two listed misses), map 4 s, aging check 5 s, open list 0 s and signoff 200 s, with rebuilt 2 of 2, liberty 26 of 26, reference 1 of 1, arcs 366 of 366, logic 8 of 8 and faults 5 of 5 in 178 s. signoff marked its lock check as not applicable, as no ``../shared/lock`` lies beside the scratch folder. The sample ran 5423 points over its 44 arcs (2893 at tt_025C_1v80 and 2530 at the aged corner), with 11 points run again and 2095 CPU seconds in its arcs, against 5801 points and 3236 CPU seconds in CI run ae4ed9c idle. That is inside the plan's 40 minutes, without the ring and fit tests, which are not built yet (``ci:time``).
