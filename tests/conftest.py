@@ -20,16 +20,21 @@ def kit_cache(tmp_path_factory):
         return sorted((cache_dir() / "kit").glob("*.json"))
 
 
+def fill_kit_cache(grids):
+    """The kit's grids in the cache folder of the build that IVAGE_BUILD names, where they are not already."""
+    (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
+    for path in grids:
+        target = cache_dir() / "kit" / path.name
+        if not target.exists():
+            shutil.copy(path, target)
+
+
 @pytest.fixture
 def kit_build(tmp_path, monkeypatch, kit_cache):
     """An empty build folder of the test's own, whose cache holds the kit's grids."""
     folder = tmp_path / "build"
     monkeypatch.setenv("IVAGE_BUILD", str(folder))
-    (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
-    for path in kit_cache:
-        target = cache_dir() / "kit" / path.name
-        if not target.exists():
-            shutil.copy(path, target)
+    fill_kit_cache(kit_cache)
     return folder
 
 
@@ -44,11 +49,7 @@ def nor3_build(tmp_path_factory, kit_cache):
     folder = tmp_path_factory.mktemp("nor3_build")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("IVAGE_BUILD", str(folder))
-        (cache_dir() / "kit").mkdir(parents=True, exist_ok=True)
-        for path in kit_cache:
-            target = cache_dir() / "kit" / path.name
-            if not target.exists():
-                shutil.copy(path, target)
+        fill_kit_cache(kit_cache)
         extract(Kit(), "sky130_fd_sc_hd__nor3_4")
         states.main(argparse.Namespace(cell="sky130_fd_sc_hd__nor3_4"))
         age.age("sky130_fd_sc_hd__nor3_4", REFERENCE_LIB)
