@@ -485,3 +485,20 @@ def test_nor3_cell_rise_agrees_with_a_deck_that_holds_a_high_for_64_us(nor3_buil
     record = spice.run(deck, "hold_64us", expect=1)[0]
     assert record["high"] == pytest.approx(1.8, abs=0.036)
     assert product == pytest.approx(record["rise"] / 1e-9, rel=0.005)
+
+
+@pytest.mark.parametrize("records", [[], [{"delay": 2e-11, "slew": 1e-11, "settle": 1.8}] * 2])
+def test_an_edge_without_exactly_one_result_line_fails(session, monkeypatch, records):
+    write_states(CLKINV)
+    fake = session(bilinear_surface)
+    answer = fake.run
+
+    def run(block):
+        if "@vrel[pwl] = [ 0 1.8" in block:
+            answer(block)
+            return records
+        return answer(block)
+
+    monkeypatch.setattr(fake, "run", run)
+    with pytest.raises(SimulationError, match=f"fall edge printed {len(records)} result lines, expected 1"):
+        char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0]), refine=False)
