@@ -1699,12 +1699,12 @@ The largest change of each table between the benchmark before and the benchmark 
      -
      - 0 of 54
 
-The tables not listed moved by less than a fifth of the bound. nor3_4 A_Y__B0_C0 cell_rise at 0.01 ns and 0.5 fF went from 127.7 ps (design review) to 143.79 ps, which is the value from the DC state that the review's own second deck gave (143.75 ps), and ``tests/test_char.py`` holds it within 0.5% of a deck that keeps A high for 64 us before its falling edge (143.71 ps). Where the related pin's rise now comes first, the stack was precharged before and is now at its DC level, so some transitions at the largest slews grew, as in nor3_4 and a222oi_1 above.
+The tables not listed moved by less than a fifth of the bound. nor3_4 A_Y__B0_C0 cell_rise at 0.01 ns and 0.5 fF went from 127.7 ps (design review) to 143.79 ps (benchmark after), which is the value from the DC state that the review's own second deck gave (143.75 ps), and ``tests/test_char.py`` holds it within 0.5% of a deck that keeps A high for 64 us before its falling edge, a test that passed in CI run 6f01d32 idle. Where the related pin's rise now comes first, the stack was precharged before and is now at its DC level, so some transitions at the largest slews grew, as in nor3_4 and a222oi_1 above.
 
 Random draw with the draw's own deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``ivage draw`` now simulates with a deck of its own (``ivage/templates/draw.sp.j2``). It takes the thresholds, slew derate, supply and temperature from the library's header, the side inputs from each timing group's ``when``, the edge directions from its ``timing_sense`` and the port order from the netlist's ``.subckt`` line, and runs one batch deck per arc in which every drawn point has one instance whose output rises and one whose output falls, each from its own DC state, at ``method=gear reltol=1e-8``. It shares no code with the product's bench. The draw's deck and the product's agree within 0.1% at eleven of twelve values of nor3_4 A to Y, and the twelfth, fall_transition at 0.41 ns and 41.3 fF, is 0.102% apart, because of the product deck's own transient options (``draw:deck_agreement``).
+``ivage draw`` now simulates with a deck of its own (``ivage/templates/draw.sp.j2``). It takes the thresholds, slew derate, supply and temperature from the library's header, the side inputs from each timing group's ``when``, the edge directions from its ``timing_sense`` and the port order from the netlist's ``.subckt`` line, and runs one batch deck per arc in which every drawn point has one instance whose output rises and one whose output falls, each from its own DC state, at ``method=gear reltol=1e-8``. It shares no code with the product's bench. The draw's deck and the product's agree within 0.1% at eleven of twelve values of nor3_4 A to Y, and the twelfth, fall_transition at 0.41 ns and 41.3 fF, is 0.102% apart, because of the product deck's own transient options (``draw:deck_agreement``; figures from a run of ``tests/test_draw.py`` with the code of commit 9288242 on 2026-12-21, and the miss still stood in CI run 6f01d32 idle).
 
 The draws of seed 22 with K = 4, 1408 values each:
 
