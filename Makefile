@@ -15,21 +15,27 @@ export IVAGE_CACHE
 # cells and corners built so far, and the CI sample
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
 	sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
-CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 tt_025C_1v80_nbti_10y_sp50 \
+	tt_025C_1v80_nbti_10y_dc tt_100C_1v80 ss_100C_1v60 ss_100C_1v60_nbti_10y_sp50 ff_n40C_1v95 \
+	tt_150C_1v80 tt_150C_1v80_nbti_10y_dc
 SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__fa_1
 SAMPLE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
 # the corners of the release set that are built so far, listed in signoff/release.toml and
 # signoff/release_*.toml
-RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v95
+RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 \
+	tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc tt_100C_1v80 ss_100C_1v60 \
+	ss_100C_1v60_nbti_10y_sp50 ff_n40C_1v95 tt_150C_1v80 tt_150C_1v80_nbti_10y_dc
 
 # Cells whose models miss are still characterised but left out of the written library:
 # LEFT_OUT at every corner, LEFT_OUT_CORNER at one. Each has a row with its measured error
-# in signoff/pending.
+# in signoff/pending. An aged corner holds the cells of its fresh partner's library, no more, and
+# characterises only those.
 LEFT_OUT ?=
 LEFT_OUT_ss_100C_1v60 ?= sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1
 LEFT_OUT_ff_n40C_1v95 ?= sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__mux2i_2 \
 	sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
-lib_cells = $(filter-out $(LEFT_OUT) $(LEFT_OUT_$(1)),$(CELLS))
+lib_cells = $(filter-out $(LEFT_OUT) $(LEFT_OUT_$(1)) $(LEFT_OUT_$(call operating_point,$(1))),$(CELLS))
+corner_cells = $(if $(findstring _nbti_,$(1)),$(call lib_cells,$(1)),$(CELLS))
 
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
@@ -80,7 +86,7 @@ $(BUILD)/stress/%.csv: $(BUILD)/states/bias/$$(call operating_point,$$(call corn
 $(BUILD)/netlists/%.spice: $(BUILD)/extracted/$$(notdir $$*).spice $$(if $$(findstring _nbti_,$$*),$(BUILD)/stress/$$*.csv)
 	$(LAUNCH) $(IVAGE) age $(notdir $*) $(call corner_of,$*)
 
-$(BUILD)/lib/%.lib: $$(foreach cell,$$(CELLS),$(BUILD)/cells/$$*/$$(cell).lib)
+$(BUILD)/lib/%.lib: $$(foreach cell,$$(call corner_cells,$$*),$(BUILD)/cells/$$*/$$(cell).lib)
 	$(LAUNCH) $(IVAGE) merge $* $(call lib_cells,$*)
 
 # per-arc targets, written by the States stage
@@ -101,7 +107,7 @@ include $(CELLS:%=$(BUILD)/states/%.mk)
 define partner_rule
 $(BUILD)/arcs/$(1)/$(2)/$(3).json: $(BUILD)/arcs/$(call operating_point,$(1))/$(2)/$(3).json
 endef
-$(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$(foreach cell,$(CELLS),\
+$(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$(foreach cell,$(call corner_cells,$(corner)),\
 	$(foreach arc,$(ARCS_$(cell)),$(eval $(call partner_rule,$(corner),$(cell),$(arc)))))))
 endif
 

@@ -9,6 +9,10 @@ PROCESSES = ("tt", "ss", "ff")
 PROFILE_DIR = Path(__file__).resolve().parent.parent / "corners"
 # the stress model's parameters sit beside the profiles but are no profile
 MODEL_FILE = "nbti.toml"
+# A corner whose temperature lies outside this range, in C, is marked extrapolated in the derate
+# report and in its library's header comment (architecture, sections "Corners" and "Derate report
+# and worst profile").
+MARKED_RANGE = (-40.0, 125.0)
 
 _PATTERN = re.compile(
     r"^(?P<process>[a-z]+)_(?P<temp>n\d{2,3}|\d{3})C_(?P<volt>\d)v(?P<mv>\d{2})"
@@ -31,6 +35,11 @@ class Corner:
     @property
     def fresh(self):
         return not self.profile
+
+    @property
+    def extrapolated(self):
+        low, high = MARKED_RANGE
+        return not low <= self.temp <= high
 
     @property
     def operating_point(self):

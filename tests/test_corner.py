@@ -48,3 +48,23 @@ def test_zero_years_fails():
 def test_model_file_is_no_profile():
     with pytest.raises(CornerError, match="unknown profile 'nbti'"):
         parse("tt_025C_1v80_nbti_10y_nbti")
+
+
+@pytest.mark.parametrize("name, marked", [
+    ("tt_125C_1v80", False), ("tt_n40C_1v80", False), ("tt_126C_1v80", True), ("tt_n41C_1v80", True),
+    ("tt_150C_1v80_nbti_10y_dc", True), ("tt_025C_1v80_nbti_10y_sp50", False)])
+def test_extrapolated_outside_minus_40_to_125_c(name, marked):
+    assert parse(name).extrapolated is marked
+
+
+@pytest.mark.parametrize("name, marked", [("tt_125C_1v80", False), ("tt_126C_1v80", True),
+                                          ("tt_n40C_1v80", False), ("tt_n41C_1v80", True)])
+def test_library_header_comment_marks_an_extrapolated_corner(name, marked):
+    from ivage.kit import Kit, header
+    from ivage.liberty import library_text
+
+    text = library_text(parse(name), header(Kit(), "tt_025C_1v80"), [], [], "banner")
+    first_lines = text.split("library (")[0]
+    assert ("Extrapolated" in first_lines) is marked
+    if marked:
+        assert f"temperature, {parse(name).temp:g} C, lies outside -40 to 125 C" in first_lines

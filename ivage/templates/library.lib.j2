@@ -1,5 +1,6 @@
 /* {{ banner }} */
-library ("{{ library }}") {
+{% if corner.extrapolated %}/* Extrapolated: the operating and stress temperature, {{ '%g' % corner.temp }} C, lies outside -40 to 125 C. */
+{% endif %}library ("{{ library }}") {
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "{{ header.time_unit }}";
