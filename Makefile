@@ -40,7 +40,7 @@ corner_cells = $(if $(findstring _nbti_,$(1)),$(call lib_cells,$(1)),$(CELLS))
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging bench release test clean
+.PHONY: all venv sample study map check-aging derate bench release test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -133,6 +133,11 @@ map: $(LIBS)
 check-aging: | $(VENV)/ready
 	$(IVAGE) check aging
 
+# the derate report of every aged corner of CORNERS against its fresh partner, in $(BUILD)/reports
+AGED_CORNERS = $(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$(corner)))
+derate: $$(foreach corner,$$(AGED_CORNERS),$(BUILD)/lib/$$(corner).lib $(BUILD)/lib/$$(call operating_point,$$(corner)).lib)
+	$(LAUNCH) $(IVAGE) derate $(AGED_CORNERS)
+
 # one fresh corner of all CELLS from an empty cache, with its CPU and points per arc
 BENCH_CORNER ?= ss_100C_1v60
 bench: | $(VENV)/ready
@@ -147,6 +152,8 @@ test: $(VENV)/ready
 	.ci/step pytest env IVAGE_BUILD=$(BUILD)/pytest $(VENV)/bin/python -m pytest -q --durations=25 tests
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
+	.ci/step derate $(MAKE) --no-print-directory derate CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	.ci/step check-derate $(IVAGE) check derate $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 

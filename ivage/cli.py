@@ -109,15 +109,21 @@ def _parser():
     probes.add_argument("--report", action="store_true", help="score every candidate policy over the replayed arcs")
     probes.set_defaults(module="probes")
 
+    derate = commands.add_parser("derate", help="delay increments of aged corners over their fresh partners")
+    derate.add_argument("corners", nargs="+", metavar="CORNER", help="aged corners")
+    derate.set_defaults(module="derate")
+
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=("aging",))
-    check.set_defaults(module="checks.aging")
+    check.add_argument("name", choices=("aging", "derate"))
+    check.add_argument("corner", nargs="?", help="the aged corner of the derate check")
 
     return parser
 
 
 def main(argv=None):
     args = _parser().parse_args(argv)
+    if args.command == "check":
+        args.module = f"checks.{args.name}"
     module = importlib.import_module(f"ivage.{args.module}")
     try:
         module.main(args)

@@ -1,0 +1,407 @@
+"""Derate report: the cell-delay increment of every arc and edge of aged corners over their fresh partners.
+
+An aged arc starts from its fresh partner's final grid, so every point of the fresh table is also a
+point of the aged one, and each increment is the difference of two simulations. The points that the
+aged refinement adds serve its own interpolation and take no part here (architecture, section
+"Derate report and worst profile").
+"""
+import csv
+import io
+import json
+import statistics
+from collections import defaultdict
+
+from ivage import corner as corners
+from ivage import states as cell_states
+from ivage.draw import library_path, read_library, read_table, text, timing_group
+from ivage.errors import IvageError
+from ivage.kit import build_dir, write_atomic
+from ivage.liberty import commit
+from ivage.stress import COLUMNS as STRESS_COLUMNS
+from ivage.stress import report_path as stress_path
+
+# a ratio of aged to fresh delay is formed only where the fresh delay is at least this, in ps,
+# because the fresh fall delay of several cells crosses zero at large slews and small loads
+RATIO_FLOOR_PS = 20.0
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+PLOT_YEARS = 10.0
+
+SUMMARY_COLUMNS = ("corner", "extrapolated", "fresh_corner", "years", "profile", "cell", "arc", "output", "related",
+                   "when",
+                   "edge", "points", "smallest_ps", "smallest_slew", "smallest_load", "median_ps", "largest_ps",
+                   "largest_slew", "largest_load", "ratio_points", "ratio_smallest", "ratio_median", "ratio_largest",
+                   "late_worst_profile", "early_worst_profile", "profiles_compared")
+POINT_COLUMNS = ("corner", "extrapolated", "cell", "arc", "edge", "slew", "load", "fresh_ps", "aged_ps",
+                 "increment_ps", "ratio")
+DEVICE_COLUMNS = ("corner", "extrapolated", "cell", "device", "gate", "duty", "dvth_mv")
+
+
+class DerateError(IvageError):
+    pass
+
+
+def reports_dir():
+    return build_dir() / "reports"
+
+
+def yes_no(flag):
+    return "yes" if flag else "no"
+
+
+# Reading
+
+def left_out(corner_name):
+    """Cells that the merge left out of the corner's library, from the list it writes beside it."""
+    path = library_path(corner_name).with_suffix(".left_out.json")
+    if not path.is_file():
+        raise DerateError(f"no list of left-out cells {path}; write the library with ivage merge first")
+    try:
+        names = json.loads(path.read_text())
+    except ValueError as error:
+        raise DerateError(f"cannot read {path}: {error}") from None
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise DerateError(f"{path} is not a list of cell names")
+    return names
+
+
+def delay_tables(library, cell, arc):
+    where = f"{library['path']}: {cell} arc {arc['name']}"
+    group = timing_group(library["path"], cell, library["cells"][cell], arc)
+    return {edge: read_table(group, name, where) for edge, name in DELAY_TABLES.items()}
+
+
+def read_devices(corner_name, cell):
+    """Each PMOS's duty and dVth from the Stress stage's file."""
+    path = stress_path(cell, corner_name)
+    if not path.is_file():
+        raise DerateError(f"no stress file {path} for {cell} at {corner_name}")
+    rows = list(csv.reader(path.read_text().splitlines()))
+    if not rows or tuple(rows[0]) != STRESS_COLUMNS:
+        raise DerateError(f"{path} does not start with the header {','.join(STRESS_COLUMNS)}")
+    devices = []
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(STRESS_COLUMNS):
+            raise DerateError(f"{path} line {number} has {len(row)} fields, expected {len(STRESS_COLUMNS)}")
+        fields = dict(zip(STRESS_COLUMNS, row))
+        try:
+            duty, dvth = float(fields["duty"]), float(fields["dvth_v"])
+        except ValueError:
+            raise DerateError(f"{path} line {number}: duty {fields['duty']!r} or dvth_v {fields['dvth_v']!r} "
+                              f"is not a number") from None
+        if not 0 <= duty <= 1 or dvth < 0:
+            raise DerateError(f"{path} line {number}: duty {duty:g} outside 0 to 1 or dVth {dvth:g} V negative")
+        devices.append({"device": fields["device"], "gate": fields["gate"], "duty": duty, "dvth_mv": dvth * 1e3})
+    if not devices:
+        raise DerateError(f"{path} lists no PMOS")
+    return devices
+
+
+# Figures
+
+def increments(fresh, aged, scale_ps, where):
+    """One row per point of the fresh table: fresh and aged delay, their difference and, where the
+    fresh delay is at least RATIO_FLOOR_PS, their ratio. Every fresh point must be an aged one."""
+    rows_at = {slew: i for i, slew in enumerate(aged["index_1"])}
+    columns_at = {load: j for j, load in enumerate(aged["index_2"])}
+    missing = [f"slew {slew:g}" for slew in fresh["index_1"] if slew not in rows_at] + \
+              [f"load {load:g}" for load in fresh["index_2"] if load not in columns_at]
+    if missing:
+        raise DerateError(f"{where}: the aged table lacks the fresh grid's {', '.join(missing)}; "
+                          f"an aged arc must start from its fresh partner's grid")
+    points = []
+    for i, slew in enumerate(fresh["index_1"]):
+        for j, load in enumerate(fresh["index_2"]):
+            before = fresh["values"][i][j] * scale_ps
+            after = aged["values"][rows_at[slew]][columns_at[load]] * scale_ps
+            points.append({"slew": slew, "load": load, "fresh_ps": before, "aged_ps": after,
+                           "increment_ps": after - before, "ratio": ratio(before, after)})
+    return points
+
+
+def ratio(fresh_ps, aged_ps):
+    return aged_ps / fresh_ps if fresh_ps >= RATIO_FLOOR_PS else None
+
+
+def summary(points):
+    if not points:
+        raise DerateError("no points to summarise")
+    smallest = min(points, key=lambda point: point["increment_ps"])
+    largest = max(points, key=lambda point: point["increment_ps"])
+    ratios = [point["ratio"] for point in points if point["ratio"] is not None]
+    return {
+        "points": len(points),
+        "smallest_ps": smallest["increment_ps"], "smallest_slew": smallest["slew"], "smallest_load": smallest["load"],
+        "median_ps": statistics.median(point["increment_ps"] for point in points),
+        "largest_ps": largest["increment_ps"], "largest_slew": largest["slew"], "largest_load": largest["load"],
+        "ratio_points": len(ratios),
+        "ratio_smallest": min(ratios) if ratios else None,
+        "ratio_median": statistics.median(ratios) if ratios else None,
+        "ratio_largest": max(ratios) if ratios else None,
+    }
+
+
+def extreme_profiles(values, greatest):
+    """Profiles whose value is the greatest (or least); more than one on a tie."""
+    if not values:
+        raise DerateError("no profile to compare")
+    pick = max if greatest else min
+    best = pick(values.values())
+    return sorted(profile for profile, value in values.items() if value == best)
+
+
+def worst_profiles(rows):
+    """Name, in place, the late (largest increment) and early (smallest increment) worst profile of
+    each arc and edge where more than one profile of the same years and operating point holds it."""
+    groups = defaultdict(dict)
+    for row in rows:
+        groups[(row["fresh_corner"], row["years"], row["cell"], row["arc"], row["edge"])][row["profile"]] = row
+    for group in groups.values():
+        for row in group.values():
+            row["profiles_compared"] = " ".join(sorted(group))
+            if len(group) < 2:
+                row["late_worst_profile"] = row["early_worst_profile"] = ""
+                continue
+            row["late_worst_profile"] = " ".join(
+                extreme_profiles({profile: other["largest_ps"] for profile, other in group.items()}, True))
+            row["early_worst_profile"] = " ".join(
+                extreme_profiles({profile: other["smallest_ps"] for profile, other in group.items()}, False))
+
+
+def corner_pair(name):
+    corner = corners.parse(name)
+    if corner.fresh:
+        raise DerateError(f"{name} is a fresh corner; the derate report takes aged corners")
+    return corner, corner.fresh_partner
+
+
+def derate(names):
+    """Summary rows, point rows and device rows of every aged corner named."""
+    if not names:
+        raise DerateError("no aged corner given")
+    if len(set(names)) != len(names):
+        raise DerateError(f"a corner is named twice: {' '.join(names)}")
+    summaries, points, devices, corners_read = [], [], [], []
+    units = None
+    for name in names:
+        corner, partner = corner_pair(name)
+        aged = read_library(library_path(corner.name))
+        fresh = read_library(library_path(partner.name))
+        for library in (aged, fresh):
+            found = (library["time_unit"], library["cap_unit"])
+            if units is None:
+                units = found
+            elif found != units:
+                raise DerateError(f"{library['path']} states time and load in {found}, the first library in {units}")
+        if aged["time"] != fresh["time"]:
+            raise DerateError(f"{aged['path']} and {fresh['path']} differ in time unit")
+        scale_ps = aged["time"] * 1e12
+        out_aged = left_out(corner.name)
+        out_fresh = left_out(partner.name)
+        extrapolated = yes_no(corner.extrapolated)
+        cells = [cell for cell in aged["cells"]]
+        if not cells:
+            raise DerateError(f"{aged['path']} holds no cell")
+        lacking = [cell for cell in fresh["cells"] if cell not in aged["cells"] and cell not in out_aged]
+        if lacking:
+            raise DerateError(f"{aged['path']} holds neither {', '.join(lacking)} of {fresh['path']} "
+                              f"nor lists it as left out")
+        for cell in cells:
+            if cell not in fresh["cells"]:
+                raise DerateError(f"{fresh['path']} has no cell {cell}, which {aged['path']} holds")
+            states = cell_states.load(cell)
+            if not states["arcs"]:
+                raise DerateError(f"{cell} has no arcs in its states")
+            for device in read_devices(corner.name, cell):
+                devices.append({"corner": corner.name, "extrapolated": extrapolated, "cell": cell, **device})
+            for arc in states["arcs"]:
+                where = f"{cell} arc {arc['name']} at {corner.name}"
+                fresh_tables = delay_tables(fresh, cell, arc)
+                aged_tables = delay_tables(aged, cell, arc)
+                for edge in DELAY_TABLES:
+                    found = increments(fresh_tables[edge], aged_tables[edge], scale_ps, f"{where}, {edge}")
+                    for point in found:
+                        points.append({"corner": corner.name, "extrapolated": extrapolated, "cell": cell,
+                                       "arc": arc["name"], "edge": edge, **point})
+                    summaries.append({"corner": corner.name, "extrapolated": extrapolated,
+                                      "fresh_corner": partner.name, "years": corner.years, "profile": corner.profile,
+                                      "cell": cell, "arc": arc["name"], "output": arc["output"], "related": arc["related"],
+                                      "when": arc.get("when") or "", "edge": edge, **summary(found)})
+        corners_read.append({"corner": corner, "partner": partner, "aged": aged, "fresh": fresh,
+                             "left_out": out_aged, "left_out_fresh": out_fresh, "banners": (
+                                 banner(aged["path"]), banner(fresh["path"]))})
+    worst_profiles(summaries)
+    return {"summaries": summaries, "points": points, "devices": devices, "corners": corners_read,
+            "units": units}
+
+
+def banner(path):
+    first = path.read_text().split("\n", 1)[0].strip()
+    if not (first.startswith("/*") and first.endswith("*/")):
+        raise DerateError(f"{path} does not open with its generator's comment")
+    return first[2:-2].strip()
+
+
+# Output
+
+def field(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.9g}"
+    return str(value)
+
+
+def csv_text(rows, columns, banner_line):
+    buffer = io.StringIO()
+    buffer.write(f"# {banner_line}\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(columns)
+    for row in rows:
+        writer.writerow([field(row[column]) for column in columns])
+    return buffer.getvalue()
+
+
+def per_cell_edge(summaries, points, corner):
+    """Smallest, median and largest increment over all arcs of each cell and edge at one corner."""
+    lines = []
+    cells = list(dict.fromkeys(row["cell"] for row in summaries if row["corner"] == corner))
+    for cell in cells:
+        for edge in DELAY_TABLES:
+            found = [point for point in points if point["corner"] == corner and point["cell"] == cell
+                     and point["edge"] == edge]
+            arcs = {point["arc"] for point in found}
+            figures = summary(found)
+            lines.append({"cell": cell, "edge": edge, "arcs": len(arcs), **figures})
+    return lines
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def number(value, digits=2):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def markdown(data, command, generated):
+    lines = [f"Generated by `{command}` at commit {generated}; the figures below are that run's.", "",
+             "# Derate report", "",
+             f"Increment: aged minus fresh cell delay in ps, at every point of the fresh table (slew in "
+             f"{data['units'][0]}, load in {data['units'][1]}). Ratio: aged over fresh delay, only where the "
+             f"fresh delay is at least {RATIO_FLOOR_PS:g} ps. Rise and fall are the output's edges. A corner whose "
+             f"temperature lies outside -40 to 125 C is marked extrapolated.", ""]
+    for item in data["corners"]:
+        corner = item["corner"]
+        mark = " (extrapolated: outside -40 to 125 C)" if corner.extrapolated else ""
+        lines += [f"## {corner.name} against {item['partner'].name}{mark}", "",
+                  f"Libraries: {item['banners'][0]}; {item['banners'][1]}.", ""]
+        if item["left_out"]:
+            lines += [f"Left out of the aged library: {', '.join(short(cell) for cell in item['left_out'])}.", ""]
+        lines += ["| Cell | Edge | Arcs | Points | Smallest | Median | Largest | Ratio least | Ratio most "
+                  "| dVth least to largest, mV | Extrapolated |",
+                  "|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|"]
+        shifts = defaultdict(list)
+        for device in data["devices"]:
+            if device["corner"] == corner.name:
+                shifts[device["cell"]].append(device["dvth_mv"])
+        for row in per_cell_edge(data["summaries"], data["points"], corner.name):
+            dvth = shifts[row["cell"]]
+            lines.append(f"| {short(row['cell'])} | {row['edge']} | {row['arcs']} | {row['points']} | "
+                         f"{number(row['smallest_ps'])} | {number(row['median_ps'])} | {number(row['largest_ps'])} | "
+                         f"{number(row['ratio_smallest'], 3)} | {number(row['ratio_largest'], 3)} | "
+                         f"{min(dvth):.2f} to {max(dvth):.2f} | {yes_no(corner.extrapolated)} |")
+        lines.append("")
+    compared = [row for row in data["summaries"] if row["late_worst_profile"]]
+    if compared:
+        lines += ["## Worst profiles", "",
+                  "Late (setup) paths: the profile with the largest increment of the arc and edge. Early (hold) "
+                  "paths: the one with the smallest. A tie names both. Counts are arcs.", "",
+                  "| Operating point | Years | Cell | Edge | Late worst | Early worst |", "|---|---:|---|---|---|---|"]
+        groups = defaultdict(lambda: {"late": defaultdict(int), "early": defaultdict(int)})
+        for row in compared:
+            key = (row["fresh_corner"], row["years"], row["cell"], row["edge"])
+            if row["profile"] != row["profiles_compared"].split()[0]:
+                continue
+            groups[key]["late"][row["late_worst_profile"]] += 1
+            groups[key]["early"][row["early_worst_profile"]] += 1
+        for (point, years, cell, edge), counts in groups.items():
+            late = ", ".join(f"{name} {count}" for name, count in sorted(counts["late"].items()))
+            early = ", ".join(f"{name} {count}" for name, count in sorted(counts["early"].items()))
+            lines.append(f"| {point} | {years:g} | {short(cell)} | {edge} | {late} | {early} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def plot(data, folder):
+    """Increments against load at the smallest, middle and largest fresh slew, per cell and edge, for
+    the ten-year corners of each operating point; the arc shown is the one with the largest increment."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    written = []
+    groups = defaultdict(list)
+    for item in data["corners"]:
+        if item["corner"].years == PLOT_YEARS:
+            groups[item["partner"].name].append(item["corner"].name)
+    for point_name, names in sorted(groups.items()):
+        cells = list(dict.fromkeys(row["cell"] for row in data["summaries"] if row["corner"] in names))
+        for cell in cells:
+            figure, axes = pyplot.subplots(1, 2, figsize=(11, 4.2))
+            for axis, edge in zip(axes, DELAY_TABLES):
+                rows = [row for row in data["summaries"]
+                        if row["corner"] in names and row["cell"] == cell and row["edge"] == edge]
+                arc = max(rows, key=lambda row: row["largest_ps"])["arc"]
+                for style, name in zip(("-", "--", ":"), sorted(names)):
+                    found = [p for p in data["points"]
+                             if p["corner"] == name and p["cell"] == cell and p["arc"] == arc and p["edge"] == edge]
+                    slews = sorted({p["slew"] for p in found})
+                    for colour, slew in zip(("C0", "C1", "C2"), (slews[0], slews[len(slews) // 2], slews[-1])):
+                        line = sorted((p["load"], p["increment_ps"]) for p in found if p["slew"] == slew)
+                        profile = corners.parse(name).profile
+                        axis.plot([x for x, _ in line], [y for _, y in line], style, color=colour, marker=".",
+                                  label=f"{profile}, slew {slew:g} {data['units'][0]}")
+                axis.set_xscale("log")
+                axis.axhline(0, color="grey", linewidth=0.5)
+                axis.set_xlabel(f"load ({data['units'][1]})")
+                axis.set_ylabel("aged minus fresh delay (ps)")
+                axis.set_title(f"{short(cell)} {arc}, output {edge}", fontsize=10)
+                axis.legend(fontsize=7)
+            figure.suptitle(f"10-year increments at {point_name}"
+                            + (" (extrapolated)" if corners.parse(point_name).extrapolated else ""))
+            figure.tight_layout()
+            target = folder / f"derate_{point_name}_{short(cell)}.png"
+            figure.savefig(target, dpi=90)
+            pyplot.close(figure)
+            written.append(target)
+    return written
+
+
+def write_reports(data, names, plots=True):
+    """The report's CSV files, its summary and, unless told not to, its plots, in reports_dir()."""
+    command = " ".join(["ivage derate", *names])
+    generated = commit()
+    units = f"slew in {data['units'][0]}, load in {data['units'][1]}, delays in ps"
+    line = f"Generated by {command} at commit {generated}; {units}"
+    folder = reports_dir()
+    write_atomic(folder / "derate.csv", csv_text(data["summaries"], SUMMARY_COLUMNS, line))
+    write_atomic(folder / "derate_points.csv", csv_text(data["points"], POINT_COLUMNS, line))
+    write_atomic(folder / "derate_devices.csv", csv_text(data["devices"], DEVICE_COLUMNS, line))
+    write_atomic(folder / "derate.md", markdown(data, command, generated))
+    return folder, plot(data, folder) if plots else []
+
+
+def main(args):
+    data = derate(args.corners)
+    folder, plots = write_reports(data, args.corners)
+    for item in data["corners"]:
+        corner = item["corner"]
+        rows = [row for row in data["summaries"] if row["corner"] == corner.name]
+        rise = [row["largest_ps"] for row in rows if row["edge"] == "rise"]
+        fall = [row["smallest_ps"] for row in rows if row["edge"] == "fall"]
+        mark = ", extrapolated" if corner.extrapolated else ""
+        print(f"{corner.name}{mark}: {len({row['cell'] for row in rows})} cells, {len(rows) // 2} arcs, "
+              f"largest rise increment {max(rise):.2f} ps, smallest fall increment {min(fall):.2f} ps")
+    print(f"written to {folder}/derate.csv, derate_points.csv, derate_devices.csv, derate.md "
+          f"and {len(plots)} plots")

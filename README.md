@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report of the sample's aged corner (`make derate`) and checks one of its increments against a hand subtraction of the two libraries (`ivage check derate`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
@@ -95,4 +95,6 @@ Every named package is served under its own name.
 | `ivage limits CELL CORNER ARC SLEW LOAD` | one point's four values at stop-time limits of 1, 2, 4 and 8 ns (`--limits`), which must not move them |
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
+| `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
+| `ivage check derate CORNER` | one increment and ratio of the derate report against a subtraction of the two Liberty tables, read with a reader of its own |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
