@@ -51,7 +51,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - Fresh fall delays cross zero at large slew and small load, so an aged-over-fresh ratio misreads a speed-up.
      - medium
      - Increments in ps, ratios only where the fresh delay is at least 20 ps, worst profile by increment, and an early derate from the smallest ratio.
-     - not built yet: ``derate:report``, ``derate:worst_profile``, ``derate:sta_tcl``
+     - ``tests/test_derate.py`` (no ratio at a fresh delay of 19.999, 0.5, 0 and -3 ps, a ratio at 20 and 20.001 ps; worst profiles with unequal increments in both orders and a tie); ``make derate`` and ``ivage check derate`` in CI; not built yet: ``derate:sta_tcl``
    * - R9
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
@@ -197,7 +197,7 @@ Review runs on commit 4c5ade5 found that the second edge of every point started 
      - Aging speeds some falling edges up, and the dc profile more than sp50 (clkinv_8 cell_fall at 1.5 ns and 0.5 fF: 41.6 ps fresh, 17.2 ps at sp50, 13.7 ps at dc). A worst profile taken by the largest increment then picks sp50 for a hold check, and a derate check on one late path passes even with a doubled factor or with rise and fall swapped.
      - high
      - Two worst profiles per arc and edge, the largest increment for late paths and the smallest for early ones. Each derate factor is given with the point that sets it and its median ratio, and is recomputed from the two Liberty tables in a test. The path playback also times an early path.
-     - not built yet: ``derate:report``, ``derate:worst_profile``, ``derate:sta_tcl`` and ``playback:derate``, in the issues on the derate report and on aged timing in OpenSTA
+     - ``ivage derate`` names both worst profiles of every arc and edge (``tests/test_derate.py``: both orders and a tie, late and early; ``ivage check derate`` recomputes one rise and one fall increment and their ratios from the two Liberty tables in CI); not built yet: ``derate:sta_tcl`` and ``playback:derate``, in the issue on aged timing in OpenSTA
    * - G2
      - The fresh and aged arcs refined their grids each on its own, so 48 of the 88 arcs at tt_025C_1v80 had other grids than their aged partners, and an increment at an aged-only point subtracted an interpolated fresh value (clkinv_8 cell_fall at 1.2877 ns and 0.622 pF: +2.88 ps, where two direct runs give -0.64 ps).
      - medium

@@ -108,11 +108,14 @@ def simple(body, key):
 
 
 def floats(body, key, where):
-    match = re.search(rf"\b{key}\s*\(((?:\s*\\?\s*\"[^\"]*\"\s*,?)+)\)\s*;", body)
+    match = re.search(rf"\b{key}\s*\(([^;]*)\)\s*;", body)
     if not match:
         raise CheckError(f"{where}: no {key}")
     rows = []
-    for quoted in re.findall(r"\"([^\"]*)\"", match.group(1)):
+    quoted_rows = re.findall(r"\"([^\"]*)\"", match.group(1))
+    if not quoted_rows:
+        raise CheckError(f"{where}: {key} holds no quoted row")
+    for quoted in quoted_rows:
         try:
             rows.append([float(value) for value in quoted.split(",")])
         except ValueError:
