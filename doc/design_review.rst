@@ -56,7 +56,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
      - Per-arc targets and a restated budget, to be replaced by the measured release run.
-     - ``make release`` over the five corners built so far, and the corner CPU of its build, in ``doc/results.rst``; open: ``cut:release`` (14 of the 19 corners not built yet)
+     - ``make release`` over the eleven corners built so far, and the corner CPU of its build, in ``doc/results.rst``; open: ``cut:release`` (8 of the 19 corners not built yet)
    * - R10
      - The ring sensitivity curve stopped at 200 mV while the fit's bounds reach 205 mV.
      - medium

@@ -1954,3 +1954,318 @@ CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
 
 CI run 6f01d32 idle ended SIGNOFF PASS in 1936 s (32.3 min): install check 0 s, virtual environment 45 s, CI sample 1301 s, pytest 381 s (853 passed, two listed misses), map 4 s, aging check 5 s, open list 0 s and signoff 200 s, with rebuilt 2 of 2, liberty 26 of 26, reference 1 of 1, arcs 366 of 366, logic 8 of 8 and faults 5 of 5 in 178 s. signoff marked its lock check as not applicable, as no ``../shared/lock`` lies beside the scratch folder. The sample ran 5423 points over its 44 arcs (2893 at tt_025C_1v80 and 2530 at the aged corner), with 11 points run again and 2095 CPU seconds in its arcs, against 5801 points and 3236 CPU seconds in CI run ae4ed9c idle. That is inside the plan's 40 minutes, without the ring and fit tests, which are not built yet (``ci:time``).
+
+Aged corners over years, profile, temperature and voltage
+---------------------------------------------------------
+
+Six corners are new: tt_025C_1v80_nbti_1y_sp50, tt_025C_1v80_nbti_3y_sp50 and tt_025C_1v80_nbti_10y_dc, which with the ten-year sp50 corner give four ages and two profiles at one operating point; tt_150C_1v80 and tt_150C_1v80_nbti_10y_dc, outside -40 to 125 C; and ss_100C_1v60_nbti_10y_sp50, at 1.60 V. An aged corner characterises and writes the cells of its fresh partner's library and no more, so ss_100C_1v60_nbti_10y_sp50 holds clkinv_8, nor3_4 and a222oi_1 (``corner_cells`` in the Makefile). tt_150C_1v80 takes the grid of tt_025C_1v80, by the rule for tt corners at 1.80 V that the kit does not ship (section "The kit's other fresh corners"). Both 150 C libraries carry the header comment "Extrapolated: the operating and stress temperature, 150 C, lies outside -40 to 125 C."
+
+Runs
+~~~~
+
+- The release build of 2026-12-21 is ``make -j 8 all`` of the eleven corners of the Makefile's ``CORNERS``, all six cells each but at ss_100C_1v60_nbti_10y_sp50, from a clean clone of commit ebae255 with an empty cache and its own virtual environment, on the 8-core machine of section "CI time on two cores", with nothing else running but editing and unit tests. It took 5145 s (85.7 min) of wall time and 654 CPU minutes (user and system time of the whole make, GNU time).
+- The derate run is ``make derate`` in the same clone after a fast-forward to commit 5d697ab, which changes only the report's code, its tests and the documents; it read the release build's libraries and stress files. It wrote ``reports/derate.md``, committed as it was written.
+- The release run of 2026-12-21 is ``make release`` in the same clone at commit 5d697ab, on the release build, with ``../shared/lock`` reachable from the clone's parent folder so that signoff's lock check ran.
+
+Corners built
+~~~~~~~~~~~~~
+
+Every arc passed refinement at every corner (release build). Arc CPU is the sum of the arcs' own CPU times, with eight jobs on eight cores; the whole make's 654 CPU minutes also hold extraction, States, stress, pin capacitance, Liberty and merge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Arcs
+     - Points per arc (mean, most)
+     - Arcs after 0, 1, 2, 3 rounds
+     - Points run again
+     - Arc CPU
+   * - tt_025C_1v80
+     - 88
+     - 149.0, 332
+     - 7, 40, 41, 0
+     - 0.1%
+     - 56.5 min
+   * - tt_025C_1v80_nbti_1y_sp50
+     - 88
+     - 123.4, 290
+     - 77, 11, 0, 0
+     - 0.3%
+     - 43.8 min
+   * - tt_025C_1v80_nbti_3y_sp50
+     - 88
+     - 123.9, 292
+     - 73, 15, 0, 0
+     - 0.3%
+     - 52.1 min
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 88
+     - 124.3, 295
+     - 72, 16, 0, 0
+     - 0.4%
+     - 46.9 min
+   * - tt_025C_1v80_nbti_10y_dc
+     - 88
+     - 124.5, 297
+     - 70, 18, 0, 0
+     - 0.5%
+     - 45.9 min
+   * - tt_100C_1v80
+     - 88
+     - 146.9, 292
+     - 7, 40, 40, 1
+     - 0.1%
+     - 54.4 min
+   * - ss_100C_1v60
+     - 88
+     - 213.3, 418
+     - 0, 19, 69, 0
+     - 11.4%
+     - 72.1 min
+   * - ss_100C_1v60_nbti_10y_sp50
+     - 58
+     - 211.5, 373
+     - 57, 1, 0, 0
+     - 19.4%
+     - 31.8 min
+   * - ff_n40C_1v95
+     - 88
+     - 203.0, 394
+     - 2, 22, 64, 0
+     - 0.0%
+     - 69.2 min
+   * - tt_150C_1v80
+     - 88
+     - 136.7, 289
+     - 7, 57, 24, 0
+     - 0.1%
+     - 49.0 min
+   * - tt_150C_1v80_nbti_10y_dc
+     - 88
+     - 130.9, 280
+     - 49, 39, 0, 0
+     - 1.0%
+     - 61.3 min
+
+The five corners that were built before gave the same points per arc and rounds as the release build of commit 9288242 (section "The five corners rebuilt"). The arc CPU of the three sp50 corners at tt_025C_1v80 varies from 43.8 to 52.1 minutes over nearly equal points, with the load of the other jobs. At ss_100C_1v60_nbti_10y_sp50, 19.4% of the points needed a doubled limit, against 11.4% at its fresh partner; its rise increments there reach 1.25 ns (section "Derate report" below). The plan's goal for the whole release is two hours on 8 cores for its 19 corners; these 11 took 85.7 minutes of wall time, and the whole release has not been built or timed yet.
+
+Threshold shifts
+~~~~~~~~~~~~~~~~
+
+dVth of each cell's PMOS, least and largest, from ``build/reports/derate_devices.csv`` of the derate run (the Stress stage's files), with the duty that sets the least. The hand calculation of the stress model (``doc/stress_model.rst``) for a device with S = 1 gives 46.74 mV at one year sp50 (D = 0.5), 60.31 mV at three years, 79.74 mV at ten years, 93.65 mV at ten years dc and 209.44 mV at 150 C and ten years dc, the largest value of each row below; at ss_100C_1v60, 87.27 mV is the aging check's hand value at 1.60 V (section "Aged corner tt_025C_1v80_nbti_10y_sp50").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 1y sp50
+     - 3y sp50
+     - 10y dc
+     - ss 10y sp50
+     - 150 C 10y dc
+   * - clkinv_8
+     - 46.74
+     - 60.31
+     - 93.65
+     - 87.27
+     - 209.44
+   * - nor3_4
+     - 33.89 (D = 0.125) to 46.74
+     - 43.72 to 60.31
+     - 93.65
+     - 63.27 to 87.27
+     - 209.44
+   * - maj3_1
+     - 43.72 (D = 0.375) to 46.74
+     - 56.41 to 60.31
+     - 93.65
+     - not written
+     - 209.44
+   * - mux2i_2
+     - 43.72 (D = 0.375) to 46.74
+     - 56.41 to 60.31
+     - 93.65
+     - not written
+     - 209.44
+   * - fa_1
+     - 39.80 (D = 0.25) to 46.74
+     - 51.35 to 60.31
+     - 93.65
+     - not written
+     - 209.44
+   * - a222oi_1
+     - 40.90 (D = 0.281) to 46.74
+     - 52.77 to 60.31
+     - 93.65
+     - 76.37 to 87.27
+     - 209.44
+
+Under dc every PMOS sees |Vgs| = Vdd all the time, so every device of every cell gets the same shift.
+
+Derate report
+~~~~~~~~~~~~~
+
+``ivage derate`` reads each aged library and its fresh partner, and for every arc and edge subtracts the fresh cell delay from the aged one at every point of the fresh table, which the aged table holds too (it fails where it does not). A ratio is formed only where the fresh delay is at least 20 ps. The increment of each cell and edge over all its arcs and points, smallest / median / largest, in ps (derate run; ``reports/derate.md`` gives the ratios and point counts beside them, and ``build/reports/derate.csv`` each arc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Edge
+     - 1y sp50
+     - 3y sp50
+     - 10y sp50
+     - 10y dc
+     - ss 10y sp50
+     - 150 C 10y dc
+   * - clkinv_8
+     - rise
+     - 0.93 / 18.84 / 93.45
+     - 1.22 / 24.60 / 122.24
+     - 1.65 / 33.08 / 164.89
+     - 1.98 / 39.33 / 196.69
+     - 3.50 / 79.49 / 678.92
+     - 3.76 / 71.86 / 373.12
+   * - clkinv_8
+     - fall
+     - -15.40 / -0.18 / 0.02
+     - -19.32 / -0.23 / 0.02
+     - -24.48 / -0.30 / 0.03
+     - -27.93 / -0.35 / 0.04
+     - -97.49 / -0.53 / 0.20
+     - -103.43 / -1.41 / -0.07
+   * - nor3_4
+     - rise
+     - 5.13 / 31.88 / 122.81
+     - 6.72 / 41.82 / 160.39
+     - 9.15 / 56.51 / 215.82
+     - 14.36 / 80.97 / 292.06
+     - 20.62 / 179.90 / 874.26
+     - 24.74 / 141.57 / 531.76
+   * - nor3_4
+     - fall
+     - -7.32 / -0.43 / -0.06
+     - -9.25 / -0.56 / -0.07
+     - -11.85 / -0.73 / -0.09
+     - -15.89 / -1.16 / -0.15
+     - -58.21 / -1.38 / -0.12
+     - -51.72 / -3.10 / -0.44
+   * - maj3_1
+     - rise
+     - 2.02 / 6.54 / 76.45
+     - 2.80 / 8.60 / 100.68
+     - 4.06 / 11.79 / 137.39
+     - 4.67 / 14.00 / 164.91
+     - not written
+     - -12.48 / 25.04 / 307.11
+   * - maj3_1
+     - fall
+     - 13.67 / 23.91 / 69.83
+     - 18.10 / 31.52 / 90.67
+     - 24.83 / 42.92 / 120.93
+     - 31.60 / 54.05 / 144.53
+     - not written
+     - 51.34 / 103.03 / 269.11
+   * - mux2i_2
+     - rise
+     - 4.87 / 29.42 / 119.70
+     - 6.42 / 38.69 / 156.46
+     - 8.76 / 52.25 / 210.81
+     - 11.16 / 65.90 / 259.40
+     - not written
+     - -4.31 / 115.69 / 479.21
+   * - mux2i_2
+     - fall
+     - -9.30 / -0.63 / 53.15
+     - -11.79 / -0.82 / 69.03
+     - -15.21 / -1.08 / 92.08
+     - -18.55 / -1.36 / 108.73
+     - not written
+     - -66.28 / -2.87 / 187.61
+   * - fa_1
+     - rise
+     - 1.09 / 13.57 / 148.03
+     - 1.67 / 17.83 / 193.53
+     - 2.67 / 24.26 / 260.85
+     - 2.89 / 28.99 / 312.80
+     - not written
+     - -21.79 / 53.63 / 585.60
+   * - fa_1
+     - fall
+     - 9.63 / 25.51 / 81.50
+     - 12.94 / 33.64 / 105.96
+     - 18.10 / 45.64 / 141.60
+     - 24.01 / 57.08 / 174.46
+     - not written
+     - 18.98 / 111.77 / 318.18
+   * - a222oi_1
+     - rise
+     - 5.39 / 40.79 / 174.65
+     - 7.08 / 53.21 / 228.72
+     - 9.67 / 71.60 / 309.10
+     - 13.19 / 94.05 / 395.65
+     - 20.99 / 237.68 / 1251.30
+     - 24.28 / 181.19 / 744.04
+   * - a222oi_1
+     - fall
+     - -8.21 / -0.80 / -0.02
+     - -10.54 / -1.03 / -0.02
+     - -13.71 / -1.36 / -0.02
+     - -17.43 / -1.81 / -0.03
+     - -62.97 / -3.14 / 0.09
+     - -61.19 / -5.16 / -0.43
+
+At tt_025C_1v80 no smallest or largest figure of the table shrinks in size from one year to three, from three to ten, or from sp50 to dc. The inverting cells' falls get faster, most at the largest slew and smallest load, where the weaker pull-up fights the pull-down for less of the input ramp. The falls of maj3_1 and fa_1, and the fall of mux2i_2 from S where Y follows S (S_Y__A01_A10), get slower, because there the output falls after an internal node rises through an aged PMOS.
+
+Three findings for the derate factors of the issue on aged timing in OpenSTA (``derate:sta_tcl``), from ``build/reports/derate.csv`` of the derate run:
+
+- The ratio of nor3_4 C to Y fall is negative at two corners: at ss_100C_1v60_nbti_10y_sp50, 5 ns and 0.5 fF, the fresh delay of 42.4 ps becomes -7.8 ps (ratio -0.18), and at tt_150C_1v80_nbti_10y_dc, 1.5 ns and 0.5 fF, the ratio is -0.55. An early factor taken as the smallest ratio would there be negative.
+- At tt_150C_1v80_nbti_10y_dc, ten rise arcs of maj3_1, mux2i_2 and fa_1 (the non-inverting outputs and mux2i_2 from S) get faster at 1.5 ns and 0.5 fF, by up to 21.79 ps (fa_1 CIN to SUM), so the smallest rise ratio there is below 1 (0.929 for fa_1).
+- clkinv_8's fall ratio at 150 C reaches 0.046 at 1.5 ns and 0.5 fF (108.4 ps fresh, 5.0 ps aged).
+
+The report was compared with the design review's own runs at two points of clkinv_8 cell_fall: at 1.5 ns and 0.5 fF it gives 41.64 ps fresh, 17.16 ps at ten years sp50 and 13.72 ps at ten years dc, where the review gives 41.6, 17.2 and 13.7 ps; at 0.65 ns and 1.87 fF it gives 65.43 ps fresh and 59.47 ps at ten years sp50, where the review gives 65.4 and 59.5 ps at 1.9 fF.
+
+Worst profiles
+~~~~~~~~~~~~~~
+
+tt_025C_1v80 at ten years is the one (years, temperature, voltage) with two profiles. The late worst profile of an arc and edge is the one with the largest increment, and the early worst the one with the smallest (derate run, ``reports/derate.md``):
+
+- Rise: dc is the late worst and sp50 the early worst for all 88 arcs.
+- Fall of the inverting arcs (nor3_4, a222oi_1 and five of mux2i_2's six arcs): sp50 is the late worst and dc the early worst, since dc speeds these falls up more. clkinv_8's fall is the exception: its largest fall increment is +0.04 ps at dc and +0.03 ps at sp50, so dc is both its late and its early worst.
+- Fall of maj3_1, fa_1 and mux2i_2's S_Y__A01_A10: dc is the late worst and sp50 the early worst, as for a rise.
+
+No arc tied.
+
+The extrapolated mark
+~~~~~~~~~~~~~~~~~~~~~
+
+tt_150C_1v80_nbti_10y_dc is marked extrapolated in every row of ``derate.csv``, ``derate_points.csv`` and ``derate_devices.csv``, in its heading and each row of its summary in ``reports/derate.md``, and, as is tt_150C_1v80, in the header comment of its merged library. ``tests/test_derate.py`` and ``tests/test_corner.py`` test the mark at 125 C and -40 C (not marked) and at 126 C and -41 C (marked).
+
+In CI
+~~~~~
+
+``make test`` runs ``make derate`` on the CI sample's aged corner, and then ``ivage check derate tt_025C_1v80_nbti_10y_sp50``. The check reads the two merged libraries with a reader of its own (regular expressions and brace counting, not liberty-parser, which the report uses), and at the point of clkinv_8's largest rise increment it subtracts the fresh table from the aged one for both edges. The report's rise and fall increments must each match within 0.001 ps and its ratios within 1e-5, and the two edges' increments must lie at least 0.1 ps apart, so that a swap of rise and fall shows. ``ivage check derate`` at each of the six aged corners of the derate run passed; at tt_025C_1v80_nbti_10y_sp50 the point is 1.5 ns and 1.38 pF, with a rise increment of 164.89 ps and a fall increment of -0.55 ps, and at ss_100C_1v60_nbti_10y_sp50 5 ns and 2.83 pF, with 678.92 and -1.28 ps (commit 5d697ab, in the clone of the release build).
+
+Sign-off
+~~~~~~~~
+
+The release run signed off every configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Corners and cells
+     - Verdict and checks
+   * - release_ss_100C_1v60
+     - ss_100C_1v60 and ss_100C_1v60_nbti_10y_sp50: clkinv_8, nor3_4, a222oi_1
+     - SIGNOFF PASS: lock 2 of 2, liberty 26 of 26, logic 6 of 6, reference 1 of 1 (kit median 9.09% at ss_100C_1v60; the aged corner carries ``unlike_kit``), arcs 948 of 948
+   * - release_ff_n40C_1v95
+     - ff_n40C_1v95: clkinv_8
+     - SIGNOFF PASS: lock 2 of 2, liberty 7 of 7, logic 1 of 1, arcs 9 of 9, reference 1 of 1 (8.44%)
+   * - release
+     - tt_025C_1v80, its four aged corners, tt_100C_1v80, tt_150C_1v80 and tt_150C_1v80_nbti_10y_dc: all six cells; the five faults
+     - SIGNOFF PASS: lock 2 of 2, liberty 176 of 176, logic 56 of 56, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other six corners carry ``unlike_kit``), arcs 5784 of 5784, faults 5 of 5 in 1449 s
+
+``make release`` took 1544 s in all. signoff's arcs check simulated the written tables of the six new corners as it does the others, at 150 C as well, and passed every item. The faults step copies the project with its build folder, which held 1.6 GB after the release build, for each fault, and so took 1449 s of the run. The release is not cut (``cut:release``): 8 of the 19 corners are not built yet, and the open list holds other rows.

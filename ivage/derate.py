@@ -1,10 +1,4 @@
-"""Derate report: the cell-delay increment of every arc and edge of aged corners over their fresh partners.
-
-An aged arc starts from its fresh partner's final grid, so every point of the fresh table is also a
-point of the aged one, and each increment is the difference of two simulations. The points that the
-aged refinement adds serve its own interpolation and take no part here (architecture, section
-"Derate report and worst profile").
-"""
+"""Derate report: cell-delay increments of aged corners over their fresh partners."""
 import csv
 import io
 import json
@@ -13,7 +7,7 @@ from collections import defaultdict
 
 from ivage import corner as corners
 from ivage import states as cell_states
-from ivage.draw import library_path, read_library, read_table, text, timing_group
+from ivage.draw import library_path, read_library, read_table, timing_group
 from ivage.errors import IvageError
 from ivage.kit import build_dir, write_atomic
 from ivage.liberty import commit
@@ -26,9 +20,8 @@ RATIO_FLOOR_PS = 20.0
 DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 PLOT_YEARS = 10.0
 
-SUMMARY_COLUMNS = ("corner", "extrapolated", "fresh_corner", "years", "profile", "cell", "arc", "output", "related",
-                   "when",
-                   "edge", "points", "smallest_ps", "smallest_slew", "smallest_load", "median_ps", "largest_ps",
+SUMMARY_COLUMNS = ("corner", "extrapolated", "fresh_corner", "years", "profile", "cell", "arc", "output",
+                   "related", "when", "edge", "points", "smallest_ps", "smallest_slew", "smallest_load", "median_ps", "largest_ps",
                    "largest_slew", "largest_load", "ratio_points", "ratio_smallest", "ratio_median", "ratio_largest",
                    "late_worst_profile", "early_worst_profile", "profiles_compared")
 POINT_COLUMNS = ("corner", "extrapolated", "cell", "arc", "edge", "slew", "load", "fresh_ps", "aged_ps",
@@ -99,8 +92,9 @@ def read_devices(corner_name, cell):
 # Figures
 
 def increments(fresh, aged, scale_ps, where):
-    """One row per point of the fresh table: fresh and aged delay, their difference and, where the
-    fresh delay is at least RATIO_FLOOR_PS, their ratio. Every fresh point must be an aged one."""
+    """One row per point of the fresh table. An aged arc starts from its partner's final grid, so
+    every fresh point is an aged one and each increment is the difference of two simulations; the
+    rows that aged refinement adds take no part."""
     rows_at = {slew: i for i, slew in enumerate(aged["index_1"])}
     columns_at = {load: j for j, load in enumerate(aged["index_2"])}
     missing = [f"slew {slew:g}" for slew in fresh["index_1"] if slew not in rows_at] + \

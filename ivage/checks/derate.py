@@ -1,11 +1,4 @@
-"""ivage check derate: one increment of the derate report against a hand subtraction of the two
-Liberty tables, read back with a reader of its own rather than the report's.
-
-At the point of the cell's largest rise increment, the report's rise and fall increments (and its
-ratios, where the fresh delay is at least 20 ps) must match the subtraction within TOLERANCE_PS. The
-check fails where the two edges' increments at that point lie closer than SEPARATION_PS, because a
-swap of rise and fall would then pass unseen.
-"""
+"""ivage check derate: one increment of the derate report against a hand subtraction."""
 import csv
 import re
 from pathlib import Path
@@ -159,6 +152,8 @@ def table_value(path, cell, output, related, when, edge, slew, load):
 
 
 def run(corner_name, cell=CELL, folder=None, libraries=None):
+    # The libraries are read here with regular expressions, not with the report's liberty-parser, and
+    # both edges are compared at one point whose increments differ, so a swapped edge shows.
     corner = parse(corner_name)
     if corner.fresh:
         raise CheckError(f"{corner_name} is a fresh corner")

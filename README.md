@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the kit's four fresh corners, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and at the aged corner tt_025C_1v80_nbti_10y_sp50 (ten years at 25 C and 1.80 V, every input high half of the time). Each corner starts on the kit's own index grid at its operating point. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written, as they are at the aged corner. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%), so those are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). `make` builds them, and `make release` builds them and signs them off with `signoff/release.toml` and one configuration each for ss_100C_1v60 and ff_n40C_1v95, outside CI. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its aged partner. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+So far the flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at eleven corners: the kit's four fresh corners, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95; tt_150C_1v80, which the kit does not ship and which lies outside -40 to 125 C, so its library is marked extrapolated; and six aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at ss_100C_1v60 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point, and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI, with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, and writes and checks the derate report between the two. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -25,7 +25,7 @@ Each arc runs in one ngspice session, which loads the model library once and the
 
 The project needs the `signoff` command, which judges the written libraries against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR` are not.
 
-`signoff/ivage.toml` is the CI sample. `signoff/release.toml` lists every built corner that writes all six cells, and the five planted faults. signoff judges every listed cell at every listed corner, so `release_ss_100C_1v60.toml` and `release_ff_n40C_1v95.toml` list those corners with the cells written there, and `make release` runs all three. `signoff/characterised.toml` reads every cell's own library at the four kit corners, left-out cells included, and `signoff run signoff/characterised.toml --only liberty,logic,arcs,reference` lists the kit median of each (it fails at ff_n40C_1v95, where five cells miss).
+`signoff/ivage.toml` is the CI sample. `signoff/release.toml` lists every built corner that writes all six cells, and the five planted faults. signoff judges every listed cell at every listed corner, so `release_ss_100C_1v60.toml` (with its aged partner) and `release_ff_n40C_1v95.toml` list those corners with the cells written there, and `make release` runs all three. A corner that the kit does not ship, and every aged corner, sets `unlike_kit` with its reason, so signoff's reference check does not compare it with the kit. `signoff/characterised.toml` reads every cell's own library at the four kit corners, left-out cells included, and `signoff run signoff/characterised.toml --only liberty,logic,arcs,reference` lists the kit median of each (it fails at ff_n40C_1v95, where five cells miss).
 
 signoff reads a pending key as NAME:CHECK, where NAME is a configuration's file name, so no row of ours begins with the name of a configuration (`release:` would be read as a check of `release.toml`).
 
@@ -72,6 +72,7 @@ Every named package is served under its own name.
 | `signoff/` | `ivage.toml` (the CI sample), `release.toml` and `release_*.toml` (every built corner with its written cells, outside CI), `characterised.toml` (every characterised cell at the kit corners), the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
+| `reports/` | short generated reports, each naming its generator and commit on its first line: `derate.md` |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
 
 ## Stages
