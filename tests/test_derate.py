@@ -342,7 +342,8 @@ def test_check_matches_the_hand_subtraction():
     run_command([SP50])
     lines, failures = check.run(SP50)
     assert failures == []
-    assert "increment 4.0000 ps by hand" in lines[1] and "increment -1.0000 ps by hand" in lines[2]
+    assert "increment 4.0000 ps from the two tables" in lines[1]
+    assert "increment -1.0000 ps from the two tables" in lines[2]
 
 
 def edit_points(change):

@@ -177,18 +177,18 @@ def run(corner_name, cell=CELL, folder=None, libraries=None):
         reported = number(row, "increment_ps", points_path)
         if abs(reported - hand[edge]["increment"]) > TOLERANCE_PS:
             failures.append(f"{edge} increment {reported:.4f} ps in the report, {hand[edge]['increment']:.4f} ps "
-                            f"by hand, beyond {TOLERANCE_PS} ps")
+                            f"from the two tables, beyond {TOLERANCE_PS} ps")
         fresh = hand[edge]["fresh"]
         expected = hand[edge]["aged"] / fresh if fresh >= RATIO_FLOOR_PS else None
         if (row["ratio"] == "") != (expected is None):
             failures.append(f"{edge} ratio {row['ratio'] or 'blank'} in the report where the fresh delay is "
                             f"{fresh:.3f} ps")
         elif expected is not None and abs(number(row, "ratio", points_path) - expected) > RATIO_TOLERANCE:
-            failures.append(f"{edge} ratio {row['ratio']} in the report, {expected:.6f} by hand")
+            failures.append(f"{edge} ratio {row['ratio']} in the report, {expected:.6f} from the two tables")
     lines = [f"derate check at {corner.name}: {cell} {arc['arc']}, slew {slew:g}, load {load:g}"]
     for edge in TABLES:
         lines.append(f"  {edge}: fresh {hand[edge]['fresh']:.4f} ps, aged {hand[edge]['aged']:.4f} ps, "
-                     f"increment {hand[edge]['increment']:.4f} ps by hand")
+                     f"increment {hand[edge]['increment']:.4f} ps from the two tables")
     return lines, failures
 
 
@@ -201,4 +201,4 @@ def main(args):
         print(f"derate check: {failure}")
     if failures:
         raise CheckError(f"derate check failed: {len(failures)} comparisons")
-    print("derate check: the report matches the hand subtraction")
+    print("derate check: the report matches the subtraction of the two tables")
