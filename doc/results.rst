@@ -2268,4 +2268,4 @@ The release run signed off every configuration:
      - tt_025C_1v80, its four aged corners, tt_100C_1v80, tt_150C_1v80 and tt_150C_1v80_nbti_10y_dc: all six cells; the five faults
      - SIGNOFF PASS: lock 2 of 2, liberty 176 of 176, logic 56 of 56, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other six corners carry ``unlike_kit``), arcs 5784 of 5784, faults 5 of 5 in 1449 s
 
-``make release`` took 1544 s in all. signoff's arcs check simulated the written tables of the six new corners as it does the others, at 150 C as well, and passed every item. The faults step copies the project with its build folder, which held 1.6 GB after the release build, for each fault, and so took 1449 s of the run. The release is not cut (``cut:release``): 8 of the 19 corners are not built yet, and the open list holds other rows.
+``make map`` in the same clone, at commit 5d697ab, mapped each design onto each of the eleven libraries that holds its cells (37 mappings), and every proof passed. ``make release`` took 1544 s in all. signoff's arcs check simulated the written tables of the six new corners as it does the others, at 150 C as well, and passed every item. The faults step copies the project with its build folder, which held 1.6 GB after the release build, for each fault, and so took 1449 s of the run. The release is not cut (``cut:release``): 8 of the 19 corners are not built yet, and the open list holds other rows.
