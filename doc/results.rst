@@ -2237,6 +2237,43 @@ tt_025C_1v80 at ten years is the one (years, temperature, voltage) with two prof
 
 No arc tied.
 
+Random draw
+~~~~~~~~~~~
+
+``ivage draw 16 4 CORNER`` (seed 16, four points per arc) on each new corner, from the clone of the release build at commit 5d697ab with six draws at once under ``taskset -c 2-7``, put no value beyond the 5% or 2 ps bound. The largest share of the bound per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Values
+     - Beyond the bound
+     - Largest share, at
+   * - tt_025C_1v80_nbti_1y_sp50
+     - 1408
+     - 0
+     - 0.367, a222oi_1 B2_Y__A11_A20_B11_C10_C21 cell_fall
+   * - tt_025C_1v80_nbti_3y_sp50
+     - 1408
+     - 0
+     - 0.369, a222oi_1 B2_Y__A10_A21_B11_C10_C21 fall_transition
+   * - tt_025C_1v80_nbti_10y_dc
+     - 1408
+     - 0
+     - 0.358, fa_1 A_COUT__B1_CIN0 cell_rise
+   * - ss_100C_1v60_nbti_10y_sp50
+     - 928
+     - 0
+     - 0.312, a222oi_1 A2_Y__A11_B10_B21_C10_C21 fall_transition
+   * - tt_150C_1v80
+     - 1408
+     - 0
+     - 0.350, a222oi_1 A2_Y__A11_B10_B21_C11_C20 fall_transition
+   * - tt_150C_1v80_nbti_10y_dc
+     - 1408
+     - 0
+     - 0.382, a222oi_1 A1_Y__A21_B10_B20_C10_C20 fall_transition
+
 The extrapolated mark
 ~~~~~~~~~~~~~~~~~~~~~
 
