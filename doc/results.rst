@@ -1963,8 +1963,8 @@ Six corners are new: tt_025C_1v80_nbti_1y_sp50, tt_025C_1v80_nbti_3y_sp50 and tt
 Runs
 ~~~~
 
-- The release build of 2026-12-21 is ``make -j 8 all`` of the eleven corners of the Makefile's ``CORNERS``, all six cells each but at ss_100C_1v60_nbti_10y_sp50, from a clean clone of commit ebae255 with an empty cache and its own virtual environment, on the 8-core machine of section "CI time on two cores", with nothing else running but editing and unit tests. It took 5145 s (85.7 min) of wall time and 654 CPU minutes (user and system time of the whole make, GNU time).
-- The derate run is ``make derate`` in the same clone after a fast-forward to commit 5d697ab, which changes only the report's code, its tests and the documents; it read the release build's libraries and stress files. It wrote ``reports/derate.md``, committed as it was written.
+- The release build of 2026-12-21 is ``make -j 8 all`` of the eleven corners of the Makefile's ``CORNERS``, all six cells each but at ss_100C_1v60_nbti_10y_sp50, from a clean clone of commit ebae255 with an empty cache and its own virtual environment, on the 8-core machine of section "CI time on two cores", with nothing else running but editing, unit tests and a trial merge of two of its corners' arc files in another folder. It took 5145 s (85.7 min) of wall time and 654 CPU minutes (user and system time of the whole make, GNU time).
+- The derate run is ``make derate`` in the same clone after a fast-forward to commit 5d697ab, which adds the report's code, its tests, its make steps and the documents and changes nothing that builds a library; it read the release build's libraries and stress files. It wrote ``reports/derate.md``, committed as it was written.
 - The release run of 2026-12-21 is ``make release`` in the same clone at commit 5d697ab, on the release build, with ``../shared/lock`` reachable from the clone's parent folder so that signoff's lock check ran.
 
 Corners built
@@ -2053,7 +2053,7 @@ The five corners that were built before gave the same points per arc and rounds 
 Threshold shifts
 ~~~~~~~~~~~~~~~~
 
-dVth of each cell's PMOS, least and largest, from ``build/reports/derate_devices.csv`` of the derate run (the Stress stage's files), with the duty that sets the least. The hand calculation of the stress model (``doc/stress_model.rst``) for a device with S = 1 gives 46.74 mV at one year sp50 (D = 0.5), 60.31 mV at three years, 79.74 mV at ten years, 93.65 mV at ten years dc and 209.44 mV at 150 C and ten years dc, the largest value of each row below; at ss_100C_1v60, 87.27 mV is the aging check's hand value at 1.60 V (section "Aged corner tt_025C_1v80_nbti_10y_sp50").
+dVth of each cell's PMOS, least and largest, from ``build/reports/derate_devices.csv`` of the derate run (the Stress stage's files), with the duty that sets the least. The hand calculation of the stress model (``doc/stress_model.rst``) for a device with S = 1 gives 46.74 mV at one year sp50 (D = 0.5), 60.31 mV at three years, 79.74 mV at ten years, 93.65 mV at ten years dc and 209.44 mV at 150 C and ten years dc, the largest value of each column below; at ss_100C_1v60, 87.27 mV is the aging check's hand value at 1.60 V (section "Aged corner tt_025C_1v80_nbti_10y_sp50").
 
 .. list-table::
    :header-rows: 1
@@ -2220,7 +2220,7 @@ At tt_025C_1v80 no smallest or largest figure of the table shrinks in size from 
 
 Three findings for the derate factors of the issue on aged timing in OpenSTA (``derate:sta_tcl``), from ``build/reports/derate.csv`` of the derate run:
 
-- The ratio of nor3_4 C to Y fall is negative at two corners: at ss_100C_1v60_nbti_10y_sp50, 5 ns and 0.5 fF, the fresh delay of 42.4 ps becomes -7.8 ps (ratio -0.18), and at tt_150C_1v80_nbti_10y_dc, 1.5 ns and 0.5 fF, the ratio is -0.55. An early factor taken as the smallest ratio would there be negative.
+- The ratio of nor3_4 C to Y fall is negative at two corners: at ss_100C_1v60_nbti_10y_sp50, 5 ns and 0.5 fF, the fresh delay of 42.4 ps becomes -7.8 ps (ratio -0.18), and at tt_150C_1v80_nbti_10y_dc it is negative at three points, down to -0.55 at 1.29 ns and 1.30 fF (25.5 ps fresh, -14.1 ps aged). An early factor taken as the smallest ratio would there be negative.
 - At tt_150C_1v80_nbti_10y_dc, ten rise arcs of maj3_1, mux2i_2 and fa_1 (the non-inverting outputs and mux2i_2 from S) get faster at 1.5 ns and 0.5 fF, by up to 21.79 ps (fa_1 CIN to SUM), so the smallest rise ratio there is below 1 (0.929 for fa_1).
 - clkinv_8's fall ratio at 150 C reaches 0.046 at 1.5 ns and 0.5 fF (108.4 ps fresh, 5.0 ps aged).
 
