@@ -2284,6 +2284,8 @@ In CI
 
 ``make test`` runs ``make derate`` on the CI sample's aged corner, and then ``ivage check derate tt_025C_1v80_nbti_10y_sp50``. The check reads the two merged libraries with a reader of its own (regular expressions and brace counting, not liberty-parser, which the report uses), and at the point of clkinv_8's largest rise increment it subtracts the fresh table from the aged one for both edges. The report's rise and fall increments must each match within 0.001 ps and its ratios within 1e-5, and the two edges' increments must lie at least 0.1 ps apart, so that a swap of rise and fall shows. ``ivage check derate`` at each of the six aged corners of the derate run passed; at tt_025C_1v80_nbti_10y_sp50 the point is 1.5 ns and 1.38 pF, with a rise increment of 164.89 ps and a fall increment of -0.55 ps, and at ss_100C_1v60_nbti_10y_sp50 5 ns and 2.83 pF, with 678.92 and -1.28 ps (commit 5d697ab, in the clone of the release build).
 
+CI run b65a080 is ``bash .ci/run`` on a clean clone of commit b65a080 under ``taskset -c 0,1`` with an empty HOME, on 2026-12-21. Its CI sample ran with the other cores idle and took 2000 s, against 1301 s in CI run 6f01d32 idle, for the same 5423 points with 11 run again, and its arcs took 3223 CPU seconds against 2095. The sample's code did not change between the two runs, so the machine ran each point about 1.5 times slower that afternoon. CI run c1d3435, the same script on commit c1d3435 while the random draws of section "Random draw" above held cores 2 to 7, ended SIGNOFF PASS, and its derate step took 6 s and the check 1 s.
+
 Sign-off
 ~~~~~~~~
 
