@@ -16,15 +16,18 @@ export IVAGE_CACHE
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
 	sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a222oi_1
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 tt_025C_1v80_nbti_10y_sp50 \
-	tt_025C_1v80_nbti_10y_dc tt_100C_1v80 ss_100C_1v60 ss_100C_1v60_nbti_10y_sp50 ff_n40C_1v95 \
+	tt_025C_1v80_nbti_10y_dc tt_100C_1v80 tt_100C_1v80_nbti_10y_sp50 tt_100C_1v80_nbti_10y_dc \
+	ss_100C_1v60 ss_100C_1v60_nbti_10y_sp50 ss_100C_1v60_nbti_10y_dc ff_n40C_1v95 ff_n40C_1v95_nbti_10y_sp50 \
+	tt_125C_1v80 tt_125C_1v80_nbti_10y_sp50 tt_n40C_1v80 tt_n40C_1v80_nbti_10y_sp50 \
 	tt_150C_1v80 tt_150C_1v80_nbti_10y_dc
 SAMPLE_CELLS := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__fa_1
 SAMPLE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
-# the corners of the release set that are built so far, listed in signoff/release.toml and
-# signoff/release_*.toml
+# the nineteen corners of the release set, listed in signoff/release.toml and signoff/release_*.toml
 RELEASE_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 \
-	tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc tt_100C_1v80 ss_100C_1v60 \
-	ss_100C_1v60_nbti_10y_sp50 ff_n40C_1v95 tt_150C_1v80 tt_150C_1v80_nbti_10y_dc
+	tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc tt_100C_1v80 tt_100C_1v80_nbti_10y_sp50 \
+	tt_100C_1v80_nbti_10y_dc ss_100C_1v60 ss_100C_1v60_nbti_10y_sp50 ss_100C_1v60_nbti_10y_dc \
+	ff_n40C_1v95 ff_n40C_1v95_nbti_10y_sp50 tt_125C_1v80 tt_125C_1v80_nbti_10y_sp50 tt_n40C_1v80 \
+	tt_n40C_1v80_nbti_10y_sp50 tt_150C_1v80 tt_150C_1v80_nbti_10y_dc
 
 # Cells whose models miss are still characterised but left out of the written library:
 # LEFT_OUT at every corner, LEFT_OUT_CORNER at one. Each has a row with its measured error
@@ -157,7 +160,7 @@ test: $(VENV)/ready
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 
-# the release set built so far, signed off outside CI. A corner that writes fewer cells than
+# the release set of nineteen corners, signed off outside CI. A corner that writes fewer cells than
 # the rest has its own configuration, because signoff judges every listed cell at every corner.
 release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib)
 	signoff run signoff/release_ss_100C_1v60.toml
