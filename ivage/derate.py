@@ -21,12 +21,17 @@ DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 PLOT_YEARS = 10.0
 
 SUMMARY_COLUMNS = ("corner", "extrapolated", "fresh_corner", "years", "profile", "cell", "arc", "output",
-                   "related", "when", "edge", "points", "smallest_ps", "smallest_slew", "smallest_load", "median_ps", "largest_ps",
-                   "largest_slew", "largest_load", "ratio_points", "ratio_smallest", "ratio_median", "ratio_largest",
-                   "late_worst_profile", "early_worst_profile", "profiles_compared")
+                   "related", "when", "edge", "points", "smallest_ps", "smallest_slew", "smallest_load",
+                   "median_ps", "largest_ps", "largest_slew", "largest_load", "ratio_points", "ratio_smallest",
+                   "ratio_median", "ratio_largest", "late_worst_profile", "early_worst_profile",
+                   "profiles_compared")
 POINT_COLUMNS = ("corner", "extrapolated", "cell", "arc", "edge", "slew", "load", "fresh_ps", "aged_ps",
                  "increment_ps", "ratio")
 DEVICE_COLUMNS = ("corner", "extrapolated", "cell", "device", "gate", "duty", "dvth_mv")
+TEMPERATURE_COLUMNS = ("process", "vdd", "years", "profile", "cell", "temp", "corner", "extrapolated",
+                       "largest_rise_ps", "largest_rise_arc", "smallest_fall_ps", "smallest_fall_arc")
+REVERSAL_COLUMNS = ("process", "vdd", "years", "profile", "cell", "arc", "colder", "hotter",
+                    "colder_rise_ps", "hotter_rise_ps")
 
 
 class DerateError(IvageError):
@@ -161,6 +166,52 @@ def worst_profiles(rows):
                 extreme_profiles({profile: other["smallest_ps"] for profile, other in group.items()}, False))
 
 
+def temperature_series(summaries):
+    """Aged corners that share process, voltage, years and profile and differ in temperature, two
+    or more of them: for each, each cell's largest rise increment and smallest fall increment over
+    its arcs at every temperature (`rows`), and each arc whose largest rise increment does not grow
+    from one temperature to the next hotter one (`reversals`). A reversal is a finding: the stress
+    model's shift grows with temperature (Arrhenius), so an arc's slowest rise should too."""
+    groups = defaultdict(lambda: defaultdict(list))
+    for row in summaries:
+        corner = corners.parse(row["corner"])
+        groups[(corner.process, corner.vdd, corner.years, corner.profile)][corner.temp].append(row)
+    rows, reversals = [], []
+    for (process, vdd, years, profile), by_temp in sorted(groups.items()):
+        if len(by_temp) < 2:
+            continue
+        key = {"process": process, "vdd": vdd, "years": years, "profile": profile}
+        temps = sorted(by_temp)
+        cells = list(dict.fromkeys(row["cell"] for temp in temps for row in by_temp[temp]))
+        for cell in cells:
+            for temp in temps:
+                found = [row for row in by_temp[temp] if row["cell"] == cell]
+                rise = [row for row in found if row["edge"] == "rise"]
+                fall = [row for row in found if row["edge"] == "fall"]
+                if not rise or not fall:
+                    continue
+                top = max(rise, key=lambda row: row["largest_ps"])
+                low = min(fall, key=lambda row: row["smallest_ps"])
+                rows.append({**key, "cell": cell, "temp": temp, "corner": top["corner"],
+                             "extrapolated": top["extrapolated"],
+                             "largest_rise_ps": top["largest_ps"], "largest_rise_arc": top["arc"],
+                             "smallest_fall_ps": low["smallest_ps"], "smallest_fall_arc": low["arc"]})
+            arcs = list(dict.fromkeys(row["arc"] for temp in temps for row in by_temp[temp]
+                                      if row["cell"] == cell and row["edge"] == "rise"))
+            for arc in arcs:
+                series = []
+                for temp in temps:
+                    found = [row["largest_ps"] for row in by_temp[temp]
+                             if row["cell"] == cell and row["arc"] == arc and row["edge"] == "rise"]
+                    if found:
+                        series.append((temp, found[0]))
+                for (colder, before), (hotter, after) in zip(series, series[1:]):
+                    if not after > before:
+                        reversals.append({**key, "cell": cell, "arc": arc, "colder": colder, "hotter": hotter,
+                                          "colder_rise_ps": before, "hotter_rise_ps": after})
+    return rows, reversals
+
+
 def corner_pair(name):
     corner = corners.parse(name)
     if corner.fresh:
@@ -225,8 +276,9 @@ def derate(names):
                              "left_out": out_aged, "left_out_fresh": out_fresh, "banners": (
                                  banner(aged["path"]), banner(fresh["path"]))})
     worst_profiles(summaries)
+    temperature, reversals = temperature_series(summaries)
     return {"summaries": summaries, "points": points, "devices": devices, "corners": corners_read,
-            "units": units}
+            "units": units, "temperature": temperature, "reversals": reversals}
 
 
 def banner(path):
@@ -289,8 +341,8 @@ def markdown(data, command, generated):
              "# Derate report", "",
              f"Increment: aged minus fresh cell delay in ps, at every point of the fresh table (slew in "
              f"{unit_label(data['units'][0])}, load in {unit_label(data['units'][1])}). Ratio: aged over fresh "
-             f"delay, only where the fresh delay is at least {RATIO_FLOOR_PS:g} ps. Rise and fall are the output's edges. A corner whose "
-             f"temperature lies outside -40 to 125 C is marked extrapolated.", ""]
+             f"delay, only where the fresh delay is at least {RATIO_FLOOR_PS:g} ps. Rise and fall are the output's "
+             f"edges. A corner whose temperature lies outside -40 to 125 C is marked extrapolated.", ""]
     for item in data["corners"]:
         corner = item["corner"]
         mark = " (extrapolated: outside -40 to 125 C)" if corner.extrapolated else ""
@@ -330,7 +382,44 @@ def markdown(data, command, generated):
             early = ", ".join(f"{name} {count}" for name, count in sorted(counts["early"].items()))
             lines.append(f"| {point} | {years:g} | {short(cell)} | {edge} | {late} | {early} |")
         lines.append("")
+    lines += temperature_markdown(data)
     return "\n".join(lines)
+
+
+def temperature_markdown(data):
+    if not data["temperature"]:
+        return []
+    lines = ["## Against temperature", "",
+             "Each cell's largest rise increment and smallest fall increment over its arcs, in ps, at "
+             "every temperature of aged corners that share process, voltage, years and profile.", ""]
+    series = list(dict.fromkeys((row["process"], row["vdd"], row["years"], row["profile"])
+                                for row in data["temperature"]))
+    for process, vdd, years, profile in series:
+        rows = [row for row in data["temperature"]
+                if (row["process"], row["vdd"], row["years"], row["profile"]) == (process, vdd, years, profile)]
+        temps = sorted({row["temp"] for row in rows})
+        heads = " | ".join(f"{temp:g} C" + (" (extrapolated)" if any(
+            row["extrapolated"] == "yes" for row in rows if row["temp"] == temp) else "") for temp in temps)
+        lines += [f"### {process}, {vdd:.2f} V, {years:g} years, profile {profile}", "",
+                  f"| Cell | Edge | {heads} |", "|---|---|" + "---:|" * len(temps)]
+        for cell in dict.fromkeys(row["cell"] for row in rows):
+            for edge, column in (("rise, largest", "largest_rise_ps"), ("fall, smallest", "smallest_fall_ps")):
+                at = {row["temp"]: row[column] for row in rows if row["cell"] == cell}
+                lines.append(f"| {short(cell)} | {edge} | "
+                             + " | ".join(number(at.get(temp)) for temp in temps) + " |")
+        lines.append("")
+    reversals = data["reversals"]
+    lines += [f"Arcs whose largest rise increment does not grow from one temperature to the next: "
+              f"{len(reversals)}.", ""]
+    if reversals:
+        lines += ["| Series | Cell | Arc | Colder | Hotter | Rise increment, colder | Rise increment, hotter |",
+                  "|---|---|---|---:|---:|---:|---:|"]
+        for row in reversals:
+            lines.append(f"| {row['process']} {row['vdd']:.2f} V {row['years']:g}y {row['profile']} | "
+                         f"{short(row['cell'])} | {row['arc']} | {row['colder']:g} C | {row['hotter']:g} C | "
+                         f"{number(row['colder_rise_ps'])} | {number(row['hotter_rise_ps'])} |")
+        lines.append("")
+    return lines
 
 
 def plot(data, folder):
@@ -390,6 +479,8 @@ def write_reports(data, names, plots=True):
     write_atomic(folder / "derate.csv", csv_text(data["summaries"], SUMMARY_COLUMNS, line))
     write_atomic(folder / "derate_points.csv", csv_text(data["points"], POINT_COLUMNS, line))
     write_atomic(folder / "derate_devices.csv", csv_text(data["devices"], DEVICE_COLUMNS, line))
+    write_atomic(folder / "derate_temperature.csv", csv_text(data["temperature"], TEMPERATURE_COLUMNS, line))
+    write_atomic(folder / "derate_reversals.csv", csv_text(data["reversals"], REVERSAL_COLUMNS, line))
     write_atomic(folder / "derate.md", markdown(data, command, generated))
     return folder, plot(data, folder) if plots else []
 
@@ -405,5 +496,9 @@ def main(args):
         mark = ", extrapolated" if corner.extrapolated else ""
         print(f"{corner.name}{mark}: {len({row['cell'] for row in rows})} cells, {len(rows) // 2} arcs, "
               f"largest rise increment {max(rise):.2f} ps, smallest fall increment {min(fall):.2f} ps")
-    print(f"written to {folder}/derate.csv, derate_points.csv, derate_devices.csv, derate.md "
-          f"and {len(plots)} plots")
+    for row in data["reversals"]:
+        print(f"reversal: {row['cell']} {row['arc']} ({row['profile']}, {row['years']:g} years): largest rise "
+              f"increment {row['colder_rise_ps']:.2f} ps at {row['colder']:g} C, "
+              f"{row['hotter_rise_ps']:.2f} ps at {row['hotter']:g} C")
+    print(f"written to {folder}/derate.csv, derate_points.csv, derate_devices.csv, derate_temperature.csv, "
+          f"derate_reversals.csv, derate.md and {len(plots)} plots")

@@ -221,6 +221,93 @@ def test_one_profile_names_no_worst():
     assert all(row["late_worst_profile"] == "" and row["early_worst_profile"] == "" for row in data["summaries"])
 
 
+# against temperature
+
+def summary_row(corner, arc_name, edge, largest, smallest, cell=CLKINV):
+    return {"corner": corner, "extrapolated": "no", "cell": cell, "arc": arc_name, "edge": edge,
+            "largest_ps": largest, "smallest_ps": smallest}
+
+
+COLD = "tt_025C_1v80_nbti_10y_sp50"
+HOT = "tt_100C_1v80_nbti_10y_sp50"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_temperature_table_picks_the_largest_rise_and_smallest_fall_in_either_order(order):
+    rows = [summary_row(COLD, "A_Y__B0_C0", "rise", 5.0, 1.0, NOR3),
+            summary_row(COLD, "B_Y__A0_C0", "rise", 7.0, 2.0, NOR3),
+            summary_row(COLD, "A_Y__B0_C0", "fall", 0.5, -3.0, NOR3),
+            summary_row(COLD, "B_Y__A0_C0", "fall", 0.4, -1.0, NOR3),
+            summary_row(HOT, "A_Y__B0_C0", "rise", 9.0, 1.0, NOR3),
+            summary_row(HOT, "B_Y__A0_C0", "rise", 8.0, 2.0, NOR3),
+            summary_row(HOT, "A_Y__B0_C0", "fall", 0.5, -1.5, NOR3),
+            summary_row(HOT, "B_Y__A0_C0", "fall", 0.4, -2.5, NOR3)]
+    table, _ = derate.temperature_series(rows[::order])
+    at = {row["temp"]: row for row in table}
+    assert sorted(at) == [25.0, 100.0]
+    assert (at[25.0]["largest_rise_ps"], at[25.0]["largest_rise_arc"]) == (7.0, "B_Y__A0_C0")
+    assert (at[25.0]["smallest_fall_ps"], at[25.0]["smallest_fall_arc"]) == (-3.0, "A_Y__B0_C0")
+    assert (at[100.0]["largest_rise_ps"], at[100.0]["largest_rise_arc"]) == (9.0, "A_Y__B0_C0")
+    assert (at[100.0]["smallest_fall_ps"], at[100.0]["smallest_fall_arc"]) == (-2.5, "B_Y__A0_C0")
+    assert {row["profile"] for row in table} == {"sp50"} and {row["years"] for row in table} == {10.0}
+
+
+@pytest.mark.parametrize("hotter, reversed_", [(6.0, False), (5.0 + 1e-9, False), (5.0, True), (4.0, True)])
+def test_rise_increment_that_does_not_grow_with_temperature_is_a_reversal(hotter, reversed_):
+    rows = [summary_row(COLD, "A_Y", "rise", 5.0, 1.0), summary_row(COLD, "A_Y", "fall", 0.0, -1.0),
+            summary_row(HOT, "A_Y", "rise", hotter, 1.0), summary_row(HOT, "A_Y", "fall", 0.0, -1.0)]
+    _, reversals = derate.temperature_series(rows)
+    if reversed_:
+        assert reversals == [{"process": "tt", "vdd": 1.8, "years": 10.0, "profile": "sp50", "cell": CLKINV,
+                              "arc": "A_Y", "colder": 25.0, "hotter": 100.0, "colder_rise_ps": 5.0,
+                              "hotter_rise_ps": hotter}]
+    else:
+        assert reversals == []
+
+
+def test_reversal_is_between_neighbouring_temperatures_only():
+    """-40 < 25 > 100 < 125: one reversal, 25 to 100 C, though 125 C lies above -40 C."""
+    names = ["tt_n40C_1v80_nbti_10y_sp50", COLD, HOT, "tt_125C_1v80_nbti_10y_sp50"]
+    rows = [summary_row(name, "A_Y", "rise", value, 0.0) for name, value in zip(names, (1.0, 4.0, 3.0, 5.0))]
+    rows += [summary_row(name, "A_Y", "fall", 0.0, -1.0) for name in names]
+    table, reversals = derate.temperature_series(rows[::-1])
+    assert [row["temp"] for row in table] == [-40.0, 25.0, 100.0, 125.0]
+    assert [(row["colder"], row["hotter"]) for row in reversals] == [(25.0, 100.0)]
+
+
+def test_profiles_and_years_form_separate_series():
+    """sp50 at 25 C and dc at 100 C, or 10 and 3 years, are no temperature series."""
+    rows = [summary_row(COLD, "A_Y", "rise", 5.0, 1.0),
+            summary_row("tt_100C_1v80_nbti_10y_dc", "A_Y", "rise", 1.0, 0.0),
+            summary_row("tt_100C_1v80_nbti_3y_sp50", "A_Y", "rise", 1.0, 0.0)]
+    assert derate.temperature_series(rows) == ([], [])
+
+
+def test_reversal_reaches_the_report_files():
+    """Two aged corners through the libraries: the hotter one's rise increment is the smaller."""
+    SHIFTS[HOT] = {"rise": 0.003, "fall": -0.001}
+    try:
+        for name in (COLD, HOT):
+            write_library(corners.parse(name).operating_point)
+            write_library(name)
+            for cell in (CLKINV, NOR3):
+                write_stress(name, cell)
+        folder = run_command([COLD, HOT], plots=False)
+    finally:
+        del SHIFTS[HOT]
+    reversals = list(csv.DictReader((folder / "derate_reversals.csv").read_text().splitlines()[1:]))
+    assert sorted((row["cell"], row["arc"]) for row in reversals) == [
+        (CLKINV, "A_Y"), (NOR3, "A_Y__B0_C0"), (NOR3, "B_Y__A0_C0")]
+    clkinv = [row for row in reversals if row["cell"] == CLKINV][0]
+    assert float(clkinv["colder_rise_ps"]) == pytest.approx(4.0, abs=1e-6)
+    assert float(clkinv["hotter_rise_ps"]) == pytest.approx(3.0, abs=1e-6)
+    table = list(csv.DictReader((folder / "derate_temperature.csv").read_text().splitlines()[1:]))
+    assert len(table) == 2 * 2
+    text = (folder / "derate.md").read_text()
+    assert "## Against temperature" in text and "does not grow from one temperature to the next: 3." in text
+    assert "| clkinv_8 | rise, largest | 4.00 | 3.00 |" in text
+
+
 # extrapolated
 
 @pytest.mark.parametrize("temp, marked", [("125C", "no"), ("n40C", "no"), ("126C", "yes"), ("n41C", "yes")])
@@ -328,7 +415,8 @@ def run_command(names, plots=False):
 def test_command_writes_the_report_files_and_plots():
     pair(SP50, DC)
     folder = run_command([SP50, DC], plots=True)
-    for name in ("derate.csv", "derate_points.csv", "derate_devices.csv"):
+    for name in ("derate.csv", "derate_points.csv", "derate_devices.csv", "derate_temperature.csv",
+                 "derate_reversals.csv"):
         assert (folder / name).read_text().startswith("# Generated by ivage derate tt_025C_1v80_nbti_10y_sp50 ")
     assert (folder / "derate.md").read_text().startswith("Generated by `ivage derate")
     assert sorted(path.name for path in folder.glob("*.png")) == [

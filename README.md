@@ -96,6 +96,6 @@ Every named package is served under its own name.
 | `ivage limits CELL CORNER ARC SLEW LOAD` | one point's four values at stop-time limits of 1, 2, 4 and 8 ns (`--limits`), which must not move them |
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
-| `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
+| `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate_temperature.csv` (each cell's largest rise and smallest fall increment at every temperature of aged corners that differ only in temperature), `derate_reversals.csv` (each arc whose largest rise increment does not grow from one such temperature to the next hotter one, a finding), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
 | `ivage check derate CORNER` | one increment and ratio of the derate report against a subtraction of the two Liberty tables, read with a reader of its own |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
