@@ -370,13 +370,14 @@ def markdown(data, command, generated):
                   "Late (setup) paths: the profile with the largest increment of the arc and edge. Early (hold) "
                   "paths: the one with the smallest. A tie names both. Counts are arcs.", "",
                   "| Operating point | Years | Cell | Edge | Late worst | Early worst |", "|---|---:|---|---|---|---|"]
-        groups = defaultdict(lambda: {"late": defaultdict(int), "early": defaultdict(int)})
+        # every profile's row of an arc names the same worst profiles, so each arc is counted once
+        arcs = {}
         for row in compared:
-            key = (row["fresh_corner"], row["years"], row["cell"], row["edge"])
-            if row["profile"] != row["profiles_compared"].split()[0]:
-                continue
-            groups[key]["late"][row["late_worst_profile"]] += 1
-            groups[key]["early"][row["early_worst_profile"]] += 1
+            arcs.setdefault((row["fresh_corner"], row["years"], row["cell"], row["arc"], row["edge"]), row)
+        groups = defaultdict(lambda: {"late": defaultdict(int), "early": defaultdict(int)})
+        for (point, years, cell, _, edge), row in arcs.items():
+            groups[(point, years, cell, edge)]["late"][row["late_worst_profile"]] += 1
+            groups[(point, years, cell, edge)]["early"][row["early_worst_profile"]] += 1
         for (point, years, cell, edge), counts in groups.items():
             late = ", ".join(f"{name} {count}" for name, count in sorted(counts["late"].items()))
             early = ", ".join(f"{name} {count}" for name, count in sorted(counts["early"].items()))

@@ -207,6 +207,14 @@ def test_worst_profiles_of_two_corners_late_and_early():
         assert rise["profiles_compared"] == "dc sp50"
 
 
+def test_worst_profile_table_counts_each_arc_once():
+    pair(SP50, DC)
+    text = derate.markdown(derate.derate([SP50, DC]), "ivage derate", "test")
+    assert "| tt_025C_1v80 | 10 | nor3_4 | rise | dc 2 | sp50 2 |" in text
+    assert "| tt_025C_1v80 | 10 | nor3_4 | fall | sp50 2 | dc 2 |" in text
+    assert "| tt_025C_1v80 | 10 | clkinv_8 | rise | dc 1 | sp50 1 |" in text
+
+
 def test_worst_profiles_tie():
     rows = [{"fresh_corner": FRESH, "years": 10.0, "cell": CLKINV, "arc": "A_Y", "edge": "rise", "profile": profile,
              "largest_ps": 5.0, "smallest_ps": 1.0} for profile in ("sp50", "dc")]
