@@ -56,7 +56,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
      - Per-arc targets and a restated budget, to be replaced by the measured release run.
-     - ``make release`` over the eleven corners built so far, and the corner CPU of its build, in ``doc/results.rst``; open: ``cut:release`` (8 of the 19 corners not built yet)
+     - ``make release`` over all nineteen corners from an empty cache, with the CPU and points per arc of each corner, in ``doc/results.rst`` (section "The rest of the release corners"): 850.5 CPU minutes in 1525 arcs, the build 121.6 minutes and the whole run 150.4 minutes on 8 cores; open: ``cut:release`` (the plan's goal of 2 hours missed)
    * - R10
      - The ring sensitivity curve stopped at 200 mV while the fit's bounds reach 205 mV.
      - medium

@@ -1964,7 +1964,7 @@ Runs
 ~~~~
 
 - The release build of 2026-12-21 is ``make -j 8 all`` of the eleven corners of the Makefile's ``CORNERS``, all six cells each but at ss_100C_1v60_nbti_10y_sp50, from a clean clone of commit ebae255 with an empty cache and its own virtual environment, on the 8-core machine of section "CI time on two cores", with nothing else running but editing, unit tests and a trial merge of two of its corners' arc files in another folder. It took 5145 s (85.7 min) of wall time and 654 CPU minutes (user and system time of the whole make, GNU time).
-- The derate run is ``make derate`` in the same clone after a fast-forward to commit 5d697ab, which adds the report's code, its tests, its make steps and the documents and changes nothing that builds a library; it read the release build's libraries and stress files. It wrote ``reports/derate.md``, committed as it was written.
+- The derate run is ``make derate`` in the same clone after a fast-forward to commit 5d697ab, which adds the report's code, its tests, its make steps and the documents and changes nothing that builds a library; it read the release build's libraries and stress files. It wrote ``reports/derate.md``, committed as it was written and since replaced by that of the derate run of section "The rest of the release corners", whose tables of these six corners are line for line the same.
 - The release run of 2026-12-21 is ``make release`` in the same clone at commit 5d697ab, on the release build, with ``../shared/lock`` reachable from the clone's parent folder so that signoff's lock check ran.
 
 Corners built
@@ -2048,7 +2048,7 @@ Every arc passed refinement at every corner (release build). Arc CPU is the sum 
      - 1.0%
      - 61.3 min
 
-The five corners that were built before gave the same points per arc and rounds as the release build of commit 9288242 (section "The five corners rebuilt"). The arc CPU of the three sp50 corners at tt_025C_1v80 varies from 43.8 to 52.1 minutes over nearly equal points, with the load of the other jobs. At ss_100C_1v60_nbti_10y_sp50, 19.4% of the points needed a doubled limit, against 11.4% at its fresh partner; its rise increments there reach 1.25 ns (section "Derate report" below). The plan's goal for the whole release is two hours on 8 cores for its 19 corners; these 11 took 85.7 minutes of wall time, and the whole release has not been built or timed yet.
+The five corners that were built before gave the same points per arc and rounds as the release build of commit 9288242 (section "The five corners rebuilt"). The arc CPU of the three sp50 corners at tt_025C_1v80 varies from 43.8 to 52.1 minutes over nearly equal points, with the load of the other jobs. At ss_100C_1v60_nbti_10y_sp50, 19.4% of the points needed a doubled limit, against 11.4% at its fresh partner; its rise increments there reach 1.25 ns (section "Derate report" below). The plan's goal for the whole release is two hours on 8 cores for its 19 corners; these 11 took 85.7 minutes of wall time, and the whole release was built and timed later (section "The rest of the release corners").
 
 Threshold shifts
 ~~~~~~~~~~~~~~~~
@@ -2308,3 +2308,542 @@ The release run signed off every configuration:
      - SIGNOFF PASS: lock 2 of 2, liberty 176 of 176, logic 56 of 56, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other six corners carry ``unlike_kit``), arcs 5784 of 5784, faults 5 of 5 in 1449 s
 
 ``make map`` in the same clone, at commit 5d697ab, mapped each design onto each of the eleven libraries that holds its cells (37 mappings), and every proof passed. ``make release`` took 1544 s in all. signoff's arcs check simulated the written tables of the six new corners as it does the others, at 150 C as well, and passed every item. The faults step copies the project with its build folder, which held 1.6 GB after the release build, for each fault, and so took 1449 s of the run. The release is not cut (``cut:release``): 8 of the 19 corners are not built yet, and the open list holds other rows.
+
+The rest of the release corners
+-------------------------------
+
+Eight corners are new, so that the release holds all nineteen of the plan's section "Corners": tt_100C_1v80_nbti_10y_sp50 and tt_100C_1v80_nbti_10y_dc; ss_100C_1v60_nbti_10y_dc; ff_n40C_1v95_nbti_10y_sp50; tt_125C_1v80 and tt_125C_1v80_nbti_10y_sp50, the hot edge of the qualified range; and tt_n40C_1v80 and tt_n40C_1v80_nbti_10y_sp50, the cold edge. The kit ships no library at 125 C or -40 C, so both fresh corners take the grid of tt_025C_1v80 by the rule for tt corners at 1.80 V (section "The kit's other fresh corners") and carry ``unlike_kit`` in ``signoff/release.toml``, as every aged corner does with its stress in words. ss_100C_1v60_nbti_10y_dc holds clkinv_8, nor3_4 and a222oi_1, and ff_n40C_1v95_nbti_10y_sp50 holds clkinv_8, the cells of their fresh partners' libraries. Neither 125 C nor -40 C lies outside -40 to 125 C, so neither is marked extrapolated.
+
+Runs
+~~~~
+
+- The release run of 2026-12-21 evening is ``make -j 8 release`` on a clean clone of commit f19cda7 with an empty cache, its own virtual environment, an empty HOME and ``../shared/lock`` reachable from the clone's parent folder, on the 8-core machine of section "CI time on two cores", under GNU time. It builds all nineteen corners from extraction on and then runs signoff on the three release configurations. Nothing else ran during its build but editing and three runs of the derate tests, under three minutes in all; during its faults step the derate run below ran on two cores.
+- The derate run is ``ivage derate`` on the twelve aged corners at commit 988a3d5, which adds to f19cda7 the temperature table and reversal list of the report, their tests, and the open list, and changes nothing that builds a library. It read the release run's libraries, states and stress files, copied into a folder of its own so that nothing it wrote reached the build that signoff's faults step was copying. It wrote ``reports/derate.md``, committed as it was written; its per-corner tables of the six aged corners of section "Aged corners over years, profile, temperature and voltage" are line for line those of that section's derate run, as the rebuilt libraries gave the same increments.
+
+Corners built
+~~~~~~~~~~~~~
+
+Every arc passed refinement at every corner (release run). Arc CPU is the sum of the arcs' own CPU times, with eight jobs on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Arcs
+     - Points per arc (mean, most)
+     - Arcs after 0, 1, 2, 3 rounds
+     - Points run again
+     - Arc CPU
+   * - tt_025C_1v80
+     - 88
+     - 149.0, 332
+     - 7, 40, 41, 0
+     - 0.1%
+     - 57.8 min
+   * - tt_025C_1v80_nbti_1y_sp50
+     - 88
+     - 123.4, 290
+     - 77, 11, 0, 0
+     - 0.3%
+     - 43.8 min
+   * - tt_025C_1v80_nbti_3y_sp50
+     - 88
+     - 123.9, 292
+     - 73, 15, 0, 0
+     - 0.3%
+     - 46.9 min
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 88
+     - 124.3, 295
+     - 72, 16, 0, 0
+     - 0.4%
+     - 45.8 min
+   * - tt_025C_1v80_nbti_10y_dc
+     - 88
+     - 124.5, 297
+     - 70, 18, 0, 0
+     - 0.5%
+     - 43.5 min
+   * - tt_100C_1v80
+     - 88
+     - 146.9, 292
+     - 7, 40, 40, 1
+     - 0.1%
+     - 49.1 min
+   * - tt_100C_1v80_nbti_10y_sp50
+     - 88
+     - 124.7, 278
+     - 76, 12, 0, 0
+     - 0.6%
+     - 48.1 min
+   * - tt_100C_1v80_nbti_10y_dc
+     - 88
+     - 126.8, 297
+     - 69, 19, 0, 0
+     - 0.8%
+     - 47.6 min
+   * - ss_100C_1v60
+     - 88
+     - 213.3, 418
+     - 0, 19, 69, 0
+     - 11.4%
+     - 67.6 min
+   * - ss_100C_1v60_nbti_10y_sp50
+     - 58
+     - 211.5, 373
+     - 57, 1, 0, 0
+     - 19.4%
+     - 36.4 min
+   * - ss_100C_1v60_nbti_10y_dc
+     - 58
+     - 212.7, 419
+     - 57, 0, 1, 0
+     - 20.7%
+     - 33.7 min
+   * - ff_n40C_1v95
+     - 88
+     - 203.0, 394
+     - 2, 22, 64, 0
+     - 0.0%
+     - 61.2 min
+   * - ff_n40C_1v95_nbti_10y_sp50
+     - 1
+     - 383.0, 383
+     - 0, 1, 0, 0
+     - 0.0%
+     - 2.3 min
+   * - tt_125C_1v80
+     - 88
+     - 142.9, 290
+     - 7, 45, 36, 0
+     - 0.1%
+     - 42.9 min
+   * - tt_125C_1v80_nbti_10y_sp50
+     - 88
+     - 126.2, 256
+     - 61, 27, 0, 0
+     - 0.6%
+     - 47.0 min
+   * - tt_n40C_1v80
+     - 88
+     - 152.0, 347
+     - 7, 33, 48, 0
+     - 0.1%
+     - 48.5 min
+   * - tt_n40C_1v80_nbti_10y_sp50
+     - 88
+     - 124.1, 299
+     - 86, 2, 0, 0
+     - 0.3%
+     - 41.6 min
+   * - tt_150C_1v80
+     - 88
+     - 136.7, 289
+     - 7, 57, 24, 0
+     - 0.1%
+     - 42.2 min
+   * - tt_150C_1v80_nbti_10y_dc
+     - 88
+     - 130.9, 280
+     - 49, 39, 0, 0
+     - 1.0%
+     - 44.4 min
+
+In all, 1525 arcs, 224,958 points (147.5 per arc), 7687 of them run again, and 850.5 CPU minutes in the arcs. The eleven corners built before gave the same points per arc and rounds as the release build of section "Aged corners over years, profile, temperature and voltage"; their arc CPU differs from that build's by 0.0 to 16.9 minutes a corner (tt_150C_1v80_nbti_10y_dc: 44.4 against 61.3), with the load of the other jobs. tt_n40C_1v80 takes 152.0 points per arc, above the plan's goal of at most 150 (section "Budgets"), as ss_100C_1v60 (213.3) and ff_n40C_1v95 (203.0) do (``bench:corner``). Every fresh corner takes all six cells, since a cell that misses at ss or ff is only left out of the written library.
+
+Threshold shifts
+~~~~~~~~~~~~~~~~
+
+dVth of each cell's PMOS at the new aged corners, least and largest, in mV, from ``build/reports/derate_devices.csv`` of the derate run, with the duty that sets the least. The largest value of each column is that of a device with S = 1 (or the bias term at the corner's supply), and matches the stress model's formula (``doc/stress_model.rst``) worked by hand with A = 55.9 mV, n = 0.232 and EA = 70 meV to 0.01 mV: 137.88 mV at 100 C sp50 (Arrhenius term 1.6980, (0.5 x 10)^0.232 = 1.45265), 161.94 mV at 100 C dc, 158.08 mV at 125 C sp50 (1.9467), 37.31 mV at -40 C sp50 (0.45946), 102.50 mV at ss_100C_1v60 dc and 52.35 mV at ff_n40C_1v95 sp50, the last two with the bias term S(Vdd) from the |Vth0| that the Stress stage measured at that process and temperature (0.791266 V at ss 100 C, 0.94425 V at ff -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt 100 C 10y sp50
+     - tt 100 C 10y dc
+     - ss 100 C 10y dc
+     - ff -40 C 10y sp50
+     - tt 125 C 10y sp50
+     - tt -40 C 10y sp50
+   * - clkinv_8
+     - 137.88
+     - 161.94
+     - 102.50
+     - 52.35
+     - 158.08
+     - 37.31
+   * - nor3_4
+     - 99.96 (D = 0.125) to 137.88
+     - 161.94
+     - 102.50
+     - not written
+     - 114.60 to 158.08
+     - 27.05 to 37.31
+   * - maj3_1
+     - 128.98 (D = 0.375) to 137.88
+     - 161.94
+     - not written
+     - not written
+     - 147.87 to 158.08
+     - 34.90 to 37.31
+   * - mux2i_2
+     - 128.98 (D = 0.375) to 137.88
+     - 161.94
+     - not written
+     - not written
+     - 147.87 to 158.08
+     - 34.90 to 37.31
+   * - fa_1
+     - 117.40 (D = 0.25) to 137.88
+     - 161.94
+     - not written
+     - not written
+     - 134.60 to 158.08
+     - 31.77 to 37.31
+   * - a222oi_1
+     - 120.65 (D = 0.281) to 137.88
+     - 161.94
+     - 102.50
+     - not written
+     - 138.33 to 158.08
+     - 32.65 to 37.31
+
+The duty that sets the least value of a cell is the same at every sp50 corner.
+
+Derate report
+~~~~~~~~~~~~~
+
+The increment of each cell and edge at the new aged corners over all its arcs and points, smallest / median / largest, in ps (derate run; ``reports/derate.md`` gives the ratios and point counts beside them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Edge
+     - tt 100 C 10y sp50
+     - tt 100 C 10y dc
+     - ss 100 C 10y dc
+     - ff -40 C 10y sp50
+     - tt 125 C 10y sp50
+     - tt -40 C 10y sp50
+   * - clkinv_8
+     - rise
+     - 2.55 / 47.43 / 242.85
+     - 3.08 / 57.06 / 291.72
+     - 4.23 / 94.57 / 814.64
+     - 0.68 / 16.08 / 91.99
+     - 2.82 / 54.37 / 282.22
+     - 0.88 / 16.23 / 87.77
+   * - clkinv_8
+     - fall
+     - -62.61 / -0.69 / -0.02
+     - -71.88 / -0.79 / -0.02
+     - -110.76 / -0.62 / 0.24
+     - -22.24 / -0.21 / -0.02
+     - -76.11 / -0.94 / -0.04
+     - -3.47 / -0.05 / 0.07
+   * - nor3_4
+     - rise
+     - 12.90 / 79.47 / 337.52
+     - 21.08 / 119.90 / 463.39
+     - 32.62 / 265.65 / 1192.96
+     - not written
+     - 13.92 / 88.91 / 358.54
+     - 5.27 / 28.18 / 115.40
+   * - nor3_4
+     - fall
+     - -28.77 / -1.24 / -0.19
+     - -36.84 / -1.94 / -0.31
+     - -75.93 / -2.13 / -0.20
+     - not written
+     - -34.86 / -1.64 / -0.23
+     - -3.23 / -0.24 / -0.03
+   * - maj3_1
+     - rise
+     - -2.70 / 17.86 / 219.76
+     - -2.81 / 21.53 / 267.28
+     - not written
+     - not written
+     - -6.71 / 18.53 / 229.88
+     - 1.97 / 6.53 / 74.86
+   * - maj3_1
+     - fall
+     - 34.48 / 66.96 / 186.74
+     - 45.28 / 85.54 / 225.36
+     - not written
+     - not written
+     - 36.57 / 73.82 / 205.14
+     - 13.51 / 21.66 / 59.24
+   * - mux2i_2
+     - rise
+     - 1.36 / 82.25 / 329.07
+     - 4.91 / 105.10 / 408.84
+     - not written
+     - not written
+     - -2.69 / 82.67 / 353.77
+     - 4.92 / 28.02 / 112.08
+   * - mux2i_2
+     - fall
+     - -37.32 / -1.80 / 134.68
+     - -45.38 / -2.33 / 160.20
+     - not written
+     - not written
+     - -45.76 / -2.01 / 146.37
+     - -3.83 / -0.45 / 48.01
+   * - fa_1
+     - rise
+     - -7.49 / 37.65 / 412.78
+     - -8.60 / 45.46 / 499.28
+     - not written
+     - not written
+     - -12.93 / 40.78 / 443.65
+     - 2.03 / 13.80 / 133.78
+   * - fa_1
+     - fall
+     - 16.40 / 70.99 / 218.77
+     - 24.79 / 91.73 / 273.13
+     - not written
+     - not written
+     - 13.52 / 78.31 / 237.05
+     - 11.57 / 23.54 / 69.46
+   * - a222oi_1
+     - rise
+     - 14.45 / 117.05 / 483.99
+     - 20.16 / 154.06 / 627.32
+     - 28.81 / 309.57 / 1610.82
+     - not written
+     - 15.83 / 130.00 / 525.40
+     - 5.27 / 40.61 / 164.11
+   * - a222oi_1
+     - fall
+     - -32.25 / -2.87 / -0.20
+     - -41.41 / -3.86 / -0.25
+     - -79.92 / -4.11 / 0.13
+     - not written
+     - -39.76 / -3.40 / -0.26
+     - -4.87 / -0.48 / 0.05
+
+Findings for the derate factors of the issue on aged timing in OpenSTA (``derate:sta_tcl``), from ``build/reports/derate.csv`` and ``derate_points.csv`` of the derate run:
+
+- Rise arcs of maj3_1, fa_1 and (at 125 C) mux2i_2 get faster at 1.5 ns and 0.5 fF at the hotter corners, as at 150 C (section "Aged corners over years, profile, temperature and voltage"): three arcs at each 100 C corner and seven at 125 C, most for fa_1 CIN to SUM with A = B = 1, by 7.49 ps at 100 C sp50, 8.60 ps at 100 C dc and 12.93 ps at 125 C sp50 (smallest rise ratio 0.957 at 125 C). No rise arc gets faster at -40 C, 25 C, ss or ff.
+- nor3_4's C to Y fall (A = B = 0) turns negative in its aged tables at two more corners: at tt_100C_1v80_nbti_10y_dc, 23.1 ps fresh becomes -4.6 ps at 1.29 ns and 1.31 fF (ratio -0.20), and at ss_100C_1v60_nbti_10y_dc, 42.4 ps becomes -33.6 ps at 5 ns and 0.5 fF (ratio -0.79). An early factor taken as the smallest ratio would be negative there.
+- At ff_n40C_1v95_nbti_10y_sp50, clkinv_8's fall gets up to 22.24 ps faster (ratio 0.544 at its least), the speed-up of an aged fall at the hold corner that the plan's section "Corners" names.
+
+Worst profiles
+~~~~~~~~~~~~~~
+
+tt_100C_1v80 and ss_100C_1v60 now have two profiles at ten years, as tt_025C_1v80 has. Late worst: the profile with the largest increment of an arc and edge; early worst: the one with the smallest. Counts are arcs (derate run, ``reports/derate.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operating point
+     - Cell
+     - Rise: late worst / early worst
+     - Fall: late worst / early worst
+   * - tt_100C_1v80
+     - clkinv_8
+     - dc 1 / sp50 1
+     - sp50 1 / dc 1
+   * - tt_100C_1v80
+     - nor3_4
+     - dc 3 / sp50 3
+     - sp50 3 / dc 3
+   * - tt_100C_1v80
+     - maj3_1
+     - dc 6 / sp50 4, dc 2
+     - dc 6 / sp50 6
+   * - tt_100C_1v80
+     - mux2i_2
+     - dc 6 / sp50 6
+     - sp50 5, dc 1 / dc 5, sp50 1
+   * - tt_100C_1v80
+     - fa_1
+     - dc 18 / sp50 17, dc 1
+     - dc 18 / sp50 18
+   * - tt_100C_1v80
+     - a222oi_1
+     - dc 54 / sp50 54
+     - sp50 54 / dc 54
+   * - ss_100C_1v60
+     - clkinv_8
+     - dc 1 / sp50 1
+     - dc 1 / dc 1
+   * - ss_100C_1v60
+     - nor3_4
+     - dc 3 / sp50 3
+     - sp50 3 / dc 3
+   * - ss_100C_1v60
+     - a222oi_1
+     - dc 54 / sp50 54
+     - sp50 45, dc 9 / dc 54
+
+The pattern of tt_025C_1v80 holds, with three kinds of exception, and no arc tied:
+
+- At tt_100C_1v80, dc is the early worst of three rise arcs, two of maj3_1 and one of fa_1: the rise arcs that get faster at large slew and small load (Findings above) get faster under dc than under sp50, so dc's smallest increment is the smaller.
+- clkinv_8's fall: dc is both late and early worst at tt_025C_1v80 and ss_100C_1v60, where its largest fall increment is a small positive one (+0.24 ps at ss dc), and at tt_100C_1v80 it follows the inverting cells (sp50 late, dc early).
+- At ss_100C_1v60, dc is the late worst of nine a222oi_1 falls, whose largest fall increment is positive (up to +0.13 ps under dc).
+
+Against temperature
+~~~~~~~~~~~~~~~~~~~
+
+Each cell's largest rise increment and smallest fall increment over all its arcs at ten years, in ps, at tt and 1.80 V (derate run, ``build/reports/derate_temperature.csv``; the report forms this table for every set of aged corners that differ only in temperature). The 100 C corners start on the grid of the kit's tt_100C_1v80 library and the others on that of tt_025C_1v80, whose loads differ by at most 7.0%, so each column's points are its own corner's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Edge
+     - sp50 -40 C
+     - sp50 25 C
+     - sp50 100 C
+     - sp50 125 C
+     - dc 25 C
+     - dc 100 C
+     - dc 150 C (extrapolated)
+   * - clkinv_8
+     - rise, largest
+     - 87.77
+     - 164.89
+     - 242.85
+     - 282.22
+     - 196.69
+     - 291.72
+     - 373.12
+   * - clkinv_8
+     - fall, smallest
+     - -3.47
+     - -24.48
+     - -62.61
+     - -76.11
+     - -27.93
+     - -71.88
+     - -103.43
+   * - nor3_4
+     - rise, largest
+     - 115.40
+     - 215.82
+     - 337.52
+     - 358.54
+     - 292.06
+     - 463.39
+     - 531.76
+   * - nor3_4
+     - fall, smallest
+     - -3.23
+     - -11.85
+     - -28.77
+     - -34.86
+     - -15.89
+     - -36.84
+     - -51.72
+   * - maj3_1
+     - rise, largest
+     - 74.86
+     - 137.39
+     - 219.76
+     - 229.88
+     - 164.91
+     - 267.28
+     - 307.11
+   * - maj3_1
+     - fall, smallest
+     - 13.51
+     - 24.83
+     - 34.48
+     - 36.57
+     - 31.60
+     - 45.28
+     - 51.34
+   * - mux2i_2
+     - rise, largest
+     - 112.08
+     - 210.81
+     - 329.07
+     - 353.77
+     - 259.40
+     - 408.84
+     - 479.21
+   * - mux2i_2
+     - fall, smallest
+     - -3.83
+     - -15.21
+     - -37.32
+     - -45.76
+     - -18.55
+     - -45.38
+     - -66.28
+   * - fa_1
+     - rise, largest
+     - 133.78
+     - 260.85
+     - 412.78
+     - 443.65
+     - 312.80
+     - 499.28
+     - 585.60
+   * - fa_1
+     - fall, smallest
+     - 11.57
+     - 18.10
+     - 16.40
+     - 13.52
+     - 24.01
+     - 24.79
+     - 18.98
+   * - a222oi_1
+     - rise, largest
+     - 164.11
+     - 309.10
+     - 483.99
+     - 525.40
+     - 395.65
+     - 627.32
+     - 744.04
+   * - a222oi_1
+     - fall, smallest
+     - -4.87
+     - -13.71
+     - -32.25
+     - -39.76
+     - -17.43
+     - -41.41
+     - -61.19
+
+No reversal: for every arc of every cell, the largest rise increment grows from each temperature to the next hotter one, under sp50 (-40, 25, 100, 125 C) and under dc (25, 100, 150 C) (derate run, ``build/reports/derate_reversals.csv`` holds no row). The rise increments grow less from 100 to 125 C (by 4.6 to 16.2%) than from 25 to 100 C (by 47.3 to 60.0%), over a step of 25 C against one of 75 C; the shift itself grows by 14.6% from 100 to 125 C and by 72.9% from 25 to 100 C. The smallest fall increment of the inverting cells falls further with temperature at every step. fa_1's smallest fall increment, a slow-down of its non-inverting fall, is the one figure of the table that does not grow in size with temperature: 18.10 ps at 25 C, 16.40 ps at 100 C and 13.52 ps at 125 C under sp50. The report does not test falls for a reversal, and the issue asks it only of the largest rise increment.
+
+Release time
+~~~~~~~~~~~~
+
+``make -j 8 release`` from an empty cache (release run) took 9025 s (2 h 30 min) of wall time and 1001.9 CPU minutes (user 56,849 s and system 3263 s, GNU time), 6.66 cores on average:
+
+- the build, from the virtual environment through extraction, States, stress, the arcs, pin capacitance, Liberty and the merge of the last library, took 7295 s (121.6 min), of which the arcs took 850.5 CPU minutes;
+- signoff of the three configurations took the remaining 1730 s (28.8 min), of which 1600 s were the five planted faults of ``release.toml``, because signoff copies the project with its build folder, 2.5 GB after the release build, for each fault.
+
+The plan's goal is at most 2 hours on 8 cores for the release (section "Budgets"). The build alone missed it by 1.6 minutes and the whole ``make release`` by 30.4 minutes; the release is not cut in any case (``cut:release``). The sum is 1525 arcs, not 88 x 19 = 1672, since the ss and ff aged corners hold only the cells of their fresh partners' libraries, but the fresh ss and ff corners characterise all six cells (1525 arcs at 147.5 points each). Each arc's line in the make log gives its corner, cell and arc, its points, its points run again, its CPU and its count within its corner ("[52/88]"), as in the earlier release builds.
+
+Sign-off
+~~~~~~~~
+
+The release run signed off every configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Corners and cells
+     - Verdict and checks
+   * - release_ss_100C_1v60
+     - ss_100C_1v60, ss_100C_1v60_nbti_10y_sp50 and ss_100C_1v60_nbti_10y_dc: clkinv_8, nor3_4, a222oi_1
+     - SIGNOFF PASS: lock 2 of 2, liberty 39 of 39, reference 1 of 1 (kit median 9.09% at ss_100C_1v60; the aged corners carry ``unlike_kit``), logic 9 of 9, arcs 1422 of 1422
+   * - release_ff_n40C_1v95
+     - ff_n40C_1v95 and ff_n40C_1v95_nbti_10y_sp50: clkinv_8
+     - SIGNOFF PASS: lock 2 of 2, liberty 14 of 14, logic 2 of 2, reference 1 of 1 (8.44% at ff_n40C_1v95), arcs 18 of 18
+   * - release
+     - tt_025C_1v80 and its four aged corners, tt_100C_1v80 and its two, tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 and their one each: all six cells; the five faults
+     - SIGNOFF PASS: lock 2 of 2, liberty 308 of 308, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other twelve corners carry ``unlike_kit``), logic 98 of 98, arcs 10122 of 10122, faults 5 of 5 in 1600 s
+
+The kit medians at the three kit corners that the release compares equal those of the release run of section "Aged corners over years, profile, temperature and voltage", as the libraries there are rebuilt the same. signoff's reference check has nothing to compare at tt_125C_1v80 and tt_n40C_1v80, where the kit ships no library; its arcs check simulated their tables as it does the others and passed every item. ``make map`` in the same clone after the release run mapped each design onto each of the nineteen libraries that holds its cells (64 mappings, 27 of them onto the eight new libraries) in 34 s, and every proof passed. ``ivage check derate`` at each of the six new aged corners, on the derate run's report, passed.
+
+The release is still not cut (``cut:release``): every configuration passed a whole signoff run, but the open list holds other rows, and the release took longer than the plan's goal.
