@@ -2454,7 +2454,7 @@ In all, 1525 arcs, 224,958 points (147.5 per arc), 7687 of them run again, and 8
 Threshold shifts
 ~~~~~~~~~~~~~~~~
 
-dVth of each cell's PMOS at the new aged corners, least and largest, in mV, from ``build/reports/derate_devices.csv`` of the derate run, with the duty that sets the least. The largest value of each column is that of a device with S = 1 (or the bias term at the corner's supply), and matches the stress model's formula (``doc/stress_model.rst``) worked by hand with A = 55.9 mV, n = 0.232 and EA = 70 meV to 0.01 mV: 137.88 mV at 100 C sp50 (Arrhenius term 1.6980, (0.5 x 10)^0.232 = 1.45265), 161.94 mV at 100 C dc, 158.08 mV at 125 C sp50 (1.9467), 37.31 mV at -40 C sp50 (0.45946), 102.50 mV at ss_100C_1v60 dc and 52.35 mV at ff_n40C_1v95 sp50, the last two with the bias term S(Vdd) from the ``|Vth0|`` that the Stress stage measured at that process and temperature (0.791266 V at ss 100 C, 0.94425 V at ff -40 C).
+dVth of each cell's PMOS at the new aged corners, least and largest, in mV, from ``build/reports/derate_devices.csv`` of the derate run, with the duty that sets the least. The largest value of each column is that of a device with S = 1 (or the bias term at the corner's supply), and matches to 0.01 mV the stress model's formula (``doc/stress_model.rst``) evaluated apart from the product, in a few lines of Python with A = 55.9 mV, n = 0.232 and EA = 70 meV: 137.88 mV at 100 C sp50 (Arrhenius term 1.6980, (0.5 x 10)^0.232 = 1.45265), 161.94 mV at 100 C dc, 158.08 mV at 125 C sp50 (1.9467), 37.31 mV at -40 C sp50 (0.45946), 102.50 mV at ss_100C_1v60 dc and 52.35 mV at ff_n40C_1v95 sp50, the last two with the bias term S(Vdd) from the ``|Vth0|`` that the Stress stage measured at that process and temperature (0.791266 V at ss 100 C, 0.94425 V at ff -40 C).
 
 .. list-table::
    :header-rows: 1
