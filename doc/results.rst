@@ -2317,7 +2317,7 @@ Eight corners are new, so that the release holds all nineteen of the plan's sect
 Runs
 ~~~~
 
-- The release run of 2026-12-21 evening is ``make -j 8 release`` on a clean clone of commit f19cda7 with an empty cache, its own virtual environment, an empty HOME and ``../shared/lock`` reachable from the clone's parent folder, on the 8-core machine of section "CI time on two cores", under GNU time. It builds all nineteen corners from extraction on and then runs signoff on the three release configurations. Nothing else ran during its build but editing and three runs of the derate tests, under three minutes in all; during its faults step the derate run below ran on two cores.
+- The release run of 2026-12-21 evening is ``make -j 8 release`` on a clean clone of commit f19cda7 with an empty cache, its own virtual environment, an empty HOME and ``../shared/lock`` reachable from the clone's parent folder, on the 8-core machine of section "CI time on two cores", under GNU time. It builds all nineteen corners from extraction on and then runs signoff on the three release configurations. Nothing else ran during its build but editing and three runs of the derate tests, under three minutes in all; during its faults step the derate run below ran on two cores, and ``ivage check derate`` at the six new aged corners and the dVth comparison of section "Threshold shifts" below ran on one.
 - The derate run is ``ivage derate`` on the twelve aged corners at commit 988a3d5, which adds to f19cda7 the temperature table and reversal list of the report, their tests, and the open list, and changes nothing that builds a library. It read the release run's libraries, states and stress files, copied into a folder of its own so that nothing it wrote reached the build that signoff's faults step was copying. It wrote ``reports/derate.md``, committed as it was written; its per-corner tables of the six aged corners of section "Aged corners over years, profile, temperature and voltage" are line for line those of that section's derate run, as the rebuilt libraries gave the same increments.
 
 Corners built

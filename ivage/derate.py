@@ -170,8 +170,9 @@ def temperature_series(summaries):
     """Aged corners that share process, voltage, years and profile and differ in temperature, two
     or more of them: for each, each cell's largest rise increment and smallest fall increment over
     its arcs at every temperature (`rows`), and each arc whose largest rise increment does not grow
-    from one temperature to the next hotter one (`reversals`). A reversal is a finding: the stress
-    model's shift grows with temperature (Arrhenius), so an arc's slowest rise should too."""
+    from one temperature to the next hotter one that holds the arc (`reversals`). A reversal is a
+    finding: the stress model's shift grows with temperature (Arrhenius), so an arc's largest rise
+    increment should too."""
     groups = defaultdict(lambda: defaultdict(list))
     for row in summaries:
         corner = corners.parse(row["corner"])
@@ -181,34 +182,26 @@ def temperature_series(summaries):
         if len(by_temp) < 2:
             continue
         key = {"process": process, "vdd": vdd, "years": years, "profile": profile}
-        temps = sorted(by_temp)
-        cells = list(dict.fromkeys(row["cell"] for temp in temps for row in by_temp[temp]))
-        for cell in cells:
-            for temp in temps:
-                found = [row for row in by_temp[temp] if row["cell"] == cell]
-                rise = [row for row in found if row["edge"] == "rise"]
-                fall = [row for row in found if row["edge"] == "fall"]
-                if not rise or not fall:
-                    continue
-                top = max(rise, key=lambda row: row["largest_ps"])
-                low = min(fall, key=lambda row: row["smallest_ps"])
+        # (cell, arc) -> [(temp, largest rise increment)], coldest first
+        rise_series = defaultdict(list)
+        for temp in sorted(by_temp):
+            by_cell = defaultdict(lambda: {"rise": [], "fall": []})
+            for row in by_temp[temp]:
+                by_cell[row["cell"]][row["edge"]].append(row)
+            for cell, edges in by_cell.items():
+                top = max(edges["rise"], key=lambda row: row["largest_ps"])
+                low = min(edges["fall"], key=lambda row: row["smallest_ps"])
                 rows.append({**key, "cell": cell, "temp": temp, "corner": top["corner"],
                              "extrapolated": top["extrapolated"],
                              "largest_rise_ps": top["largest_ps"], "largest_rise_arc": top["arc"],
                              "smallest_fall_ps": low["smallest_ps"], "smallest_fall_arc": low["arc"]})
-            arcs = list(dict.fromkeys(row["arc"] for temp in temps for row in by_temp[temp]
-                                      if row["cell"] == cell and row["edge"] == "rise"))
-            for arc in arcs:
-                series = []
-                for temp in temps:
-                    found = [row["largest_ps"] for row in by_temp[temp]
-                             if row["cell"] == cell and row["arc"] == arc and row["edge"] == "rise"]
-                    if found:
-                        series.append((temp, found[0]))
-                for (colder, before), (hotter, after) in zip(series, series[1:]):
-                    if not after > before:
-                        reversals.append({**key, "cell": cell, "arc": arc, "colder": colder, "hotter": hotter,
-                                          "colder_rise_ps": before, "hotter_rise_ps": after})
+                for row in edges["rise"]:
+                    rise_series[(cell, row["arc"])].append((temp, row["largest_ps"]))
+        for (cell, arc), series in rise_series.items():
+            for (colder, before), (hotter, after) in zip(series, series[1:]):
+                if not after > before:
+                    reversals.append({**key, "cell": cell, "arc": arc, "colder": colder, "hotter": hotter,
+                                      "colder_rise_ps": before, "hotter_rise_ps": after})
     return rows, reversals
 
 

@@ -291,18 +291,15 @@ def test_profiles_and_years_form_separate_series():
     assert derate.temperature_series(rows) == ([], [])
 
 
-def test_reversal_reaches_the_report_files():
+def test_reversal_reaches_the_report_files(monkeypatch):
     """Two aged corners through the libraries: the hotter one's rise increment is the smaller."""
-    SHIFTS[HOT] = {"rise": 0.003, "fall": -0.001}
-    try:
-        for name in (COLD, HOT):
-            write_library(corners.parse(name).operating_point)
-            write_library(name)
-            for cell in (CLKINV, NOR3):
-                write_stress(name, cell)
-        folder = run_command([COLD, HOT], plots=False)
-    finally:
-        del SHIFTS[HOT]
+    monkeypatch.setitem(SHIFTS, HOT, {"rise": 0.003, "fall": -0.001})
+    for name in (COLD, HOT):
+        write_library(corners.parse(name).operating_point)
+        write_library(name)
+        for cell in (CLKINV, NOR3):
+            write_stress(name, cell)
+    folder = run_command([COLD, HOT], plots=False)
     reversals = list(csv.DictReader((folder / "derate_reversals.csv").read_text().splitlines()[1:]))
     assert sorted((row["cell"], row["arc"]) for row in reversals) == [
         (CLKINV, "A_Y"), (NOR3, "A_Y__B0_C0"), (NOR3, "B_Y__A0_C0")]
