@@ -2847,3 +2847,18 @@ The release run signed off every configuration:
 The kit medians at the three kit corners that the release compares equal those of the release run of section "Aged corners over years, profile, temperature and voltage", as the libraries there are rebuilt the same. signoff's reference check has nothing to compare at tt_125C_1v80 and tt_n40C_1v80, where the kit ships no library; its arcs check simulated their tables as it does the others and passed every item. ``make map`` in the same clone after the release run mapped each design onto each of the nineteen libraries that holds its cells (64 mappings, 27 of them onto the eight new libraries) in 34 s, and every proof passed. ``ivage check derate`` at each of the six new aged corners, on the derate run's report, passed.
 
 The release is still not cut (``cut:release``): every configuration passed a whole signoff run, but the open list holds other rows, and the release took longer than the plan's goal.
+
+Ring oscillator and fit
+-----------------------
+
+The ring is 11 extracted clkinv_8 stages, each loaded by the next stage's input alone, with its odd nodes started high and its even nodes low (``.ic``, which holds them through the operating point and releases them at the start of the transient), so that only the first stage starts out of balance. Its frequency is the inverse of the mean period between the 3rd and 8th rising crossings of node ``n1`` at half the supply (``ivage/templates/ring.sp.j2``). An aged ring takes its corner's netlist from the Stress and Age stages under the sp50 profile, which for an inverter stresses each PMOS for the half of the time its input is low, the ring's 50% duty. A point of the sensitivity curve puts one shift on every PMOS through the Age stage's writer, with no stress model.
+
+Ring deck rule
+~~~~~~~~~~~~~~
+
+The rule below was written before the rings that decide it had run, except the fresh tt_025C_1v80 ring of seven candidates (gear at reltol 1e-3, 1e-4 and 1e-5, gear at reltol 1e-4 and 1e-5 with trtol 1, and trapezoidal at reltol 1e-4 and 1e-5), which had run with no largest step of their own and so are not the candidates below.
+
+- A transient runs from the start condition with a 1 ps print step and a 2 ps largest step, a twentieth of a node's 20 to 80% transition. Its first stop time is 6 ns. A ring whose 8th rising crossing does not come by then runs again with the stop time doubled, at most three times, and then fails with no value.
+- The options are chosen from these candidates: ``method=gear`` at reltol 1e-3, 1e-4 and 1e-5; ``method=gear`` at reltol 1e-4 and 1e-5 with ``trtol=1``; trapezoidal at reltol 1e-4 and 1e-5. The reference is the timing decks' own set, ``method=gear reltol=1e-5 trtol=0.15``, which the options study chose for the arcs against a tighter reference.
+- Each candidate runs four rings: fresh and with 300 mV on every PMOS (the curve's end and its slowest ring), at tt_025C_1v80 and tt_125C_1v80. At each ring its frequency must lie within 1% of the reference's, a tenth of the 10% by which the ring check compares the fresh ring with the Liberty stage delays, and at each temperature its frequency shift from fresh to 300 mV must lie within 2.5% of the reference's shift, a tenth of the 25% of the drift check.
+- The ring deck runs the candidate with the least CPU time over its four rings that meets both, or the reference where none does.
