@@ -43,7 +43,7 @@ corner_cells = $(if $(findstring _nbti_,$(1)),$(call lib_cells,$(1)),$(CELLS))
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging derate bench release test clean
+.PHONY: all venv sample study map check-aging derate ring fit-test check-ring bench release test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -95,7 +95,7 @@ $(BUILD)/lib/%.lib: $$(foreach cell,$$(call corner_cells,$$*),$(BUILD)/cells/$$*
 # per-arc targets, written by the States stage
 # Goals that build no arc skip them, because make would otherwise extract every cell and run
 # States before it starts (the planted faults run check-aging in fresh copies five times).
-NO_ARC_GOALS := bench check-aging venv test clean
+NO_ARC_GOALS := bench check-aging ring fit-test check-ring venv test clean
 ifneq ($(MAKECMDGOALS),)
 ifeq ($(filter-out $(NO_ARC_GOALS),$(MAKECMDGOALS)),)
 SKIP_ARCS := 1
@@ -141,6 +141,34 @@ AGED_CORNERS = $(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$
 derate: $$(foreach corner,$$(AGED_CORNERS),$(BUILD)/lib/$$(corner).lib $(BUILD)/lib/$$(call operating_point,$$(corner)).lib)
 	$(LAUNCH) $(IVAGE) derate $(AGED_CORNERS)
 
+# The ring of clkinv_8 at every stress year of each operating point, and each point's sensitivity curve,
+# one ngspice run a target. `ivage ring` then writes the table, the curve and the plot from the cache.
+# The curve's point at 0 mV runs the fresh ring's deck, so it has no target of its own.
+RING_CELL := sky130_fd_sc_hd__clkinv_8
+RING_POINTS := tt_025C_1v80 tt_125C_1v80
+RING_YEARS := 0p1 0p3 1 3 10
+RING_SHIFTS_MV := 37.5 75 112.5 150 187.5 225 262.5 300
+RING_CORNERS := $(RING_POINTS) $(foreach point,$(RING_POINTS),$(foreach years,$(RING_YEARS),$(point)_nbti_$(years)y_sp50))
+RING_RUNS := $(RING_CORNERS:%=$(BUILD)/ring/runs/%.json) \
+	$(foreach point,$(RING_POINTS),$(RING_SHIFTS_MV:%=$(BUILD)/ring/curve/$(point)/%mV.json))
+
+$(BUILD)/ring/runs/%.json: $(BUILD)/netlists/%/$(RING_CELL).spice
+	$(LAUNCH) $(IVAGE) ring --corner $*
+
+# $(BUILD)/ring/curve/OPERATING_POINT/SHIFTmV.json
+$(BUILD)/ring/curve/%mV.json: $(BUILD)/extracted/$(RING_CELL).spice
+	$(LAUNCH) $(IVAGE) ring --curve $(call corner_of,$*) --shift $(notdir $*)
+
+ring: $(RING_RUNS)
+	$(LAUNCH) $(IVAGE) ring
+
+fit-test: ring
+	$(LAUNCH) $(IVAGE) fit --test
+
+# the ring against the Liberty of clkinv_8 at the sample's aged corner and its fresh partner
+check-ring: ring
+	$(IVAGE) check ring tt_025C_1v80_nbti_10y_sp50
+
 # one fresh corner of all CELLS from an empty cache, with its CPU and points per arc
 BENCH_CORNER ?= ss_100C_1v60
 bench: | $(VENV)/ready
@@ -150,13 +178,15 @@ bench: | $(VENV)/ready
 # read its points from the cache. pytest writes in a build folder of its own, so that nothing it
 # writes reaches the libraries that signoff reads.
 test: $(VENV)/ready
-	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/pytest
-	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/pytest
+	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample ring CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step pytest env IVAGE_BUILD=$(BUILD)/pytest $(VENV)/bin/python -m pytest -q --durations=25 tests
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step derate $(MAKE) --no-print-directory derate CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-derate $(IVAGE) check derate $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
+	.ci/step check-ring $(MAKE) --no-print-directory check-ring
+	.ci/step fit-test $(MAKE) --no-print-directory fit-test
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 

@@ -46,7 +46,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - A 31-stage ring and a fit test of 28 direct runs take over 20 minutes on 2 cores.
      - high
      - An 11-stage ring measured over crossings 3 to 8, and a fit test drawn from cached sensitivity curves.
-     - not built yet: ``ring:bench``, ``ring:fit``
+     - ``make ring`` (one ngspice run a target) and ``make fit-test`` in CI, the fit test reading its curves from the ring's cache; ``tests/test_fit_seeds.py`` (one case per seed); the ring's time on two cores in ``doc/results.rst``, section "Ring oscillator and fit"
    * - R8
      - Fresh fall delays cross zero at large slew and small load, so an aged-over-fresh ratio misreads a speed-up.
      - medium
@@ -61,7 +61,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - The ring sensitivity curve stopped at 200 mV while the fit's bounds reach 205 mV.
      - medium
      - The curve spans 0 to 300 mV and a candidate outside it is an error.
-     - not built yet: ``ring:fit``
+     - ``tests/test_fit.py`` (a shift just below 0 and just past 300 mV refused); ``tests/test_fit_seeds.py`` (series at the upper and lower bounds of the fit, the longest and hottest point on the curve's end)
 
 Second review
 -------------
@@ -87,7 +87,7 @@ A second reading of the plan, without simulation, raised three more cases. We ra
    * - 3
      - The ring check compares one absolute frequency within 10%, which a drift wrong by a factor of 2 passes.
      - Compare the drift itself against the drift predicted from aged and fresh Liberty stage delays, within 25% of the drift.
-     - not built yet: ``playback:ring`` carries the rule
+     - ``ivage check ring`` in CI at tt_025C_1v80_nbti_10y_sp50 (``tests/test_check_ring.py``: each bound just inside and just past in both directions, a drift of the wrong sign, swapped transitions and capacitances); ``playback:ring`` keeps the corners where no ring runs
 
 Review of the extraction, refinement and budget changes
 -------------------------------------------------------
@@ -207,7 +207,7 @@ Review runs on commit 4c5ade5 found that the second edge of every point started 
      - The ring's sensitivity curve ends at 300 mV, but parameters inside the fit's bounds give 640 mV after ten years at 125 C, so a fit step or a test at the bounds leaves the curve.
      - medium
      - The upper bound of A follows the curve at the series' longest time and hottest temperature, and a series past the curve fails with a message that names the point.
-     - not built yet: ``ring:bench`` and ``ring:fit``, in the issue on the ring oscillator and the fit
+     - ``tests/test_fit.py`` (the bound against the review's 640 mV, the low end of n below two years, a point past the curve and one beyond the reach of the bounds); ``tests/test_fit_seeds.py`` (a series at 125 C past the ring's own curve fails naming its point; A = 0.2 V leaves the curve)
    * - G4
      - One transient per edge with a ``reset`` before each cost 1.41 times the two-edge blocks on 120 a222oi_1 points, which would put a corner near 72 CPU minutes and a slow CI host past its limit.
      - medium

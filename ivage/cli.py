@@ -113,9 +113,21 @@ def _parser():
     derate.add_argument("corners", nargs="+", metavar="CORNER", help="aged corners")
     derate.set_defaults(module="derate")
 
+    ring = commands.add_parser("ring", help="ring oscillator of clkinv_8: frequency against stress years")
+    chosen = ring.add_mutually_exclusive_group()
+    chosen.add_argument("--corner", help="one ring on this corner's netlist")
+    chosen.add_argument("--curve", metavar="OPERATING_POINT", help="the sensitivity curve at this operating point")
+    ring.add_argument("--shift", type=float, metavar="MV", help="with --curve, only the point at this shift in mV")
+    ring.set_defaults(module="ring")
+
+    fit = commands.add_parser("fit", help="fit A, n and EA to a ring-frequency series")
+    fit.add_argument("series", nargs="?", help="CSV with columns years, temp_c and freq_shift_pct")
+    fit.add_argument("--test", action="store_true", help="the fit test on series generated from known parameters")
+    fit.set_defaults(module="fit")
+
     check = commands.add_parser("check", help="the project's own checks")
-    check.add_argument("name", choices=("aging", "derate"))
-    check.add_argument("corner", nargs="?", help="the aged corner of the derate check")
+    check.add_argument("name", choices=("aging", "derate", "ring"))
+    check.add_argument("corner", nargs="?", help="the aged corner of the derate or ring check")
 
     return parser
 

@@ -54,3 +54,20 @@ def nor3_build(tmp_path_factory, kit_cache):
         states.main(argparse.Namespace(cell="sky130_fd_sc_hd__nor3_4"))
         age.age("sky130_fd_sc_hd__nor3_4", REFERENCE_LIB)
     return folder
+
+
+@pytest.fixture(scope="session")
+def ring_inputs(tmp_path_factory, kit_cache):
+    """The ring's sensitivity curves and the Stress stage's terms at the fit test's temperatures, with
+    clkinv_8 extracted in a build folder of the session's own. The rings come from the cache that
+    IVAGE_CACHE names where the ring step has run them, and are simulated otherwise."""
+    from ivage import fit, ring, states
+    from ivage.extract import extract
+
+    folder = tmp_path_factory.mktemp("ring_build")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IVAGE_BUILD", str(folder))
+        fill_kit_cache(kit_cache)
+        extract(Kit(), ring.CELL)
+        states.write(states.states(ring.CELL))
+        return fit.inputs([fit.Point(1.0, temp, -1.0) for temp in fit.TEST_TEMPS])

@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profile of each arc and each cell's increments against temperature. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, and writes and checks the derate report between the two. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profile of each arc and each cell's increments against temperature. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report between the two, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report of the sample's aged corner (`make derate`) and checks one of its increments against a hand subtraction of the two libraries (`ivage check derate`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report of the sample's aged corner (`make derate`) and checks one of its increments against a hand subtraction of the two libraries (`ivage check derate`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
@@ -72,7 +72,7 @@ Every named package is served under its own name.
 | `signoff/` | `ivage.toml` (the CI sample), `release.toml` and `release_*.toml` (every built corner with its written cells, outside CI), `characterised.toml` (every characterised cell at the kit corners), the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
-| `reports/` | short generated reports, each naming its generator and commit on its first line: `derate.md` |
+| `reports/` | short generated reports, each naming its generator and commit on its first line: `derate.md`, `ring.md` |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
 
 ## Stages
@@ -98,4 +98,7 @@ Every named package is served under its own name.
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate_temperature.csv` (each cell's largest rise and smallest fall increment at every temperature of aged corners that differ only in temperature), `derate_reversals.csv` (each arc whose largest rise increment does not grow from one such temperature to the next hotter one, a finding), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
 | `ivage check derate CORNER` | one increment and ratio of the derate report against a subtraction of the two Liberty tables, read with a reader of its own |
+| `ivage ring` | the ring bench of clkinv_8: `build/ring/frequency.csv` (frequency against 0, 0.1, 0.3, 1, 3 and 10 years of sp50 stress at tt_025C_1v80 and tt_125C_1v80), `build/ring/curve.csv` (the sensitivity curve, 0 to 300 mV on every PMOS in nine points), `build/ring/frequency.png` and `build/ring/ring.md`; `--corner CORNER` runs one ring on a corner's netlist and `--curve OP [--shift MV]` the curve or one of its points; `make ring` runs each ring as a target of its own |
+| `ivage fit SERIES.csv` | A, n and EA with their standard errors, fitted through the sensitivity curves to a series with columns `years`, `temp_c` and `freq_shift_pct`; a series at one temperature fits A and n and holds EA; `--test` runs the fit test and writes `build/ring/fit_test.csv` |
+| `ivage check ring CORNER` | the drift check: the ring's frequency and its aged-to-fresh change against those predicted from the Liberty stage delays of clkinv_8 at the ring's own load and transitions, and the sensitivity curve against the direct ten-year rings |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
