@@ -2858,7 +2858,7 @@ Ring deck rule
 
 The rule below was written before the rings that decide it had run, except the fresh tt_025C_1v80 ring of seven candidates (gear at reltol 1e-3, 1e-4 and 1e-5, gear at reltol 1e-4 and 1e-5 with trtol 1, and trapezoidal at reltol 1e-4 and 1e-5), which had run with no largest step of their own and so are not the candidates below.
 
-- A transient runs from the start condition with a 1 ps print step and a 2 ps largest step, a twentieth of a node's 20 to 80% transition. Its first stop time is 6 ns. A ring whose 8th rising crossing does not come by then runs again with the stop time doubled, at most three times, and then fails with no value.
+- A transient runs from the start condition with a 1 ps print step and a 2 ps largest step, a twentieth of a node's 20 to 80% transition. A ring whose 8th rising crossing does not come by its stop time runs again with the stop time doubled, at most three times, and then fails with no value.
 - The options are chosen from these candidates: ``method=gear`` at reltol 1e-3, 1e-4 and 1e-5; ``method=gear`` at reltol 1e-4 and 1e-5 with ``trtol=1``; trapezoidal at reltol 1e-4 and 1e-5. The reference is the timing decks' own set, ``method=gear reltol=1e-5 trtol=0.15``, which the options study chose for the arcs against a tighter reference.
 - Each candidate runs four rings: fresh and with 300 mV on every PMOS (the curve's end and its slowest ring), at tt_025C_1v80 and tt_125C_1v80. At each ring its frequency must lie within 1% of the reference's, a tenth of the 10% by which the ring check compares the fresh ring with the Liberty stage delays, and at each temperature its frequency shift from fresh to 300 mV must lie within 2.5% of the reference's shift, a tenth of the 25% of the drift check.
 - The ring deck runs the candidate with the least CPU time over its four rings that meets both, or the reference where none does.

@@ -369,7 +369,7 @@ def describe(result):
             lines.append(f"  {label:<3} {value:10.4f} {unit:<4} held at the model's value")
             continue
         error = result.errors.get(name)
-        spread = "no standard error (at a bound)" if error is None else f"+/- {error * scale:.4f} {unit}".rstrip()
+        spread = "no standard error (at a bound)" if error is None else f"+/- {error * scale:.3g} {unit}".rstrip()
         lines.append(f"  {label:<3} {value:10.4f} {unit:<4} {spread}")
     return lines
 
@@ -399,9 +399,11 @@ def main(args):
     if len(result.temperatures) == 1:
         print(f"fit: one temperature in the series ({result.temperatures[0]:g} C), so EA is held at "
               f"{base.EA * 1e3:g} meV and only A and n are fitted")
-    print(f"fit of {len(points)} points of {args.series}, A bounded by {stress.PARAMETERS['A'][1] * 1e3:g} to "
-          f"{result.a_upper * 1e3:.4f} mV (the curve's end at {max(result.temperatures):g} C and "
-          f"{max(point.years for point in points):g} years):")
+    _, a_low, a_high = stress.PARAMETERS["A"]
+    reason = ("the model's own bound" if result.a_upper >= a_high else
+              f"the curve's end at {max(result.temperatures):g} C and {max(point.years for point in points):g} years")
+    print(f"fit of {len(points)} points of {args.series}, A bounded by {a_low * 1e3:g} to "
+          f"{result.a_upper * 1e3:.4f} mV ({reason}):")
     print("\n".join(describe(result)))
     print(f"fit: rms relative residual {result.residual:.4g}, {result.evaluations} evaluations, "
           f"{time.monotonic() - start:.1f} s")

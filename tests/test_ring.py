@@ -107,6 +107,7 @@ def test_deck_reads_as_a_ring(build):
     assert "let period = (last - first) / 5" in text
     assert "when v(n1)=0.9 " in text and "when v(n1)=0.36 rise=3" in text and "when v(n1)=1.44 fall=3" in text
     assert ".temp 25" in text and "tran 1p 6n 0 2p" in text
+    assert ".option method=gear reltol=1e-4 klu\n" in text
     assert text.startswith(f"* ivage ring of 11 {ring.CELL} at tt_025C_1v80\n")
 
 
