@@ -190,9 +190,12 @@ test: $(VENV)/ready
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 
-# the release set of nineteen corners, signed off outside CI. A corner that writes fewer cells than
-# the rest has its own configuration, because signoff judges every listed cell at every corner.
-release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib)
+# the release set of nineteen corners, signed off outside CI, with the ring checked against both of its
+# ten-year libraries. A corner that writes fewer cells than the rest has its own configuration, because
+# signoff judges every listed cell at every corner.
+release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib) ring
+	$(IVAGE) check ring tt_025C_1v80_nbti_10y_sp50
+	$(IVAGE) check ring tt_125C_1v80_nbti_10y_sp50
 	signoff run signoff/release_ss_100C_1v60.toml
 	signoff run signoff/release_ff_n40C_1v95.toml
 	signoff run signoff/release.toml

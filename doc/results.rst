@@ -2862,3 +2862,258 @@ The rule below was written before the rings that decide it had run, except the f
 - The options are chosen from these candidates: ``method=gear`` at reltol 1e-3, 1e-4 and 1e-5; ``method=gear`` at reltol 1e-4 and 1e-5 with ``trtol=1``; trapezoidal at reltol 1e-4 and 1e-5. The reference is the timing decks' own set, ``method=gear reltol=1e-5 trtol=0.15``, which the options study chose for the arcs against a tighter reference.
 - Each candidate runs four rings: fresh and with 300 mV on every PMOS (the curve's end and its slowest ring), at tt_025C_1v80 and tt_125C_1v80. At each ring its frequency must lie within 1% of the reference's, a tenth of the 10% by which the ring check compares the fresh ring with the Liberty stage delays, and at each temperature its frequency shift from fresh to 300 mV must lie within 2.5% of the reference's shift, a tenth of the 25% of the drift check.
 - The ring deck runs the candidate with the least CPU time over its four rings that meets both, or the reference where none does.
+
+Runs
+~~~~
+
+The runs of this section ran on the 8-core machine of the CI-time issue's runs (Intel Xeon at 2.00 GHz), on 2026-12-21 and 22.
+
+- The options study renders ``ivage/templates/ring.sp.j2`` with each candidate's options and a fixed stop time per ring (10 ns fresh and 20 ns at 300 mV at tt_025C_1v80, 16 and 24 ns at tt_125C_1v80), and runs each deck with ``ngspice -b``. The frequencies come from runs with up to nine decks at once. The CPU times come from one batch in which the seven candidates ran at once, each on a core of its own (``taskset``) and its four rings in turn.
+- The ring run is ``make -j 6 ring`` under ``taskset -c 2-7`` with the ring decks of commit 7224e8a, in a build folder that held clkinv_8 at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, followed by ``ivage ring`` and ``ivage fit --test`` at commit 7224e8a, which simulated nothing new.
+- The drift checks are ``ivage check ring tt_025C_1v80_nbti_10y_sp50`` on the ring run's build, and ``ivage check ring tt_125C_1v80_nbti_10y_sp50`` after clkinv_8 was built at tt_125C_1v80 and its ten-year sp50 partner in the same folder, both at commit 7224e8a.
+
+Options study
+~~~~~~~~~~~~~
+
+Every candidate meets the rule with a wide margin, because the 2 ps largest step sets every run's time points (4509 points, each at 2 ps, over the 9 ns of the fresh ring) whatever the tolerances. The frequency is given against the reference's at each ring, the shift from fresh to 300 mV against the reference's shift at each temperature, and the CPU time is user plus system seconds of the four rings (options study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Frequency against the reference, 25 C fresh / 300 mV, 125 C fresh / 300 mV (%)
+     - Shift against the reference's, 25 C / 125 C (%)
+     - CPU of the four rings (s)
+   * - ``method=gear`` (reltol 1e-3)
+     - -0.028 / +0.003 / -0.021 / -0.012
+     - -0.092 / -0.038
+     - 794.0
+   * - ``method=gear reltol=1e-4``
+     - -0.028 / +0.003 / -0.021 / -0.012
+     - -0.092 / -0.038
+     - 782.2
+   * - ``method=gear reltol=1e-5``
+     - -0.027 / +0.003 / -0.020 / -0.012
+     - -0.089 / -0.035
+     - 859.2
+   * - ``method=gear reltol=1e-4 trtol=1``
+     - -0.027 / +0.003 / -0.021 / -0.012
+     - -0.089 / -0.038
+     - 802.4
+   * - ``method=gear reltol=1e-5 trtol=1``
+     - -0.022 / +0.003 / -0.015 / -0.007
+     - -0.075 / -0.030
+     - over 782.2 (595.8 for three rings)
+   * - trapezoidal, ``reltol=1e-4``
+     - +0.001 / +0.013 / +0.010 / +0.004
+     - -0.037 / +0.023
+     - 807.3
+   * - trapezoidal, ``reltol=1e-5``
+     - +0.002 / +0.013 / +0.012 / +0.004
+     - -0.034 / +0.031
+     - 866.3
+
+The reference's periods are 1.08842, 1.44653, 1.09288 and 1.35541 ns, and its shifts -24.756% at 25 C and -19.369% at 125 C. The fourth ring of ``method=gear reltol=1e-5 trtol=1`` was stopped once the others had finished, with its first three rings at 595.8 s. Its fourth ring would have had to take under 186.4 s to come first, where the fourth rings of the other six took 299.8 to 337.6 s and its own accuracy run of that ring 356.5 s, so it is counted as dearer without that run. The ring deck runs ``method=gear reltol=1e-4``.
+
+Ring deck
+~~~~~~~~~
+
+Two settings of the deck change the time of a ring and no value of it.
+
+- The deck names ngspice's KLU solver (``.option klu``). ngspice 45 here starts on Sparse 1.3 otherwise, and the options study ran on it. On the fresh ring at tt_025C_1v80, KLU gave the same 3rd and 8th crossings to seven digits (2.744541 and 8.188118 ns) and the same 13556 iterations, with 48.1 s of analysis where Sparse 1.3 took 116.8 s (each on a core of its own, beside four other rings).
+- The first stop time is 9 ns plus 10 ns per volt of shift on the PMOS, from 9 ns for a fresh ring to 12 ns at 300 mV, where the slowest ring of the bench has its 8th rising crossing at 10.88 ns. A ring whose 8th crossing has not come by then runs again with the stop time doubled, at most three times. The stop time enters neither the print step, nor the first step, nor the largest step, so it moves no value: the fresh ring at tt_025C_1v80 gives a period of 1.08872 ns in the ring run with a stop at 9 ns, as in the options study with a stop at 10 ns.
+
+Frequency against stress years
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring run (``build/ring/frequency.csv``; ``reports/ring.md`` holds the same table and the curve). The shift is the Stress stage's, the same on every PMOS of clkinv_8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Years
+     - tt_025C_1v80: dVth (mV)
+     - frequency (MHz)
+     - shift (%)
+     - tt_125C_1v80: dVth (mV)
+     - frequency (MHz)
+     - shift (%)
+   * - 0
+     - 0
+     - 918.510
+     - 0
+     - 0
+     - 914.821
+     - 0
+   * - 0.1
+     - 27.40
+     - 900.820
+     - -1.926
+     - 54.31
+     - 886.163
+     - -3.133
+   * - 0.3
+     - 35.35
+     - 895.592
+     - -2.495
+     - 70.08
+     - 877.586
+     - -4.070
+   * - 1
+     - 46.74
+     - 888.005
+     - -3.321
+     - 92.66
+     - 865.089
+     - -5.436
+   * - 3
+     - 60.31
+     - 878.843
+     - -4.319
+     - 119.56
+     - 849.856
+     - -7.101
+   * - 10
+     - 79.74
+     - 865.479
+     - -5.774
+     - 158.08
+     - 827.445
+     - -9.551
+
+The fresh ring runs at nearly the same frequency at 25 and 125 C (0.4% apart), since the supply of 1.80 V lies close to the point where the loss of mobility and the lower threshold cancel. A node's 20 to 80% rise grows from 41.30 to 44.13 ps over ten years at 25 C, and its fall stays at 37.6 to 37.7 ps, as only the pull-up ages.
+
+Sensitivity curve
+~~~~~~~~~~~~~~~~~
+
+The same shift on every PMOS (ring run, ``build/ring/curve.csv``), in % of the fresh frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift (mV)
+     - 0
+     - 37.5
+     - 75
+     - 112.5
+     - 150
+     - 187.5
+     - 225
+     - 262.5
+     - 300
+   * - tt_025C_1v80
+     - 0
+     - -2.650
+     - -5.416
+     - -8.300
+     - -11.309
+     - -14.451
+     - -17.730
+     - -21.156
+     - -24.734
+   * - tt_125C_1v80
+     - 0
+     - -2.147
+     - -4.366
+     - -6.659
+     - -9.029
+     - -11.480
+     - -14.016
+     - -16.642
+     - -19.362
+
+The same shift slows the ring less at 125 C, where the threshold is lower (|Vth0| 0.6585 V against 0.8717 V at 25 C) and the shift takes a smaller share of the overdrive.
+
+Drift check
+~~~~~~~~~~~
+
+``ivage check ring`` predicts the frequency as 1 / (2 x 11 x stage delay), the stage delay being the mean of cell_rise and cell_fall of clkinv_8 looked up (bilinear, as OpenSTA does) at the ring's own load and transitions: a stage's rising output is loaded by the next stage's ``rise_capacitance`` and driven by the ring's falling transition, and its falling output by ``fall_capacitance`` and the rising transition, each divided by the library's slew derate. The transitions are the ring's own, measured from 20 to 80% at node ``n1``. The fresh prediction must lie within 10% of the ring, and the predicted aged-to-fresh change within 25% of the ring's own change. Two ten-year rings, whose shifts lie between the curve's points, check the interpolated curve within 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aged corner
+     - Fresh: ring / Liberty (MHz)
+     - Ten years: ring / Liberty (MHz)
+     - Drift: ring / Liberty (%)
+     - Liberty against the ring
+   * - tt_025C_1v80_nbti_10y_sp50
+     - 918.51 / 942.83 (+2.65%)
+     - 865.48 / 896.20
+     - -5.774 / -4.946
+     - 14.3% of the drift
+   * - tt_125C_1v80_nbti_10y_sp50
+     - 914.82 / 920.92 (+0.67%)
+     - 827.44 / 850.21
+     - -9.551 / -7.679
+     - 19.6% of the drift
+
+Both pass (drift checks). The stage delays behind them are 48.64 ps rising and 47.78 ps falling fresh at 25 C, and 52.91 and 48.53 ps after ten years. The tables predict about four fifths of the ring's drift at both temperatures, and at 125 C the gap takes most of the 25% bound. Its cause is not measured; the tables are taken with a straight input ramp, which a ring node is not. The curve at the ten-year shifts, 79.74 and 158.08 mV, gives 865.476 and 827.457 MHz against the direct rings' 865.479 and 827.445 MHz, 0.0003% and 0.0015% apart.
+
+Fit test
+~~~~~~~~
+
+``ivage fit --test`` generates ten series points, 0.1, 0.3, 1, 3 and 10 years at 25 and 125 C, from the model's defaults (A 55.9 mV, n 0.232, EA 70 meV) through the ring run's curves, adds 1% relative Gaussian noise to each shift from numpy's ``default_rng`` with each seed of the fixed list 1 to 12, and fits. n must come back within 0.02. Every seed passes (ring run, ``build/ring/fit_test.csv``); the recovered values with lmfit's standard errors are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - A (mV)
+     - n
+     - EA (meV)
+   * - 1
+     - 56.006 +/- 0.187
+     - 0.2318 +/- 0.0014
+     - 70.02 +/- 0.47
+   * - 2
+     - 55.713 +/- 0.314
+     - 0.2313 +/- 0.0024
+     - 70.56 +/- 0.79
+   * - 3
+     - 55.845 +/- 0.466
+     - 0.2344 +/- 0.0036
+     - 70.24 +/- 1.18
+   * - 4
+     - 55.837 +/- 0.274
+     - 0.2313 +/- 0.0021
+     - 69.69 +/- 0.69
+   * - 5
+     - 55.978 +/- 0.152
+     - 0.2362 +/- 0.0012
+     - 70.38 +/- 0.38
+   * - 6
+     - 55.945 +/- 0.327
+     - 0.2303 +/- 0.0025
+     - 70.66 +/- 0.82
+   * - 7
+     - 55.726 +/- 0.184
+     - 0.2312 +/- 0.0014
+     - 70.12 +/- 0.47
+   * - 8
+     - 55.225 +/- 0.197
+     - 0.2340 +/- 0.0015
+     - 71.84 +/- 0.50
+   * - 9
+     - 55.887 +/- 0.230
+     - 0.2330 +/- 0.0017
+     - 69.88 +/- 0.58
+   * - 10
+     - 55.647 +/- 0.142
+     - 0.2324 +/- 0.0011
+     - 70.87 +/- 0.36
+   * - 11
+     - 55.997 +/- 0.230
+     - 0.2298 +/- 0.0017
+     - 69.42 +/- 0.58
+   * - 12
+     - 56.456 +/- 0.129
+     - 0.2353 +/- 0.0010
+     - 68.74 +/- 0.32
+
+The largest error in n is 0.0042 (seed 5), in A 0.675 mV (seed 8) and in EA 1.84 meV (seed 8). Three more cases run without noise. A series generated at the upper ends of the bounds (A at its bound of 93.702 mV, n 0.25, EA 80 meV, which puts ten years at 125 C on the curve's end at 300 mV) and one at the lower ends (5 mV, 0.10, 60 meV) each come back exactly. The ring run's own aged rings, fitted as a series, give A 55.904 +/- 0.005 mV, n 0.2320 +/- 0.0000 and EA 70.005 +/- 0.013 meV, so the curve and the Stress stage's terms return the model that aged those netlists. ``tests/test_fit_seeds.py`` runs each seed as a case of its own, and a series whose ten-year shift at 125 C lies 20% past the curve's end fails with the message that names the point.
+
+Bounds of A
+~~~~~~~~~~~
+
+For the fit test's series, which ends at ten years at 125 C, A is bounded by 5 to 93.702 mV, set by n at 0.25 and EA at 80 meV. The ring run's 25 C rings alone, fitted as a series, reach the model's own bound of 200 mV first (the curve would allow 204 mV, with EA at 60 meV since 25 C lies below Tref), and fit A and n with EA held at 70 meV: A 55.902 +/- 0.005 mV and n 0.2319.

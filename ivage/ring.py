@@ -297,7 +297,7 @@ def plot(frequency, curves, path):
         axes.legend(fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    # a fixed creation date keeps two builds of one commit byte for byte equal
+    # no software tag, so the bytes follow the figure alone
     figure.savefig(path, dpi=100, metadata={"Software": None})
     pyplot.close(figure)
 

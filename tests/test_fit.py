@@ -1,6 +1,7 @@
 """The fit of A, n and EA: series reading, the curve, the bounds of A, and the fit on curves made up here."""
 import argparse
 import math
+import re
 from dataclasses import replace
 
 import pytest
@@ -283,3 +284,31 @@ def test_ring_series_refuses(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(FitError, match=message):
         fit.ring_series(path)
+
+
+# The command on made-up curves
+
+def test_fit_command_prints_values_errors_and_the_bound(tmp_path, monkeypatch, capsys):
+    curves, terms, base = made_up()
+    monkeypatch.setattr(fit, "inputs", lambda points, kit=None: (curves, terms, base))
+    truth = replace(base, A=0.05, n=0.2, EA=0.075)
+    rows = "".join(f"{point.years:g},{point.temp_c:g},{point.shift_pct!r}\n"
+                   for point in fit.synthetic_series(curves, terms, truth, seed=4))
+    fit.main(argparse.Namespace(series=str(write(tmp_path, HEADER + rows)), test=False))
+    out = capsys.readouterr().out
+    assert "A bounded by 5 to" in out and "the curve's end at 125 C and 10 years" in out
+    assert re.search(r"^  n +0\.(19|20)\d+ +\+/- ", out, re.M)
+    assert re.search(r"^  EA +7\d\.\d+ meV +\+/- ", out, re.M)
+    assert "held" not in out
+
+
+def test_fit_command_says_when_it_holds_ea(tmp_path, monkeypatch, capsys):
+    curves, terms, base = made_up()
+    monkeypatch.setattr(fit, "inputs", lambda points, kit=None: (curves, terms, base))
+    rows = "".join(f"{point.years:g},{point.temp_c:g},{point.shift_pct!r}\n"
+                   for point in fit.synthetic_series(curves, terms, base, temps=(25.0,)))
+    fit.main(argparse.Namespace(series=str(write(tmp_path, HEADER + rows)), test=False))
+    out = capsys.readouterr().out
+    assert "one temperature in the series (25 C), so EA is held at 70 meV and only A and n are fitted" in out
+    assert re.search(r"^  EA +70\.0000 meV +held at the model's value", out, re.M)
+    assert "(the model's own bound)" in out
