@@ -2871,6 +2871,7 @@ The runs of this section ran on the 8-core machine of the CI-time issue's runs (
 - The options study renders ``ivage/templates/ring.sp.j2`` with each candidate's options and a fixed stop time per ring (10 ns fresh and 20 ns at 300 mV at tt_025C_1v80, 16 and 24 ns at tt_125C_1v80), and runs each deck with ``ngspice -b``. The frequencies come from runs with up to nine decks at once. The CPU times come from one batch in which the seven candidates ran at once, each on a core of its own (``taskset``) and its four rings in turn.
 - The ring run is ``make -j 6 ring`` under ``taskset -c 2-7`` with the ring decks of commit 7224e8a, in a build folder that held clkinv_8 at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, followed by ``ivage ring`` and ``ivage fit --test`` at commit 7224e8a, which simulated nothing new.
 - The drift checks are ``ivage check ring tt_025C_1v80_nbti_10y_sp50`` on the ring run's build, and ``ivage check ring tt_125C_1v80_nbti_10y_sp50`` after clkinv_8 was built at tt_125C_1v80 and its ten-year sp50 partner in the same folder, both at commit 7224e8a.
+- CI run 7224e8a is ``bash .ci/run`` on a clean clone of commit 7224e8a in an empty folder, with an empty HOME, under ``taskset -c 0,1``. During it the other cores built clkinv_8 at tt_125C_1v80 for the drift check, ran a whole pytest run for six minutes and took edits.
 
 Options study
 ~~~~~~~~~~~~~
@@ -3117,3 +3118,8 @@ Bounds of A
 ~~~~~~~~~~~
 
 For the fit test's series, which ends at ten years at 125 C, A is bounded by 5 to 93.702 mV, set by n at 0.25 and EA at 80 meV. The ring run's 25 C rings alone, fitted as a series, reach the model's own bound of 200 mV first (the curve would allow 204 mV, with EA at 60 meV since 25 C lies below Tref), and fit A and n with EA held at 70 meV: A 55.902 +/- 0.005 mV and n 0.2319.
+
+Time on two cores
+~~~~~~~~~~~~~~~~~
+
+CI run 7224e8a ended SIGNOFF PASS in 2430 s (40.5 min): venv 44 s, the sample with the ring 1812 s, pytest 373 s (1096 passed, 2 xfailed, both listed misses), map 4 s, aging check 7 s, derate 6 s, derate check 0 s, ring check 16 s, fit test 14 s and signoff 152 s (faults 5 of 5 in 129 s). The ring's 28 runs (two fresh rings, ten aged rings and sixteen points of the curves, since the curve's 0 mV point is the fresh ring's deck) took 28.1 to 45.5 s each and 980.8 s together, under make's two jobs beside the arcs of the sample. The ring, the ring check and the fit test printed the figures of the ring run above to every digit, from a build of their own. The plan's 40 minutes are missed by half a minute (``ci:time``); the same sample without the ring took 1301 s in CI run 6f01d32 idle and 2000 s in CI run b65a080, so the ring's share, about 490 s on two cores, is smaller than the run-to-run spread of the sample.

@@ -30,12 +30,12 @@ CURVE_SHIFTS = tuple(0.0375 * step for step in range(9))
 
 # transient options, chosen by the ring deck rule (doc/results.rst, section "Ring deck rule")
 OPTIONS = "method=gear reltol=1e-4"
+STEP_PS = 1.0
+MAX_STEP_PS = 2.0
 
 # ngspice 45 starts on its Sparse 1.3 solver; KLU gives the same crossings in 40% of the time on a
 # matrix of eleven extracted cells
 SOLVER = "klu"
-STEP_PS = 1.0
-MAX_STEP_PS = 2.0
 
 # The first stop time grows with the shift on the PMOS, which slows the ring, and is doubled where the
 # last crossing has not come. Neither moves a value: the print step, the first step and the largest step
@@ -123,14 +123,16 @@ def measure(netlist, corner, label, shift, kit=None):
     if not netlist.is_file():
         raise RingError(f"no netlist {netlist} for the ring at {label}")
     stop = first_stop(shift)
-    for attempt in range(DOUBLINGS + 1):
+    doublings = 0
+    while True:
         text = deck(netlist, corner, stop, kit)
         try:
             records = run(text, f"ring/{label}", expect=1)
         except SimulationError as error:
-            if "measure failed" not in str(error) or attempt == DOUBLINGS:
+            if "measure failed" not in str(error) or doublings == DOUBLINGS:
                 raise RingError(f"ring at {label}, stop time {stop:g} ns: {error}") from None
             stop *= 2
+            doublings += 1
             continue
         record = records[0]
         missing = [key for key in RESULT_KEYS if key not in record]
@@ -143,7 +145,6 @@ def measure(netlist, corner, label, shift, kit=None):
         return {"label": label, "temp_c": corner.temp, "stop_ns": stop, "period_s": period,
                 "frequency_hz": 1 / period, "rise_time_s": record["rise_time"],
                 "fall_time_s": record["fall_time"]}
-    raise RingError(f"ring at {label} did not run")
 
 
 # Rings at corners and on the sensitivity curve
@@ -252,21 +253,6 @@ def csv_text(columns, rows):
     writer.writeheader()
     writer.writerows(rows)
     return stream.getvalue()
-
-
-def read_curve_csv(path):
-    """Shift in V and frequency in Hz of each operating point's curve, from curve.csv."""
-    if not path.is_file():
-        raise RingError(f"no sensitivity curve {path}; run ivage ring first")
-    curves = {}
-    with open(path, newline="") as stream:
-        for number, row in enumerate(csv.DictReader(stream), 2):
-            try:
-                point = row["operating_point"]
-                curves.setdefault(point, []).append((float(row["shift_mv"]) / 1e3, float(row["frequency_mhz"]) * 1e6))
-            except (KeyError, TypeError, ValueError):
-                raise RingError(f"{path} line {number} is garbled: {row}") from None
-    return curves
 
 
 def plot(frequency, curves, path):
