@@ -2982,7 +2982,7 @@ The ring run (``build/ring/frequency.csv``; ``reports/ring.md`` holds the same t
      - 827.445
      - -9.551
 
-The fresh ring runs at nearly the same frequency at 25 and 125 C (0.4% apart), since the supply of 1.80 V lies close to the point where the loss of mobility and the lower threshold cancel. A node's 20 to 80% rise grows from 41.30 to 44.13 ps over ten years at 25 C, and its fall stays at 37.6 to 37.7 ps, as only the pull-up ages.
+The fresh ring runs at nearly the same frequency at 25 and 125 C (0.4% apart). A node's 20 to 80% rise grows from 41.30 to 44.13 ps over ten years at 25 C, and its fall stays at 37.6 to 37.7 ps, as only the pull-up ages.
 
 Sensitivity curve
 ~~~~~~~~~~~~~~~~~
@@ -3023,7 +3023,7 @@ The same shift on every PMOS (ring run, ``build/ring/curve.csv``), in % of the f
      - -16.642
      - -19.362
 
-The same shift slows the ring less at 125 C, where the threshold is lower (|Vth0| 0.6585 V against 0.8717 V at 25 C) and the shift takes a smaller share of the overdrive.
+The same shift slows the ring less at 125 C, where the threshold is lower (``|Vth0|`` 0.6585 V against 0.8717 V at 25 C) and the shift takes a smaller share of the overdrive.
 
 Drift check
 ~~~~~~~~~~~
