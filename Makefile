@@ -159,14 +159,16 @@ $(BUILD)/ring/runs/%.json: $(BUILD)/netlists/%/$(RING_CELL).spice
 $(BUILD)/ring/curve/%mV.json: $(BUILD)/extracted/$(RING_CELL).spice
 	$(LAUNCH) $(IVAGE) ring --curve $(call corner_of,$*) --shift $(notdir $*)
 
-ring: $(RING_RUNS)
+$(BUILD)/ring/frequency.csv: $(RING_RUNS)
 	$(LAUNCH) $(IVAGE) ring
 
-fit-test: ring
+ring: $(BUILD)/ring/frequency.csv
+
+fit-test: $(BUILD)/ring/frequency.csv
 	$(LAUNCH) $(IVAGE) fit --test
 
 # the ring against the Liberty of clkinv_8 at the sample's aged corner and its fresh partner
-check-ring: ring
+check-ring: $(BUILD)/ring/frequency.csv
 	$(IVAGE) check ring tt_025C_1v80_nbti_10y_sp50
 
 # one fresh corner of all CELLS from an empty cache, with its CPU and points per arc

@@ -2871,12 +2871,13 @@ The runs of this section ran on the 8-core machine of the CI-time issue's runs (
 - The options study renders ``ivage/templates/ring.sp.j2`` with each candidate's options and a fixed stop time per ring (10 ns fresh and 20 ns at 300 mV at tt_025C_1v80, 16 and 24 ns at tt_125C_1v80), and runs each deck with ``ngspice -b``. The frequencies come from runs with up to nine decks at once. The CPU times come from one batch in which the seven candidates ran at once, each on a core of its own (``taskset``) and its four rings in turn.
 - The ring run is ``make -j 6 ring`` under ``taskset -c 2-7`` with the ring decks of commit 7224e8a, in a build folder that held clkinv_8 at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50, followed by ``ivage ring`` and ``ivage fit --test`` at commit 7224e8a, which simulated nothing new.
 - The drift checks are ``ivage check ring tt_025C_1v80_nbti_10y_sp50`` on the ring run's build, and ``ivage check ring tt_125C_1v80_nbti_10y_sp50`` after clkinv_8 was built at tt_125C_1v80 and its ten-year sp50 partner in the same folder, both at commit 7224e8a.
+- The solver comparison runs the fresh tt_025C_1v80 deck of the ring run once with ``.option klu`` and once with ``.option sparse`` added, with ``rusage all`` at its end, each on a core of its own while four other ring decks ran on other cores.
 - CI run 7224e8a is ``bash .ci/run`` on a clean clone of commit 7224e8a in an empty folder, with an empty HOME, under ``taskset -c 0,1``. During it the other cores built clkinv_8 at tt_125C_1v80 for the drift check, ran a whole pytest run for six minutes and took edits.
 
 Options study
 ~~~~~~~~~~~~~
 
-Every candidate meets the rule with a wide margin, because the 2 ps largest step sets every run's time points (4509 points, each at 2 ps, over the 9 ns of the fresh ring) whatever the tolerances. The frequency is given against the reference's at each ring, the shift from fresh to 300 mV against the reference's shift at each temperature, and the CPU time is user plus system seconds of the four rings (options study).
+Every candidate meets the rule with a wide margin, because the 2 ps largest step sets every run's time points (4509 points, each at 2 ps, over the 9 ns of the fresh ring in the solver comparison) whatever the tolerances. The frequency is given against the reference's at each ring, the shift from fresh to 300 mV against the reference's shift at each temperature, and the CPU time is user plus system seconds of the four rings (options study).
 
 .. list-table::
    :header-rows: 1
@@ -2921,7 +2922,7 @@ Ring deck
 
 Two settings of the deck change the time of a ring and no value of it.
 
-- The deck names ngspice's KLU solver (``.option klu``). ngspice 45 here starts on Sparse 1.3 otherwise, and the options study ran on it. On the fresh ring at tt_025C_1v80, KLU gave the same 3rd and 8th crossings to seven digits (2.744541 and 8.188118 ns) and the same 13556 iterations, with 48.1 s of analysis where Sparse 1.3 took 116.8 s (each on a core of its own, beside four other rings).
+- The deck names ngspice's KLU solver (``.option klu``). ngspice 45 here starts on Sparse 1.3 otherwise, and the options study ran on it. On the fresh ring at tt_025C_1v80, KLU gave the same 3rd and 8th crossings to seven digits (2.744541 and 8.188118 ns) and the same 13556 iterations, with 48.1 s of analysis where Sparse 1.3 took 116.8 s (solver comparison).
 - The first stop time is 9 ns plus 10 ns per volt of shift on the PMOS, from 9 ns for a fresh ring to 12 ns at 300 mV, where the slowest ring of the bench has its 8th rising crossing at 10.88 ns. A ring whose 8th crossing has not come by then runs again with the stop time doubled, at most three times. The stop time enters neither the print step, nor the first step, nor the largest step, so it moves no value: the fresh ring at tt_025C_1v80 gives a period of 1.08872 ns in the ring run with a stop at 9 ns, as in the options study with a stop at 10 ns.
 
 Frequency against stress years

@@ -210,6 +210,6 @@ Fitting the model to a ring
 
 The model goes from the parameters to a shift and from the shift to a frequency. The shift of the ring's PMOS at each point comes from the Stress stage's own terms at that operating point under the sp50 profile: a duty of 0.5 and a bias factor of 1, because each PMOS sees ``|Vgs|`` = 1.80 V while its input is low. The frequency comes from the ring's sensitivity curve at that temperature, the ring run with 0 to 300 mV on every PMOS in nine steps and interpolated with scipy's PCHIP, which keeps the curve monotone between its points. A shift below 0 or above 300 mV is an error and is never extrapolated.
 
-lmfit minimises the residuals relative to each measured shift, because the shifts of a series span two decades from 0.1 to 10 years, by Levenberg-Marquardt with at most 4000 evaluations. The bounds of n (0.10 to 0.25) and EA (60 to 80 meV) are the model's. A's lower bound is the model's 5 mV. Its upper bound is the largest A whose shift at the series' longest time and hottest temperature stays on the curve with n and EA at any of the four ends of their ranges, and never more than the model's 0.2 V. The fit prints it. For a series that ends at ten years at 125 C this is 93.7 mV, reached with n at 0.25 and EA at 80 meV, where A = 0.2 V would give 640 mV. Below two years of stress D x t is under 1, so the low end of n then sets the bound. Every candidate inside these bounds stays on the curve at every point of the series.
+lmfit minimises the residuals relative to each measured shift, because the shifts of a series span two decades from 0.1 to 10 years, by Levenberg-Marquardt with at most 4000 evaluations. The bounds of n (0.10 to 0.25) and EA (60 to 80 meV) are the model's. A's lower bound is the model's 5 mV. Its upper bound is the largest A whose shift at the series' longest time and hottest temperature stays on the curve with n and EA at any of the four ends of their ranges, and never more than the model's 0.2 V. The fit prints it. For a series that ends at ten years at 125 C this is 93.702 mV, reached with n at 0.25 and EA at 80 meV, where A = 0.2 V would give 640 mV (fit test of the ring run, ``doc/results.rst``, section "Fit test"). Below two years of stress D x t is under 1, so the low end of n then sets the bound. Every candidate inside these bounds stays on the curve at every point of the series.
 
 Before fitting, every point is inverted through its curve. A point whose shift lies past the curve's end, or which needs more shift than A at its bound reaches there, fails with a message that names the point. EA needs two temperatures, so a series at one temperature holds EA at the model's 70 meV, fits A and n only, and says so. A missing column, a cell that is not a number, a negative or zero time, a shift that is not negative, a temperature that is not whole degrees, an empty file and a point given twice each fail with a message that names the line.

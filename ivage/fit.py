@@ -121,6 +121,7 @@ class Curve:
         if any(low <= high for low, high in zip(frequencies, frequencies[1:])):
             raise FitError(f"sensitivity curve at {point}: the frequency does not fall with every step of the shift")
         self.point = point
+        self.zero_hz = frequencies[0]
         self.shifts = list(shifts)
         self.percents = [100 * (value / frequencies[0] - 1) for value in frequencies]
         self.end = self.shifts[-1]
@@ -133,6 +134,10 @@ class Curve:
             raise FitError(f"a shift of {dvth * 1e3:.2f} mV lies off the sensitivity curve at {self.point}, "
                            f"which spans 0 to {self.end * 1e3:g} mV")
         return float(self._forward(min(dvth, self.end)))
+
+    def frequency(self, dvth):
+        """Frequency in Hz at a threshold shift in V."""
+        return self.zero_hz * (1 + self.shift_pct(dvth) / 100)
 
     def dvth_for(self, pct):
         """The threshold shift that gives a frequency shift, or None past the curve's end."""

@@ -179,15 +179,11 @@ def made_up_rings(monkeypatch, fresh_hz, aged_hz, curve_error=0.0, dvth=0.08):
 
     shifts = list(ring.CURVE_SHIFTS)
 
-    def curve(point, kit=None):
-        return [{"shift_v": shift, "frequency_hz": fresh_hz * (1 - shift)} for shift in shifts]
-
     def ring_curve(point, kit=None):
         return fit.Curve(point, shifts, [fresh_hz * (1 - shift) * (1 + curve_error) if shift else fresh_hz
                                          for shift in shifts])
 
     monkeypatch.setattr(ring, "corner_ring", corner_ring)
-    monkeypatch.setattr(ring, "curve", curve)
     monkeypatch.setattr(fit, "ring_curve", ring_curve)
 
 

@@ -109,6 +109,13 @@ def test_curve_refuses_a_shift_off_its_span(dvth):
         curve.shift_pct(dvth)
 
 
+def test_curve_frequency_from_its_zero():
+    curve = Curve("tt_025C_1v80", SHIFTS, frequencies())
+    assert curve.frequency(0.0) == pytest.approx(1e9)
+    assert curve.frequency(SHIFTS[3]) == pytest.approx(frequencies()[3])
+    assert curve.frequency(0.3) == pytest.approx(frequencies()[-1])
+
+
 def test_curve_takes_its_end():
     curve = Curve("tt_025C_1v80", SHIFTS, frequencies())
     assert curve.shift_pct(0.3) == pytest.approx(curve.end_pct)

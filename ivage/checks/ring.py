@@ -47,7 +47,6 @@ def curve_agrees(curve_hz, direct_hz, pct=CURVE_PCT):
 def stage_model(path, cell=ring.CELL):
     """cell_rise and cell_fall of the inverter's one arc, and its input pin's rise and fall capacitance, in
     seconds and farads, with the slew derate of the library."""
-    path = build_dir() / "lib" / path if isinstance(path, str) else path
     library = draw.read_library(path)
     if cell not in library["cells"]:
         raise CheckError(f"{path} holds no {cell}")
@@ -116,7 +115,7 @@ def run(aged_corner):
     rings = {name: ring.corner_ring(name) for name in (fresh_name, corner.name)}
     predicted = {}
     for name, result in rings.items():
-        model = stage_model(f"{name}.lib")
+        model = stage_model(build_dir() / "lib" / f"{name}.lib")
         predicted[name] = predicted_frequency(model, result["rise_time_s"], result["fall_time_s"])
         rise, fall = stage_delays(model, result["rise_time_s"], result["fall_time_s"])
         lines.append(f"{name}: ring {result['frequency_hz'] / 1e6:.2f} MHz, Liberty {predicted[name] / 1e6:.2f} MHz "
@@ -137,9 +136,7 @@ def run(aged_corner):
     for point in ring.OPERATING_POINTS:
         name = ring.aged_corner(point, CURVE_YEARS)
         direct = ring.corner_ring(name)
-        curve = fit.ring_curve(point)
-        zero = ring.curve(point)[0]["frequency_hz"]
-        interpolated = zero * (1 + curve.shift_pct(direct["dvth_v"]) / 100)
+        interpolated = fit.ring_curve(point).frequency(direct["dvth_v"])
         lines.append(f"curve at {name}: dVth {direct['dvth_v'] * 1e3:.2f} mV, ring {direct['frequency_hz'] / 1e6:.3f} "
                      f"MHz, curve {interpolated / 1e6:.3f} MHz")
         if not curve_agrees(interpolated, direct["frequency_hz"]):
