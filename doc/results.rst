@@ -3124,3 +3124,20 @@ Time on two cores
 ~~~~~~~~~~~~~~~~~
 
 CI run 7224e8a ended SIGNOFF PASS in 2430 s (40.5 min): venv 44 s, the sample with the ring 1812 s, pytest 373 s (1096 passed, 2 xfailed, both listed misses), map 4 s, aging check 7 s, derate 6 s, derate check 0 s, ring check 16 s, fit test 14 s and signoff 152 s (faults 5 of 5 in 129 s). The ring's 28 runs (two fresh rings, ten aged rings and sixteen points of the curves, since the curve's 0 mV point is the fresh ring's deck) took 28.1 to 45.5 s each and 980.8 s together, under make's two jobs beside the arcs of the sample. The ring, the ring check and the fit test printed the figures of the ring run above to every digit, from a build of their own. The plan's 40 minutes are missed by half a minute (``ci:time``); the same sample without the ring took 1301 s in CI run 6f01d32 idle and 2000 s in CI run b65a080, so the ring's share, about 490 s on two cores, is smaller than the run-to-run spread of the sample.
+
+Timed paths and derate Tcl
+--------------------------
+
+``make path`` times the mapped adder in OpenSTA and runs the same netlist of extracted cells in ngspice, at tt_025C_1v80 and tt_025C_1v80_nbti_10y_sp50. ``ivage derate`` writes ``build/sta/derate_CORNER.tcl`` for each aged corner, and ``make playback`` times the adder and one-instance designs with the fresh library plus that Tcl against the aged library.
+
+Path deck rule
+~~~~~~~~~~~~~~
+
+The rule below, and the path constants in ``sta/adder4.sdc``, were written before any path deck had run.
+
+- The path deck is a template of its own, ``ivage/templates/path.sp.j2``, apart from the arc deck. It instantiates each cell of the mapped netlist from the corner's netlist of that cell (``build/netlists/CORNER/CELL.spice``, extracted and at an aged corner aged), joins the nets as the mapped netlist joins them with no wire between them, so each internal net is loaded by the input pins on it alone, and puts the stated load of ``sta/adder4.sdc`` on each output that it names and nothing on the others.
+- Each input that the case analysis sets is tied to its rail. The start pin is driven by a straight ramp whose 20 to 80% time equals the stated input transition times the library's slew derate, starting at 50 ps, as the arc decks' ramp does. Each edge of the start pin runs a transient of its own from the DC operating point with the pin at its level before the edge.
+- The options are the timing decks' set, ``method=gear reltol=1e-5 trtol=0.15``, with the largest step left at ngspice's own bound of a fiftieth of the first stop time and no solver option, as in the arc decks, because the figure is of the same kind as theirs (a delay between 50% crossings through the same extracted cells) and the options study chose that set for it within a tenth of signoff's bound.
+- The first stop time is the end of the ramp plus 1 ns. A transient in which an output of a compared path has not settled within 2% of its final rail by its stop time, or whose measure fails, runs again with the stop time doubled, at most three times, and the path then fails with no value. The largest step follows the first stop time, so a doubling moves no value.
+- The sensitised edges are found from the cells' ``function`` strings in the corner's library, not from the simulation: every output of a compared path must toggle with the start pin under the case analysis, or the path fails before any deck runs.
+- A path's delay is the time from the start pin's 50% crossing to the end pin's 50% crossing, for each edge of the start pin. OpenSTA's delay for the same edge must lie within 10% of ngspice's, the plan's bound for whole timed paths.
