@@ -43,7 +43,7 @@ corner_cells = $(if $(findstring _nbti_,$(1)),$(call lib_cells,$(1)),$(CELLS))
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging derate ring fit-test check-ring bench release test clean
+.PHONY: all venv sample study map check-aging derate path playback ring fit-test check-ring bench release test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -141,6 +141,30 @@ AGED_CORNERS = $(foreach corner,$(CORNERS),$(if $(findstring _nbti_,$(corner)),$
 derate: $$(foreach corner,$$(AGED_CORNERS),$(BUILD)/lib/$$(corner).lib $(BUILD)/lib/$$(call operating_point,$$(corner)).lib)
 	$(LAUNCH) $(IVAGE) derate $(AGED_CORNERS)
 
+# The adder's late and early paths in OpenSTA against the same netlist of extracted cells in ngspice, at the
+# sample's aged corner and its fresh partner. The adder is mapped once, onto the fresh library, and timed with
+# both. One target per corner, so the two corners' ngspice runs go in parallel.
+PATH_CORNERS := tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50
+PATH_DESIGN := designs/adder4.v
+
+# $(BUILD)/map/sky130_fd_sc_hd__OPERATING_POINT/adder4.json, written beside the Verilog netlist
+$(BUILD)/map/sky130_fd_sc_hd__%/adder4.json: $(BUILD)/lib/%.lib
+	$(LAUNCH) $(IVAGE) map $< --design $(PATH_DESIGN)
+
+$(BUILD)/path/%.json: $(BUILD)/lib/%.lib $(BUILD)/map/sky130_fd_sc_hd__$$(call operating_point,$$*)/adder4.json \
+		sta/adder4.sdc sta/path.tcl
+	$(LAUNCH) $(IVAGE) path $*
+
+path: $(PATH_CORNERS:%=$(BUILD)/path/%.json)
+	$(IVAGE) path --report $(PATH_CORNERS)
+
+# the fresh library plus the derate Tcl against the aged library, at every aged corner of CORNERS, after
+# the derate report has written the Tcl; the adder is played back where the fresh library holds fa_1
+PATH_CELL := sky130_fd_sc_hd__fa_1
+playback: derate $$(foreach corner,$$(AGED_CORNERS),$$(if $$(filter $(PATH_CELL),$$(call lib_cells,$$(call operating_point,$$(corner)))),\
+		$(BUILD)/map/sky130_fd_sc_hd__$$(call operating_point,$$(corner))/adder4.json))
+	$(IVAGE) playback $(AGED_CORNERS)
+
 # The ring of clkinv_8 at every stress year of each operating point, and each point's sensitivity curve,
 # one ngspice run a target. `ivage ring` then writes the table, the curve and the plot from the cache.
 # The curve's point at 0 mV runs the fresh ring's deck, so it has no target of its own.
@@ -180,13 +204,15 @@ bench: | $(VENV)/ready
 # read its points from the cache. pytest writes in a build folder of its own, so that nothing it
 # writes reaches the libraries that signoff reads.
 test: $(VENV)/ready
-	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/pytest
+	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/path $(BUILD)/playback $(BUILD)/sta $(BUILD)/pytest
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample ring CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step pytest env IVAGE_BUILD=$(BUILD)/pytest $(VENV)/bin/python -m pytest -q --durations=25 tests
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step derate $(MAKE) --no-print-directory derate CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-derate $(IVAGE) check derate $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
+	.ci/step path $(MAKE) --no-print-directory -j $(JOBS) path CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	.ci/step playback $(MAKE) --no-print-directory playback CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-ring $(MAKE) --no-print-directory check-ring
 	.ci/step fit-test $(MAKE) --no-print-directory fit-test
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
@@ -196,6 +222,7 @@ test: $(VENV)/ready
 # ten-year libraries. A corner that writes fewer cells than the rest has its own configuration, because
 # signoff judges every listed cell at every corner.
 release: $(RELEASE_CORNERS:%=$(BUILD)/lib/%.lib) ring
+	$(MAKE) --no-print-directory playback CORNERS="$(RELEASE_CORNERS)"
 	$(IVAGE) check ring tt_025C_1v80_nbti_10y_sp50
 	$(IVAGE) check ring tt_125C_1v80_nbti_10y_sp50
 	signoff run signoff/release_ss_100C_1v60.toml

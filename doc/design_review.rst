@@ -51,7 +51,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - Fresh fall delays cross zero at large slew and small load, so an aged-over-fresh ratio misreads a speed-up.
      - medium
      - Increments in ps, ratios only where the fresh delay is at least 20 ps, worst profile by increment, and an early derate from the smallest ratio.
-     - ``tests/test_derate.py`` (no ratio at a fresh delay of 19.999, 0.5, 0 and -3 ps, a ratio at 20 and 20.001 ps; worst profiles with unequal increments in both orders and a tie); ``make derate`` and ``ivage check derate`` in CI; not built yet: ``derate:sta_tcl``
+     - ``tests/test_derate.py`` (no ratio at a fresh delay of 19.999, 0.5, 0 and -3 ps, a ratio at 20 and 20.001 ps; worst profiles with unequal increments in both orders and a tie); ``make derate`` and ``ivage check derate`` in CI; ``tests/test_derate_tcl.py`` (each factor tested at every point, a point below 20 ps just inside and just past the late and the early bound, a cell with no qualifying point refused)
    * - R9
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
@@ -83,11 +83,29 @@ A second reading of the plan, without simulation, raised three more cases. We ra
    * - 2
      - A derate factor formed only where the fresh delay is at least 20 ps is still applied by OpenSTA to every delay of the cell, so small or negative delays get an optimistic late or early factor and a hold violation can hide.
      - Each early and late factor is tested against the aged delay at every grid point, and the Tcl stops with an error for a cell that no factor bounds.
-     - not built yet: ``derate:sta_tcl`` and ``playback:derate`` carry the rule
+     - ``ivage derate`` tests each factor at every point of the aged tables and writes the refusal into the Tcl (``tests/test_derate_tcl.py``: a point below 20 ps just inside and just past each bound, OpenSTA stopped by the Tcl on a refused cell with its name); ``make playback`` in CI, where nor3_4 is refused at tt_025C_1v80_nbti_10y_sp50 and its one-instance designs stop with its name
    * - 3
      - The ring check compares one absolute frequency within 10%, which a drift wrong by a factor of 2 passes.
      - Compare the drift itself against the drift predicted from aged and fresh Liberty stage delays, within 25% of the drift.
      - ``ivage check ring`` in CI at tt_025C_1v80_nbti_10y_sp50 (``tests/test_check_ring.py``: each bound just inside and just past in both directions, a drift of the wrong sign, swapped transitions and capacitances); ``playback:ring`` keeps the corners where no ring runs
+
+Findings of the timed paths
+---------------------------
+
+Building the derate Tcl and its playback raised one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - OpenSTA's ``set_timing_derate -cell_delay -rise`` and ``-fall`` select an arc by its from edge, the related pin's, not by the output edge that Liberty's ``cell_rise`` and ``cell_fall`` name (``Search::timingDerate`` in OpenSTA takes ``arc->fromEdge()`` for a cell delay). A factor taken from ``cell_rise`` and written under ``-rise`` derates an inverting cell's falling outputs: in a one-instance clkinv_8 with ``-late -rise 2.0``, OpenSTA doubled the delay of a rising A, whose output falls.
+     - Each factor belongs to an edge of the related pin and is taken from the table of the output edge that the arc's ``timing_sense`` gives, so an edge of a cell with arcs of both senses (fa_1's SUM) bounds rising and falling outputs together.
+     - ``tests/test_derate_tcl.py`` (``test_playback_catches_factors_written_for_the_output_edge``, and the hand calculation, which reads the sense from the library, fails on swapped edges); ``make playback`` in CI
 
 Review of the extraction, refinement and budget changes
 -------------------------------------------------------
@@ -197,7 +215,7 @@ Review runs on commit 4c5ade5 found that the second edge of every point started 
      - Aging speeds some falling edges up, and the dc profile more than sp50 (clkinv_8 cell_fall at 1.5 ns and 0.5 fF: 41.6 ps fresh, 17.2 ps at sp50, 13.7 ps at dc). A worst profile taken by the largest increment then picks sp50 for a hold check, and a derate check on one late path passes even with a doubled factor or with rise and fall swapped.
      - high
      - Two worst profiles per arc and edge, the largest increment for late paths and the smallest for early ones. Each derate factor is given with the point that sets it and its median ratio, and is recomputed from the two Liberty tables in a test. The path playback also times an early path.
-     - ``ivage derate`` names both worst profiles of every arc and edge (``tests/test_derate.py``: both orders and a tie, late and early; ``ivage check derate`` recomputes one rise and one fall increment and their ratios from the two Liberty tables in CI); not built yet: ``derate:sta_tcl`` and ``playback:derate``, in the issue on aged timing in OpenSTA
+     - ``ivage derate`` names both worst profiles of every arc and edge (``tests/test_derate.py``: both orders and a tie, late and early; ``ivage check derate`` recomputes one rise and one fall increment and their ratios from the two Liberty tables in CI); ``ivage check derate`` recomputes clkinv_8's late and early factors of both related edges from the two Liberty tables at the points that set them (``tests/test_derate_tcl.py``: a doubled factor, swapped edges, a factor just inside and just past its tolerance); ``make playback`` times the adder's early path and every arc's early paths with the derate (``tests/test_derate_tcl.py``: a played-back path on either side of the aged one, late and early)
    * - G2
      - The fresh and aged arcs refined their grids each on its own, so 48 of the 88 arcs at tt_025C_1v80 had other grids than their aged partners, and an increment at an aged-only point subtracted an interpolated fresh value (clkinv_8 cell_fall at 1.2877 ns and 0.622 pF: +2.88 ps, where two direct runs give -0.64 ps).
      - medium

@@ -125,6 +125,15 @@ def _parser():
     fit.add_argument("--test", action="store_true", help="the fit test on series generated from known parameters")
     fit.set_defaults(module="fit")
 
+    path = commands.add_parser("path", help="the mapped adder's paths in OpenSTA against the same netlist in ngspice")
+    path.add_argument("corners", nargs="+", metavar="CORNER")
+    path.add_argument("--report", action="store_true", help="write the report of the corners' results")
+    path.set_defaults(module="path")
+
+    playback = commands.add_parser("playback", help="the fresh library plus the derate Tcl against the aged library")
+    playback.add_argument("corners", nargs="+", metavar="CORNER", help="aged corners")
+    playback.set_defaults(module="playback")
+
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=("aging", "derate", "ring"))
     check.add_argument("corner", nargs="?", help="the aged corner of the derate or ring check")

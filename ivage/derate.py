@@ -2,6 +2,8 @@
 import csv
 import io
 import json
+import math
+import re
 import statistics
 from collections import defaultdict
 
@@ -9,8 +11,10 @@ from ivage import corner as corners
 from ivage import states as cell_states
 from ivage.draw import library_path, read_library, read_table, timing_group
 from ivage.errors import IvageError
+from ivage.interp import bilinear
 from ivage.kit import build_dir, write_atomic
 from ivage.liberty import commit
+from ivage.render import render
 from ivage.stress import COLUMNS as STRESS_COLUMNS
 from ivage.stress import report_path as stress_path
 
@@ -218,7 +222,7 @@ def derate(names):
         raise DerateError("no aged corner given")
     if len(set(names)) != len(names):
         raise DerateError(f"a corner is named twice: {' '.join(names)}")
-    summaries, points, devices, corners_read = [], [], [], []
+    summaries, points, devices, corners_read, arc_tables = [], [], [], [], []
     units = None
     for name in names:
         corner, partner = corner_pair(name)
@@ -255,6 +259,8 @@ def derate(names):
                 where = f"{cell} arc {arc['name']} at {corner.name}"
                 fresh_tables = delay_tables(fresh, cell, arc)
                 aged_tables = delay_tables(aged, cell, arc)
+                arc_tables.append({"corner": corner.name, "cell": cell, "arc": arc["name"], "sense": arc["sense"],
+                                   "fresh": fresh_tables, "aged": aged_tables, "scale_ps": scale_ps})
                 for edge in DELAY_TABLES:
                     found = increments(fresh_tables[edge], aged_tables[edge], scale_ps, f"{where}, {edge}")
                     for point in found:
@@ -270,8 +276,183 @@ def derate(names):
                                  banner(aged["path"]), banner(fresh["path"]))})
     worst_profiles(summaries)
     temperature, reversals = temperature_series(summaries)
+    derates = []
+    for item in corners_read:
+        derates += corner_factors(item["corner"].name, list(item["fresh"]["cells"]),
+                                  [tables for tables in arc_tables if tables["corner"] == item["corner"].name])
     return {"summaries": summaries, "points": points, "devices": devices, "corners": corners_read,
-            "units": units, "temperature": temperature, "reversals": reversals}
+            "units": units, "temperature": temperature, "reversals": reversals, "factors": derates}
+
+
+# Derate factors for OpenSTA
+
+# OpenSTA's set_timing_derate -rise and -fall pick a cell's arc by its from edge, the related pin's
+# (Search::timingDerate takes arc->fromEdge() for cell delays), so a factor belongs to the related
+# pin's edge and bounds the output edge that each arc's sense gives.
+BOUNDS = ("late", "early")
+FACTOR_DIGITS = 6
+# A margin that is negative by less than this, in ps, is the rounding of the sum that forms it: a fresh
+# delay interpolated between grid points and the aged one simulated there can be equal, and the written
+# tables hold a millionth of a ns (1e-3 ps) at best.
+ROUNDING_PS = 1e-9
+FACTOR_COLUMNS = ("corner", "cell", "related_edge", "bound", "status", "factor", "ratio", "arc", "table", "slew",
+                  "load", "fresh_ps", "aged_ps", "ratio_points", "median_ratio", "points_tested", "worst_arc",
+                  "worst_table", "worst_slew", "worst_load", "worst_fresh_ps", "worst_aged_ps", "worst_margin_ps",
+                  "below_floor_points", "below_floor_margin_ps", "reason")
+
+
+def output_edge(related_edge, sense):
+    """The output edge that a related pin's edge drives through an arc of this sense."""
+    if sense == "positive_unate":
+        return related_edge
+    if sense == "negative_unate":
+        return "fall" if related_edge == "rise" else "rise"
+    raise DerateError(f"timing sense {sense!r} is neither positive_unate nor negative_unate")
+
+
+def written(ratio_value, bound):
+    """The factor as the Tcl writes it: the late one rounded up and the early one down, so the rounding
+    never moves a factor past the point that sets it."""
+    scale = 10 ** FACTOR_DIGITS
+    if bound == "late":
+        return math.ceil(ratio_value * scale - 1e-9) / scale
+    return math.floor(ratio_value * scale + 1e-9) / scale
+
+
+def margin(factor, fresh_ps, aged_ps, bound):
+    """How far the derated fresh delay lies on the safe side of the aged one, in ps: a late factor
+    must not make a delay faster than aged, an early one not slower."""
+    derated = factor * fresh_ps
+    return derated - aged_ps if bound == "late" else aged_ps - derated
+
+
+def edge_points(tables, related_edge):
+    """Every point of the aged tables that a related pin's edge drives, with the fresh delay at the
+    same slew and load: from the fresh table at its own grid points, by bilinear interpolation as
+    OpenSTA reads it at the points that the aged refinement added."""
+    points = []
+    for item in tables:
+        edge = output_edge(related_edge, item["sense"])
+        table = DELAY_TABLES[edge]
+        fresh, aged, scale = item["fresh"][edge], item["aged"][edge], item["scale_ps"]
+        fresh_rows = {slew: i for i, slew in enumerate(fresh["index_1"])}
+        fresh_columns = {load: j for j, load in enumerate(fresh["index_2"])}
+        for i, slew in enumerate(aged["index_1"]):
+            for j, load in enumerate(aged["index_2"]):
+                on_grid = slew in fresh_rows and load in fresh_columns
+                if on_grid:
+                    before = fresh["values"][fresh_rows[slew]][fresh_columns[load]] * scale
+                else:
+                    before = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load) * scale
+                points.append({"arc": item["arc"], "table": table, "slew": slew, "load": load,
+                               "fresh_ps": before, "aged_ps": aged["values"][i][j] * scale, "fresh_grid": on_grid})
+    return points
+
+
+def pick(points, bound):
+    """The point that sets a factor: the largest ratio for late, the smallest for early, over points of
+    the fresh grid whose fresh delay is at least the floor; the first in table order on a tie."""
+    qualifying = [point for point in points if point["fresh_grid"] and ratio(point["fresh_ps"], point["aged_ps"])
+                  is not None]
+    if not qualifying:
+        return None, []
+    ratios = [point["aged_ps"] / point["fresh_ps"] for point in qualifying]
+    best = max(ratios) if bound == "late" else min(ratios)
+    return qualifying[ratios.index(best)], ratios
+
+
+def edge_factor(corner, cell, related_edge, bound, points):
+    """One factor of one cell and related edge, tested at every point; status "bounds" or "refused"."""
+    row = {"corner": corner, "cell": cell, "related_edge": related_edge, "bound": bound, "factor": None,
+           "ratio": None, "arc": "", "table": "", "slew": None, "load": None, "fresh_ps": None, "aged_ps": None,
+           "median_ratio": None, "points_tested": len(points), "worst_arc": "", "worst_table": "",
+           "worst_slew": None, "worst_load": None, "worst_fresh_ps": None, "worst_aged_ps": None,
+           "worst_margin_ps": None, "below_floor_points": None, "below_floor_margin_ps": None, "reason": ""}
+    if not points:
+        raise DerateError(f"{cell} at {corner}: no arc is driven by a {related_edge} edge")
+    chosen, ratios = pick(points, bound)
+    row["ratio_points"] = len(ratios)
+    if chosen is None:
+        row.update(status="refused", reason=f"no point with a fresh delay of at least {RATIO_FLOOR_PS:g} ps")
+        return row
+    value = chosen["aged_ps"] / chosen["fresh_ps"]
+    factor = written(value, bound)
+    row.update(factor=factor, ratio=value, arc=chosen["arc"], table=chosen["table"], slew=chosen["slew"],
+               load=chosen["load"], fresh_ps=chosen["fresh_ps"], aged_ps=chosen["aged_ps"],
+               median_ratio=statistics.median(ratios))
+    worst = min(points, key=lambda point: margin(factor, point["fresh_ps"], point["aged_ps"], bound))
+    least = margin(factor, worst["fresh_ps"], worst["aged_ps"], bound)
+    below = [margin(factor, point["fresh_ps"], point["aged_ps"], bound) for point in points
+             if point["fresh_ps"] < RATIO_FLOOR_PS]
+    row.update(worst_arc=worst["arc"], worst_table=worst["table"], worst_slew=worst["slew"],
+               worst_load=worst["load"], worst_fresh_ps=worst["fresh_ps"], worst_aged_ps=worst["aged_ps"],
+               worst_margin_ps=least, below_floor_points=len(below), below_floor_margin_ps=min(below) if below else None)
+    if least < -ROUNDING_PS:
+        side = "faster" if bound == "late" else "slower"
+        row.update(status="refused", reason=(
+            f"{factor:.{FACTOR_DIGITS}f} x {worst['fresh_ps']:.3f} ps = {factor * worst['fresh_ps']:.3f} ps is "
+            f"{side} than the aged {worst['aged_ps']:.3f} ps at {worst['arc']} {worst['table']}, slew "
+            f"{worst['slew']:g}, load {worst['load']:g}"))
+    else:
+        row["status"] = "bounds"
+    return row
+
+
+def corner_factors(corner, fresh_cells, tables):
+    """Late and early factors of each cell of the fresh library and each related edge. A cell of the
+    fresh library that the aged one lacks has no factor."""
+    rows = []
+    for cell in fresh_cells:
+        found = [item for item in tables if item["cell"] == cell]
+        for related_edge in ("rise", "fall"):
+            if not found:
+                for bound in BOUNDS:
+                    rows.append({**{column: None for column in FACTOR_COLUMNS}, "corner": corner, "cell": cell,
+                                 "related_edge": related_edge, "bound": bound, "status": "refused",
+                                 "reason": f"the aged library at {corner} does not hold it"})
+                continue
+            points = edge_points(found, related_edge)
+            for bound in BOUNDS:
+                rows.append(edge_factor(corner, cell, related_edge, bound, points))
+    return rows
+
+
+def refused_cells(rows):
+    """Cells with a factor that bounds not every point, each with its reasons."""
+    refused = defaultdict(list)
+    for row in rows:
+        if row["status"] == "refused":
+            refused[row["cell"]].append(f"{row['bound']} factor for a {row['related_edge']} edge of the related pin: "
+                                        f"{row['reason']}")
+    return refused
+
+
+def tcl_path(corner):
+    return build_dir() / "sta" / f"derate_{corner}.tcl"
+
+
+def tcl_word(text):
+    """A Tcl word in double quotes, with Tcl's special characters escaped."""
+    return '"' + re.sub(r'([\\$\[\]"{}])', r"\\\1", text) + '"'
+
+
+def tcl_text(corner, fresh_library, rows, command, generated):
+    refused = refused_cells(rows)
+    factors = [row for row in rows if row["status"] == "bounds" and row["cell"] not in refused]
+    return render("derate.tcl.j2", corner=corner, fresh_library=fresh_library, command=command,
+                  generated=generated, floor=f"{RATIO_FLOOR_PS:g}", digits=FACTOR_DIGITS,
+                  refused=[{"cell": cell, "message": tcl_word(
+                      f"ivage derate {corner}: no factor bounds {cell}, which the design uses: "
+                      + "; ".join(reasons) + f". Time it with the library of {corner}.")}
+                      for cell, reasons in refused.items()],
+                  factors=[{**row, "factor_text": f"{row['factor']:.{FACTOR_DIGITS}f}",
+                            "median_text": f"{row['median_ratio']:.4f}",
+                            "margin_text": f"{row['worst_margin_ps']:.3f}",
+                            "below_floor_text": (f"{row['below_floor_margin_ps']:.3f} ps over the {row['below_floor_points']} "
+                                                 f"point{'s' if row['below_floor_points'] > 1 else ''} below "
+                                                 f"{RATIO_FLOOR_PS:g} ps" if row["below_floor_points"]
+                                                 else f"no point below {RATIO_FLOOR_PS:g} ps")}
+                           for row in factors])
 
 
 def banner(path):
@@ -376,8 +557,37 @@ def markdown(data, command, generated):
             early = ", ".join(f"{name} {count}" for name, count in sorted(counts["early"].items()))
             lines.append(f"| {point} | {years:g} | {short(cell)} | {edge} | {late} | {early} |")
         lines.append("")
+    lines += factor_markdown(data)
     lines += temperature_markdown(data)
     return "\n".join(lines)
+
+
+def factor_markdown(data):
+    if not data["factors"]:
+        return []
+    lines = ["## Derate factors for OpenSTA", "",
+             f"Per cell and edge of the related pin, as OpenSTA's `set_timing_derate -rise` and `-fall` take "
+             f"them: the late factor is the largest ratio of aged to fresh delay over the arcs that the edge "
+             f"drives, the early one the smallest, where the fresh delay is at least {RATIO_FLOOR_PS:g} ps. "
+             f"Each is then tested at every point of the aged tables; the least margin is how far the derated "
+             f"fresh delay stays on the safe side of the aged one (a negative margin refuses the cell, and the "
+             f"Tcl stops a design that uses it).", "",
+             "| Corner | Cell | Related edge | Bound | Factor | Set by | Slew | Load | Fresh ps | Aged ps "
+             "| Median ratio | Least margin ps | Points below the floor | Least margin there, ps | Status |",
+             "|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for row in data["factors"]:
+        if row["factor"] is None:
+            lines.append(f"| {row['corner']} | {short(row['cell'])} | {row['related_edge']} | {row['bound']} | "
+                         f"| | | | | | | | | | refused: {row['reason']} |")
+            continue
+        status = "bounds" if row["status"] == "bounds" else f"refused: {row['reason']}"
+        lines.append(f"| {row['corner']} | {short(row['cell'])} | {row['related_edge']} | {row['bound']} | "
+                     f"{row['factor']:.{FACTOR_DIGITS}f} | {row['arc']} {row['table']} | {row['slew']:g} | "
+                     f"{row['load']:g} | {number(row['fresh_ps'])} | {number(row['aged_ps'])} | "
+                     f"{number(row['median_ratio'], 4)} | {number(row['worst_margin_ps'], 3)} | "
+                     f"{row['below_floor_points']} | {number(row['below_floor_margin_ps'], 3)} | {status} |")
+    lines.append("")
+    return lines
 
 
 def temperature_markdown(data):
@@ -475,8 +685,17 @@ def write_reports(data, names, plots=True):
     write_atomic(folder / "derate_devices.csv", csv_text(data["devices"], DEVICE_COLUMNS, line))
     write_atomic(folder / "derate_temperature.csv", csv_text(data["temperature"], TEMPERATURE_COLUMNS, line))
     write_atomic(folder / "derate_reversals.csv", csv_text(data["reversals"], REVERSAL_COLUMNS, line))
+    write_atomic(folder / "derate_factors.csv", csv_text(data["factors"], FACTOR_COLUMNS, line))
     write_atomic(folder / "derate.md", markdown(data, command, generated))
+    for item in data["corners"]:
+        name = item["corner"].name
+        rows = [row for row in data["factors"] if row["corner"] == name]
+        write_atomic(tcl_path(name), tcl_text(name, library_name(item["partner"].name), rows, command, generated))
     return folder, plot(data, folder) if plots else []
+
+
+def library_name(corner):
+    return f"sky130_fd_sc_hd__{corner}"
 
 
 def main(args):
@@ -494,5 +713,8 @@ def main(args):
         print(f"reversal: {row['cell']} {row['arc']} ({row['profile']}, {row['years']:g} years): largest rise "
               f"increment {row['colder_rise_ps']:.2f} ps at {row['colder']:g} C, "
               f"{row['hotter_rise_ps']:.2f} ps at {row['hotter']:g} C")
+    for cell, reasons in refused_cells(data["factors"]).items():
+        print(f"no derate factor bounds {cell}: {'; '.join(reasons)}")
     print(f"written to {folder}/derate.csv, derate_points.csv, derate_devices.csv, derate_temperature.csv, "
-          f"derate_reversals.csv, derate.md and {len(plots)} plots")
+          f"derate_reversals.csv, derate_factors.csv, derate.md, {len(plots)} plots and "
+          f"{', '.join(str(tcl_path(item['corner'].name)) for item in data['corners'])}")

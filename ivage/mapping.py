@@ -458,6 +458,7 @@ def map_library(library, design):
     design = Path(design)
     netlist_path = output_path(library.name, design)
     netlist_path.unlink(missing_ok=True)
+    netlist_path.with_suffix(".json").unlink(missing_ok=True)
     work = work_dir(library.name, design)
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
@@ -517,6 +518,8 @@ def map_library(library, design):
 
     prove(work, top, library.name)
     write_atomic(netlist_path, (work / "mapped.v").read_text())
+    # the same netlist as Yosys's JSON, which the path deck reads
+    write_atomic(netlist_path.with_suffix(".json"), (work / "mapped.json").read_text())
     return netlist_path, counts
 
 

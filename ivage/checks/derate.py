@@ -12,6 +12,8 @@ TOLERANCE_PS = 0.001
 SEPARATION_PS = 0.1
 RATIO_TOLERANCE = 1e-5
 RATIO_FLOOR_PS = 20.0
+# a factor of the Tcl against the hand ratio: the Tcl writes six decimals, rounded away from the ratio
+FACTOR_TOLERANCE = 1.0e-6
 TIME_SCALE_PS = {"1ns": 1000.0, "1ps": 1.0}
 TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 
@@ -116,8 +118,8 @@ def floats(body, key, where):
     return rows
 
 
-def table_value(path, cell, output, related, when, edge, slew, load):
-    """The delay of one arc at one point of a written library, in ps."""
+def timing_body(path, cell, output, related, when):
+    """The timing group of one arc of a written library, and the library's time scale in ps."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no library {path}")
@@ -137,7 +139,13 @@ def table_value(path, cell, output, related, when, edge, slew, load):
                and (simple(body, "when") or "").replace(" ", "") == when.replace(" ", "")]
     if len(timings) != 1:
         raise CheckError(f"{where}: {len(timings)} timing groups, expected 1")
-    tables = groups(timings[0], TABLES[edge], where)
+    return timings[0], TIME_SCALE_PS[unit.group(1)], where
+
+
+def table_value(path, cell, output, related, when, edge, slew, load):
+    """The delay of one arc at one point of a written library, in ps."""
+    body, scale, where = timing_body(path, cell, output, related, when)
+    tables = groups(body, TABLES[edge], where)
     if len(tables) != 1:
         raise CheckError(f"{where}: {len(tables)} {TABLES[edge]} tables, expected 1")
     body = tables[0][1]
@@ -148,7 +156,15 @@ def table_value(path, cell, output, related, when, edge, slew, load):
     matches_load = [j for j, value in enumerate(loads) if abs(value - load) <= 1e-9 * max(1.0, abs(load))]
     if len(matches_slew) != 1 or len(matches_load) != 1:
         raise CheckError(f"{where}: slew {slew:g} or load {load:g} is not one grid point of its table")
-    return values[matches_slew[0]][matches_load[0]] * TIME_SCALE_PS[unit.group(1)]
+    return values[matches_slew[0]][matches_load[0]] * scale
+
+
+def timing_sense(path, cell, output, related, when):
+    body, _, where = timing_body(path, cell, output, related, when)
+    sense = simple(body, "timing_sense")
+    if sense not in ("positive_unate", "negative_unate"):
+        raise CheckError(f"{where}: timing_sense {sense!r} is neither positive_unate nor negative_unate")
+    return sense
 
 
 def run(corner_name, cell=CELL, folder=None, libraries=None):
@@ -192,13 +208,115 @@ def run(corner_name, cell=CELL, folder=None, libraries=None):
     return lines, failures
 
 
+# the derate Tcl's factors, recomputed from the two tables at the point that sets each
+
+_DERATE = re.compile(r"^set_timing_derate\s+-(late|early)\s+-cell_delay\s+-(rise|fall)\s+(\S+)\s+"
+                     r"\[get_lib_cells\s+([^/\s\]]+)/([^\s\]]+)\]$")
+
+
+def read_tcl(path, library):
+    """{(cell, bound, related edge): factor} of every set_timing_derate line of a derate Tcl."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no derate Tcl {path}; run ivage derate first")
+    factors = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        stripped = line.strip()
+        if not stripped.startswith("set_timing_derate"):
+            continue
+        match = _DERATE.match(stripped)
+        if match is None:
+            raise CheckError(f"{path} line {number}: cannot read {stripped!r}")
+        bound, edge, value, name, cell = match.groups()
+        if name != library:
+            raise CheckError(f"{path} line {number}: derates library {name}, not the fresh library {library}")
+        try:
+            factor = float(value)
+        except ValueError:
+            raise CheckError(f"{path} line {number}: factor {value!r} is not a number") from None
+        if not factor > 0:
+            raise CheckError(f"{path} line {number}: factor {value} is not positive")
+        if (cell, bound, edge) in factors:
+            raise CheckError(f"{path} line {number}: a second {bound} {edge} factor of {cell}")
+        factors[(cell, bound, edge)] = factor
+    if not factors:
+        raise CheckError(f"{path} sets no derate")
+    return factors
+
+
+def factor_lines(corner, cell=CELL, folder=None, libraries=None, tcl=None):
+    """Each late and early factor of the cell for both edges of the related pin, against aged over
+    fresh delay from the two Liberty tables at the point that the factor table names. The table is
+    the output edge that the related pin's edge drives by the arc's timing_sense in the library, so a
+    factor taken from the other edge shows; so does a factor that the rounding moves past its ratio."""
+    folder = Path(folder) if folder else build_dir() / "reports"
+    libraries = Path(libraries) if libraries else build_dir() / "lib"
+    tcl = Path(tcl) if tcl else build_dir() / "sta" / f"derate_{corner.name}.tcl"
+    fresh_name = f"sky130_fd_sc_hd__{corner.operating_point}"
+    factors = read_tcl(tcl, fresh_name)
+    factors_path = folder / "derate_factors.csv"
+    rows = [row for row in read_csv(factors_path) if row.get("corner") == corner.name and row.get("cell") == cell]
+    summaries = read_csv(folder / "derate.csv")
+    lines, failures, found = [], [], {}
+    refused = [f"{row.get('bound')} {row.get('related_edge')}" for row in rows if row.get("status") == "refused"]
+    if refused:
+        raise CheckError(f"{factors_path}: no factor bounds {cell} at {corner.name} ({', '.join(refused)}), so the "
+                         f"Tcl stops a design that uses it and the check has no factor to recompute")
+    for bound in ("late", "early"):
+        for edge in ("rise", "fall"):
+            chosen = [row for row in rows if row.get("bound") == bound and row.get("related_edge") == edge]
+            if len(chosen) != 1:
+                raise CheckError(f"{factors_path}: {len(chosen)} {bound} rows of {cell} for a {edge} related "
+                                 f"edge at {corner.name}, expected 1")
+            row = chosen[0]
+            if row.get("status") != "bounds":
+                raise CheckError(f"{factors_path}: {cell}'s {bound} {edge} factor at {corner.name} has the status "
+                                 f"{row.get('status')!r}")
+            if (cell, bound, edge) not in factors:
+                raise CheckError(f"{tcl} sets no {bound} {edge} factor of {cell}")
+            arcs = [item for item in summaries if item.get("corner") == corner.name and item.get("cell") == cell
+                    and item.get("arc") == row.get("arc") and item.get("edge") == "rise"]
+            if len(arcs) != 1:
+                raise CheckError(f"{folder / 'derate.csv'}: {len(arcs)} rows of {cell} arc {row.get('arc')}")
+            arc = arcs[0]
+            slew, load = number(row, "slew", factors_path), number(row, "load", factors_path)
+            sense = timing_sense(libraries / f"{corner.operating_point}.lib", cell, arc["output"], arc["related"],
+                                 arc["when"])
+            table_edge = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+            fresh, aged = [table_value(libraries / f"{name}.lib", cell, arc["output"], arc["related"], arc["when"],
+                                       table_edge, slew, load) for name in (corner.operating_point, corner.name)]
+            factor = factors[(cell, bound, edge)]
+            found[(bound, edge)] = factor
+            lines.append(f"  {bound} factor for a {edge} related edge: {factor:.6f} in the Tcl; {aged:.4f} ps aged "
+                         f"over {fresh:.4f} ps fresh in {TABLES[table_edge]} of {row['arc']} at slew {slew:g}, load "
+                         f"{load:g}")
+            if fresh < RATIO_FLOOR_PS:
+                failures.append(f"{bound} {edge} factor set where the fresh delay is {fresh:.3f} ps, below "
+                                f"{RATIO_FLOOR_PS:g} ps")
+                continue
+            hand = aged / fresh
+            lines[-1] += f": {hand:.6f}"
+            if abs(factor - hand) > FACTOR_TOLERANCE:
+                failures.append(f"{bound} {edge} factor {factor:.6f} in the Tcl, {hand:.6f} from the two tables")
+            elif (bound == "late" and factor < hand) or (bound == "early" and factor > hand):
+                failures.append(f"{bound} {edge} factor {factor:.6f} lies on the unsafe side of its ratio {hand:.8f}")
+    for bound in ("late", "early"):
+        if abs(found[(bound, "rise")] - found[(bound, "fall")]) <= 2 * FACTOR_TOLERANCE:
+            failures.append(f"{bound} factors {found[(bound, 'rise')]:.6f} and {found[(bound, 'fall')]:.6f} are equal "
+                            f"within the tolerance, so a swap of edges is not seen")
+    return lines, failures
+
+
 def main(args):
     if not args.corner:
         raise CheckError("ivage check derate needs an aged corner")
     lines, failures = run(args.corner)
+    more, wrong = factor_lines(parse(args.corner))
+    lines += [f"derate Tcl at {args.corner}: {CELL}"] + more
+    failures += wrong
     print("\n".join(lines))
     for failure in failures:
         print(f"derate check: {failure}")
     if failures:
         raise CheckError(f"derate check failed: {len(failures)} comparisons")
-    print("derate check: the report matches the subtraction of the two tables")
+    print("derate check: the report and the Tcl's factors match the two tables")

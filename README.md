@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profile of each arc and each cell's increments against temperature. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report between the two, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report of the sample's aged corner (`make derate`) and checks one of its increments against a hand subtraction of the two libraries (`ivage check derate`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), times the adder's paths in OpenSTA against ngspice (`make path`) and plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
@@ -36,7 +36,7 @@ signoff reads a pending key as NAME:CHECK, where NAME is a configuration's file 
 | ngspice | 45 | operating points, transients, capacitance |
 | Magic | 8.3 | RC extraction of the kit layouts |
 | KLayout (Python module) | 0.30 | sa, sb and sd of every gate from the kit's GDS |
-| OpenSTA | 3.1 (through signoff) | reading the libraries |
+| OpenSTA | 3.1 | the timed paths, the derate Tcl and its playback (`sta/path.tcl`); signoff reads the libraries with it too |
 | Yosys | 0.69 | structural mapping and its SAT proof |
 | Icarus Verilog | 13 | the kit's Verilog models in the States tests |
 | signoff | 1.6 | sign-off of the written libraries |
@@ -65,7 +65,8 @@ Every named package is served under its own name.
 | Folder | Contents |
 |---|---|
 | `ivage/` | the package: one module per stage, `spice` (runner and cache), `interp`, `liberty` |
-| `ivage/templates/` | the Magic script, the ngspice decks (`*.sp.j2`), the Liberty and Yosys templates |
+| `ivage/templates/` | the Magic script, the ngspice decks (`*.sp.j2`), the Liberty, Yosys and derate Tcl templates |
+| `sta/` | OpenSTA Tcl: `path.tcl`, which times the paths that `ivage/sta.py` asks for, and `adder4.sdc`, the constraints of the adder's paths |
 | `ivage/checks/` | the project's own checks |
 | `corners/` | usage profiles (`sp50.toml`, `dc.toml`) and the stress model's parameters (`nbti.toml`) |
 | `designs/` | designs for `make map`: `vote3.v` (four maj3_1), `adder4.v` (four fa_1) and two small ones |
@@ -97,7 +98,10 @@ Every named package is served under its own name.
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate_temperature.csv` (each cell's largest rise and smallest fall increment at every temperature of aged corners that differ only in temperature), `derate_reversals.csv` (each arc whose largest rise increment does not grow from one such temperature to the next hotter one, a finding), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
-| `ivage check derate CORNER` | one increment and ratio of the derate report against a subtraction of the two Liberty tables, read with a reader of its own |
+| `ivage derate CORNER...` (Tcl) | also `build/reports/derate_factors.csv` and `build/sta/derate_CORNER.tcl`: per cell and edge of the related pin (OpenSTA's `set_timing_derate -rise` and `-fall` select an arc by its related pin's edge), `-late -cell_delay` with the largest ratio of aged to fresh delay over the arcs that the edge drives and `-early` with the smallest, taken where the fresh delay is at least 20 ps, each with the point that sets it and the median ratio. Each factor is tested at every point of the aged tables, those below 20 ps included, with the fresh delay read as OpenSTA reads it; a cell whose factor does not bound every point is refused, and the Tcl then stops with an error naming it when the design uses it. Source the Tcl after `link_design` |
+| `ivage check derate CORNER` | one increment and ratio of the derate report, and the late and early factors of both edges of clkinv_8 in the Tcl, against a subtraction and division of the two Liberty tables, read with a reader of its own |
+| `ivage path CORNER...` | `build/path/CORNER.json`: the adder mapped onto the fresh library of the corner's operating point, timed in OpenSTA with `sta/adder4.sdc` and the corner's library, and the same netlist of the corner's cell netlists run in ngspice (`ivage/templates/path.sp.j2`), for each edge of `cin`; `--report` writes `build/reports/path.md` with the aged-minus-fresh change of both; fails beyond 10% |
+| `ivage playback CORNER...` | `build/playback/CORNER.json` and `build/reports/playback.md`: the adder's paths and a one-instance design per arc at the smallest, middle and largest slew and load, timed with the fresh library plus the corner's derate Tcl and with the aged library; fails where a late path is faster or an early one slower with the derate |
 | `ivage ring` | the ring bench of clkinv_8: `build/ring/frequency.csv` (frequency against 0, 0.1, 0.3, 1, 3 and 10 years of sp50 stress at tt_025C_1v80 and tt_125C_1v80), `build/ring/curve.csv` (the sensitivity curve, 0 to 300 mV on every PMOS in nine points), `build/ring/frequency.png` and `build/ring/ring.md`; `--corner CORNER` runs one ring on a corner's netlist and `--curve OP [--shift MV]` the curve or one of its points; `make ring` runs each ring as a target of its own |
 | `ivage fit SERIES.csv` | A, n and EA with their standard errors, fitted through the sensitivity curves to a series with columns `years`, `temp_c` and `freq_shift_pct`; a series at one temperature fits A and n and holds EA; `--test` runs the fit test and writes `build/ring/fit_test.csv` |
 | `ivage check ring CORNER` | the drift check: the ring's frequency and its aged-to-fresh change against those predicted from the Liberty stage delays of clkinv_8 at the ring's own load and transitions, and the sensitivity curve against the direct ten-year rings |
