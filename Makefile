@@ -212,7 +212,7 @@ test: $(VENV)/ready
 	.ci/step derate $(MAKE) --no-print-directory derate CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-derate $(IVAGE) check derate $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
 	.ci/step path $(MAKE) --no-print-directory -j $(JOBS) path CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
-	.ci/step playback $(MAKE) --no-print-directory playback CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	.ci/step playback $(IVAGE) playback $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
 	.ci/step check-ring $(MAKE) --no-print-directory check-ring
 	.ci/step fit-test $(MAKE) --no-print-directory fit-test
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending

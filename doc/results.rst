@@ -3141,3 +3141,238 @@ The rule below, and the path constants in ``sta/adder4.sdc``, were written befor
 - The first stop time is the end of the ramp plus 1 ns. A transient in which an output of a compared path has not settled within 2% of its final rail by its stop time, or whose measure fails, runs again with the stop time doubled, at most three times, and the path then fails with no value. The largest step follows the first stop time, so a doubling moves no value.
 - The sensitised edges are found from the cells' ``function`` strings in the corner's library, not from the simulation: every output of a compared path must toggle with the start pin under the case analysis, or the path fails before any deck runs.
 - A path's delay is the time from the start pin's 50% crossing to the end pin's 50% crossing, for each edge of the start pin. OpenSTA's delay for the same edge must lie within 10% of ngspice's, the plan's bound for whole timed paths.
+
+Runs
+~~~~
+
+The runs of this section ran on the 8-core machine of the ring's runs (Intel Xeon at 2.00 GHz), on 2026-12-22.
+
+- The path run is ``ivage path tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50`` and ``ivage path --report`` in CI run da3210c. The same commands on the development build folder, from the working tree that became commit da3210c, gave the same figures to every digit.
+- The family run is ``make -j5 playback CORNERS="tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc"`` from commit da3210c under ``taskset -c 3-7``, with all six cells, in the development build folder, which already held the CI sample's three cells at tt_025C_1v80 and its ten-year sp50 partner from a build of the same characterisation code. It built the rest, wrote the derate report and the four Tcl files, mapped the adder onto the fresh library and played every Tcl back.
+- CI run da3210c is ``bash .ci/run`` on a clean clone of commit da3210c with an empty HOME under ``taskset -c 0,1``, while the family run held five other cores. Every step passed but signoff's lock check, which failed on two rows of the open list that the locked list does not hold (``derate:*`` and a row of nor3_4); the figures of the derate Tcl moved into the locked row ``derate:sta_tcl``.
+
+The adder's paths
+~~~~~~~~~~~~~~~~~
+
+``make map`` maps ``designs/adder4.v`` onto four fa_1 of the fresh library, and both corners time that one netlist, as a team that maps once and times with the fresh and the aged library would. ``sta/adder4.sdc`` holds each bit's a and b at opposite levels, alternating from bit to bit (a high at bits 0 and 2, b high at bits 1 and 3), so the carry passes through CIN_COUT__A1_B0 and CIN_COUT__A0_B1 in turn and ends in sum[3] = !carry[3] (CIN_SUM__A0_B1), and sum[0] = !cin is the shortest path. The input transition at cin is 0.1 ns and the load on sum[3] and sum[0] 5 fF. Delays in ps from cin at 50% to the end pin at 50% (path run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - cin
+     - End
+     - OpenSTA
+     - ngspice
+     - Error
+   * - tt_025C_1v80
+     - late, to sum[3]
+     - rise
+     - fall
+     - 1021.93
+     - 1035.49
+     - -1.31%
+   * - tt_025C_1v80
+     - late, to sum[3]
+     - fall
+     - rise
+     - 1697.79
+     - 1682.45
+     - +0.91%
+   * - tt_025C_1v80
+     - early, to sum[0]
+     - rise
+     - fall
+     - 400.79
+     - 401.45
+     - -0.16%
+   * - tt_025C_1v80
+     - early, to sum[0]
+     - fall
+     - rise
+     - 501.67
+     - 493.86
+     - +1.58%
+   * - tt_025C_1v80_nbti_10y_sp50
+     - late, to sum[3]
+     - rise
+     - fall
+     - 1094.71
+     - 1108.46
+     - -1.24%
+   * - tt_025C_1v80_nbti_10y_sp50
+     - late, to sum[3]
+     - fall
+     - rise
+     - 1863.42
+     - 1848.59
+     - +0.80%
+   * - tt_025C_1v80_nbti_10y_sp50
+     - early, to sum[0]
+     - rise
+     - fall
+     - 429.74
+     - 430.71
+     - -0.23%
+   * - tt_025C_1v80_nbti_10y_sp50
+     - early, to sum[0]
+     - fall
+     - rise
+     - 546.37
+     - 537.47
+     - +1.65%
+
+All eight lie within 1.7% of ngspice, against the plan's 10%. Ten years of sp50 stress add, in OpenSTA against ngspice: 72.78 against 72.97 ps on the late path with cin rising (-0.3% of ngspice's change), 165.64 against 166.14 ps with cin falling (-0.3%), 28.95 against 29.26 ps on the early path with cin rising (-1.1%) and 44.70 against 43.62 ps with cin falling (+2.5%). At each carry stage OpenSTA's arrival lies within 1.6% of ngspice's 50% crossing (``build/reports/path.md``, section "Stages"). Each of the eight transients ran twice: the first stop time of the rule, the ramp's end plus 1 ns (1.217 ns), comes before the late path's end has settled when cin falls (1.68 ns), and the deck holds one stop time for both ends; the doubled stop settled every end, and the values are the second run's. Nothing of the deck rule was changed after the results were seen.
+
+Derate factors
+~~~~~~~~~~~~~~
+
+OpenSTA applies ``set_timing_derate -cell_delay -rise`` to the arcs whose related pin rises (its ``Search::timingDerate`` takes the arc's from edge for a cell delay), not to the output's rising edge that Liberty's ``cell_rise`` names: in a one-instance clkinv_8 with ``-late -rise 2.0`` OpenSTA doubled the delay of a rising A, whose output falls (finding P1 of ``doc/design_review.rst``). So each factor belongs to a cell and an edge of its related pin, and is taken from the table of the output edge that each arc's ``timing_sense`` gives: for fa_1 a rising related pin draws on ``cell_rise`` of its positive arcs and ``cell_fall`` of its negative ones. The late factor is the largest ratio of aged to fresh delay over those tables at the points of the fresh grid where the fresh delay is at least 20 ps, rounded up at the sixth decimal, and the early factor the smallest, rounded down. Each factor is then tested at every point of the aged tables, the points below 20 ps included; at the rows and columns that the aged refinement added, the fresh delay is the fresh table's bilinear value there, as OpenSTA reads it. Because the difference of two bilinear surfaces is bilinear on every cell of the finer grid, a factor that bounds every point of the aged grid bounds every slew and load inside the table's range. A margin that is negative by less than 1e-9 ps is the rounding of the sum and counts as zero.
+
+Factors at tt_025C_1v80_nbti_10y_sp50, with the point that sets each (slew in ns, load in pF) and the median ratio over the points from 20 ps up (family run; the rows of clkinv_8, nor3_4 and fa_1 are those of CI run da3210c to every digit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Related edge
+     - Late
+     - Set by (slew, load)
+     - Early
+     - Set by (slew, load)
+     - Median
+   * - clkinv_8
+     - rise
+     - 1.000882
+     - cell_fall (0.0381, 0.00187)
+     - 0.412120
+     - cell_fall (1.5, 0.0005)
+     - 0.9985
+   * - clkinv_8
+     - fall
+     - 1.360518
+     - cell_rise (1.5, 0.0005)
+     - 1.080261
+     - cell_rise (0.0381, 0.00187)
+     - 1.1149
+   * - nor3_4
+     - rise
+     - 0.999449
+     - C_Y__A0_B0 cell_fall (0.467, 0.154)
+     - 0.731231, refused
+     - C_Y__A0_B0 cell_fall (1.288, 0.0013)
+     - 0.9926
+   * - nor3_4
+     - fall
+     - 1.238636
+     - A_Y__B0_C0 cell_rise (1.5, 0.0005)
+     - 1.077762
+     - C_Y__A0_B0 cell_rise (0.202, 0.00338)
+     - 1.1168
+   * - maj3_1
+     - rise
+     - 1.111437
+     - C_X__A0_B1 cell_rise (0.01, 0.156)
+     - 1.012603
+     - C_X__A1_B0 cell_rise (1.5, 0.0005)
+     - 1.0559
+   * - maj3_1
+     - fall
+     - 1.159487
+     - C_X__A1_B0 cell_fall (1.5, 0.0005)
+     - 1.038026
+     - C_X__A1_B0 cell_fall (0.0231, 0.156)
+     - 1.0945
+   * - mux2i_2
+     - rise
+     - 1.122264
+     - S_Y__A01_A10 cell_rise (0.01, 0.108)
+     - 0.821249
+     - A1_Y__A01_S1 cell_fall (1.5, 0.0005)
+     - 0.9942
+   * - mux2i_2
+     - fall
+     - 1.223522
+     - S_Y__A00_A11 cell_rise (1.5, 0.0005)
+     - 1.012622
+     - S_Y__A01_A10 cell_fall (0.01, 0.108)
+     - 1.1186
+   * - fa_1
+     - rise
+     - 1.108529
+     - CIN_SUM__A0_B0 cell_rise (0.01, 0.156)
+     - 1.008664
+     - CIN_SUM__A1_B1 cell_rise (1.5, 0.0005)
+     - 1.0544
+   * - fa_1
+     - fall
+     - 1.165123
+     - CIN_SUM__A1_B1 cell_fall (1.5, 0.0005)
+     - 1.036764
+     - CIN_SUM__A1_B1 cell_fall (0.01, 0.156)
+     - 1.1031
+   * - a222oi_1
+     - rise
+     - 0.999711, refused
+     - C2_Y__A10_A20_B10_B20_C11 cell_fall (0.202, 0.0005)
+     - 0.897385
+     - C1_Y__A10_A20_B10_B20_C21 cell_fall (1.5, 0.0005)
+     - 0.9941
+   * - a222oi_1
+     - fall
+     - 1.212869
+     - B1_Y__A10_A20_B21_C10_C20 cell_rise (1.5, 0.0005)
+     - 1.088580
+     - C1_Y__A10_A20_B10_B20_C21 cell_rise (0.202, 0.00113)
+     - 1.1261
+
+A single factor per cell and edge is a bound, not a model: clkinv_8's early factor for a rising A, 0.412, sits far below its median of 0.9985, because ten years speed its slowest-input fall from 41.64 to 17.16 ps. Two cells are refused, and the Tcl stops a design that uses either with an error that names the cell, its factor, the point where it fails and the aged library to time with instead:
+
+- nor3_4, early, rising related pin: 0.731231 times the fresh 6.087 ps of C_Y__A0_B0 ``cell_fall`` at 1.5 ns and 0.5 fF is 4.451 ps, where the aged delay is -3.466 ps, 7.917 ps faster. This is the second review's case 2: a factor formed from 20 ps up does not reach the small delays that aging speeds up most.
+- a222oi_1, late, rising related pin: its falling outputs barely age (largest ratio 0.999711 at the fresh grid's points from 20 ps up), while at a row that the aged refinement added the fresh table's bilinear value lies 1.1% below the aged simulation (438.542 ps against 443.408 ps at A1_Y__A21_B10_B20_C10_C20, 0.863 ns and 21.1 fF), so 0.999711 times the fresh delay there is 4.993 ps faster than aged. Since aging slows no falling output of a222oi_1 at a point of the fresh grid from 20 ps up, the gap at that row reads as the fresh table's interpolation error, which the refinement's bound allows; no direct fresh run at that point was made.
+
+At the other aged corners of tt_025C_1v80 (family run) the same two cells are refused at every corner and the other four bound. nor3_4 misses its early factor by 4.809, 6.154 and 12.056 ps at 1y sp50, 3y sp50 and 10y dc, at the same point, and at 3y sp50 its late factor 0.999530 also misses by 2.215 ps at a row that the aged refinement added (0.374 ns, 106.5 fF); a222oi_1 misses its late factor by 4.547, 5.947 and 3.702 ps at 1y sp50, 3y sp50 and 10y dc. Both stand in ``derate:sta_tcl``.
+
+``ivage check derate`` recomputes clkinv_8's four factors from the two Liberty tables, read with its own regular expressions, at the points that the factor table names, taking the table from the ``timing_sense`` of the arc in the fresh library: at tt_025C_1v80_nbti_10y_sp50, 29.6445 over 29.6184 ps gives 1.000881 (Tcl 1.000882, rounded up), 306.4430 over 225.2400 ps 1.360518, 17.1624 over 41.6441 ps 0.412121 (Tcl 0.412120, rounded down) and 35.0493 over 32.4452 ps 1.080261 (CI run da3210c). A doubled factor, factors swapped between the edges, and a factor 1.1e-6 from its ratio each fail it in ``tests/test_derate_tcl.py``.
+
+Playback
+~~~~~~~~
+
+The adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, were timed in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the four aged corners of tt_025C_1v80 (family run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI run da3210c, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - cin
+     - Fresh plus Tcl
+     - Aged library
+     - Difference
+   * - late, to sum[3]
+     - rise
+     - 1132.837
+     - 1094.712
+     - +38.125
+   * - late, to sum[3]
+     - fall
+     - 1978.130
+     - 1863.423
+     - +114.707
+   * - early, to sum[0]
+     - rise
+     - 404.262
+     - 429.739
+     - -25.477
+   * - early, to sum[0]
+     - fall
+     - 520.115
+     - 546.368
+     - -26.253
+
+The derate makes the late path 3.5% and 6.2% slower than the aged library does, and the early path 5.9% and 4.8% faster: the price of one factor per cell and edge. The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (family run, ``build/reports/playback.md``). The nor3_4 and a222oi_1 designs stop with their names in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the family run and CI run da3210c with no error or warning, since the run of each design fails on any line that starts with either.
+
+Time on two cores
+~~~~~~~~~~~~~~~~~
+
+In CI run da3210c, with five other cores busy with the family run, the path step took 37 s (two corners, two transients each run twice, under make's two jobs), the playback 7 s, of which 4 s wrote the derate report again (the test command now calls the playback directly), and the derate check 0 s; pytest took 332 s (1189 passed, 2 xfailed, both listed misses), its new path, OpenSTA and derate Tcl tests among them. The sample took 2075 s against 1812 s in CI run 7224e8a, which had the machine's other cores freer, and the whole run 2685 s.

@@ -1,31 +1,23 @@
 """Derate factors for OpenSTA: the choice of each factor, its test at every point, the Tcl that OpenSTA
 reads, the hand calculation of the factors from the two Liberty tables, and the playback."""
-import json
 import re
 
 import pytest
 
-from ivage import derate, playback, sta, states
+from ivage import derate, playback, sta
 from ivage.checks import derate as check
 from ivage.corner import parse
 from ivage.errors import IvageError
 from ivage.kit import build_dir
-from test_derate import CLKINV, FRESH, NOR3, SHIFTS, STATES, write_library, write_stress
+from test_derate import CLKINV, FRESH, NOR3, SHIFTS, write_library, write_stress
+# the derate tests' autouse fixture, which writes the States files of clkinv_8 and nor3_4
+from test_derate import build  # noqa: F401
 
 # aged corners of these tests: rise delays 4 ps slower and fall delays unchanged at one year; no change
 # at three years
 ONE_YEAR = "tt_025C_1v80_nbti_1y_sp50"
 THREE_YEARS = "tt_025C_1v80_nbti_3y_sp50"
 SHIFTS[ONE_YEAR] = {"rise": 0.004, "fall": 0.0}
-
-
-@pytest.fixture(autouse=True)
-def build(kit_build):
-    for cell, data in STATES.items():
-        path = states.states_path(cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data))
-    return kit_build
 
 
 def libraries(aged, overrides=None):
@@ -102,20 +94,26 @@ def test_a_cell_with_no_qualifying_point_is_refused():
 
 
 def test_points_the_aged_refinement_adds_are_tested_against_the_interpolated_fresh_delay():
-    data = libraries(ONE_YEAR)
-    del data
+    # a fresh table whose corners all differ, and an aged one with a row inside the first slew interval,
+    # a row in the last one and a column in the last (only) load interval
     fresh = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.001, 0.1], "values": [[0.01, 0.02], [0.03, 0.06], [0.2, 0.5]]}
-    aged = {"index_1": [0.01, 0.05, 0.1, 1.5], "index_2": [0.001, 0.1],
-            "values": [[0.011, 0.022], [0.03, 0.05], [0.033, 0.066], [0.22, 0.55]]}
+    aged = {"index_1": [0.01, 0.05, 0.1, 0.8, 1.5], "index_2": [0.001, 0.05, 0.1],
+            "values": [[0.011, 0.015, 0.022], [0.03, 0.04, 0.05], [0.033, 0.05, 0.066], [0.1, 0.2, 0.3],
+                       [0.22, 0.4, 0.55]]}
     tables = [{"arc": "A_Y", "sense": "negative_unate", "fresh": {"fall": fresh}, "aged": {"fall": aged},
                "scale_ps": 1000.0}]
     points = derate.edge_points(tables, "rise")
-    added = [item for item in points if item["slew"] == 0.05]
-    assert [item["fresh_grid"] for item in added] == [False, False]
-    # slew 0.05 lies 4/9 of the way from 0.01 to 0.1
-    assert added[0]["fresh_ps"] == pytest.approx(10.0 + 20.0 * 4 / 9)
-    assert added[1]["fresh_ps"] == pytest.approx(20.0 + 40.0 * 4 / 9)
-    assert len(points) == 8 and all(item["table"] == "cell_fall" for item in points)
+    assert len(points) == 15 and all(item["table"] == "cell_fall" for item in points)
+    at = {(item["slew"], item["load"]): item for item in points}
+    assert at[(0.1, 0.1)]["fresh_grid"] and at[(0.1, 0.1)]["fresh_ps"] == pytest.approx(60.0)
+    # off the grid in slew only: 0.05 lies 4/9 of the way from 0.01 to 0.1
+    assert not at[(0.05, 0.001)]["fresh_grid"]
+    assert at[(0.05, 0.001)]["fresh_ps"] == pytest.approx(10.0 + 20.0 * 4 / 9)
+    # off the grid in both axes, in the last slew interval and the last load interval
+    u, v = (0.8 - 0.1) / 1.4, (0.05 - 0.001) / 0.099
+    expected = (1 - u) * (1 - v) * 30.0 + u * (1 - v) * 200.0 + (1 - u) * v * 60.0 + u * v * 500.0
+    assert at[(0.8, 0.05)]["fresh_ps"] == pytest.approx(expected)
+    assert at[(0.8, 0.05)]["aged_ps"] == pytest.approx(200.0)
 
 
 # the Tcl in OpenSTA
