@@ -92,7 +92,7 @@ A second reading of the plan, without simulation, raised three more cases. We ra
 Findings of the timed paths
 ---------------------------
 
-Building the derate Tcl and its playback raised one more case.
+Building the derate Tcl and its playback raised two more cases.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,10 @@ Building the derate Tcl and its playback raised one more case.
      - OpenSTA's ``set_timing_derate -cell_delay -rise`` and ``-fall`` select an arc by its from edge, the related pin's, not by the output edge that Liberty's ``cell_rise`` and ``cell_fall`` name (``Search::timingDerate`` in OpenSTA takes ``arc->fromEdge()`` for a cell delay). A factor taken from ``cell_rise`` and written under ``-rise`` derates an inverting cell's falling outputs: in a one-instance clkinv_8 with ``-late -rise 2.0``, OpenSTA doubled the delay of a rising A, whose output falls.
      - Each factor belongs to an edge of the related pin and is taken from the table of the output edge that the arc's ``timing_sense`` gives, so an edge of a cell with arcs of both senses (fa_1's SUM) bounds rising and falling outputs together.
      - ``tests/test_derate_tcl.py`` (``test_playback_catches_factors_written_for_the_output_edge``, and the hand calculation, which reads the sense from the library, fails on swapped edges); ``make playback`` in CI
+   * - P2
+     - OpenSTA 3.1 warns on a derate factor greater than 2.0 (Warning 469), and reads a zero or negative one with no word and then times negative delays. clkinv_8's late factor for a falling A reaches 2.265529 at tt_125C_1v80_nbti_10y_sp50, and nor3_4's early factor for a rising A -0.197528 at tt_100C_1v80_nbti_10y_dc, so the Tcl would not read cleanly or would time a negative delay.
+     - A factor greater than 2.0 or not positive refuses its cell, and the Tcl stops a design that uses it.
+     - ``tests/test_derate_tcl.py`` (a factor of 2.0 and one of 2.000001, each in OpenSTA as well; a negative factor refused)
 
 Review of the extraction, refinement and budget changes
 -------------------------------------------------------

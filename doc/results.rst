@@ -3150,6 +3150,9 @@ The runs of this section ran on the 8-core machine of the ring's runs (Intel Xeo
 - The path run is ``ivage path tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50`` and ``ivage path --report`` in CI run da3210c. The same commands on the development build folder, from the working tree that became commit da3210c, gave the same figures to every digit.
 - The family run is ``make -j5 playback CORNERS="tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc"`` from commit da3210c under ``taskset -c 3-7``, with all six cells, in the development build folder, which already held the CI sample's three cells at tt_025C_1v80 and its ten-year sp50 partner from a build of the same characterisation code. It built the rest, wrote the derate report and the four Tcl files, mapped the adder onto the fresh library and played every Tcl back.
 - CI run da3210c is ``bash .ci/run`` on a clean clone of commit da3210c with an empty HOME under ``taskset -c 0,1``, while the family run held five other cores. Every step passed but signoff's lock check, which failed on two rows of the open list that the locked list does not hold (``derate:*`` and a row of nor3_4); the figures of the derate Tcl moved into the locked row ``derate:sta_tcl``.
+- The hot run is ``make -j6 playback`` with ``CORNERS`` set to tt_100C_1v80 and its ten-year sp50 and dc partners, and then to tt_125C_1v80 and its ten-year sp50 partner, from commit 78a773f under ``taskset -c 2-7`` in the same build folder. The second stopped at the playback: OpenSTA warned on clkinv_8's late factor of 2.265529 at tt_125C_1v80_nbti_10y_sp50 (finding P2 of ``doc/design_review.rst``).
+- The factor run is ``ivage derate`` and then ``ivage playback`` of the seven aged corners built (the four of tt_025C_1v80, the two of tt_100C_1v80 and tt_125C_1v80_nbti_10y_sp50), from the working tree that became the commit after 78a773f, which refuses a factor greater than 2.0 or not positive, on the libraries of the family and hot runs. The figures below of factors and playback at these corners are the factor run's; at the four corners of tt_025C_1v80 they equal the family run's.
+- CI run 78a773f is ``bash .ci/run`` on a clean clone of commit 78a773f, under the same conditions as CI run da3210c while the hot run held cores 2 to 7. It ended SIGNOFF PASS.
 
 The adder's paths
 ~~~~~~~~~~~~~~~~~
@@ -3228,7 +3231,7 @@ All eight lie within 1.7% of ngspice, against the plan's 10%. Ten years of sp50 
 Derate factors
 ~~~~~~~~~~~~~~
 
-OpenSTA applies ``set_timing_derate -cell_delay -rise`` to the arcs whose related pin rises (its ``Search::timingDerate`` takes the arc's from edge for a cell delay), not to the output's rising edge that Liberty's ``cell_rise`` names: in a one-instance clkinv_8 with ``-late -rise 2.0`` OpenSTA doubled the delay of a rising A, whose output falls (finding P1 of ``doc/design_review.rst``). So each factor belongs to a cell and an edge of its related pin, and is taken from the table of the output edge that each arc's ``timing_sense`` gives: for fa_1 a rising related pin draws on ``cell_rise`` of its positive arcs and ``cell_fall`` of its negative ones. The late factor is the largest ratio of aged to fresh delay over those tables at the points of the fresh grid where the fresh delay is at least 20 ps, rounded up at the sixth decimal, and the early factor the smallest, rounded down. Each factor is then tested at every point of the aged tables, the points below 20 ps included; at the rows and columns that the aged refinement added, the fresh delay is the fresh table's bilinear value there, as OpenSTA reads it. Because the difference of two bilinear surfaces is bilinear on every cell of the finer grid, a factor that bounds every point of the aged grid bounds every slew and load inside the table's range. A margin that is negative by less than 1e-9 ps is the rounding of the sum and counts as zero.
+OpenSTA applies ``set_timing_derate -cell_delay -rise`` to the arcs whose related pin rises (its ``Search::timingDerate`` takes the arc's from edge for a cell delay), not to the output's rising edge that Liberty's ``cell_rise`` names: in a one-instance clkinv_8 with ``-late -rise 2.0`` OpenSTA doubled the delay of a rising A, whose output falls (finding P1 of ``doc/design_review.rst``). So each factor belongs to a cell and an edge of its related pin, and is taken from the table of the output edge that each arc's ``timing_sense`` gives: for fa_1 a rising related pin draws on ``cell_rise`` of its positive arcs and ``cell_fall`` of its negative ones. The late factor is the largest ratio of aged to fresh delay over those tables at the points of the fresh grid where the fresh delay is at least 20 ps, rounded up at the sixth decimal, and the early factor the smallest, rounded down. Each factor is then tested at every point of the aged tables, the points below 20 ps included; at the rows and columns that the aged refinement added, the fresh delay is the fresh table's bilinear value there, as OpenSTA reads it. Because the difference of two bilinear surfaces is bilinear on every cell of the finer grid, a factor that bounds every point of the aged grid bounds every slew and load inside the table's range. A margin that is negative by less than 1e-9 ps is the rounding of the sum and counts as zero. A factor that is not positive, or greater than 2.0, also refuses the cell: OpenSTA reads a zero or negative factor with no word and then times negative delays, and warns on a factor above 2.0 (Warning 469), so such a Tcl would not read cleanly.
 
 Factors at tt_025C_1v80_nbti_10y_sp50, with the point that sets each (slew in ns, load in pF) and the median ratio over the points from 20 ps up (family run; the rows of clkinv_8, nor3_4 and fa_1 are those of CI run da3210c to every digit):
 
@@ -3332,14 +3335,32 @@ A single factor per cell and edge is a bound, not a model: clkinv_8's early fact
 - nor3_4, early, rising related pin: 0.731231 times the fresh 6.087 ps of C_Y__A0_B0 ``cell_fall`` at 1.5 ns and 0.5 fF is 4.451 ps, where the aged delay is -3.466 ps, 7.917 ps faster. This is the second review's case 2: a factor formed from 20 ps up does not reach the small delays that aging speeds up most.
 - a222oi_1, late, rising related pin: its falling outputs barely age (largest ratio 0.999711 at the fresh grid's points from 20 ps up), while at a row that the aged refinement added the fresh table's bilinear value lies 1.1% below the aged simulation (438.542 ps against 443.408 ps at A1_Y__A21_B10_B20_C10_C20, 0.863 ns and 21.1 fF), so 0.999711 times the fresh delay there is 4.993 ps faster than aged. Since aging slows no falling output of a222oi_1 at a point of the fresh grid from 20 ps up, the gap at that row reads as the fresh table's interpolation error, which the refinement's bound allows; no direct fresh run at that point was made.
 
-At the other aged corners of tt_025C_1v80 (family run) the same two cells are refused at every corner and the other four bound. nor3_4 misses its early factor by 4.809, 6.154 and 12.056 ps at 1y sp50, 3y sp50 and 10y dc, at the same point, and at 3y sp50 its late factor 0.999530 also misses by 2.215 ps at a row that the aged refinement added (0.374 ns, 106.5 fF); a222oi_1 misses its late factor by 4.547, 5.947 and 3.702 ps at 1y sp50, 3y sp50 and 10y dc. Both stand in ``derate:sta_tcl``.
+At the other aged corners of tt_025C_1v80 the same two cells are refused at every corner and the other four bound. nor3_4 misses its early factor by 4.809, 6.154 and 12.056 ps at 1y sp50, 3y sp50 and 10y dc, at the same point, and at 3y sp50 its late factor 0.999530 also misses by 2.215 ps at a row that the aged refinement added (0.374 ns, 106.5 fF); a222oi_1 misses its late factor by 4.547, 5.947 and 3.702 ps at 1y sp50, 3y sp50 and 10y dc. At the hotter corners clkinv_8 is refused too (factor run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Refused, with the factor that fails and its least margin in ps
+     - Bound
+   * - tt_100C_1v80_nbti_10y_sp50
+     - clkinv_8 late rise 0.999432 (-0.252), nor3_4 early rise 0.217398 (-20.560), a222oi_1 late rise 0.998930 (-3.027)
+     - maj3_1, mux2i_2, fa_1
+   * - tt_100C_1v80_nbti_10y_dc
+     - clkinv_8 late rise 0.999308 (-0.256) and late fall 2.068333 (above 2.0), nor3_4 early rise -0.197528 (not positive), a222oi_1 late rise 0.998593 (-3.158)
+     - maj3_1, mux2i_2, fa_1
+   * - tt_125C_1v80_nbti_10y_sp50
+     - clkinv_8 late fall 2.265529 (above 2.0), nor3_4 late rise 0.998225 (-2.067) and early rise 0.087647 (-23.488), a222oi_1 late rise 0.998652 (-3.179)
+     - maj3_1, mux2i_2, fa_1
+
+clkinv_8's late factor for a rising A misses by 0.25 ps at a row that the aged refinement added (0.0531 ns, 11.5 fF), where the fresh table's bilinear value is 43.935 ps and the aged simulation 44.163 ps, by the same mechanism as a222oi_1's. Its late factor for a falling A grows with temperature, 1.360518 at 25 C, 1.901051 at 100 C sp50, 2.068333 at 100 C dc and 2.265529 at 125 C: at 1.5 ns and 0.5 fF the ten-year rise of the slowest input more than doubles (131.401 to 271.781 ps at 100 C dc). The early factor of a rising A falls as far, to 0.052917 at 100 C dc, where the same fall drops from 75.900 to 4.016 ps. The release's other five aged corners (ss_100C_1v60 and its two, ff_n40C_1v95_nbti_10y_sp50, tt_n40C_1v80_nbti_10y_sp50 and tt_150C_1v80_nbti_10y_dc) have not run the Tcl. All of it stands in ``derate:sta_tcl``.
 
 ``ivage check derate`` recomputes clkinv_8's four factors from the two Liberty tables, read with its own regular expressions, at the points that the factor table names, taking the table from the ``timing_sense`` of the arc in the fresh library: at tt_025C_1v80_nbti_10y_sp50, 29.6445 over 29.6184 ps gives 1.000881 (Tcl 1.000882, rounded up), 306.4430 over 225.2400 ps 1.360518, 17.1624 over 41.6441 ps 0.412121 (Tcl 0.412120, rounded down) and 35.0493 over 32.4452 ps 1.080261 (CI run da3210c). A doubled factor, factors swapped between the edges, and a factor 1.1e-6 from its ratio each fail it in ``tests/test_derate_tcl.py``.
 
 Playback
 ~~~~~~~~
 
-The adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, were timed in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the four aged corners of tt_025C_1v80 (family run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI run da3210c, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps:
+The adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, were timed in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the seven aged corners built (factor run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI runs da3210c and 78a773f, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps:
 
 .. list-table::
    :header-rows: 1
@@ -3370,9 +3391,9 @@ The adder's four paths and every arc of every cell that the Tcl does not refuse,
      - 546.368
      - -26.253
 
-The derate makes the late path 3.5% and 6.2% slower than the aged library does, and the early path 5.9% and 4.8% faster: the price of one factor per cell and edge. The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (family run, ``build/reports/playback.md``). The nor3_4 and a222oi_1 designs stop with their names in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the family run and CI run da3210c with no error or warning, since the run of each design fails on any line that starts with either.
+The derate makes the late path 3.5% and 6.2% slower than the aged library does, and the early path 5.9% and 4.8% faster: the price of one factor per cell and edge. The price grows with temperature: at tt_125C_1v80_nbti_10y_sp50 the late path is 77.113 and 261.474 ps slower with the derate than with the aged library (6.6% and 13.8%), and the early path 65.688 and 47.614 ps faster (factor run). The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (family run, ``build/reports/playback.md``). The designs of every refused cell stop with its name in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the factor run and of CI runs da3210c and 78a773f with no error or warning on every other design, since the run of each design fails on any line that starts with either.
 
 Time on two cores
 ~~~~~~~~~~~~~~~~~
 
-In CI run da3210c, with five other cores busy with the family run, the path step took 37 s (two corners, two transients each run twice, under make's two jobs), the playback 7 s, of which 4 s wrote the derate report again (the test command now calls the playback directly), and the derate check 0 s; pytest took 332 s (1189 passed, 2 xfailed, both listed misses), its new path, OpenSTA and derate Tcl tests among them. The sample took 2075 s against 1812 s in CI run 7224e8a, which had the machine's other cores freer, and the whole run 2685 s.
+In CI run da3210c, with five other cores busy with the family run, the path step took 37 s (two corners, two transients each run twice, under make's two jobs), the playback 7 s, of which 4 s wrote the derate report again (the test command now calls the playback directly), and the derate check 0 s; pytest took 332 s (1189 passed, 2 xfailed, both listed misses), its new path, OpenSTA and derate Tcl tests among them. The sample took 2075 s against 1812 s in CI run 7224e8a, which had the machine's other cores freer, and the whole run 2685 s. CI run 78a773f, with the hot run on six other cores, took 2688 s: sample 2048 s, pytest 352 s (1189 passed, 2 xfailed), path 42 s, playback 2 s and signoff 164 s.

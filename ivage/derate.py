@@ -295,6 +295,8 @@ FACTOR_DIGITS = 6
 # delay interpolated between grid points and the aged one simulated there can be equal, and the written
 # tables hold a millionth of a ns (1e-3 ps) at best.
 ROUNDING_PS = 1e-9
+# OpenSTA 3.1 warns on a derate factor greater than this (Warning 469, "derating factor greater than 2.0")
+OPENSTA_LARGEST_FACTOR = 2.0
 FACTOR_COLUMNS = ("corner", "cell", "related_edge", "bound", "status", "factor", "ratio", "arc", "table", "slew",
                   "load", "fresh_ps", "aged_ps", "ratio_points", "median_ratio", "points_tested", "worst_arc",
                   "worst_table", "worst_slew", "worst_load", "worst_fresh_ps", "worst_aged_ps", "worst_margin_ps",
@@ -387,7 +389,17 @@ def edge_factor(corner, cell, related_edge, bound, points):
     row.update(worst_arc=worst["arc"], worst_table=worst["table"], worst_slew=worst["slew"],
                worst_load=worst["load"], worst_fresh_ps=worst["fresh_ps"], worst_aged_ps=worst["aged_ps"],
                worst_margin_ps=least, below_floor_points=len(below), below_floor_margin_ps=min(below) if below else None)
-    if least < -ROUNDING_PS:
+    if factor > OPENSTA_LARGEST_FACTOR:
+        row.update(status="refused", reason=(
+            f"{factor:.{FACTOR_DIGITS}f} at {chosen['arc']} {chosen['table']}, slew {chosen['slew']:g}, load "
+            f"{chosen['load']:g}, is greater than {OPENSTA_LARGEST_FACTOR:g}, where OpenSTA warns (Warning 469) and "
+            f"the Tcl would not read cleanly"))
+    elif factor <= 0:
+        row.update(status="refused", reason=(
+            f"the {'largest' if bound == 'late' else 'smallest'} ratio from {RATIO_FLOOR_PS:g} ps up, "
+            f"{value:.6f} at {chosen['arc']} {chosen['table']}, slew {chosen['slew']:g}, load {chosen['load']:g}, is "
+            f"not positive, and a derate factor must be"))
+    elif least < -ROUNDING_PS:
         side = "faster" if bound == "late" else "slower"
         row.update(status="refused", reason=(
             f"{factor:.{FACTOR_DIGITS}f} x {worst['fresh_ps']:.3f} ps = {factor * worst['fresh_ps']:.3f} ps is "
@@ -713,8 +725,10 @@ def main(args):
         print(f"reversal: {row['cell']} {row['arc']} ({row['profile']}, {row['years']:g} years): largest rise "
               f"increment {row['colder_rise_ps']:.2f} ps at {row['colder']:g} C, "
               f"{row['hotter_rise_ps']:.2f} ps at {row['hotter']:g} C")
-    for cell, reasons in refused_cells(data["factors"]).items():
-        print(f"no derate factor bounds {cell}: {'; '.join(reasons)}")
+    for item in data["corners"]:
+        rows = [row for row in data["factors"] if row["corner"] == item["corner"].name]
+        for cell, reasons in refused_cells(rows).items():
+            print(f"{item['corner'].name}: no derate factor bounds {cell}: {'; '.join(reasons)}")
     print(f"written to {folder}/derate.csv, derate_points.csv, derate_devices.csv, derate_temperature.csv, "
           f"derate_reversals.csv, derate_factors.csv, derate.md, {len(plots)} plots and "
           f"{', '.join(str(tcl_path(item['corner'].name)) for item in data['corners'])}")

@@ -86,6 +86,38 @@ def test_unequal_arcs_give_the_largest_and_the_smallest_ratio_in_either_order(or
     assert late["median_ratio"] == pytest.approx(1.15) and early["status"] == "bounds"
 
 
+def test_a_factor_that_is_not_positive_is_refused():
+    # the aged delay turns negative where the fresh one is 25 ps, and every other point lies above it
+    points = [point("A_Y", 25.0, -1.0), point("A_Y", 5.0, 100.0, slew=1.5)]
+    row = derate.edge_factor(FRESH, CLKINV, "rise", "early", points)
+    assert row["status"] == "refused" and row["factor"] == pytest.approx(-0.04)
+    assert "-0.040000 at A_Y cell_rise, slew 0.1, load 0.01, is not positive" in row["reason"]
+
+
+@pytest.mark.parametrize("aged_ps, status", [(80.0, "bounds"), (80.00004, "refused")])
+def test_a_factor_just_past_where_opensta_warns_is_refused(aged_ps, status):
+    points = [point("A_Y", 40.0, aged_ps), point("A_Y", 50.0, 60.0)]
+    row = derate.edge_factor(FRESH, CLKINV, "fall", "late", points)
+    assert row["status"] == status
+    if status == "refused":
+        assert row["factor"] == pytest.approx(2.000001) and "greater than 2, where OpenSTA warns" in row["reason"]
+
+
+def test_a_factor_of_two_reads_in_opensta_with_no_warning_and_one_just_past_does_not(tmp_path):
+    libraries(THREE_YEARS)
+    verilog, sdc = one_instance(tmp_path, CLKINV, ["A", "Y"])
+    fresh = build_dir() / "lib" / f"{FRESH}.lib"
+    for factor, fails in (("2.000000", False), ("2.000001", True)):
+        tcl = tmp_path / f"derate_{factor}.tcl"
+        tcl.write_text(f"set_timing_derate -late -cell_delay -rise {factor} "
+                       f"[get_lib_cells sky130_fd_sc_hd__{FRESH}/{CLKINV}]\n")
+        if fails:
+            with pytest.raises(sta.StaError, match="derating factor greater than 2.0"):
+                sta.run("case/two", fresh, verilog, "top", sdc, [("max", "rise", "A", "Y")], derate=tcl)
+        else:
+            sta.run("case/two", fresh, verilog, "top", sdc, [("max", "rise", "A", "Y")], derate=tcl)
+
+
 def test_a_cell_with_no_qualifying_point_is_refused():
     points = [point("A_Y", 19.999, 21.0), point("A_Y", 5.0, 6.0, slew=1.5)]
     row = derate.edge_factor(FRESH, CLKINV, "fall", "late", points)

@@ -98,7 +98,7 @@ Every named package is served under its own name.
 | `ivage probes CORNER CELL...` | `build/probes/CORNER/CELL/ARC.json`, a build's refinement replayed from its cache; `--report` scores the probe policies and writes `build/probes/CORNER.csv` |
 | `ivage check aging` | the aging check: dVth against a hand calculation, increments against a second deck, hot over cold |
 | `ivage derate CORNER...` | the derate report of aged corners against their fresh partners' libraries, in `build/reports/`: `derate.csv` (one row per corner, arc and edge: smallest, median and largest increment in ps, ratios where the fresh delay is at least 20 ps, the late and early worst profiles, the extrapolated mark), `derate_points.csv` (every point of the fresh table), `derate_devices.csv` (each PMOS's duty and dVth), `derate_temperature.csv` (each cell's largest rise and smallest fall increment at every temperature of aged corners that differ only in temperature), `derate_reversals.csv` (each arc whose largest rise increment does not grow from one such temperature to the next hotter one, a finding), `derate.md` and plots of the 10-year increments against load; `make derate` runs it on the aged corners of `CORNERS` |
-| `ivage derate CORNER...` (Tcl) | also `build/reports/derate_factors.csv` and `build/sta/derate_CORNER.tcl`: per cell and edge of the related pin (OpenSTA's `set_timing_derate -rise` and `-fall` select an arc by its related pin's edge), `-late -cell_delay` with the largest ratio of aged to fresh delay over the arcs that the edge drives and `-early` with the smallest, taken where the fresh delay is at least 20 ps, each with the point that sets it and the median ratio. Each factor is tested at every point of the aged tables, those below 20 ps included, with the fresh delay read as OpenSTA reads it; a cell whose factor does not bound every point is refused, and the Tcl then stops with an error naming it when the design uses it. Source the Tcl after `link_design` |
+| `ivage derate CORNER...` (Tcl) | also `build/reports/derate_factors.csv` and `build/sta/derate_CORNER.tcl`: per cell and edge of the related pin (OpenSTA's `set_timing_derate -rise` and `-fall` select an arc by its related pin's edge), `-late -cell_delay` with the largest ratio of aged to fresh delay over the arcs that the edge drives and `-early` with the smallest, taken where the fresh delay is at least 20 ps, each with the point that sets it and the median ratio. Each factor is tested at every point of the aged tables, those below 20 ps included, with the fresh delay read as OpenSTA reads it; a cell whose factor does not bound every point, or whose factor is not positive or is greater than 2.0 (where OpenSTA warns), is refused, and the Tcl then stops with an error naming it when the design uses it. Source the Tcl after `link_design` |
 | `ivage check derate CORNER` | one increment and ratio of the derate report, and the late and early factors of both edges of clkinv_8 in the Tcl, against a subtraction and division of the two Liberty tables, read with a reader of its own |
 | `ivage path CORNER...` | `build/path/CORNER.json`: the adder mapped onto the fresh library of the corner's operating point, timed in OpenSTA with `sta/adder4.sdc` and the corner's library, and the same netlist of the corner's cell netlists run in ngspice (`ivage/templates/path.sp.j2`), for each edge of `cin`; `--report` writes `build/reports/path.md` with the aged-minus-fresh change of both; fails beyond 10% |
 | `ivage playback CORNER...` | `build/playback/CORNER.json` and `build/reports/playback.md`: the adder's paths and a one-instance design per arc at the smallest, middle and largest slew and load, timed with the fresh library plus the corner's derate Tcl and with the aged library; fails where a late path is faster or an early one slower with the derate |
