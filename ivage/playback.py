@@ -96,8 +96,9 @@ def cell_design(library, cell):
     return top, verilog, "\n".join(sdc) + "\n", requests, cases
 
 
-def play_cell(corner, cell, fresh_path, aged_path, tcl, refused):
-    fresh = read_library(fresh_path)
+def play_cell(corner, cell, fresh, aged_path, tcl, refused):
+    """One cell's one-instance designs; `fresh` is the fresh library as draw.read_library reads it."""
+    fresh_path = fresh["path"]
     top, verilog, sdc, requests, cases = cell_design(fresh, cell)
     folder = build_dir() / "playback" / corner / cell
     write_atomic(folder / "design.v", verilog)
@@ -155,8 +156,7 @@ def play(corner):
                           requests, derate=tcl)
         aged = sta.run(f"playback/{corner}/adder/aged", aged_path, verilog, paths.TOP, paths.CONSTRAINTS, requests)
         adder["rows"] = compare(corner, paths.TOP, derated, aged, fresh["time"])
-    cells = [play_cell(corner, cell, fresh_path, aged_path, tcl, refused)
-             for cell in read_library(aged_path)["cells"]]
+    cells = [play_cell(corner, cell, fresh, aged_path, tcl, refused) for cell in read_library(aged_path)["cells"]]
     result = {"corner": corner, "tcl": str(tcl), "adder": adder, "cells": cells, "generated": commit()}
     write_atomic(result_path(corner), json.dumps(result, indent=1) + "\n")
     return result
