@@ -107,7 +107,7 @@ Building the derate Tcl and its playback raised two more cases.
      - Each factor belongs to an edge of the related pin and is taken from the table of the output edge that the arc's ``timing_sense`` gives, so an edge of a cell with arcs of both senses (fa_1's SUM) bounds rising and falling outputs together.
      - ``tests/test_derate_tcl.py`` (``test_playback_catches_factors_written_for_the_output_edge``, and the hand calculation, which reads the sense from the library, fails on swapped edges); ``make playback`` in CI
    * - P2
-     - OpenSTA 3.1 warns on a derate factor greater than 2.0 (Warning 469), and reads a zero or negative one with no word and then times negative delays. clkinv_8's late factor for a falling A reaches 2.265529 at tt_125C_1v80_nbti_10y_sp50, and nor3_4's early factor for a rising A -0.197528 at tt_100C_1v80_nbti_10y_dc, so the Tcl would not read cleanly or would time a negative delay.
+     - OpenSTA 3.1 warns on a derate factor greater than 2.0 (Warning 469), and reads a zero or negative one with no word (a probe on one clkinv_8 instance), so a negative factor would reach the timing unnoticed. clkinv_8's late factor for a falling A reaches 2.265529 at tt_125C_1v80_nbti_10y_sp50, and nor3_4's early factor for a rising A -0.197528 at tt_100C_1v80_nbti_10y_dc, so the Tcl would not read cleanly or would carry a negative factor.
      - A factor greater than 2.0 or not positive refuses its cell, and the Tcl stops a design that uses it.
      - ``tests/test_derate_tcl.py`` (a factor of 2.0 and one of 2.000001, each in OpenSTA as well; a negative factor refused)
 

@@ -3150,6 +3150,7 @@ The runs of this section ran on the 8-core machine of the ring's runs (Intel Xeo
 - The path run is ``ivage path tt_025C_1v80 tt_025C_1v80_nbti_10y_sp50`` and ``ivage path --report`` in CI run da3210c. The same commands on the development build folder, from the working tree that became commit da3210c, gave the same figures to every digit.
 - The family run is ``make -j5 playback CORNERS="tt_025C_1v80 tt_025C_1v80_nbti_1y_sp50 tt_025C_1v80_nbti_3y_sp50 tt_025C_1v80_nbti_10y_sp50 tt_025C_1v80_nbti_10y_dc"`` from commit da3210c under ``taskset -c 3-7``, with all six cells, in the development build folder, which already held the CI sample's three cells at tt_025C_1v80 and its ten-year sp50 partner from a build of the same characterisation code. It built the rest, wrote the derate report and the four Tcl files, mapped the adder onto the fresh library and played every Tcl back.
 - CI run da3210c is ``bash .ci/run`` on a clean clone of commit da3210c with an empty HOME under ``taskset -c 0,1``, while the family run held five other cores. Every step passed but signoff's lock check, which failed on two rows of the open list that the locked list does not hold (``derate:*`` and a row of nor3_4); the figures of the derate Tcl moved into the locked row ``derate:sta_tcl``.
+- The OpenSTA probe is ``sta`` on one-instance clkinv_8 designs with the development build's tt_025C_1v80 library and one ``set_timing_derate`` line each (factors 2.0 on ``-rise``, then 2.0, 2.000001, 0.01, 0 and -1), on 2026-12-22.
 - The hot run is ``make -j6 playback`` with ``CORNERS`` set to tt_100C_1v80 and its ten-year sp50 and dc partners, and then to tt_125C_1v80 and its ten-year sp50 partner, from commit 78a773f under ``taskset -c 2-7`` in the same build folder. The second stopped at the playback: OpenSTA warned on clkinv_8's late factor of 2.265529 at tt_125C_1v80_nbti_10y_sp50 (finding P2 of ``doc/design_review.rst``).
 - The factor run is ``ivage derate`` and then ``ivage playback`` of the seven aged corners built (the four of tt_025C_1v80, the two of tt_100C_1v80 and tt_125C_1v80_nbti_10y_sp50), from the working tree that became the commit after 78a773f, which refuses a factor greater than 2.0 or not positive, on the libraries of the family and hot runs. The figures below of factors and playback at these corners are the factor run's; at the four corners of tt_025C_1v80 they equal the family run's.
 - CI run 78a773f is ``bash .ci/run`` on a clean clone of commit 78a773f, under the same conditions as CI run da3210c while the hot run held cores 2 to 7. It ended SIGNOFF PASS.
@@ -3231,7 +3232,7 @@ All eight lie within 1.7% of ngspice, against the plan's 10%. Ten years of sp50 
 Derate factors
 ~~~~~~~~~~~~~~
 
-OpenSTA applies ``set_timing_derate -cell_delay -rise`` to the arcs whose related pin rises (its ``Search::timingDerate`` takes the arc's from edge for a cell delay), not to the output's rising edge that Liberty's ``cell_rise`` names: in a one-instance clkinv_8 with ``-late -rise 2.0`` OpenSTA doubled the delay of a rising A, whose output falls (finding P1 of ``doc/design_review.rst``). So each factor belongs to a cell and an edge of its related pin, and is taken from the table of the output edge that each arc's ``timing_sense`` gives: for fa_1 a rising related pin draws on ``cell_rise`` of its positive arcs and ``cell_fall`` of its negative ones. The late factor is the largest ratio of aged to fresh delay over those tables at the points of the fresh grid where the fresh delay is at least 20 ps, rounded up at the sixth decimal, and the early factor the smallest, rounded down. Each factor is then tested at every point of the aged tables, the points below 20 ps included; at the rows and columns that the aged refinement added, the fresh delay is the fresh table's bilinear value there, as OpenSTA reads it. Because the difference of two bilinear surfaces is bilinear on every cell of the finer grid, a factor that bounds every point of the aged grid bounds every slew and load inside the table's range. A margin that is negative by less than 1e-9 ps is the rounding of the sum and counts as zero. A factor that is not positive, or greater than 2.0, also refuses the cell: OpenSTA reads a zero or negative factor with no word and then times negative delays, and warns on a factor above 2.0 (Warning 469), so such a Tcl would not read cleanly.
+OpenSTA applies ``set_timing_derate -cell_delay -rise`` to the arcs whose related pin rises (its ``Search::timingDerate`` takes the arc's from edge for a cell delay), not to the output's rising edge that Liberty's ``cell_rise`` names: in the OpenSTA probe, a one-instance clkinv_8 on the development build's tt_025C_1v80 library with ``-late -rise 2.0``, OpenSTA doubled the delay of a rising A, whose output falls (finding P1 of ``doc/design_review.rst``). So each factor belongs to a cell and an edge of its related pin, and is taken from the table of the output edge that each arc's ``timing_sense`` gives: for fa_1 a rising related pin draws on ``cell_rise`` of its positive arcs and ``cell_fall`` of its negative ones. The late factor is the largest ratio of aged to fresh delay over those tables at the points of the fresh grid where the fresh delay is at least 20 ps, rounded up at the sixth decimal, and the early factor the smallest, rounded down. Each factor is then tested at every point of the aged tables, the points below 20 ps included; at the rows and columns that the aged refinement added, the fresh delay is the fresh table's bilinear value there, as OpenSTA reads it. Because the difference of two bilinear surfaces is bilinear on every cell of the finer grid, a factor that bounds every point of the aged grid bounds every slew and load inside the table's range. A margin that is negative by less than 1e-9 ps is the rounding of the sum and counts as zero. A factor that is not positive, or greater than 2.0, also refuses the cell: in the OpenSTA probe, OpenSTA read factors of 0 and -1 with no word and warned on 2.000001 but not on 2.0 (Warning 469), so such a Tcl would not read cleanly.
 
 Factors at tt_025C_1v80_nbti_10y_sp50, with the point that sets each (slew in ns, load in pF) and the median ratio over the points from 20 ps up (family run; the rows of clkinv_8, nor3_4 and fa_1 are those of CI run da3210c to every digit):
 
