@@ -43,7 +43,7 @@ corner_cells = $(if $(findstring _nbti_,$(1)),$(call lib_cells,$(1)),$(CELLS))
 LIBS := $(CORNERS:%=$(BUILD)/lib/%.lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sample study map check-aging derate path playback ring fit-test check-ring bench release test clean
+.PHONY: all venv peer-venv peer peer-probe sample study map check-aging derate path playback ring fit-test check-ring bench release test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -55,6 +55,15 @@ venv: $(VENV)/ready
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# CharLib and PySpice for `make peer`, apart from .venv because charlib 1.0.0 pins numpy below 2
+PEER_VENV := .venv-peer
+peer-venv: $(PEER_VENV)/ready
+
+$(PEER_VENV)/ready: peer-requirements.txt
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install -q -r peer-requirements.txt
 	touch $@
 
 $(BUILD)/extracted/%.spice: | $(VENV)/ready
@@ -95,7 +104,7 @@ $(BUILD)/lib/%.lib: $$(foreach cell,$$(call corner_cells,$$*),$(BUILD)/cells/$$*
 # per-arc targets, written by the States stage
 # Goals that build no arc skip them, because make would otherwise extract every cell and run
 # States before it starts (the planted faults run check-aging in fresh copies five times).
-NO_ARC_GOALS := bench check-aging ring fit-test check-ring venv test clean
+NO_ARC_GOALS := bench check-aging ring fit-test check-ring venv peer-venv test clean
 ifneq ($(MAKECMDGOALS),)
 ifeq ($(filter-out $(NO_ARC_GOALS),$(MAKECMDGOALS)),)
 SKIP_ARCS := 1
@@ -195,6 +204,27 @@ fit-test: $(BUILD)/ring/frequency.csv
 check-ring: $(BUILD)/ring/frequency.csv
 	$(IVAGE) check ring tt_025C_1v80_nbti_10y_sp50
 
+# CharLib on the fresh extracted netlists of PEER_CELLS at tt_025C_1v80, one target per job (an output, a side
+# state of each of its pins and a slew row of the kit grid), each job running CharLib and then our deck on the
+# same points; then the gap arc by arc and the cost of each. PEER_SUBGRID picks the kit grid's slew and load
+# indices (0,6:0,6 is its corners); empty runs the whole grid. `make peer-probe` adds the direct runs of both
+# decks at the worst point of each cell and table (one target per cell), and writes the report again.
+PEER_CELLS ?= $(CELLS)
+PEER_SUBGRID ?=
+PEER_CORNER := tt_025C_1v80
+PEER_INPUTS = $(foreach cell,$(PEER_CELLS),$(BUILD)/netlists/$(PEER_CORNER)/$(cell).spice $(BUILD)/states/$(cell).json)
+peer: $(PEER_VENV)/ready $$(PEER_INPUTS) $(BUILD)/lib/$(PEER_CORNER).lib
+	$(IVAGE) peer plan $(PEER_CELLS) $(if $(PEER_SUBGRID),--subgrid $(PEER_SUBGRID))
+	$(MAKE) --no-print-directory -f $(BUILD)/peer/jobs.mk -j $(JOBS) IVAGE="$(IVAGE)" LAUNCH="$(LAUNCH)"
+	$(IVAGE) peer report
+
+PEER_PROBES := $(PEER_CELLS:%=peer-probe-%)
+peer-probe: $(PEER_PROBES)
+	$(IVAGE) peer report
+
+peer-probe-%: $(PEER_VENV)/ready
+	$(IVAGE) peer probe $*
+
 # one fresh corner of all CELLS from an empty cache, with its CPU and points per arc
 BENCH_CORNER ?= ss_100C_1v60
 bench: | $(VENV)/ready
@@ -203,8 +233,8 @@ bench: | $(VENV)/ready
 # The CI sample is rebuilt from extraction on, ahead of pytest, whose runs of the same cells then
 # read its points from the cache. pytest writes in a build folder of its own, so that nothing it
 # writes reaches the libraries that signoff reads.
-test: $(VENV)/ready
-	rm -rf $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/path $(BUILD)/playback $(BUILD)/sta $(BUILD)/pytest
+test: $(VENV)/ready $(PEER_VENV)/ready
+	rm -rf $(BUILD)/peer $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/path $(BUILD)/playback $(BUILD)/sta $(BUILD)/pytest
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample ring CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step pytest env IVAGE_BUILD=$(BUILD)/pytest $(VENV)/bin/python -m pytest -q --durations=25 tests
 	.ci/step map $(MAKE) --no-print-directory map CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
@@ -215,6 +245,8 @@ test: $(VENV)/ready
 	.ci/step playback $(IVAGE) playback $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
 	.ci/step check-ring $(MAKE) --no-print-directory check-ring
 	.ci/step fit-test $(MAKE) --no-print-directory fit-test
+	.ci/step peer $(MAKE) --no-print-directory peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6 \
+		CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
 

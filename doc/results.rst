@@ -3398,3 +3398,255 @@ Time on two cores
 ~~~~~~~~~~~~~~~~~
 
 In CI run da3210c, with five other cores busy with the family run, the path step took 37 s (two corners, two transients each run twice, under make's two jobs), the playback 7 s, of which 4 s wrote the derate report again (the test command now calls the playback directly), and the derate check 0 s; pytest took 332 s (1189 passed, 2 xfailed, both listed misses), its new path, OpenSTA and derate Tcl tests among them. The sample took 2075 s against 1812 s in CI run 7224e8a, which had the machine's other cores freer, and the whole run 2685 s. CI run 78a773f, with the hot run on six other cores, took 2688 s: sample 2048 s, pytest 352 s (1189 passed, 2 xfailed), path 42 s, playback 2 s and signoff 164 s.
+
+CharLib as a peer
+-----------------
+
+``make peer`` runs CharLib, the open characteriser that a team would reach for instead, on the same fresh extracted netlists as ours at tt_025C_1v80, and compares the two libraries arc by arc at the points both hold (``reports/peer.md``).
+
+Peer rule
+~~~~~~~~~
+
+The rule below was fixed before the comparison ran, with two exceptions named where they stand; the only values seen before it were those of a trial of clkinv_8 on the four corners of its grid, used to check that CharLib ran.
+
+- CharLib is charlib 1.0.0 with PySpice 1.5 from PyPI, in ``.venv-peer``, because it pins numpy below 2. Its deck, options (``autostop nopage nomod post=1 ingold=2 trtol=1``), measures (``prop_in_out``, 50% to 50%, and ``trans_out``, the raw time between the slew thresholds), worst-case pick and Liberty writer are used as they are.
+- It is given the corner's netlist itself, ``build/netlists/tt_025C_1v80/CELL.spice``, inside a wrapper subcircuit that ties VPB to VPWR and VNB to VGND, because CharLib wires only the pins that it names as its supplies and floats every other port it does not drive; our deck ties the bodies the same way. It includes the same model library and section (``libs.tech/combined/sky130.lib.spice``, ``tt``), runs at 25 C, and runs in a folder with our ``.spiceinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``, one thread).
+- Thresholds come from the kit's header: 50% for delay, 20% and 80% for slew. CharLib takes its slew as the time of the whole input ramp, so each kit slew is given as the slew times the slew derate over the threshold span (1.0 / 0.6 here), and CharLib's index_1 is read back the same way. Its ``trans_out`` is divided by the kit's slew derate of 1.0. Loads are the kit's, in pF.
+- The grid is the kit grid of each arc; at tt_025C_1v80 all pins of one output share one grid, as CharLib requires. CharLib takes one test vector per pin and edge in a run and needs one for every operand of the output's function, so each run takes the k-th side state of every pin of the output, pins' side states in arc-name order; every output of the six cells has equal counts per pin, so no arc is left out. Its pick of the worst side state then has one candidate and picks nothing. The function is the kit's, with each negated pin in brackets, because CharLib evaluates it as Python with ``!`` read as ``not`` (the brackets were added when the first run of nor3_4 stopped on ``not A& not B``).
+- CharLib's ``simulation_timestep``, which sets its ``.tran`` step and so its largest step, is a fiftieth of our deck's first stop time at the smallest kit point, the least over the run's arcs (11.09 ps for clkinv_8): our deck's own largest step there, so that CharLib's step is nowhere coarser than ours at that point. Its default, a quarter of the smallest slew, makes a run of the largest slew take minutes (the plan, section "Proof").
+- Two things are added to PySpice and nothing to CharLib (``ivage/peer_charlib.py``). PySpice 1.5's shared-library mode drops ngspice 45's ``.measure`` results, which CharLib reads, and CharLib's documentation asks for a modified PySpice that no registry serves; the lines that ngspice prints under "Measurements for" are read and handed to the analysis, and a measure that failed or is missing stops the run. And each deck runs in a child process forked before any circuit is loaded, because in one process the shared library took 13, 33 and 55 s to load the first three decks of clkinv_8, in a probe for this issue.
+- A point disagrees where the two values differ by more than 5% of CharLib's and by more than 2 ps, the project's bound on a table value. At the worst such point of each cell and table both decks run again directly, and, added after the first three cells had run with no disagreeing point, at the largest gap beyond 5% where none disagrees: ours at its own options and at the options study's tight reference, and CharLib's deck, as written by CharLib, as it was, with a tenth of its step, and with a tenth of its step and ``reltol=1e-6 abstol=1e-15 vntol=1e-7``. The deck whose value changes under tight options is the one that moved, and which of CharLib's runs reaches its tight value names the cause.
+- The cost is each job's CPU seconds, measured by the job's own process around CharLib (its Python and every ngspice child) and then around our deck on the same points, on the same core; a point is one slew and load of one arc, both edges.
+
+Runs
+~~~~
+
+The runs of this section ran on the 8-core development machine, on 2026-12-22.
+
+- The peer run is ``make peer JOBS=6`` of all six cells on the whole kit grid under ``taskset -c 2-7``, from the working tree that became commit PEERCOMMIT, with the plan, run and driver code as committed there, in the development build folder, whose tt_025C_1v80 library of all six cells was built from commit 74a8b9c. Its last twelve jobs (a222oi_1 k7 and k8) ran in a second ``make -f build/peer/jobs.mk -j 2`` under ``taskset -c 0,1``, after the first trial CI run had ended there. It ran 147 jobs, 8624 CharLib transients, and 17248 points of both libraries.
+- The probe run is ``make -j 6 peer-probe`` under ``taskset -c 0-5`` on the peer run's build, from the same working tree.
+- The trial CI run is ``bash .ci/run`` on a clean clone of a trial commit of this work (146d16d, the peer code before the probes' step-alone run) with an empty HOME under ``taskset -c 0,1``, beside the peer run on cores 2 to 7. It ended SIGNOFF PASS in 1363 s.
+
+Gap per cell and table
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every arc of the six cells is in both libraries and every point of CharLib's tables is on ours, so the two are compared at all 17248 points (4312 per table; peer run). The gap is (ivage - CharLib) / CharLib.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Points
+     - Median (%)
+     - Worst (%)
+     - Worst at (arc, slew ns, load pF)
+   * - a222oi_1
+     - cell_fall
+     - 2646
+     - +0.01
+     - -2.39
+     - C1_Y__A11_A20_B11_B20_C21, 0.01, 0.0005
+   * - a222oi_1
+     - cell_rise
+     - 2646
+     - +0.02
+     - +1.12
+     - C1_Y__A10_A21_B10_B20_C21, 0.0230506, 0.0005
+   * - a222oi_1
+     - fall_transition
+     - 2646
+     - -0.14
+     - -4.79
+     - C1_Y__A10_A20_B10_B21_C21, 0.0531329, 0.0005
+   * - a222oi_1
+     - rise_transition
+     - 2646
+     - +0.03
+     - -0.44
+     - C1_Y__A10_A20_B10_B20_C21, 0.122474, 0.0005
+   * - clkinv_8
+     - cell_fall
+     - 49
+     - +0.06
+     - -0.64
+     - A_Y, 0.01, 0.00187299
+   * - clkinv_8
+     - cell_rise
+     - 49
+     - +0.04
+     - +2.20
+     - A_Y, 0.01, 0.00187299
+   * - clkinv_8
+     - fall_transition
+     - 49
+     - -0.17
+     - -11.53
+     - A_Y, 0.0230506, 0.0005
+   * - clkinv_8
+     - rise_transition
+     - 49
+     - -0.17
+     - -9.58
+     - A_Y, 0.01, 0.00187299
+   * - fa_1
+     - cell_fall
+     - 882
+     - +0.01
+     - +0.40
+     - A_SUM__B1_CIN1, 0.01, 0.00130167
+   * - fa_1
+     - cell_rise
+     - 882
+     - -0.01
+     - +0.35
+     - CIN_SUM__A0_B0, 0.0230506, 0.0005
+   * - fa_1
+     - fall_transition
+     - 882
+     - -0.30
+     - -1.92
+     - CIN_SUM__A1_B1, 0.01, 0.0005
+   * - fa_1
+     - rise_transition
+     - 882
+     - -0.24
+     - -5.59
+     - B_COUT__A1_CIN0, 0.01, 0.0005
+   * - maj3_1
+     - cell_fall
+     - 294
+     - +0.02
+     - +0.64
+     - C_X__A0_B1, 0.01, 0.0005
+   * - maj3_1
+     - cell_rise
+     - 294
+     - -0.01
+     - +0.59
+     - C_X__A1_B0, 0.01, 0.0005
+   * - maj3_1
+     - fall_transition
+     - 294
+     - -0.30
+     - -1.48
+     - C_X__A0_B1, 0.282311, 0.0005
+   * - maj3_1
+     - rise_transition
+     - 294
+     - -0.21
+     - -5.21
+     - A_X__B0_C1, 0.122474, 0.0005
+   * - mux2i_2
+     - cell_fall
+     - 294
+     - +0.01
+     - -2.46
+     - A1_Y__A01_S1, 0.01, 0.0005
+   * - mux2i_2
+     - cell_rise
+     - 294
+     - +0.01
+     - +0.71
+     - A0_Y__A10_S0, 0.01, 0.0005
+   * - mux2i_2
+     - fall_transition
+     - 294
+     - -0.21
+     - -2.95
+     - S_Y__A00_A11, 0.0531329, 0.0005
+   * - mux2i_2
+     - rise_transition
+     - 294
+     - +0.01
+     - -0.33
+     - S_Y__A00_A11, 0.0230506, 0.0005
+   * - nor3_4
+     - cell_fall
+     - 147
+     - +0.17
+     - +1.93
+     - B_Y__A0_C0, 0.01, 0.0005
+   * - nor3_4
+     - cell_rise
+     - 147
+     - +0.01
+     - +0.91
+     - C_Y__A0_B0, 0.0230506, 0.0012991
+   * - nor3_4
+     - fall_transition
+     - 147
+     - -0.54
+     - -12.70
+     - C_Y__A0_B0, 0.0230506, 0.0005
+   * - nor3_4
+     - rise_transition
+     - 147
+     - +0.01
+     - +0.25
+     - C_Y__A0_B0, 0.0230506, 0.0012991
+
+The median gap of every cell and table lies within 0.6%, and every delay within 2.5%. The largest gaps are transitions at the smallest loads, where the output edge is 11 to 39 ps long: 35 points lie beyond 5% (none of them a delay; 15 of nor3_4, 9 of clkinv_8, 8 of fa_1 and 3 of maj3_1), all at the three smallest loads of their grids, and all but one within 2 ps of CharLib. The histograms of each arc's four tables are in ``build/peer/histograms/CELL/ARC.png`` (not committed).
+
+Disagreeing points and their cause
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One point disagrees by the rule: fa_1 ``B_COUT__A1_CIN0`` rise_transition at 0.01 ns and 0.0005 pF, 33.899 ps from ours against 35.908 ps from CharLib, 5.59% and 2.009 ps apart (peer run). At it and at the largest gap beyond 5% of every other cell and table that has one, the probe run ran both decks directly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, table, arc
+     - Slew (ns), load (pF)
+     - ivage, ivage tight (ps)
+     - CharLib, direct, step / 10, tight (ps)
+   * - clkinv_8 fall_transition A_Y
+     - 0.0230506, 0.0005
+     - 11.632, 11.611
+     - 13.148, 13.148, 11.620, 11.622
+   * - clkinv_8 rise_transition A_Y
+     - 0.01, 0.00187299
+     - 13.576, 13.576
+     - 15.014, 15.014, 13.573, 13.578
+   * - nor3_4 fall_transition C_Y__A0_B0
+     - 0.0230506, 0.0005
+     - 12.597, 12.579
+     - 14.430, 14.430, 12.607, 12.588
+   * - maj3_1 rise_transition A_X__B0_C1
+     - 0.122474, 0.0005
+     - 32.564, 32.498
+     - 34.354, 34.354, 32.490, 32.488
+   * - fa_1 rise_transition B_COUT__A1_CIN0
+     - 0.01, 0.0005
+     - 33.899, 33.810
+     - 35.908, 35.908, 33.827, 33.829
+
+At every one CharLib moved: its deck's own value is 5.7 to 14.6% from its tight run, ours 0.0 to 0.3% from its own. The cause is CharLib's step: a tenth of it alone, with CharLib's own options, brings CharLib within 0.2% of its tight run and within 0.3% of ours. The step is the rule's ``simulation_timestep`` (11.09 ps for clkinv_8, about as long as the output edge there), through which CharLib's ``.tran`` line sets the largest step; our deck has the same largest step at these points and stays within 0.3% of its tight run. Why it needs no finer step was not measured; the options in which the two decks differ are the method (gear in ours, ngspice's trapezoidal default in CharLib's), reltol (1e-5 against ngspice's 1e-3) and trtol (0.15 against 1). A direct run of CharLib's deck as CharLib wrote it gives CharLib's table value to its printed digits at all five points, and CharLib run again on one point alone gives the same value as in the whole run, so the deck files are the decks that CharLib ran and no value depends on the points run before it.
+
+Cost
+~~~~
+
+In the peer run each job ran CharLib and then our deck on the same points on the same core, and measured each in the CPU seconds of its own process and of the processes it waited for:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - CPU s
+     - Points
+     - CPU s per point
+   * - CharLib
+     - 38446.7
+     - 4312
+     - 8.916
+   * - ivage
+     - 2926.6
+     - 4312
+     - 0.679
+
+CharLib takes 13.1 times our CPU per point. It runs one transient per point and edge, each in an ngspice that loads the models afresh: the transients took 35825.5 s, 4.15 s each, with the fork that the rule adds. Of our 2926.6 s, 2452.9 s loaded the models, once per arc of each job, that is once per slew row; without the loading our deck took 0.110 s per point, 81 times less than CharLib. The library build loads the models once per arc: clkinv_8's arc at tt_025C_1v80 took 50.3 s for its 332 points, 0.152 s per point, in the build of the development folder's library from commit 74a8b9c. Our values in the peer run equal the written library's to 4.4e-13 ps at every point, so the cost is that of the library's own values.
+
+In CI
+~~~~~
+
+``make test`` runs ``make peer`` on clkinv_8 on the four corners of its kit grid, two jobs of two points each (16 compared values): in the trial CI run the step took 28 s on the two cores, with CharLib at 10.3 s and ours at 2.1 s of CPU per point (ours there is almost all model loading). Installing ``.venv-peer`` is part of ``make test``'s set-up and is not timed on its own.

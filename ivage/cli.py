@@ -134,6 +134,12 @@ def _parser():
     playback.add_argument("corners", nargs="+", metavar="CORNER", help="aged corners")
     playback.set_defaults(module="playback")
 
+    peer = commands.add_parser("peer", help="CharLib on the same fresh netlists, arc by arc, with the cost of each")
+    peer.add_argument("action", choices=("plan", "run", "probe", "report"))
+    peer.add_argument("names", nargs="*", metavar="NAME", help="cells to plan, or the one job to run")
+    peer.add_argument("--subgrid", metavar="I,..:J,..", help="with plan, the kit grid's slew and load indices to run")
+    peer.set_defaults(module="peer")
+
     check = commands.add_parser("check", help="the project's own checks")
     check.add_argument("name", choices=("aging", "derate", "ring"))
     check.add_argument("corner", nargs="?", help="the aged corner of the derate or ring check")

@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `make peer` runs CharLib 1.0.0, the open characteriser a team would reach for instead, on the same fresh extracted netlists at tt_025C_1v80 on the kit grid of every arc of the six cells, and compares the two libraries arc by arc: at all 17248 points the median gap per cell and table lies within 0.6% and every delay within 2.5%, one transition point differs by more than 5% and 2 ps (2.009 ps), and direct runs trace that point and the largest other gaps to CharLib's step; CharLib takes 13.1 times our CPU per point (peer run in `doc/results.rst`, report in `reports/peer.md`). CI runs it on clkinv_8 on the corners of its grid. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), times the adder's paths in OpenSTA against ngspice (`make path`) and plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), times the adder's paths in OpenSTA against ngspice (`make path`) and plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), runs CharLib as a peer on clkinv_8 on the corners of its kit grid (`make peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
 
@@ -45,7 +45,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), with the combined ngs
 
 ## Python packages
 
-`requirements.txt` pins them, and `make` installs them into `.venv` with the system's `python3` (3.11).
+`requirements.txt` pins them, and `make` installs them into `.venv` with the system's `python3` (3.11). CharLib, the peer characteriser of `make peer`, pins numpy below 2, which `.venv` does not hold, so it has a virtual environment of its own, `.venv-peer`, that `make peer-venv` (and `make peer` and `make test`) installs from `peer-requirements.txt`: charlib 1.0.0, PySpice 1.5 and numpy 1.26.4, with every package they bring pinned there. ivage never imports them; `ivage peer run` starts `ivage/peer_charlib.py` with that environment's Python.
 
 | Package | Version |
 |---|---|
@@ -73,7 +73,7 @@ Every named package is served under its own name.
 | `signoff/` | `ivage.toml` (the CI sample), `release.toml` and `release_*.toml` (every built corner with its written cells, outside CI), `characterised.toml` (every characterised cell at the kit corners), the locked limits and the open list `pending` |
 | `libs/` | small committed Liberty samples |
 | `doc/` | results and the design-review table |
-| `reports/` | short generated reports, each naming its generator and commit on its first line: `derate.md`, `ring.md` |
+| `reports/` | short generated reports, each naming its generator and commit on its first line: `derate.md`, `ring.md`, `peer.md` |
 | `tests/` | pytest files, `cases/` (our own inputs), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
 
 ## Stages
@@ -105,4 +105,8 @@ Every named package is served under its own name.
 | `ivage ring` | the ring bench of clkinv_8: `build/ring/frequency.csv` (frequency against 0, 0.1, 0.3, 1, 3 and 10 years of sp50 stress at tt_025C_1v80 and tt_125C_1v80), `build/ring/curve.csv` (the sensitivity curve, 0 to 300 mV on every PMOS in nine points), `build/ring/frequency.png` and `build/ring/ring.md`; `--corner CORNER` runs one ring on a corner's netlist and `--curve OP [--shift MV]` the curve or one of its points; `make ring` runs each ring as a target of its own |
 | `ivage fit SERIES.csv` | A, n and EA with their standard errors, fitted through the sensitivity curves to a series with columns `years`, `temp_c` and `freq_shift_pct`; a series at one temperature fits A and n and holds EA; `--test` runs the fit test and writes `build/ring/fit_test.csv` |
 | `ivage check ring CORNER` | the drift check: the ring's frequency and its aged-to-fresh change against those predicted from the Liberty stage delays of clkinv_8 at the ring's own load and transitions, and the sensitivity curve against the direct ten-year rings |
+| `ivage peer plan CELL... [--subgrid I,..:J,..]` | `build/peer/jobs/JOB.json`, one CharLib job per output, side state of each of its pins and slew row of the kit grid at tt_025C_1v80, `build/peer/jobs.mk` (one make target per job) and `build/peer/netlists/CELL.spice`, the extracted netlist wrapped with its bodies tied to its supplies |
+| `ivage peer run JOB` | `build/peer/charlib/JOB.lib` from CharLib in `.venv-peer` (`ivage/peer_charlib.py`), then our deck on the same points in the same process, and `build/peer/runs/JOB.json` with the CPU seconds of each |
+| `ivage peer probe` | `build/peer/probes.json`: at the worst disagreeing point of each cell and table, our deck at its own and at tight options, and CharLib's deck as it wrote it and at tight options |
+| `ivage peer report` | `build/peer/peer.md`, `peer.csv` (every point both libraries hold) and `histograms/CELL/ARC.png` (the gap of each table, arc by arc): the gap (ours - CharLib) / CharLib per cell and table, the arcs only one library holds, the disagreeing points and the cost of each per point; `make peer` runs plan, the jobs and the report, and `make peer-probe` the probe and the report again |
 | `ivage map LIB...` | `build/map/LIB/DESIGN.v` for each design of `designs/designs.toml` whose cells the library holds, proved equal to the design |
