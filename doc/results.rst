@@ -3423,14 +3423,14 @@ Runs
 
 The runs of this section ran on the 8-core development machine, on 2026-12-22.
 
-- The peer run is ``make peer JOBS=6`` of all six cells on the whole kit grid under ``taskset -c 2-7``, from the working tree that became commit PEERCOMMIT, with the plan, run and driver code as committed there, in the development build folder, whose tt_025C_1v80 library of all six cells was built from commit 74a8b9c. Its last twelve jobs (a222oi_1 k7 and k8) ran in a second ``make -f build/peer/jobs.mk -j 2`` under ``taskset -c 0,1``, after the first trial CI run had ended there. It ran 147 jobs, 8624 CharLib transients, and 17248 points of both libraries.
-- The probe run is ``make -j 6 peer-probe`` under ``taskset -c 0-5`` on the peer run's build, from the same working tree.
+- The peer run is ``make peer JOBS=6`` of all six cells on the whole kit grid under ``taskset -c 2-7``, from the working tree that became commit d029b89, with the plan, run and driver code as committed there, in the development build folder, whose tt_025C_1v80 library of all six cells was built from commit 74a8b9c. Its last twelve jobs (a222oi_1 k7 slew rows 2 to 6 and k8) ran in a second ``make -f build/peer/jobs.mk -j 2`` under ``taskset -c 0,1``, after the first trial CI run had ended there. It ran 147 jobs and 8624 CharLib transients, for 4312 points of both libraries and 17248 compared values.
+- The probe run is ``make -j 6 peer-probe`` under ``taskset -c 0-5`` on the peer run's build, from the same working tree. ``reports/peer.md`` is ``ivage peer report`` of both runs at commit d029b89.
 - The trial CI run is ``bash .ci/run`` on a clean clone of a trial commit of this work (146d16d, the peer code before the probes' step-alone run) with an empty HOME under ``taskset -c 0,1``, beside the peer run on cores 2 to 7. It ended SIGNOFF PASS in 1363 s.
 
 Gap per cell and table
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every arc of the six cells is in both libraries and every point of CharLib's tables is on ours, so the two are compared at all 17248 points (4312 per table; peer run). The gap is (ivage - CharLib) / CharLib.
+Every arc of the six cells is in both libraries and every point of CharLib's tables is on ours, so the two are compared at all 4312 points of each of the four tables, 17248 values (peer run). The gap is (ivage - CharLib) / CharLib.
 
 .. list-table::
    :header-rows: 1
