@@ -3414,7 +3414,7 @@ The rule below was fixed before the comparison ran, with two exceptions named wh
 - Thresholds come from the kit's header: 50% for delay, 20% and 80% for slew. CharLib takes its slew as the time of the whole input ramp, so each kit slew is given as the slew times the slew derate over the threshold span (1.0 / 0.6 here), and CharLib's index_1 is read back the same way. Its ``trans_out`` is divided by the kit's slew derate of 1.0. Loads are the kit's, in pF.
 - The grid is the kit grid of each arc; at tt_025C_1v80 all pins of one output share one grid, as CharLib requires. CharLib takes one test vector per pin and edge in a run and needs one for every operand of the output's function, so each run takes the k-th side state of every pin of the output, pins' side states in arc-name order; every output of the six cells has equal counts per pin, so no arc is left out. Its pick of the worst side state then has one candidate and picks nothing. The function is the kit's, with each negated pin in brackets, because CharLib evaluates it as Python with ``!`` read as ``not`` (the brackets were added when the first run of nor3_4 stopped on ``not A& not B``).
 - CharLib's ``simulation_timestep``, which sets its ``.tran`` step and so its largest step, is a fiftieth of our deck's first stop time at the smallest kit point, the least over the run's arcs (11.09 ps for clkinv_8): our deck's own largest step there, so that CharLib's step is nowhere coarser than ours at that point. Its default, a quarter of the smallest slew, makes a run of the largest slew take minutes (the plan, section "Proof").
-- Two things are added to PySpice and nothing to CharLib (``ivage/peer_charlib.py``). PySpice 1.5's shared-library mode drops ngspice 45's ``.measure`` results, which CharLib reads, and CharLib's documentation asks for a modified PySpice that no registry serves; the lines that ngspice prints under "Measurements for" are read and handed to the analysis, and a measure that failed or is missing stops the run. And each deck runs in a child process forked before any circuit is loaded, because in one process the shared library took 13, 33 and 55 s to load the first three decks of clkinv_8, in a probe for this issue.
+- Two things are added to PySpice and nothing to CharLib (``ivage/peer_charlib.py``). PySpice 1.5's shared-library mode drops ngspice 45's ``.measure`` results, which CharLib reads, and CharLib's documentation asks for a modified PySpice that no registry serves; the lines that ngspice prints under "Measurements for" are read and handed to the analysis, and a measure that failed or is missing stops the run. And each deck runs in a child process forked before any circuit is loaded, because in one process the shared library takes longer to load each further deck (load timing below).
 - A point disagrees where the two values differ by more than 5% of CharLib's and by more than 2 ps, the project's bound on a table value. At the worst such point of each cell and table both decks run again directly, and, added after the first three cells had run with no disagreeing point, at the largest gap beyond 5% where none disagrees: ours at its own options and at the options study's tight reference, and CharLib's deck, as written by CharLib, as it was, with a tenth of its step, and with a tenth of its step and ``reltol=1e-6 abstol=1e-15 vntol=1e-7``. The deck whose value changes under tight options is the one that moved, and which of CharLib's runs reaches its tight value names the cause.
 - The cost is each job's CPU seconds, measured by the job's own process around CharLib (its Python and every ngspice child) and then around our deck on the same points, on the same core; a point is one slew and load of one arc, both edges.
 
@@ -3425,6 +3425,7 @@ The runs of this section ran on the 8-core development machine, on 2026-12-22.
 
 - The peer run is ``make peer JOBS=6`` of all six cells on the whole kit grid under ``taskset -c 2-7``, from the working tree that became commit d029b89, with the plan, run and driver code as committed there, in the development build folder, whose tt_025C_1v80 library of all six cells was built from commit 74a8b9c. Its last twelve jobs (a222oi_1 k7 slew rows 2 to 6 and k8) ran in a second ``make -f build/peer/jobs.mk -j 2`` under ``taskset -c 0,1``, after the first trial CI run had ended there. It ran 147 jobs and 8624 CharLib transients, for 4312 points of both libraries and 17248 compared values.
 - The probe run is ``make -j 6 peer-probe`` under ``taskset -c 0-5`` on the peer run's build, from the same working tree. ``reports/peer.md`` is ``ivage peer report`` of both runs at commit d029b89.
+- The load timing is CharLib on clkinv_8 at the smallest slew and two loads (one capacitance deck and four transients), once with each deck loaded in the one process and once with the fork, each on a core of its own (``taskset -c 2`` and ``-c 3``), from commit 876bc03 and a script outside the project that replaces the fork for the first. In the one process the five decks took 3.9, 8.1, 13.8, 22.5 and 28.9 s to load; with the fork the four transients took 14.3 s, 3.6 s each. A probe of the same kind on an earlier day gave 13, 33 and 55 s for the first three, under conditions that were not recorded.
 - The trial CI run is ``bash .ci/run`` on a clean clone of a trial commit of this work (146d16d, the peer code before the probes' step-alone run) with an empty HOME under ``taskset -c 0,1``, beside the peer run on cores 2 to 7. It ended SIGNOFF PASS in 1363 s.
 
 Gap per cell and table

@@ -21,7 +21,8 @@ them, and no registry serves one. After each run the lines that ngspice prints u
 failed, or one that the deck asks for and the log lacks, stops the run with an error. Second, each
 deck runs in a child process forked before any circuit is loaded, so every deck starts in an ngspice
 that has loaded nothing: in one process the shared library took longer to load each further circuit
-(13, 33 and 55 s for the first three decks of clkinv_8, in a probe run for the peer issue).
+(3.9, 8.1, 13.8, 22.5 and 28.9 s for the first five decks of clkinv_8, where each forked
+child took 3.6 s; Results, section "CharLib as a peer").
 """
 import json
 import re
