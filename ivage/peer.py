@@ -27,7 +27,7 @@ from ivage import char
 from ivage import corner as corners
 from ivage import states as cell_states
 from ivage.age import netlist_path
-from ivage.draw import DrawError, numbers, read_library, text, timing_group
+from ivage.draw import DrawError, numbers, pins, read_library, read_table, side_levels, text
 from ivage.errors import IvageError
 from ivage.kit import Kit, build_dir, reference, write_atomic
 from ivage.liberty import commit
@@ -432,28 +432,13 @@ def check_axis(found, expected, where):
 
 # Our library
 
-def when_side(when, where):
-    """The side state of a `when` conjunction such as '!B&CIN'; an empty `when` has none."""
-    side = {}
-    if not when.strip():
-        return side
-    for literal in when.replace(" ", "").split("&"):
-        if not literal or not literal.lstrip("!").replace("_", "").isalnum() or literal.count("!") > 1 or \
-                ("!" in literal and not literal.startswith("!")):
-            raise PeerError(f"{where}: cannot read the when {when!r}")
-        pin = literal.lstrip("!")
-        if pin in side:
-            raise PeerError(f"{where}: the when {when!r} names {pin} twice")
-        side[pin] = 0 if literal.startswith("!") else 1
-    return side
-
-
 def our_arcs(library, cell):
     """Arcs of one cell of our library: (output, related, side key) to its four tables."""
     arcs = {}
     group = library["cells"].get(cell)
     if group is None:
         return arcs
+    inputs = pins(group, "input")
     for pin in group.get_groups("pin"):
         if pin.get("direction") is None or text(pin.get("direction")) != "output":
             continue
@@ -465,22 +450,15 @@ def our_arcs(library, cell):
             related = text(related)
             when = text(timing.get("when")) if timing.get("when") is not None else ""
             where = f"{library['path']} {cell} {output} from {related}"
-            key = (output, related, side_key(when_side(when, where)))
+            try:
+                key = (output, related, side_key(side_levels(when, inputs, related, where)))
+                tables = {name: read_table(timing, name, where) for name in TABLES}
+            except DrawError as error:
+                raise PeerError(str(error)) from None
             if key in arcs:
                 raise PeerError(f"{where}: two timing groups for side state {key[2]}")
-            tables = {}
-            for name in TABLES:
-                try:
-                    tables[name] = read_table_group(timing, name, where)
-                except DrawError as error:
-                    raise PeerError(str(error)) from None
             arcs[key] = tables
     return arcs
-
-
-def read_table_group(timing, name, where):
-    from ivage.draw import read_table
-    return read_table(timing, name, where)
 
 
 def value_at(table, slew, load):

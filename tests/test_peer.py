@@ -69,10 +69,12 @@ def test_missing_and_extra_arcs_are_reported_and_not_compared(peer_build):
 
 
 def test_a_cell_missing_from_our_library_lists_every_charlib_arc(peer_build):
-    plan_data = peer_build([0])
-    plan_data["cells"] = ["peer_case_absent"]
-    rows, only_ours, only_charlib, _ = peer.compare(plan_data, ours())
-    assert rows == [] and only_ours == [] and only_charlib == []
+    library = ours()
+    library["cells"] = {}
+    rows, only_ours, only_charlib, _ = peer.compare(peer_build([0, 1]), library)
+    assert rows == [] and only_ours == []
+    assert sorted(only_charlib) == [(CELL, "Y", "A", "B=0"), (CELL, "Y", "A", "B=1"), (CELL, "Y", "B", "A=0"),
+                                    (CELL, "Y", "B", "A=1")]
 
 
 # One gap against a hand calculation from the two tables
@@ -250,12 +252,13 @@ def test_side_groups_refuse_unequal_counts():
         peer.side_groups(states, "Z")
 
 
-def test_when_side_reads_a_conjunction_and_refuses_garble():
-    assert peer.when_side("!B&CIN", "w") == {"B": 0, "CIN": 1}
-    assert peer.when_side("", "w") == {}
-    for garbled in ("B|C", "!!B", "B&B", "B!", "&B"):
-        with pytest.raises(peer.PeerError):
-            peer.when_side(garbled, "w")
+@pytest.mark.parametrize("when", ["B|A", "!!B", "A", "C", ""])
+def test_a_when_our_reader_cannot_take_fails(tmp_path, when):
+    text = (CASES / "ours.lib").read_text()
+    path = tmp_path / "ours.lib"
+    path.write_text(text.replace('when : "!B";', f'when : "{when}";', 1))
+    with pytest.raises(peer.PeerError, match="when"):
+        peer.our_arcs(read_library(path), CELL)
 
 
 def test_subgrid_reads_and_refuses_garble():
@@ -326,3 +329,11 @@ def test_subgrid_must_lie_on_the_kit_grid():
         peer.check_subgrid(([0, 3], [0, 1]), grid, "c Y")
     with pytest.raises(peer.PeerError, match="reaches past"):
         peer.check_subgrid(([0, 2], [0, 2]), grid, "c Y")
+
+
+def test_two_timing_groups_for_one_side_state_fail(tmp_path):
+    text = (CASES / "ours.lib").read_text()
+    path = tmp_path / "ours.lib"
+    path.write_text(text.replace('when : "B";', 'when : "!B";', 1))
+    with pytest.raises(peer.PeerError, match="two timing groups"):
+        peer.our_arcs(read_library(path), CELL)
