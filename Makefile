@@ -5,12 +5,11 @@ VENV := .venv
 IVAGE := $(VENV)/bin/python -m ivage
 LAUNCH ?=
 
-# every ivage command writes under BUILD, and reads and writes simulation results in IVAGE_CACHE,
-# which every checkout, test run and signoff fault copy that names it shares
+# Every ivage command writes under BUILD. Simulation results go to IVAGE_CACHE where it is set, and
+# otherwise to the user's cache folder ($XDG_CACHE_HOME/ivage, else $HOME/.cache/ivage), which every
+# checkout, commit and signoff fault copy of this user shares.
 BUILD ?= build
 export IVAGE_BUILD := $(BUILD)
-IVAGE_CACHE ?= $(abspath $(BUILD))/cache
-export IVAGE_CACHE
 
 # cells and corners built so far, and the CI sample
 CELLS ?= sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__maj3_1 \
@@ -138,6 +137,24 @@ STUDY_ARCS = $(foreach variant,$(STUDY_VARIANTS),$(foreach cell,$(CELLS),\
 study: $$(STUDY_ARCS)
 	$(IVAGE) study --devices
 	$(IVAGE) study --report
+
+# The ss and ff misses: every arc of the product's netlists on the kit grid at both corners, with the
+# combined models and with the kit's original corner models, in $(BUILD)/study/rc/CORNER/MODELS/CELL/ARC.json.
+# The rules are explicit, so they win over the variants' pattern rule above, which also matches these paths.
+CAUSE_CORNERS := ss_100C_1v60 ff_n40C_1v95
+CAUSE_MODELS := combined original
+define cause_rule
+$(BUILD)/study/rc/$(1)/$(2)/$(3)/$(4).json: $(BUILD)/extracted/$(3).spice $(BUILD)/states/$(3).json
+	$$(LAUNCH) $$(IVAGE) study $(3) rc $(4) --corner $(1) --models $(2)
+endef
+CAUSE_ARCS := $(foreach corner,$(CAUSE_CORNERS),$(foreach models,$(CAUSE_MODELS),$(foreach cell,$(CELLS),\
+	$(foreach arc,$(ARCS_$(cell)),$(BUILD)/study/rc/$(corner)/$(models)/$(cell)/$(arc).json))))
+$(foreach corner,$(CAUSE_CORNERS),$(foreach models,$(CAUSE_MODELS),$(foreach cell,$(CELLS),\
+	$(foreach arc,$(ARCS_$(cell)),$(eval $(call cause_rule,$(corner),$(models),$(cell),$(arc)))))))
+
+.PHONY: study-corners
+study-corners: $(CAUSE_ARCS)
+	$(IVAGE) study --corners-report
 
 map: $(LIBS)
 	$(LAUNCH) $(IVAGE) map $(LIBS)

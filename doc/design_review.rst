@@ -240,3 +240,23 @@ Review runs on commit 4c5ade5 found that the second edge of every point started 
      - low
      - The runner reads an interrupted run as its normal end only after that run's "condition met" line. A run that meets its condition at its final point leaves ngspice's stop request pending, and the runner takes it up before the next block.
      - ``tests/test_spice.py`` (a run stopped by its condition passes, an interruption without its condition line fails, a condition met at the final point does not stop the next run)
+
+Review of the noise margins, the canonical extraction and the cache placement
+-----------------------------------------------------------------------------
+
+Review runs on commit dcfa88a found that Magic writes the coupling capacitors of a222oi_1 in an order that changes from one extraction to the next, so two builds of one commit were not equal byte for byte, and that the release spent 26.7 of its 150.4 minutes copying a cache that lay inside the build folder into each of signoff's five fault copies. The extraction and simulation runner parts of the plan were changed, and a noise margins part was added for the next release. The figures of the failing case below are the reviewers', from the design review of the plan, section "Review of the noise margins, the canonical extraction and the cache placement". Rows H2 to H4 of that review belong to the noise margins, which are not built yet (``next:noise_margins``), and are added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A cache in the user's folder outlives commits, but its key covered the deck, its included files and the ngspice version, not the code that read the result lines nor the ``.spiceinit`` of the run folder, so a later commit with a changed reader would read records that an older one wrote. Python also turns an empty HOME into ``/.cache`` and an empty XDG_CACHE_HOME into a folder inside the checkout, and a CI that used the default would read its whole sample from an earlier landing's cache.
+     - high
+     - The key also takes a digest of the runner's result-reading code and of the ``.spiceinit`` text. An empty or relative HOME or XDG_CACHE_HOME with no ``IVAGE_CACHE`` stops the command with a message naming ``IVAGE_CACHE``, a cache folder that cannot be written is an error, and ``.ci/run`` keeps a cache of its own inside the clean clone.
+     - ``tests/test_spice.py`` (a changed reader, a changed result pattern and a changed ``.spiceinit`` each give a new key; run folders go once cached and stay after a failure); ``tests/test_faults.py::test_every_reader_of_result_lines_enters_the_key``; ``tests/test_kit.py`` (the default folders, each refusal, an unwritable folder, the command's message); ``tests/test_shared_cache.py`` (copies of the project in other folders sharing one cache simulate only the decks that a planted patch changes, counted); CI on a clean clone simulating its sample in its own cache

@@ -381,3 +381,34 @@ The two changes act on single devices as below: one w = 1 um, l = 0.15 um device
      - 505.5 (+0.6%)
 
 The last two rows are against the ``nrd=0 nrs=0`` row. In the linear region the on-resistance falls by 512 ohm for the PMOS and 146 ohm for the NMOS when ``nrd`` and ``nrs`` are zeroed. A hand calculation from the model file's expressions gives 2 x 259 = 518 ohm and 2 x 74.6 = 149 ohm, and ``tests/test_study.py`` holds the measured drop to within 5% of it. Short diffusions speed the PMOS up and slow the NMOS down, while the inner fingers of a multi-finger device, with 1.5 um or more on each side, see little of either.
+
+Cause of the ss and ff misses: method
+-------------------------------------
+
+At tt_025C_1v80 and tt_100C_1v80 every cell meets the kit median, and at ss_100C_1v60 and ff_n40C_1v95 some do not. The plan (section "Corners") names two suspected causes, both measured by a review probe only. The combined models' ss and ff sections are narrower than the kit's original corner models, and the kit's ff libraries state ``best_edges``, so their one table per pin pair is the fastest side state. Neither explains nor3_4's ff cell_fall, whose kit delays at large slews lie near zero. The study below measures the first cause and the weight of the entries near zero, with the rule fixed here before any of its results was seen.
+
+The product's netlist of each of the six cells is characterised on the kit's grid at ss_100C_1v60 and ff_n40C_1v95 with no refinement, once with each model set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model set
+     - Library
+     - Section
+   * - ``combined``
+     - ``libs.tech/combined/sky130.lib.spice``, which the product and signoff load
+     - the corner's process (``ss``, ``ff``)
+   * - ``original``
+     - ``libs.tech/ngspice/sky130.lib.spice``, the kit's original corner models
+     - the corner's process (``ss``, ``ff``)
+
+The deck, its options, the netlist, the temperature and the supply are the same in both runs, so the two differ in the model library alone. The original models are the comparison because the review probe of the plan's section "Corners" found that they reproduce the kit's clkinv_8 ff/tt and ss/tt delay ratios within 1%, where the combined models miss them by 4 to 7%. If the narrower sections cause the misses, the original models should bring those cells closer to the kit. The written libraries keep loading the combined models whatever the study shows, and no bound changes. ``ivage study CELL rc ARC --corner OP --models SET`` runs one arc into ``build/study/rc/OP/SET/CELL/ARC.json``, and ``make study-corners`` runs every arc of both corners and model sets (one target an arc) and then ``ivage study --corners-report``, which prints the four readings below and writes them to ``build/study/corners.rst``.
+
+Each arc is compared with the kit's timing group of its output, related pin and sense, as in the study of netlist variants, and every relative error is (ours - kit) / abs(kit).
+
+a. The kit median of each cell, corner and model set: the median of the absolute relative error over every delay and slew entry of all the cell's arcs, against the kit's library at the same operating point.
+b. The signed median of each cell, corner and model set for each of cell_rise, cell_fall, rise_transition and fall_transition.
+c. The share of delay entries (cell_rise and cell_fall) whose kit value lies under 10 ps in magnitude, and beside it the median absolute relative error of the remaining entries, which are every slew entry and every delay entry at or above 10 ps in magnitude. A kit delay of exactly 10 ps or -10 ps counts among the remaining entries. The 10 ps cut is a reading of how much of a median comes from delays near zero, where a relative error grows without bound. It is not a bound, and no cell is judged against it.
+d. Our combined-model tables at ff_n40C_1v95 against the kit's libraries at ff_n40C_1v76, ff_n40C_1v65 and ff_100C_1v95, and at ss_100C_1v60 against ss_100C_1v40 and ss_n40C_1v60, as each cell's median at each library. A process corner narrower than the kit's acts much like a change of supply or temperature, so the library with the least median, the kit's own at the same operating point included, names the condition that our tables match best. Where that library's index grid of a pin pair equals the grid of our table, the entries are compared one by one. Where it differs, our table is interpolated bilinearly, as OpenSTA reads it, at each kit point inside our table, and the kit points outside it are left out and counted. The report states for each library which of the two applies. The units of the two kit libraries must agree.
+
+A kit entry of zero, a missing kit table, a missing result file, an arc whose status is not pass, an arc whose grid is not the kit's grid in a to c, and a kit library that cannot be read stop the report with an error. No entry is skipped or counted as zero.

@@ -83,7 +83,7 @@ class Bench:
     ran before. A transient stops once the output is within 2% of its final rail.
     """
 
-    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None):
+    def __init__(self, kit, cell, corner, arc, states, header, max_load, netlist=None, transient=None, models=None):
         self.kit = kit
         self.cell = cell
         self.corner = corner
@@ -109,7 +109,7 @@ class Bench:
             "cell": cell,
             "corner": corner,
             "arc": arc,
-            "models": kit.models,
+            "models": models or kit.models,
             "netlist": (netlist or netlist_path(cell, corner.name)).resolve(),
             "options": self.transient["options"],
             "connections": self._connections(states),
@@ -213,7 +213,7 @@ class Bench:
         return results
 
 
-def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None):
+def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None, models=None):
     """The bench of one arc and the kit grid of its pin pair at the corner's operating point."""
     kit = Kit()
     cell = kit.full_name(cell)
@@ -227,12 +227,13 @@ def arc_bench(cell, corner_name, arc_name, netlist=None, transient=None):
     grid = kit_reference["grids"][cell].get(f"{arc['output']}/{arc['related']}")
     if grid is None:
         raise IvageError(f"the kit has no grid for {cell} {arc['output']} from {arc['related']}")
-    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], netlist, transient)
+    bench = Bench(kit, cell, corner, arc, states, kit_reference["header"], grid["index_2"][-1], netlist, transient,
+                  models)
     return bench, grid
 
 
 def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist=None, folder="char",
-                 transient=None, cached=True, start=None):
+                 transient=None, cached=True, start=None, models=None):
     """One arc's tables; `subgrid` picks (slew indices, load indices) of the kit grid.
 
     `start` replaces the kit grid by another (index_1, index_2) to begin from, such as the final
@@ -241,9 +242,10 @@ def characterise(cell, corner_name, arc_name, subgrid=None, refine=True, netlist
     Without `refine` only the grid points are run, for checks and studies that read the points
     alone. `netlist` replaces the corner's netlist, for the extraction study, which then names
     its own run `folder` so that it never shares one with the product's run of the same arc.
-    `transient` replaces the deck options, for the options study.
+    `transient` replaces the deck options, for the options study, and `models` the combined model
+    library, for the study of the ss and ff misses. The library's section is always the corner's process.
     """
-    bench, grid = arc_bench(cell, corner_name, arc_name, netlist, transient)
+    bench, grid = arc_bench(cell, corner_name, arc_name, netlist, transient, models)
     cell, corner, arc = bench.cell, bench.corner, bench.arc
     index_1, index_2 = start if start else (grid["index_1"], grid["index_2"])
     index_1, index_2 = list(index_1), list(index_2)

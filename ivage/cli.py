@@ -68,6 +68,11 @@ def _parser():
     study.add_argument("--report", action="store_true", help="kit medians of every cell and variant")
     study.add_argument("--devices", action="store_true", help="single-device currents and the model's S/D resistance")
     study.add_argument("--reference", metavar="CSV", help="kit median per cell from signoff's reference listing")
+    study.add_argument("--corner", default="tt_025C_1v80", help="fresh operating point of the arcs")
+    study.add_argument("--models", default="combined", choices=("combined", "original"),
+                       help="the combined models that the product loads, or the kit's original corner models")
+    study.add_argument("--corners-report", action="store_true",
+                       help="the ss and ff misses with both model sets, and against the kit's nearby libraries")
     study.set_defaults(module="study")
 
     options = commands.add_parser("options", help="transient options study against a tight reference")

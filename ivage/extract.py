@@ -143,18 +143,63 @@ def set_ports(text, cell, ports):
     return "\n".join(lines) + "\n"
 
 
-def canonical_capacitors(text):
-    """Capacitor lines sorted by their nodes and renumbered.
+_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)$")
 
-    Magic writes the coupling capacitors in an order that changes from run to run, which would
-    change the netlist text and so miss the simulation cache.
+
+def femtofarads(text):
+    """A capacitor value in fF; Magic writes them with an f suffix."""
+    match = _CAPACITANCE.match(text)
+    if not match or match.group(2).lower() not in _SCALE:
+        raise ExtractionError(f"cannot read the capacitance {text!r}")
+    return float(match.group(1)) * _SCALE[match.group(2).lower()] / 1e-15
+
+
+def canonical_capacitors(text):
+    """The netlist with its capacitors in one canonical block.
+
+    Magic writes the coupling capacitors in an order that changes from run to run, and writes a
+    pair of nodes either way round, which would change the netlist text and so miss the
+    simulation cache. Each capacitor's two nodes are sorted, capacitors between the same two
+    nodes are summed into one, and the lines are sorted by their nodes, renumbered and written
+    where the first capacitor line stood.
     """
     lines = text.splitlines(keepends=True)
-    places = [index for index, line in enumerate(lines) if re.match(r"C\S*\s", line)]
-    bodies = sorted(lines[index].split(None, 1)[1] for index in places)
-    for number, (index, body) in enumerate(zip(places, bodies)):
-        lines[index] = f"C{number} {body}"
-    return "".join(lines)
+    pairs = {}
+    notes = {}
+    places = []
+    for index, line in enumerate(lines):
+        if not re.match(r"C\S*\s", line):
+            continue
+        places.append(index)
+        body, _, note = line.rstrip("\r\n").partition("$")
+        fields = body.split()
+        if len(fields) != 4:
+            raise ExtractionError(f"netlist line {index + 1} is not a two-terminal capacitor: {line.rstrip()!r}")
+        value = femtofarads(fields[3])
+        nodes = tuple(sorted(fields[1:3]))
+        if nodes[0] == nodes[1]:
+            raise ExtractionError(f"netlist line {index + 1} is a capacitor from {nodes[0]} to itself")
+        if nodes in pairs:
+            pairs[nodes].append((fields[3], value))
+        else:
+            pairs[nodes] = [(fields[3], value)]
+        if note.strip():
+            notes.setdefault(nodes, set()).add(note.strip())
+    if not places:
+        return text
+
+    block = []
+    for number, nodes in enumerate(sorted(pairs)):
+        values = pairs[nodes]
+        # a lone capacitor keeps Magic's own text of its value
+        value = values[0][0] if len(values) == 1 else f"{sum(sorted(v for _, v in values)):.6g}f"
+        note = "".join(f" $ {item}" for item in sorted(notes.get(nodes, ())))
+        block.append(f"C{number} {nodes[0]} {nodes[1]} {value}{note}\n")
+    first = places[0]
+    taken = set(places)
+    kept = [line for index, line in enumerate(lines) if index not in taken]
+    return "".join(kept[:first] + block + kept[first:])
 
 
 def conform(text, cell, ports, devices, parasitics):

@@ -34,10 +34,46 @@ def build_dir():
     return Path(os.environ.get("IVAGE_BUILD", "build"))
 
 
+class CacheError(IvageError):
+    pass
+
+
+def default_cache():
+    """The user's cache folder for ivage: $XDG_CACHE_HOME/ivage, else $HOME/.cache/ivage.
+
+    Python reads an empty HOME as the root folder and an empty XDG_CACHE_HOME as the working
+    folder, so an empty or relative value is refused rather than followed.
+    """
+    for name, below in (("XDG_CACHE_HOME", ("ivage",)), ("HOME", (".cache", "ivage"))):
+        value = os.environ.get(name)
+        if value is None:
+            continue
+        if not value or not os.path.isabs(value):
+            raise CacheError(f"{name} is {'empty' if not value else f'relative ({value!r})'}, so it names no "
+                             "cache folder: set IVAGE_CACHE to an absolute folder for the simulation cache")
+        return Path(value).joinpath(*below)
+    raise CacheError("neither XDG_CACHE_HOME nor HOME is set: set IVAGE_CACHE to a folder for the simulation cache")
+
+
+_WRITABLE = set()
+
+
 def cache_dir():
-    """Simulation results and kit grids, shared by every checkout that names the same IVAGE_CACHE."""
-    folder = os.environ.get("IVAGE_CACHE")
-    return Path(folder) if folder else build_dir() / "cache"
+    """Simulation results and kit grids, shared by every checkout and commit that names the same
+    folder: IVAGE_CACHE, else the user's cache folder. A folder that cannot be written is an error."""
+    named = os.environ.get("IVAGE_CACHE")
+    folder = Path(named) if named else default_cache()
+    if folder not in _WRITABLE:
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            probe = folder / f".write-test.{os.getpid()}"
+            probe.write_bytes(b"")
+            probe.unlink()
+        except OSError as error:
+            raise CacheError(f"the cache folder {folder} cannot be written ({error.strerror or error}); "
+                             "set IVAGE_CACHE to a folder that can") from None
+        _WRITABLE.add(folder)
+    return folder
 
 
 def write_atomic(path, text):

@@ -1,6 +1,7 @@
 """ngspice runs in batch mode, with results cached under the hash of what they read."""
 import functools
 import hashlib
+import inspect
 import json
 import os
 import re
@@ -29,6 +30,10 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ".lib FILE SECTION" reads a file; ".lib SECTION" alone opens a section of the file itself
 _INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+
+
+# runs (batch decks and session blocks) that this process simulated or read from the cache
+COUNTS = {"simulated": 0, "cached": 0}
 
 
 @functools.lru_cache(maxsize=1)
@@ -90,12 +95,49 @@ def keyed_text(deck, folder="."):
 
 def deck_key(deck, folder="."):
     """Cache key of a deck: its text with included paths replaced by content digests, the digests of
-    every file below those, and the ngspice version. No path enters, so two checkouts share keys."""
+    every file below those, the ngspice version, and the digest of the code that reads result lines
+    and of the .spiceinit text. No path enters, so two checkouts share keys, and a record never
+    outlives the reader that wrote it."""
     digest = hashlib.sha256()
     digest.update(keyed_text(deck, folder).encode())
     for path in included_files(deck, folder):
         digest.update(content_digest(path).encode())
     digest.update(ngspice_version().encode())
+    digest.update(reader_digest().encode())
+    return digest.hexdigest()
+
+
+# what turns a run's output into the records that the cache keeps
+READER_NAMES = ("RESULT_PREFIX", "_FATAL", "_STOPPED", "_INTERRUPTED", "_RUN_START", "run", "parse_results",
+                "parse_record", "check_session_lines", "Session.start", "Session._read_until", "Session.run",
+                "Session._run", "Session._clear_stop")
+
+
+def reader_digest():
+    """Digest of the result-reading code as it stands in this module now, and of SPICEINIT."""
+    parts = []
+    for name in READER_NAMES:
+        value = globals()[name.split(".")[0]]
+        for attribute in name.split(".")[1:]:
+            value = getattr(value, attribute)
+        parts.append(value)
+    return _reader_digest(tuple(parts), SPICEINIT)
+
+
+def _source(part):
+    if isinstance(part, str):
+        return part
+    if isinstance(part, re.Pattern):
+        return f"{part.pattern} {part.flags}"
+    return inspect.getsource(part)
+
+
+@functools.lru_cache(maxsize=8)
+def _reader_digest(parts, spiceinit):
+    digest = hashlib.sha256()
+    for part in parts:
+        digest.update(_source(part).encode() + b"\0")
+    digest.update(spiceinit.encode())
     return digest.hexdigest()
 
 
@@ -124,7 +166,9 @@ def run(deck, tag, expect=None):
     cache = cache_dir() / f"{key}.json"
     if cache.is_file():
         records = json.loads(cache.read_text())["records"]
+        COUNTS["cached"] += 1
     else:
+        COUNTS["simulated"] += 1
         # the process id keeps two workers on the same arc out of each other's folder
         folder = build_dir() / "work" / tag / str(os.getpid())
         folder.mkdir(parents=True, exist_ok=True)
@@ -140,6 +184,7 @@ def run(deck, tag, expect=None):
             raise SimulationError(f"ngspice exited {result.returncode} in {folder}:\n{tail}")
         records = parse_results(text)
         write_atomic(cache, json.dumps({"tag": tag, "records": records}))
+        shutil.rmtree(folder)
     if expect is not None and len(records) != expect:
         raise SimulationError(f"run {tag} printed {len(records)} result lines, expected {expect}")
     return records
@@ -203,12 +248,13 @@ class Session:
         self.load_cpu = 0.0
         self.blocks = 0
         self.line = 0
+        self.failed = False
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, error, trace):
+        self.close(keep=kind is not None)
 
     def start(self):
         folder = build_dir() / "work" / self.tag / str(os.getpid())
@@ -228,7 +274,7 @@ class Session:
         self._send("echo ivage-ready")
         errors = [line for _, line in self._read_until("ivage-ready") if line.lstrip().startswith("Error")]
         if errors:
-            self.close()
+            self.close(keep=True)
             raise SimulationError(f"ngspice could not load the circuit of {self.tag}: {'; '.join(errors[:3])}")
         self.load_cpu = self.cpu_seconds()
 
@@ -267,10 +313,19 @@ class Session:
 
     def run(self, block):
         """Result records of one block of control commands."""
+        try:
+            return self._run(block)
+        except SimulationError:
+            self.failed = True
+            raise
+
+    def _run(self, block):
         digest = hashlib.sha256((self.key + "\n" + block).encode()).hexdigest()
         cache = cache_dir() / f"{digest}.json"
         if self.cached and cache.is_file():
+            COUNTS["cached"] += 1
             return json.loads(cache.read_text())["records"]
+        COUNTS["simulated"] += 1
         if self.process is None:
             self.start()
         self.blocks += 1
@@ -298,8 +353,9 @@ class Session:
             raise SimulationError(f"session {self.tag} block {self.blocks}: the stop request left by its run "
                                   "was not taken up")
 
-    def close(self):
-        """End ngspice and return its CPU seconds."""
+    def close(self, keep=False):
+        """End ngspice and return its CPU seconds. The run folder goes once every result is cached,
+        and stays after a failure, with its log."""
         if self.process is None:
             return 0.0
         used = self.cpu_seconds()
@@ -313,6 +369,8 @@ class Session:
         self.process.stdout.close()
         self.log.close()
         self.process = None
+        if not keep and not self.failed:
+            shutil.rmtree(self.folder)
         return used
 
 

@@ -1,8 +1,16 @@
+import atexit
+import os
 import shutil
+import tempfile
 
 import pytest
 
 from ivage.kit import REFERENCE_LIB, Kit, cache_dir, reference
+
+# pytest's runs go to a cache of its own unless IVAGE_CACHE names one to share, as CI does
+if not os.environ.get("IVAGE_CACHE"):
+    os.environ["IVAGE_CACHE"] = tempfile.mkdtemp(prefix="ivage-pytest-cache-")
+    atexit.register(shutil.rmtree, os.environ["IVAGE_CACHE"], ignore_errors=True)
 
 # the kit corners whose grids the tests read
 KIT_CORNERS = (REFERENCE_LIB, "ss_100C_1v60")

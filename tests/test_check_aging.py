@@ -317,10 +317,11 @@ def test_a_stage_error_is_a_failure(capsys):
 def test_own_build_reads_the_cache_of_the_build_it_runs_in(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("IVAGE_BUILD", "outer")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "user"))
     monkeypatch.delenv("IVAGE_CACHE", raising=False)
     with aging.own_build(tmp_path / "outer" / "check_aging"):
         assert aging.build_dir() == tmp_path / "outer" / "check_aging"
-        assert aging.cache_dir() == tmp_path / "outer" / "cache"
+        assert aging.cache_dir() == tmp_path / "user" / "ivage"
     assert aging.build_dir().as_posix() == "outer"
     assert "IVAGE_CACHE" not in aging.os.environ
 

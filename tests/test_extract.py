@@ -325,11 +325,81 @@ def test_errors_are_ivage_errors():
     assert issubclass(ExtractionError, IvageError)
 
 
-def test_capacitors_are_sorted_and_renumbered():
-    first = "X0 a b c d m\nC0 b a 1f\nC1 a c 2f\nR0 a b 3\nC2 a b 1f\n.ends\n"
-    second = "X0 a b c d m\nC0 a c 2f\nC1 a b 1f\nR0 a b 3\nC2 b a 1f\n.ends\n"
-    assert extraction.canonical_capacitors(first) == extraction.canonical_capacitors(second)
-    assert extraction.canonical_capacitors(first) == "X0 a b c d m\nC0 a b 1f\nC1 a c 2f\nR0 a b 3\nC2 b a 1f\n.ends\n"
+CANONICAL = """* NGSPICE file created from test
+.subckt cell A Y VGND VPWR
+X0 Y.t0 A.t0 VGND.t0 VGND.t1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 A A.t0 0.0312f
+C1 A VGND 0.12258f
+C2 A Y 0.07882f
+C3 A.t0 VGND 0.04606f $ **FLOATING
+C4 VGND Y 0.56763f
+C5 VPWR Y 0.1f
+R0 A A.t0 12.5
+R1 Y Y.t0 3.1
+.ends
+"""
+
+
+def test_shuffled_netlist_comes_back_canonical():
+    import random
+
+    lines = CANONICAL.splitlines()
+    capacitors = [line for line in lines if line.startswith("C")]
+    rest = [line for line in lines if not line.startswith("C")]
+    generator = random.Random(5)
+    for _ in range(20):
+        shuffled = []
+        for number, line in enumerate(generator.sample(capacitors, len(capacitors))):
+            name, first, second, *tail = line.split()
+            if generator.random() < 0.5:
+                first, second = second, first
+            shuffled.append(" ".join([f"C{number}", first, second, *tail]))
+        # Magic writes capacitors on both sides of the resistor block
+        text = "\n".join(rest[:3] + shuffled[:2] + rest[3:5] + shuffled[2:] + rest[5:]) + "\n"
+        assert extraction.canonical_capacitors(text) == CANONICAL
+
+
+def test_canonical_netlist_is_a_fixed_point():
+    assert extraction.canonical_capacitors(CANONICAL) == CANONICAL
+
+
+def test_node_pair_written_both_ways_gives_one_line():
+    text = "X0 a b c d m\nC0 b a 1f\nC1 a c 2f\nR0 a b 3\nC2 a b 0.5f\n.ends\n"
+    assert extraction.canonical_capacitors(text) == "X0 a b c d m\nC0 a b 1.5f\nC1 a c 2f\nR0 a b 3\n.ends\n"
+
+
+def test_a_pair_summed_in_either_order_gives_one_value():
+    first = "C0 a b 0.1f\nC1 b a 0.2f\nC2 a b 0.3f\n"
+    second = "C0 b a 0.3f\nC1 a b 0.1f\nC2 b a 0.2f\n"
+    assert extraction.canonical_capacitors(first) == extraction.canonical_capacitors(second) == "C0 a b 0.6f\n"
+
+
+def test_capacitor_units_are_read():
+    assert extraction.femtofarads("0.5f") == pytest.approx(0.5)
+    assert extraction.femtofarads("2e-3p") == pytest.approx(2.0)
+    assert extraction.femtofarads("3a") == pytest.approx(0.003)
+    assert extraction.canonical_capacitors("C0 a b 1f\nC1 b a 0.001p\n") == "C0 a b 2f\n"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C0 a b 1x", "cannot read the capacitance"),
+    ("C0 a b f", "cannot read the capacitance"),
+    ("C0 a b", "not a two-terminal capacitor"),
+    ("C0 a b c 1f", "not a two-terminal capacitor"),
+    ("C0 a a 1f", "from a to itself"),
+])
+def test_garbled_capacitor_fails(line, message):
+    with pytest.raises(ExtractionError, match=message):
+        extraction.canonical_capacitors(f"X0 a b c d m\n{line}\n.ends\n")
+
+
+def test_stacked_cell_extracts_to_one_byte_string(monkeypatch, tmp_path):
+    # Magic writes a222oi_1's coupling capacitors in more than one order from run to run
+    texts = set()
+    for run in range(10):
+        monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / f"build{run}"))
+        texts.add(extract(Kit(), "sky130_fd_sc_hd__a222oi_1").read_bytes())
+    assert len(texts) == 1
 
 
 # devices matched to Magic's positions and the layout's gates

@@ -17,7 +17,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 CACHED = {
     "ivage/spice.py": {"RESULT_PREFIX", "_FATAL", "_STOPPED", "_INTERRUPTED", "_RUN_START", "SPICEINIT", "run",
                        "parse_results", "parse_record", "check_session_lines", "Session.start", "Session._clear_stop",
-                       "Session._read_until", "Session.run"},
+                       "Session._read_until", "Session.run", "Session._run"},
     "ivage/kit.py": {function.__qualname__ for function in GRID_READERS} | {"reference"},
 }
 
@@ -120,6 +120,17 @@ def test_every_reader_of_result_lines_is_listed():
             used |= {child.attr for child in ast.walk(node) if isinstance(child, ast.Attribute)}
             if used & RESULT_NAMES:
                 assert name in CACHED.get(module, ()), f"{module}:{name} reads result lines and is not in CACHED"
+
+
+def test_every_reader_of_result_lines_enters_the_key():
+    from ivage import spice
+
+    source = (ROOT / "ivage" / "spice.py").read_text()
+    readers = {name for name, node in functions(ast.parse(source))
+               if ({child.id for child in ast.walk(node) if isinstance(child, ast.Name)}
+                   | {child.attr for child in ast.walk(node) if isinstance(child, ast.Attribute)}) & RESULT_NAMES}
+    readers |= {name for name in RESULT_NAMES if name in definitions(source)}
+    assert readers <= set(spice.READER_NAMES)
 
 
 # the guard itself, on patches of its own

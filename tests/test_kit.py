@@ -1,7 +1,7 @@
 import pytest
 
 from ivage import kit as kit_module
-from ivage.kit import Kit, KitError, header, kit_library, read_reference, reference
+from ivage.kit import CacheError, Kit, KitError, cache_dir, header, kit_library, read_reference, reference
 
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 
@@ -151,7 +151,7 @@ def test_reference_key_fails_without_liberty_parser(own_kit, monkeypatch, fresh_
 
 def test_reference_is_read_once_for_each_library_content(own_kit, tmp_path, monkeypatch):
     monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
-    monkeypatch.delenv("IVAGE_CACHE", raising=False)
+    monkeypatch.setenv("IVAGE_CACHE", str(tmp_path / "cache"))
     calls = []
 
     def read(kit, cells, corner):
@@ -163,8 +163,71 @@ def test_reference_is_read_once_for_each_library_content(own_kit, tmp_path, monk
     first = reference(Kit())
     assert reference(Kit()) == first
     assert len(calls) == 1
-    assert len(list((tmp_path / "build" / "cache" / "kit").glob("*.json"))) == 1
+    assert len(list((tmp_path / "cache" / "kit").glob("*.json"))) == 1
 
     own_kit.write_text(HEAD.replace("80.0", "70.0") + CELL)
     assert reference(Kit())["grids"] == {"read": 2}
-    assert len(list((tmp_path / "build" / "cache" / "kit").glob("*.json"))) == 2
+    assert len(list((tmp_path / "cache" / "kit").glob("*.json"))) == 2
+
+
+# cache folder
+
+@pytest.fixture
+def no_cache_named(monkeypatch):
+    monkeypatch.delenv("IVAGE_CACHE", raising=False)
+    monkeypatch.delenv("XDG_CACHE_HOME", raising=False)
+
+
+def test_cache_defaults_to_the_user_cache_folder(no_cache_named, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    assert cache_dir() == tmp_path / "home" / ".cache" / "ivage"
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "xdg"))
+    assert cache_dir() == tmp_path / "xdg" / "ivage"
+    monkeypatch.setenv("IVAGE_CACHE", str(tmp_path / "named"))
+    assert cache_dir() == tmp_path / "named"
+    assert (tmp_path / "named").is_dir()
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("HOME", "", "HOME is empty"),
+    ("HOME", "home", "HOME is relative"),
+    ("XDG_CACHE_HOME", "", "XDG_CACHE_HOME is empty"),
+    ("XDG_CACHE_HOME", "cache", "XDG_CACHE_HOME is relative"),
+])
+def test_empty_or_relative_home_is_refused(no_cache_named, tmp_path, monkeypatch, name, value, message):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(CacheError, match=f"{message}.*IVAGE_CACHE"):
+        cache_dir()
+    assert not list(tmp_path.iterdir())
+
+
+def test_no_home_at_all_is_refused(no_cache_named, monkeypatch):
+    monkeypatch.delenv("HOME", raising=False)
+    with pytest.raises(CacheError, match="IVAGE_CACHE"):
+        cache_dir()
+
+
+def test_an_empty_ivage_cache_names_no_folder(no_cache_named, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("IVAGE_CACHE", "")
+    assert cache_dir() == tmp_path / "home" / ".cache" / "ivage"
+
+
+def test_a_cache_folder_that_cannot_be_written_fails(tmp_path, monkeypatch):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    monkeypatch.setenv("IVAGE_CACHE", str(blocker / "cache"))
+    with pytest.raises(CacheError, match="cannot be written"):
+        cache_dir()
+
+
+def test_the_command_stops_with_the_refusal(tmp_path, monkeypatch, capsys):
+    from ivage.cli import main
+
+    monkeypatch.delenv("IVAGE_CACHE", raising=False)
+    monkeypatch.setenv("HOME", "")
+    monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
+    assert main(["study", "--devices"]) == 1
+    assert "IVAGE_CACHE" in capsys.readouterr().err

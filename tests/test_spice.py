@@ -20,9 +20,15 @@ echo "ivage: rise=$&rise"
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
+    """A build folder, with the default cache in a user cache folder of the test's own."""
     monkeypatch.setenv("IVAGE_BUILD", str(tmp_path / "build"))
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "user"))
     monkeypatch.delenv("IVAGE_CACHE", raising=False)
     return tmp_path / "build"
+
+
+def user_cache(build):
+    return build.parent / "user" / "ivage"
 
 
 def deck(tmp_path, resistance="1k", threshold=0.9):
@@ -36,9 +42,9 @@ def test_run_returns_records_and_caches(build, tmp_path):
     text = deck(tmp_path)
     first = spice.run(text, "case", expect=1)
     assert first[0]["rise"] == pytest.approx(0.693e-9, rel=0.02)
-    assert len(list((build / "cache").glob("*.json"))) == 1
+    assert len(list(user_cache(build).glob("*.json"))) == 1
     assert spice.run(text, "case", expect=1) == first
-    assert len(list((build / "cache").glob("*.json"))) == 1
+    assert len(list(user_cache(build).glob("*.json"))) == 1
 
 
 def test_changed_included_file_misses_cache(build, tmp_path):
@@ -46,7 +52,7 @@ def test_changed_included_file_misses_cache(build, tmp_path):
     first = spice.run(text, "case")
     (tmp_path / "values.spice").write_text(".param r=2k\n")
     second = spice.run(text, "case")
-    assert len(list((build / "cache").glob("*.json"))) == 2
+    assert len(list(user_cache(build).glob("*.json"))) == 2
     assert second[0]["rise"] == pytest.approx(2 * first[0]["rise"], rel=0.02)
 
 
@@ -55,7 +61,7 @@ def test_cache_folder_is_named_by_ivage_cache(build, tmp_path, monkeypatch):
     monkeypatch.setenv("IVAGE_CACHE", str(shared))
     spice.run(deck(tmp_path), "case", expect=1)
     assert len(list(shared.glob("*.json"))) == 1
-    assert not (build / "cache").exists()
+    assert not user_cache(build).exists()
 
 
 # cache keys
@@ -116,7 +122,7 @@ def test_a_missing_file_below_an_include_fails_the_key(tmp_path):
 def test_failed_measure_is_an_error(build, tmp_path):
     with pytest.raises(SimulationError, match="measure failed"):
         spice.run(deck(tmp_path, threshold=5.0), "case")
-    assert not list((build / "cache").glob("*.json"))
+    assert not list(user_cache(build).glob("*.json"))
 
 
 def test_garbled_result_line_is_an_error():
@@ -185,9 +191,10 @@ def test_session_runs_blocks_in_one_ngspice(build, tmp_path):
         two = session.run(BLOCK.format(resistance="2k", threshold=0.9))
         assert session.blocks == 2
         assert session.load_cpu >= 0.0
+        assert len(list((build / "work" / "session").rglob("session.log"))) == 1
     assert one[0]["rise"] == pytest.approx(0.693e-9, rel=0.02)
     assert two[0]["rise"] == pytest.approx(2 * 0.693e-9, rel=0.02)
-    assert len(list((build / "work" / "session").rglob("session.log"))) == 1
+    assert not list((build / "work" / "session").rglob("*"))
 
 
 def test_session_cache_skips_ngspice(build, tmp_path):
@@ -266,7 +273,8 @@ destroy all
 def test_session_run_stopped_by_its_condition_passes(build, tmp_path):
     with spice.Session(circuit(tmp_path), "session") as session:
         records = session.run(STOPPED_BLOCK)
-    log = next((build / "work" / "session").rglob("session.log")).read_text()
+        session.log.flush()
+        log = next((build / "work" / "session").rglob("session.log")).read_text()
     assert "condition met" in log and "simulation interrupted" in log
     # v(y) = 1.8 (1 - exp(-t / 1 ns)) reaches 1.2 V at 1.10 ns, long before the stop time
     assert records[0]["last"] == pytest.approx(1.0986e-9, rel=0.03)
@@ -305,3 +313,74 @@ def test_a_condition_met_at_the_final_point_does_not_stop_the_next_run(build, tm
         assert session.run(final)[0]["last"] == pytest.approx(5e-9)
         assert session.run(STOPPED_BLOCK.replace("stop when v(y) > 1.2\n", ""))[0]["last"] == pytest.approx(5e-9)
         assert session.run(STOPPED_BLOCK)[0]["last"] == pytest.approx(1.0986e-9, rel=0.03)
+
+
+# run folders
+
+def test_run_folder_goes_once_its_result_is_cached(build, tmp_path):
+    spice.run(deck(tmp_path), "case", expect=1)
+    assert not list((build / "work" / "case").rglob("*"))
+
+
+def test_run_folder_stays_when_the_run_fails(build, tmp_path):
+    with pytest.raises(SimulationError, match="measure failed"):
+        spice.run(deck(tmp_path, threshold=5.0), "case")
+    assert len(list((build / "work" / "case").rglob("run.log"))) == 1
+
+
+def test_session_folder_stays_when_a_block_fails(build, tmp_path):
+    with spice.Session(circuit(tmp_path), "session") as session:
+        session.run(BLOCK.format(resistance="1k", threshold=0.9))
+        with pytest.raises(SimulationError, match="no result"):
+            session.run("echo nothing")
+    assert len(list((build / "work" / "session").rglob("session.log"))) == 1
+
+
+def test_session_folder_stays_when_the_caller_fails(build, tmp_path):
+    with pytest.raises(RuntimeError):
+        with spice.Session(circuit(tmp_path), "session") as session:
+            session.run(BLOCK.format(resistance="1k", threshold=0.9))
+            raise RuntimeError("arc failed")
+    assert len(list((build / "work" / "session").rglob("session.log"))) == 1
+
+
+def test_runs_are_counted(build, tmp_path):
+    before = dict(spice.COUNTS)
+    spice.run(deck(tmp_path), "case", expect=1)
+    spice.run(deck(tmp_path), "case", expect=1)
+    assert spice.COUNTS["simulated"] - before["simulated"] == 1
+    assert spice.COUNTS["cached"] - before["cached"] == 1
+
+
+# what else the key takes
+
+def test_a_changed_reader_gives_another_key(tmp_path, monkeypatch):
+    text, _ = checkout(tmp_path / "one")
+    before = spice.deck_key(text)
+
+    def parse_record(line, number):
+        return {"changed": 1.0}
+
+    monkeypatch.setattr(spice, "parse_record", parse_record)
+    assert spice.deck_key(text) != before
+    monkeypatch.undo()
+    assert spice.deck_key(text) == before
+
+
+def test_a_changed_result_pattern_gives_another_key(tmp_path, monkeypatch):
+    text, _ = checkout(tmp_path / "one")
+    before = spice.deck_key(text)
+    monkeypatch.setattr(spice, "_FATAL", spice.re.compile(r"aborted", spice.re.I))
+    assert spice.deck_key(text) != before
+
+
+def test_a_changed_spiceinit_gives_another_key(tmp_path, monkeypatch):
+    text, _ = checkout(tmp_path / "one")
+    before = spice.deck_key(text)
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT + "set ngbehavior=ps\n")
+    assert spice.deck_key(text) != before
+
+
+def test_every_reader_name_is_found():
+    assert len(set(spice.READER_NAMES)) == len(spice.READER_NAMES)
+    spice.reader_digest()

@@ -338,7 +338,7 @@ def test_vth0_cached(in_build, monkeypatch):
     assert data["vth0"] == value
     assert data["current"] == pytest.approx(100e-9 / 0.15)
     assert data["vds"] == -0.1
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("ngspice run despite the cache"))
+    monkeypatch.setattr(stress, "run_vth0", lambda *args, **kwargs: pytest.fail("ngspice run despite the cache"))
     assert stress.vth0("tt", 25.0) == value
 
 

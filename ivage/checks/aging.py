@@ -691,6 +691,7 @@ def run(folder=None):
 def main(args):
     report = run()
     print(report.summary)
-    print(f"aging check: {len(report.failures)} failures, {report.seconds:.0f} s")
+    print(f"aging check: {len(report.failures)} failures, {report.seconds:.0f} s, "
+          f"{spice.COUNTS['simulated']} runs simulated and {spice.COUNTS['cached']} read from the cache")
     if report.failures:
         raise CheckError(f"aging check failed: {len(report.failures)} comparisons")

@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), times the adder's paths in OpenSTA against ngspice (`make path`) and plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), runs CharLib as a peer on clkinv_8 on the corners of its kit grid (`make peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
 
-Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names (default `build/cache`). The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it and the ngspice version. No path enters the key, so checkouts in other places share one cache: `.ci/run` points the sample build, pytest and signoff's copies of the project at one folder, and a fault copy only simulates the decks that its patch changes. A second run only re-simulates what changed. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. The cache keeps parsed results and grids, so a patch in the reading of ngspice's result lines or of the kit's library would not reach a cached point; `tests/test_faults.py` checks that no planted fault touches that code.
+Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names, and otherwise in the user's cache folder (`$XDG_CACHE_HOME/ivage`, else `$HOME/.cache/ivage`). An empty or relative `HOME` or `XDG_CACHE_HOME` with no `IVAGE_CACHE` stops the command with a message, and so does a cache folder that cannot be written. The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it, the ngspice version, and the hash of the runner's code that reads result lines and of the `.spiceinit` that each run folder gets, so a record never outlives the code that read it. No path enters the key, so checkouts in other places and later commits share one cache, and a copy of the project only simulates the decks that its changes reach (`tests/test_shared_cache.py` counts them). signoff's fault copies therefore share the build's cache without copying it. `.ci/run` keeps a cache of its own inside the clean clone, which the sample build, pytest and the fault copies share, so every landing simulates its sample afresh; pytest run on its own uses a temporary cache. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. A run's folder under `build/work/` is removed once its result is cached and kept, with its log, when the run fails. Magic writes the coupling capacitors of a cell in an order that changes from run to run, so the extracted netlist holds them in a canonical block (each capacitor's nodes sorted, capacitors between the same two nodes summed, the lines sorted and renumbered), and two extractions of one cell give the same bytes.
 
 Each arc runs in one ngspice session, which loads the model library once and then takes point after point through a pipe, for all refinement rounds and retries. A point runs one transient for each edge of the related pin, each from the DC operating point with the pin at its level before the edge, and each stops once the output has settled within 2% of its rail, so no value depends on what ran before it. The ramp and the load are changed with `alter`, and the cache keys every edge by its own commands. An aged arc starts from the final grid of its fresh partner. After the grid, centres and edge midpoints of grid cells are run where an estimate from the grid's second differences says that interpolation can miss (`doc/results.rst`, section "Probe policy"). Characterisation is spread over cores by make, one target per arc:
 
