@@ -46,7 +46,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - A 31-stage ring and a fit test of 28 direct runs take over 20 minutes on 2 cores.
      - high
      - An 11-stage ring measured over crossings 3 to 8, and a fit test drawn from cached sensitivity curves.
-     - ``make ring`` (one ngspice run a target) and ``make fit-test`` in CI, the fit test reading its curves from the ring's cache; ``tests/test_fit_seeds.py`` (one case per seed); the ring's time on two cores in ``doc/results.rst``, section "Ring oscillator and fit"
+     - ``make ring`` (one ngspice run a target) and ``make fit-test`` in CI, the fit test reading its curves from the ring's cache; ``tests/test_fit_seeds.py`` (one case per seed); the ring's time on two cores in ``doc/results.rst``, section "CI time on two cores"
    * - R8
      - Fresh fall delays cross zero at large slew and small load, so an aged-over-fresh ratio misreads a speed-up.
      - medium
@@ -56,7 +56,7 @@ The first plan was reviewed once before any code was written. Each finding below
      - The release build is 12 to 33 CPU hours, not 8.
      - medium
      - Per-arc targets and a restated budget, to be replaced by the measured release run.
-     - ``make release`` over all nineteen corners from an empty cache, with the CPU and points per arc of each corner, in ``doc/results.rst`` (section "The rest of the release corners"): 850.5 CPU minutes in 1525 arcs, the build 121.6 minutes and the whole run 150.4 minutes on 8 cores; open: ``cut:release`` (the plan's goal of 2 hours missed)
+     - ``make release`` over all nineteen corners from an empty cache, with the CPU and points per arc of each corner, in ``doc/results.rst`` (sections "Corners built" and "Release run from an empty cache"): 1525 arcs, 483.7 CPU minutes in the arcs, the build 68.4 minutes and the whole run 71.9 minutes on 8 cores in release run c42b1a6; open: ``cut:release`` (other rows still open) and ``bench:corner``
    * - R10
      - The ring sensitivity curve stopped at 200 mV while the fit's bounds reach 205 mV.
      - medium
@@ -139,7 +139,7 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
      - Refinement that splits both axes at every missed centre gives 275 to 751 points per arc.
      - medium
      - Refinement by axis from edge midpoints.
-     - ``tests/test_refine.py`` (``test_slew_curvature_adds_rows_only``, ``test_load_curvature_adds_columns_only``, ``test_pure_twist_adds_one_slew_and_one_load``); points per arc and table shapes before and after in ``doc/results.rst`` (full build and benchmark of 2026-12-20)
+     - ``tests/test_refine.py`` (``test_slew_curvature_adds_rows_only``, ``test_load_curvature_adds_columns_only``, ``test_pure_twist_adds_one_slew_and_one_load``); points per arc of every corner in ``doc/results.rst``, section "Corners built"
    * - E4
      - Stress at 1.60 V and 1.95 V took gate voltages from a States run at 1.80 V.
      - high
@@ -149,7 +149,7 @@ Measurements on commit c25bff7 showed five of the six cells outside the kit medi
      - The model library load takes 9 s of CPU on a slow machine and an arc pays it every round, so a corner misses its CPU goal.
      - high
      - One ngspice session per arc for all its rounds, and a corner goal of 50 CPU minutes.
-     - ``tests/test_char.py::test_one_session_serves_every_round``; ``tests/test_spice.py`` (session, cache per point, against a batch run); ``make bench`` at ss_100C_1v60 against the tt_025C_1v80 build before, and the load measured on the development machine, in ``doc/results.rst``. The corner goal itself is still missed (``bench:corner``).
+     - ``tests/test_char.py::test_one_session_serves_every_round``; ``tests/test_spice.py`` (session, cache per point, against a batch run); ``make bench`` at tt_025C_1v80, with its model loads, in ``doc/results.rst``, section "Benchmark". The corner goal itself is still missed (``bench:corner``).
    * - E6
      - With refinement by axis, one level of splitting took two sessions, so three rounds confirmed only one level.
      - medium
@@ -179,17 +179,17 @@ Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a cor
      - The cache key held the deck text, and the deck names the netlist by its absolute path, so in signoff's copy of the project every deck missed the cache and the five faults took 786 s. Even with a key free of paths, a copy still simulates the aged half of the aging check, because every planted patch changes the aged netlists.
      - high
      - The key is taken over the deck text with each included path replaced by the digest of that file's content. ``IVAGE_CACHE`` names one cache for the checkout, pytest, the sample build and signoff's fault copies, and CI is timed again.
-     - ``tests/test_spice.py`` (two checkouts at different paths give one key, one changed byte gives another, a missing file fails); ``tests/test_faults.py`` (no planted patch touches the code whose result a cache entry keeps); CI timed idle and busy in ``doc/results.rst``
+     - ``tests/test_spice.py`` (two checkouts at different paths give one key, one changed byte gives another, a missing file fails); ``tests/test_faults.py`` (no planted patch touches the code whose result a cache entry keeps); ``tests/test_shared_cache.py`` (copies of the project in other folders sharing one cache simulate only what a planted patch changes, counted); each fault's time and simulated runs in ``doc/results.rst``, section "Release run from an empty cache"
    * - F2
      - A saddle passes the centre probe: along slew and along load the interpolation errors have opposite signs, so they cancel at the centre of a grid cell while an edge midpoint is off by 5%. On the kit's ss tables 112 of 2600 interior cells have this shape.
      - medium
      - Each axis runs its edge midpoints where its own curvature estimate exceeds a fraction of the bound, whatever the centre shows, and every probe that was run is compared.
-     - ``tests/test_refine.py::test_saddle_is_caught_by_its_edge_midpoints`` (the cell of F2, -6.9 ps along slew and +8.1 ps along load); the draw at ss_100C_1v60 in ``doc/results.rst``. A bump that no grid line shows is not caught (``refine:bump_between_probes``)
+     - ``tests/test_refine.py::test_saddle_is_caught_by_its_edge_midpoints`` (the cell of F2, -6.9 ps along slew and +8.1 ps along load); the draws of ``doc/results.rst``, section "Random draws". A bump that no grid line shows is not caught (``refine:bump_between_probes``)
    * - F3
      - A draw uniform over each table's range lands in the last grid cell 42 to 49% of the time and in the curved cells at the smallest slew and load under 1% of the time, so it measures the flat part of the table.
      - medium
      - ``ivage draw`` picks a grid cell uniformly and then a point uniform inside it.
-     - ``tests/test_draw.py`` (cell-uniform sampling on a table with unequal cells); the draw before and after the probe change in ``doc/results.rst``
+     - ``tests/test_draw.py`` (cell-uniform sampling on a table with unequal cells); the draws of ``doc/results.rst``, section "Random draws"
    * - F4
      - The account of the ss and ff misses leaves nor3_4 at ff_n40C_1v95 unexplained: it has one side state per pin, so the kit's best_edges tables cannot be the cause, and its cell_fall is 51% slower than the kit's while a weaker pull-up would make it faster.
      - medium
@@ -199,7 +199,7 @@ Measurements on commit b75b4a5 showed CI at 58 to 70 minutes on two cores, a cor
      - A probe policy from the centre estimate alone skips about 10 of 36 centres per table, which leaves about 191 points per arc and 68 to 99 CPU minutes a corner, over both goals.
      - medium
      - The policy is chosen by a written rule from a tt_025C_1v80 build in which every centre was simulated, so its cost and its misses are known before it is adopted.
-     - the replay of the tt_025C_1v80 build and the policy it chose, and ``make bench`` at tt_025C_1v80 and ss_100C_1v60 before and after, in ``doc/results.rst`` (section "Probe policy")
+     - the replay of the tt_025C_1v80 build and the policy it chose, and the benchmark at tt_025C_1v80 in ``doc/results.rst`` (sections "Probe policy" and "Benchmark")
 
 Review of the deck, draw and derate changes
 -------------------------------------------
@@ -234,7 +234,7 @@ Review runs on commit 4c5ade5 found that the second edge of every point started 
      - One transient per edge with a ``reset`` before each cost 1.41 times the two-edge blocks on 120 a222oi_1 points, which would put a corner near 72 CPU minutes and a slow CI host past its limit.
      - medium
      - The ramp and the load are changed with ``alter`` on the source and the capacitor, which needs no ``reset``, and each transient stops once its output has settled.
-     - ``tests/test_char.py`` (an edge block holds no ``reset``, and a doubled limit leaves its step bounds alone); ``make bench`` at tt_025C_1v80 before and after, and CI on two cores, in ``doc/results.rst``, section "Each edge from its DC state"
+     - ``tests/test_char.py`` (an edge block holds no ``reset``, and a doubled limit leaves its step bounds alone); ``make bench`` at tt_025C_1v80 and CI on two cores, in ``doc/results.rst``, sections "Benchmark" and "CI time on two cores"
    * - G5
      - In a piped ngspice session a transient ended by ``stop when`` prints "simulation interrupted", which the runner's list of fatal messages matched, so every point would have failed.
      - low

@@ -340,7 +340,7 @@ The first table gives each cell's kit median, the median of abs(ours - kit) / ki
      - -14.7%
      - +3.1%
 
-The product's netlist (``rc``) is within the 10% bound for every cell on the kit's grid. signoff's reference check on the refined tables of the written library gives 5.73, 8.54, 4.63, 9.11, 5.62 and 7.32% for the same cells (``doc/results.rst``), close to the ``rc`` row.
+The product's netlist (``rc``) is within the 10% bound for every cell on the kit's grid. signoff's reference check on the refined tables of the written library gives 5.41, 6.98, 4.38, 8.03, 5.04 and 6.89% for the same cells (``doc/results.rst``, section "Kit medians", characterised run).
 
 Each arc is compared with the kit's timing group of the same output, related pin and sense. mux2i_2 (pin S) and fa_1 (the SUM arcs) are the only cells whose kit tables hold two groups for one pin pair, one for each sense. For these two the ``flow``, ``nrd0`` and ``uniform`` figures are lower than in the scratch run of commit c25bff7 that started this study (14.7, 9.8 and 12.8% for mux2i_2, and 15.2, 13.7 and 7.8% for fa_1). Matching every arc to the first group of its pin pair instead gives back exactly 14.7 and 9.8% for mux2i_2 and 15.2 and 13.7% for fa_1, so that run compared half of those arcs with tables of the other sense. The other four cells agree with it to the digit.
 
@@ -411,4 +411,4 @@ b. The signed median of each cell, corner and model set for each of cell_rise, c
 c. The share of delay entries (cell_rise and cell_fall) whose kit value lies under 10 ps in magnitude, and beside it the median absolute relative error of the remaining entries, which are every slew entry and every delay entry at or above 10 ps in magnitude. A kit delay of exactly 10 ps or -10 ps counts among the remaining entries. The 10 ps cut is a reading of how much of a median comes from delays near zero, where a relative error grows without bound. It is not a bound, and no cell is judged against it.
 d. Our combined-model tables at ff_n40C_1v95 against the kit's libraries at ff_n40C_1v76, ff_n40C_1v65 and ff_100C_1v95, and at ss_100C_1v60 against ss_100C_1v40 and ss_n40C_1v60, as each cell's median at each library. A process corner narrower than the kit's acts much like a change of supply or temperature, so the library with the least median, the kit's own at the same operating point included, names the condition that our tables match best. Where that library's index grid of a pin pair equals the grid of our table, the entries are compared one by one. Where it differs, our table is interpolated bilinearly, as OpenSTA reads it, at each kit point inside our table, and the kit points outside it are left out and counted. The report states for each library which of the two applies. The units of the two kit libraries must agree.
 
-A kit entry of zero, a missing kit table, a missing result file, an arc whose status is not pass, an arc whose grid is not the kit's grid in a to c, and a kit library that cannot be read stop the report with an error. No entry is skipped or counted as zero.
+A kit entry of zero, a missing kit table, a missing result file, an arc whose status is not pass, an arc whose grid is not the kit's grid in a to c, and a kit library that cannot be read stop the report with an error. No entry is skipped or counted as zero. An arc that fails after its retries is written as a failed result. The report then gives its cell, corner and model set no figure, names them with the reason under the tables, and exits with an error after writing the rest. This handling was added after the first full run stopped at nor3_4's failed arcs at ff_n40C_1v95 with the original models, and it changes no figure.

@@ -72,7 +72,7 @@ S exceeds 1 above 1.80 V (ff_n40C_1v95) and drops fast below it, because pfet_01
 Threshold of the unit device
 ----------------------------
 
-``|Vth0|`` is measured once per process corner and temperature on a unit ``sky130_fd_pr__pfet_01v8_hvt`` with W = 1 um and L = 0.15 um, the size of every PMOS in clkinv_8 and nor3_4. Source and bulk are grounded and the drain is held at -0.1 V. The gate is swept from 0 to -1.95 V in 1 mV steps, and ``|Vth0|`` is the ``|Vgs|`` at which ``|Id|`` reaches 100 nA x W/L (667 nA). The deck is ``ivage/templates/vth0.sp.j2``. It loads the combined model library at the corner's process and sets ``.temp``. A failed measure is an error. The value is kept in ``build/vth0/PROCESS_TEMP.json`` (for instance ``tt_025C.json``) together with the hash of the deck, and it is measured again when the deck or the kit changes. The values below came from the ``ivage stress`` runs of 2026-12-19 that made the worked example at the end of this page, and CI run cf03da3 of ``doc/results.rst`` measured the same four at 25, 125 and -40 C and ss 100 C.
+``|Vth0|`` is measured once per process corner and temperature on a unit ``sky130_fd_pr__pfet_01v8_hvt`` with W = 1 um and L = 0.15 um, the size of every PMOS in clkinv_8 and nor3_4. Source and bulk are grounded and the drain is held at -0.1 V. The gate is swept from 0 to -1.95 V in 1 mV steps, and ``|Vth0|`` is the ``|Vgs|`` at which ``|Id|`` reaches 100 nA x W/L (667 nA). The deck is ``ivage/templates/vth0.sp.j2``. It loads the combined model library at the corner's process and sets ``.temp``. A failed measure is an error. The value is kept in ``build/vth0/PROCESS_TEMP.json`` (for instance ``tt_025C.json``) together with the hash of the deck, and it is measured again when the deck or the kit changes. The values below came from the ``ivage stress`` runs of 2026-12-19 that made the worked example at the end of this page, and the aging check of CI run d36cbf6 (``doc/results.rst``, section "Hand calculations") measured the same four at 25, 125 and -40 C and ss 100 C.
 
 .. list-table::
    :header-rows: 1

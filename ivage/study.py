@@ -75,9 +75,16 @@ def study_arc(cell, variant, arc_name, corner=REFERENCE_LIB, models="combined"):
     # the default keeps the run folders and the result of the study of netlist variants
     default = default_run(point.name, models)
     start = char.cpu_seconds()
-    result = char.characterise(cell, point.name, arc_name, refine=False, netlist=netlist,
-                               folder=f"study/{variant}" if default else f"study/{variant}/{models}",
-                               models=None if default else models_path)
+    try:
+        result = char.characterise(cell, point.name, arc_name, refine=False, netlist=netlist,
+                                   folder=f"study/{variant}" if default else f"study/{variant}/{models}",
+                                   models=None if default else models_path)
+    except char.ArcFailure as error:
+        # kept as a failed result, which the report names, as the Liberty writer names a failed arc
+        result = {"cell": cell, "corner": point.name, "arc": {"name": arc_name}, "status": "fail",
+                  "reason": str(error)}
+        print(f"ivage study: {Kit().short_name(cell)} {arc_name} at {point.name} with the {models} models failed: {error}",
+              flush=True)
     result["variant"] = variant
     if not default:
         result["models"] = models
@@ -458,6 +465,16 @@ def cause_figures(cells=CELLS, kit=None, variant="rc"):
             tables = kit_tables(kit, cell, corner)
             for models in MODEL_SETS:
                 results = load_results(variant, cell, corner, models)
+                failed = [result for result in results if result.get("status") == "fail"]
+                if failed:
+                    own[(corner, models, cell)] = {"failed": [result["arc"]["name"] for result in failed],
+                                                   "reason": failed[0].get("reason", "no reason given"),
+                                                   "arcs": len(results),
+                                                   "cpu_s": sum(result.get("cpu_s", 0) for result in results)}
+                    if models == "combined":
+                        for other in NEARBY[corner]:
+                            nearby[(corner, other, cell)] = {"failed": own[(corner, models, cell)]["failed"]}
+                    continue
                 own[(corner, models, cell)] = {**compare(results, tables),
                                                "near_zero": near_zero(results, tables, unit_ps(units[0])),
                                                "arcs": len(results),
@@ -468,8 +485,20 @@ def cause_figures(cells=CELLS, kit=None, variant="rc"):
     return own, nearby
 
 
+def failures(own):
+    """One line for each cell, corner and model set whose arcs failed, with the first reason."""
+    return [f"{cell} at {corner} with the {models} models: {len(entry['failed'])} of {entry['arcs']} arcs failed "
+            f"({', '.join(entry['failed'])}), first: {entry['reason']}"
+            for (corner, models, cell), entry in own.items() if "failed" in entry]
+
+
+def _figure(entry, text):
+    return f"fails ({len(entry['failed'])} arcs)" if "failed" in entry else text(entry)
+
+
 def corners_report(cells=CELLS, kit=None, variant="rc"):
-    """The four readings of the study of the ss and ff misses as reStructuredText list-tables."""
+    """The four readings of the study of the ss and ff misses as reStructuredText list-tables, and the
+    runs that failed. A cell whose arcs failed in a run has no figure of that run, and says so."""
     kit = kit or Kit()
     own, nearby = cause_figures(cells, kit, variant)
     names = {cell: kit.short_name(cell) for cell in cells}
@@ -478,15 +507,17 @@ def corners_report(cells=CELLS, kit=None, variant="rc"):
     # kit medians
     lines = [f"Kit median against the kit's library at the same operating point ({variant} netlists, kit grid):", ""]
     lines += _list_table(["Cell"] + [f"{corner} ``{models}``" for corner, models in runs],
-                         [[names[cell]] + [f"{own[(corner, models, cell)]['kit_median_pct']:.1f}%"
+                         [[names[cell]] + [_figure(own[(corner, models, cell)], lambda e: f"{e['kit_median_pct']:.1f}%")
                                            for corner, models in runs] for cell in cells])
 
     # signed medians
     rows = []
     for cell in cells:
         for corner, models in runs:
-            signed = own[(corner, models, cell)]["signed_median_pct"]
-            rows.append([names[cell], corner, f"``{models}``"] + [f"{signed[table]:+.1f}%" for table in TABLES])
+            entry = own[(corner, models, cell)]
+            rows.append([names[cell], corner, f"``{models}``"]
+                        + [_figure(entry, lambda e, table=table: f"{e['signed_median_pct'][table]:+.1f}%")
+                           for table in TABLES])
     lines += ["", "Signed median of (ours - kit) / abs(kit) per table:", "", *_list_table(
         ["Cell", "Corner", "Models", *TABLES], rows)]
 
@@ -494,9 +525,11 @@ def corners_report(cells=CELLS, kit=None, variant="rc"):
     rows = []
     for cell in cells:
         for corner in CAUSE_CORNERS:
-            near = own[(corner, "combined", cell)]["near_zero"]
-            rows.append([names[cell], corner, f"{near['near_zero_pct']:.1f}% ({near['near_zero']} of {near['delays']})"]
-                        + [f"{own[(corner, models, cell)]['near_zero']['remaining_median_pct']:.1f}%"
+            share = _figure(own[(corner, "combined", cell)], lambda e: f"{e['near_zero']['near_zero_pct']:.1f}% "
+                            f"({e['near_zero']['near_zero']} of {e['near_zero']['delays']})")
+            rows.append([names[cell], corner, share]
+                        + [_figure(own[(corner, models, cell)],
+                                   lambda e: f"{e['near_zero']['remaining_median_pct']:.1f}%")
                            for models in MODEL_SETS])
     lines += ["", f"Share of kit delays under {NEAR_ZERO_PS:g} ps in magnitude, and the median absolute error of "
               f"every other entry (a reading, not a bound):", "", *_list_table(
@@ -507,6 +540,9 @@ def corners_report(cells=CELLS, kit=None, variant="rc"):
     for corner in CAUSE_CORNERS:
         rows = []
         for cell in cells:
+            if "failed" in own[(corner, "combined", cell)]:
+                rows.append([names[cell]] + [_figure(own[(corner, "combined", cell)], str)] * (len(NEARBY[corner]) + 2))
+                continue
             medians = {corner: own[(corner, "combined", cell)]["kit_median_pct"]}
             medians.update({other: nearby[(corner, other, cell)]["kit_median_pct"] for other in NEARBY[corner]})
             rows.append([names[cell]] + [f"{value:.1f}%" for value in medians.values()]
@@ -516,7 +552,8 @@ def corners_report(cells=CELLS, kit=None, variant="rc"):
                       ["Cell", corner, *NEARBY[corner], "Least"], rows)]
         lines.append("")
         for other in NEARBY[corner]:
-            counts = {key: sum(nearby[(corner, other, cell)][key] for cell in cells)
+            compared = [nearby[(corner, other, cell)] for cell in cells if "failed" not in nearby[(corner, other, cell)]]
+            counts = {key: sum(entry[key] for entry in compared)
                       for key in ("same_grid", "other_grid", "other_slews", "other_loads", "interpolated",
                                   "outside")}
             text = f"- {other}: {counts['same_grid']} tables on the grid of ours, compared entry by entry, " \
@@ -529,19 +566,25 @@ def corners_report(cells=CELLS, kit=None, variant="rc"):
                 text += "."
             lines.append(text)
 
+    failed = failures(own)
+    if failed:
+        lines += ["", "Runs whose arcs failed, which have no figure above:", ""]
+        lines += [f"- {line}" for line in failed]
     arcs = sum(entry["arcs"] for entry in own.values())
     cpu = sum(entry["cpu_s"] for entry in own.values())
     lines += ["", f"{arcs} arcs, {cpu / 3600:.1f} CPU hours"]
-    return lines
+    return lines, failed
 
 
 def main(args):
     if args.corners_report:
-        lines = corners_report()
+        lines, failed = corners_report()
         for line in lines:
             print(line)
         text = "\n".join([f".. Generated by ivage study --corners-report at commit {commit()}", "", *lines])
         write_atomic(build_dir() / "study" / "corners.rst", text + "\n")
+        if failed:
+            raise StudyError(f"{len(failed)} runs of the study have failed arcs and no figure: " + "; ".join(failed))
         return
     if args.report:
         for line in report():

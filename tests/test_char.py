@@ -502,3 +502,20 @@ def test_an_edge_without_exactly_one_result_line_fails(session, monkeypatch, rec
     monkeypatch.setattr(fake, "run", run)
     with pytest.raises(SimulationError, match=f"fall edge printed {len(records)} result lines, expected 1"):
         char.characterise("clkinv_8", CORNER, "A_Y", subgrid=([0], [0]), refine=False)
+
+
+# An edge whose output settles before the related pin crosses its delay threshold: the transient stops
+# once the output is within 2% of its rail, before the delay's trigger, so the measure fails.
+@pytest.mark.xfail(strict=True, raises=char.ArcFailure,
+                   reason="listed miss (study:ss_ff_cause): the stop condition ends the edge before the "
+                          "related pin reaches its delay threshold")
+def test_an_edge_that_settles_before_its_trigger_is_measured(nor3_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(nor3_build))
+    original = Kit().tech / "ngspice" / "sky130.lib.spice"
+    netlist = nor3_build / "extracted" / "sky130_fd_sc_hd__nor3_4.spice"
+    bench_, _ = char.arc_bench("nor3_4", "ff_n40C_1v95", "A_Y__B0_C0", netlist=netlist, models=original)
+    point = (1.5, 0.0005)
+    with spice.Session(bench_.circuit(), "settled_before_trigger", cached=False) as session:
+        values = bench_.simulate(session, [point])[point]
+    # the output falls ahead of the input's midpoint
+    assert values["cell_fall"] < 0

@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (150.4 minutes on eight cores from an empty cache, 121.6 of them the build, release run of 2026-12-21 evening in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `make peer` runs CharLib 1.0.0, the open characteriser a team would reach for instead, on the same fresh extracted netlists at tt_025C_1v80 on the kit grid of every arc of the six cells, and compares the two libraries arc by arc: at all 4312 points of each table the median gap per cell and table lies within 0.6% and every delay within 2.5%, one transition point differs by more than 5% and 2 ps (2.009 ps), and direct runs trace that point and the largest other gaps to CharLib's step; CharLib takes 13.1 times our CPU per point (peer run in `doc/results.rst`, report in `reports/peer.md`). CI runs it on clkinv_8 on the corners of its grid. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). The combined models' ss and ff sections are narrower than the kit's original corner models, with which every cell but a222oi_1 at ff_n40C_1v95 meets the bound (`make study-corners`, section "Cause of the ss and ff misses" of `doc/results.rst`); the libraries keep the combined models, which signoff simulates. An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (71.9 minutes on eight cores from an empty cache, 68.4 of them the build and 78 s the five planted faults, release run c42b1a6 in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `make peer` runs CharLib 1.0.0, the open characteriser a team would reach for instead, on the same fresh extracted netlists at tt_025C_1v80 on the kit grid of every arc of the six cells, and compares the two libraries arc by arc: at all 4312 points of each table the median gap per cell and table lies within 0.6% and every delay within 2.5%, one transition point differs by more than 5% and 2 ps (2.009 ps), and direct runs trace that point and the largest other gaps to CharLib's step; CharLib takes 13.1 times our CPU per point (peer run in `doc/results.rst`, report in `reports/peer.md`). CI runs it on clkinv_8 on the corners of its grid. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -91,6 +91,7 @@ Every named package is served under its own name.
 | `ivage liberty CELL CORNER` | `build/cells/CORNER/CELL.lib`, or `CELL.miss.json` when an arc misses |
 | `ivage merge CORNER` | `build/lib/CORNER.lib` |
 | `ivage study CELL VARIANT [ARC]` | `build/study/VARIANT/CELL/ARC.json`, an arc of a netlist variant on the kit's grid; `make study` runs them all and prints the medians |
+| `ivage study CELL rc [ARC] --corner OP --models combined\|original` | `build/study/rc/OP/MODELS/CELL/ARC.json`, an arc on the kit's grid at a fresh operating point with the combined models or the kit's original corner models (`libs.tech/ngspice`); `make study-corners` runs every arc at ss_100C_1v60 and ff_n40C_1v95 with both, and `ivage study --corners-report` writes `build/study/corners.rst`: kit medians and signed medians of both model sets, the share of kit delays under 10 ps with the median of the rest, and the combined tables against the kit's nearby ss and ff libraries (`doc/extraction.rst`, section "Cause of the ss and ff misses: method") |
 | `ivage options [CELL...]` | `build/options/CELL.json`, the transient options study; `--report` prints its table and the cheapest set within the margin |
 | `ivage bench CORNER` | a whole fresh corner built from an empty cache in `build/bench`, with CPU time per cell and points per arc; `make bench` runs it at ss_100C_1v60, `--compare BEFORE AFTER` lists points and table shapes of two builds, and `--changes BEFORE AFTER` the largest change of each table at the points both hold |
 | `ivage draw SEED K CORNER [CELL...]` | `build/draw/SEED/CORNER.csv`, the random off-grid score: K points per arc, each in a grid cell of the written table drawn uniformly, simulated with the draw's own deck (`ivage/templates/draw.sp.j2`, apart from the product's) and compared with bilinear lookup of `build/lib/CORNER.lib`; it prints each cell's worst share of the 5% or 2 ps bound and every point beyond it |
