@@ -349,7 +349,7 @@ The double count was the larger error. Zeroing ``nrd`` and ``nrs`` brings nor3_4
 Single devices
 --------------
 
-The two changes act on single devices as below: one w = 1 um, l = 0.15 um device of each kind at tt_025C_1v80 with |Vgs| = 1.80 V, in the linear region at |Vds| = 50 mV and in saturation at |Vds| = 1.80 V. The currents are in uA, and the percentages are against the row above (``ivage study --devices``, run of 2026-12-19).
+The two changes act on single devices as below: one w = 1 um, l = 0.15 um device of each kind at tt_025C_1v80 with ``|Vgs|`` = 1.80 V, in the linear region at ``|Vds|`` = 50 mV and in saturation at ``|Vds|`` = 1.80 V. The currents are in uA, and the percentages are against the row above (``ivage study --devices``, run of 2026-12-19).
 
 .. list-table::
    :header-rows: 1
