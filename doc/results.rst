@@ -14,6 +14,7 @@ Three 8-core machines ran them: the development machine, the Xeon machine (Intel
 
    "Run", "Commit and date", "Machine and cores", "Beside it"
    "release run c42b1a6: ``make -j 8 release`` on a clean clone with its own virtual environment and an empty user cache folder (``~/.cache/ivage``, the default), under GNU time. It builds all nineteen corners from extraction on, the ring, the playback and the drift checks, and runs signoff on the three release configurations.", "c42b1a6, 2026-12-22", "EPYC machine (AMD EPYC, 8 cores, 23 GB), eight jobs on eight cores", "editing alone"
+   "CI run 436a60e, in an empty folder with an empty HOME of its own", "436a60e, 2026-12-22", "EPYC machine, cores 0 and 1", "the other six cores idle"
    "benchmark c42b1a6: ``make bench JOBS=8`` (ss_100C_1v60) from the clone of release run c42b1a6, in ``build/bench`` with a cache of its own", "c42b1a6, 2026-12-22", "EPYC machine, eight jobs", "editing alone"
    "study run: ``make -j 8 study-corners`` in the working tree that became the commit after c42b1a6, with the user cache folder that release run c42b1a6 had filled, run twice because the first run stopped at nor3_4's failed arcs, and then ``ivage study --corners-report``", "c42b1a6 with the failed-arc handling of the study, 2026-12-22", "EPYC machine, eight jobs", "editing alone"
    "order run: ``ivage extract sky130_fd_sc_hd__a222oi_1`` six times at once, each into a build folder of its own, then one a222oi_1 arc at three points on two of the netlists with the product's bench and session and the cache off (a script outside the project)", "code of 44fc8cf, 2026-12-22", "EPYC machine, six processes, then one core", "nothing"
@@ -705,7 +706,7 @@ The sum is 1525 arcs, not 88 x 19 = 1672, since the ss and ff aged corners hold 
 CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
 
-The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
+The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). CI run 436a60e ended SIGNOFF PASS in 1618 s (27.0 min) on the EPYC machine: venv 31 s, the sample with the ring 1106 s, pytest 272 s (1301 passed, 3 xfailed, each a listed miss), map 2 s, aging check 4 s, derate 2 s, derate check 0 s, path 27 s, playback 2 s, ring check 2 s, fit test 3 s, peer 33 s and signoff 99 s (faults 5 of 5 in 84 s), and 35 s of ``make test`` outside its steps, most of it installing ``.venv-peer``. Its shell's ``python3`` was the machine's Python 3.11, for which numpy 1.26.4 has a wheel, so the peer's environment did not build numpy from source. It meets the goal there, and the Xeon machine's runs below, the latest on that machine, do not. The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
 
 CI run 7224e8a ended SIGNOFF PASS in 2430 s (40.5 min): venv 44 s, the sample with the ring 1812 s, pytest 373 s (1096 passed, 2 xfailed, both listed misses), map 4 s, aging check 7 s, derate 6 s, derate check 0 s, ring check 16 s, fit test 14 s and signoff 152 s (faults 5 of 5 in 129 s). The ring's 28 runs (two fresh rings, ten aged rings and sixteen points of the curves, since the curve's 0 mV point is the fresh ring's deck) took 28.1 to 45.5 s each and 980.8 s together, under make's two jobs beside the arcs of the sample. The ring, the ring check and the fit test printed the figures of the ring run to every digit, from a build of their own. CI runs 7224e8a and 78a773f miss the plan's 40 minutes (``ci:time``).
 
@@ -720,7 +721,7 @@ Because the cache lies outside the project, signoff's fault copies share it with
 
 The kit's grids and conventions are cached in the same folder under the digest of the library, of the functions that read it (``kit.GRID_READERS``, the one list of that code) and of liberty-parser's version (``tests/test_kit.py``). None of the five faults touches the code that reads result lines or the kit's library: ``tests/test_faults.py`` applies every patch of ``tests/faults/`` to a copy of the files that it names and compares the syntax tree of each function and constant before and after, and it also checks that every function of the runner that reads result lines enters the key.
 
-A fault copy's aging check runs extraction again, so that a patch in extraction reaches the check, and simulates the aged arcs and capacitance at its three temperatures, whose decks name the aged netlists that every patch changes. It reads everything else from the cache: the kit grids, the States and bias runs, the ``|Vth0|`` runs, the fresh arcs and capacitance and the second decks. In CI run c67f3a5 idle, where signoff ran two copies at once on two cores, the clean copy took 8 s, nmos_shift 56 s, sign_flip 57 s, mv_as_v 7 s, arrhenius_inverted 63 s and duty_ignored 63 s, and signoff's faults check 160 s in all. mv_as_v ends soonest because a 55.9 V amplitude stops the aged characterisation at its first point.
+A fault copy's aging check runs extraction again, so that a patch in extraction reaches the check, and simulates the aged arcs and capacitance at its three temperatures, whose decks name the aged netlists that every patch changes. It reads everything else from the cache: the kit grids, the States and bias runs, the ``|Vth0|`` runs, the fresh arcs and capacitance and the second decks. In CI run 436a60e the clean copy simulated nothing and read 66 runs from the cache in 4 s, nmos_shift, sign_flip, arrhenius_inverted and duty_ignored each simulated 27 runs and read 39 in 28 to 32 s, and mv_as_v read 32 and simulated none in 4 s, since a 55.9 V amplitude stops the aged characterisation at its first point. signoff's faults check took 84 s in all.
 
 Canonical extraction
 ~~~~~~~~~~~~~~~~~~~~

@@ -507,7 +507,7 @@ def test_an_edge_without_exactly_one_result_line_fails(session, monkeypatch, rec
 # An edge whose output settles before the related pin crosses its delay threshold: the transient stops
 # once the output is within 2% of its rail, before the delay's trigger, so the measure fails.
 @pytest.mark.xfail(strict=True, raises=char.ArcFailure,
-                   reason="listed miss (study:ss_ff_cause): the stop condition ends the edge before the "
+                   reason="listed miss study:ss_ff_cause: the stop condition ends the edge before the "
                           "related pin reaches its delay threshold")
 def test_an_edge_that_settles_before_its_trigger_is_measured(nor3_build, monkeypatch):
     monkeypatch.setenv("IVAGE_BUILD", str(nor3_build))
