@@ -181,7 +181,12 @@ $(BUILD)/path/%.json: $(BUILD)/lib/%.lib $(BUILD)/map/sky130_fd_sc_hd__$$(call o
 		sta/adder4.sdc sta/path.tcl
 	$(LAUNCH) $(IVAGE) path $*
 
-path: $(PATH_CORNERS:%=$(BUILD)/path/%.json)
+# the short paths into fanouts of real input pins, at the same corners
+FANOUT_INPUTS := sta/fanout.toml $(wildcard sta/fanout/*.sdc designs/fanout/*.v) sta/path.tcl
+$(BUILD)/path/fanout/%.json: $(BUILD)/lib/%.lib $(FANOUT_INPUTS)
+	$(LAUNCH) $(IVAGE) path --fanout $*
+
+path: $(PATH_CORNERS:%=$(BUILD)/path/%.json) $(PATH_CORNERS:%=$(BUILD)/path/fanout/%.json)
 	$(IVAGE) path --report $(PATH_CORNERS)
 
 # the fresh library plus the derate Tcl against the aged library, at every aged corner of CORNERS, after

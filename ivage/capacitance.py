@@ -1,4 +1,5 @@
-"""Input pin capacitance: charge drawn over a full-swing ramp, divided by the supply."""
+"""Input pin capacitance per edge: the charge that the pin draws until its ramp crosses the delay threshold,
+over the swing to it."""
 import json
 
 from ivage import corner as corners
@@ -50,10 +51,13 @@ def characterise(cell, corner_name):
     t1 = RAMP_START
     stop = t1 + 3 * ramp + SETTLE_NS
     step = largest_step(TRANSIENT, ramp, stop)
+    # share of the swing at which each edge of the pin crosses its delay threshold
+    shares = {"rise": header["input_threshold_pct_rise"] / 100, "fall": 1 - header["input_threshold_pct_fall"] / 100}
     found = benches(kit, cell, states, grids)
     for bench in found:
         for edge in bench["edges"]:
             edge["start"], edge["end"] = (0, corner.vdd) if edge["edge"] == "rise" else (corner.vdd, 0)
+            edge["threshold"] = f"{(t1 + shares[edge['edge']] * ramp) * time:.6e}"
             edge["loads"] = [{"node": node, "value": f"{load * capacitance:.6e}"} for node, load in edge["loads"]]
     deck = render_deck("capacitance.sp.j2", cell=cell, corner=corner, models=kit.models,
                        netlist=netlist_path(cell, corner.name).resolve(), options=TRANSIENT["options"],
@@ -70,8 +74,8 @@ def characterise(cell, corner_name):
         if (abs(after_rise - expected[0]) > SETTLE_FRACTION * corner.vdd
                 or abs(after_fall - expected[1]) > SETTLE_FRACTION * corner.vdd):
             raise IvageError(f"{cell} arc {arc['name']}: output did not settle in the capacitance run")
-        rise = abs(record[f"qrise{index}"]) / corner.vdd / capacitance
-        fall = abs(record[f"qfall{index}"]) / corner.vdd / capacitance
+        rise = abs(record[f"qrise{index}"]) / (shares["rise"] * corner.vdd) / capacitance
+        fall = abs(record[f"qfall{index}"]) / (shares["fall"] * corner.vdd) / capacitance
         pin = pins.setdefault(arc["related"], {"rise": 0.0, "fall": 0.0, "rise_state": None, "fall_state": None})
         if rise > pin["rise"]:
             pin["rise"], pin["rise_state"] = rise, arc["name"]

@@ -133,6 +133,8 @@ def _parser():
     path = commands.add_parser("path", help="the mapped adder's paths in OpenSTA against the same netlist in ngspice")
     path.add_argument("corners", nargs="+", metavar="CORNER")
     path.add_argument("--report", action="store_true", help="write the report of the corners' results")
+    path.add_argument("--fanout", action="store_true",
+                      help="the short paths into fanouts of sta/fanout.toml instead of the adder's")
     path.set_defaults(module="path")
 
     playback = commands.add_parser("playback", help="the fresh library plus the derate Tcl against the aged library")

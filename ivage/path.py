@@ -221,7 +221,8 @@ def ramp(slew, header, time_scale):
     return start, start + full
 
 
-def deck(corner, library, netlist, constraints, start, edge, measures, stop, first_stop, netlists, kit=None):
+def deck(corner, library, netlist, constraints, start, edge, measures, stop, first_stop, netlists, kit=None,
+         top=TOP):
     """One transient of the start pin's `edge`; `measures` lists (net, its edge) in the order printed."""
     kit = kit or Kit()
     header = library["header"]
@@ -259,7 +260,7 @@ def deck(corner, library, netlist, constraints, start, edge, measures, stop, fir
         if netlist["ports"].get(port) != "input":
             raise PathError(f"the case analysis holds {port}, which is not an input of the design")
     return render_deck(
-        "path.sp.j2", design=TOP, corner=corner, edge=edge, start=start, models=kit.models,
+        "path.sp.j2", design=top, corner=corner, edge=edge, start=start, models=kit.models,
         netlists=[netlists[cell]["path"].resolve() for cell in sorted(netlists)], options=OPTIONS,
         vdd=f"{vdd:g}", held=[(nodes[port], f"{vdd * level:g}") for port, level in sorted(constraints["held"].items())],
         start_node=nodes[start],
@@ -270,7 +271,8 @@ def deck(corner, library, netlist, constraints, start, edge, measures, stop, fir
         step=f"{first_stop / 100:.6e}", stop=f"{stop:.6e}", max_step=f"{first_stop / 50:.6e}")
 
 
-def simulate(corner, library, netlist, functions, constraints, start, edge, ends, netlists, tag, kit=None):
+def simulate(corner, library, netlist, functions, constraints, start, edge, ends, netlists, tag, kit=None,
+             top=TOP):
     """Delay from the start pin to each net that toggles, in seconds, for one edge of the start pin.
 
     Each end must settle within 2% of its final rail; the stop time is doubled where one does not,
@@ -287,7 +289,7 @@ def simulate(corner, library, netlist, functions, constraints, start, edge, ends
     reason = ""
     for attempt in range(DOUBLINGS + 1):
         text = deck(corners.parse(corner), library, netlist, constraints, start, edge, measures,
-                    first_stop * 2 ** attempt, first_stop, netlists, kit)
+                    first_stop * 2 ** attempt, first_stop, netlists, kit, top)
         try:
             records = run_deck(text, tag, expect=1)
         except SimulationError as error:
@@ -466,16 +468,23 @@ def markdown(results, generated):
 
 
 def main(args):
+    from ivage import fanout
+
     if args.report:
         results = [read_result(corner) for corner in args.corners]
-        text = markdown(results, commit())
+        fanouts = [fanout.read_result(corner) for corner in args.corners]
+        text = markdown(results, commit()) + "\n".join(fanout.markdown(fanouts))
         target = build_dir() / "reports" / "path.md"
         write_atomic(target, text)
         misses = [f"{result['corner']} {row['path']} {row['edge']}: {row['error']:+.2%}"
                   for result in results for row in result["rows"] if not within(row["error"])]
+        misses += fanout.misses(fanouts)
         print(f"written to {target}")
         if misses:
             raise PathError(f"OpenSTA and ngspice differ by more than {BOUND:.0%}: {'; '.join(misses)}")
+        return
+    if args.fanout:
+        fanout.main(args.corners)
         return
     for corner in args.corners:
         result = measure(corner)

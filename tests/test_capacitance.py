@@ -1,8 +1,10 @@
 import json
+from pathlib import Path
 
+import jinja2
 import pytest
 
-from ivage import capacitance
+from ivage import age, capacitance, spice
 from ivage.kit import Kit, reference
 from ivage.states import states_path
 
@@ -39,8 +41,9 @@ def test_capacitance_runs_at_the_middle_slew_of_the_corner_grid(fake_run, corner
     result = capacitance.characterise("clkinv_8", corner)
     assert result["slew"] == pytest.approx(grid["index_1"][3])
     assert f"{grid['index_2'][1]:.6e}".split("e")[0] in fake_run[-1]
-    # 30 fC over the swing, in pF
-    assert result["pins"]["A"]["rise"] == pytest.approx(30e-15 / vdd / 1e-12)
+    # 30 fC over the half swing to the 50% delay threshold, in pF
+    assert result["pins"]["A"]["rise"] == pytest.approx(30e-15 / (0.5 * vdd) / 1e-12)
+    assert result["pins"]["A"]["fall"] == pytest.approx(30e-15 / (0.5 * vdd) / 1e-12)
 
 
 def test_each_edge_has_an_instance_of_its_own_from_its_dc_state(fake_run):
@@ -48,5 +51,50 @@ def test_each_edge_has_an_instance_of_its_own_from_its_dc_state(fake_run):
     sources = [line.split() for line in fake_run[-1].splitlines() if line.startswith("Vin")]
     assert [(fields[0], fields[4], fields[-1].rstrip(")")) for fields in sources] == [
         ("Vinrise0", "0", "1.8"), ("Vinfall0", "1.8", "0")]
-    instances = [line.split()[0] for line in fake_run[-1].splitlines() if line.startswith("Xdut")]
-    assert instances == ["Xdutrise0", "Xdutfall0"]
+
+
+def test_each_edge_counts_its_charge_until_its_ramp_crosses_the_delay_threshold(fake_run):
+    result = capacitance.characterise("clkinv_8", "tt_025C_1v80")
+    deck = fake_run[-1]
+    # the grid's middle slew of 0.1225 ns from 20 to 80%, so a full ramp of 0.2041 ns from 50 ps on
+    assert result["slew"] == pytest.approx(0.1224745, rel=1e-5)
+    halfway = 50e-12 + 0.5 * 0.1224745e-9 / 0.6
+    for edge in ("rise", "fall"):
+        measure = next(line for line in deck.splitlines() if line.startswith(f"meas tran q{edge}0 "))
+        assert float(measure.split("from=")[1].split()[0]) == pytest.approx(50e-12)
+        assert float(measure.split("to=")[1]) == pytest.approx(halfway, rel=1e-5)
+
+
+@pytest.mark.parametrize("charges, larger", [((-30e-15, 20e-15), "rise"), ((-20e-15, 30e-15), "fall")])
+def test_rise_and_fall_keep_their_own_charge(kit_build, monkeypatch, charges, larger):
+    path = states_path(CLKINV)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(STATES))
+    monkeypatch.setattr(capacitance, "run", lambda deck, tag, expect: [
+        {"high0": 0.0, "low0": 1.8, "qrise0": charges[0], "qfall0": charges[1]}])
+    pins = capacitance.characterise("clkinv_8", "tt_025C_1v80")["pins"]["A"]
+    smaller = "fall" if larger == "rise" else "rise"
+    assert pins[larger] == pytest.approx(30e-15 / 0.9 / 1e-12) and pins[smaller] == pytest.approx(20e-15 / 0.9 / 1e-12)
+
+
+# the product's deck against a second deck of its own, on the extracted nor3_4
+
+PIN_CHARGE = Path(__file__).parent / "cases" / "pin_charge.sp.j2"
+
+
+def test_pin_c_of_nor3_agrees_with_a_second_deck_on_each_edge(nor3_build, monkeypatch):
+    monkeypatch.setenv("IVAGE_BUILD", str(nor3_build))
+    nor3 = "sky130_fd_sc_hd__nor3_4"
+    product = capacitance.characterise(nor3, "tt_025C_1v80")["pins"]["C"]
+    grid = reference(Kit(), "tt_025C_1v80")["grids"][nor3]["Y/C"]
+    slew, load = grid["index_1"][3], grid["index_2"][1]
+    start, ramp = 50e-12, slew * 1e-9 / 0.6
+    deck = jinja2.Template(PIN_CHARGE.read_text()).render(
+        models=Kit().models, netlist=age.netlist_path(nor3, "tt_025C_1v80").resolve(), start=start,
+        end=start + ramp, half=start + ramp / 2, stop=start + 3 * ramp + 2e-9, load=load * 1e-12)
+    record = spice.run(deck, "pin_charge", expect=1)[0]
+    # the charge over the swing to the 50% threshold, in pF
+    assert product["rise"] == pytest.approx(abs(record["up"]) / 0.9 / 1e-12, rel=0.01)
+    assert product["fall"] == pytest.approx(abs(record["down"]) / 0.9 / 1e-12, rel=0.01)
+    # the two edges lie more than 5% apart, so the bound sees them swapped
+    assert abs(product["rise"] - product["fall"]) > 0.05 * product["fall"]

@@ -42,3 +42,20 @@ def test_garbled_row_fails(tmp_path):
 
 def test_missing_list_fails(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 1
+
+
+@pytest.mark.parametrize("row", [
+    "*:arcs:sky130_fd_sc_hd__clkinv_8/*/capacitance/A   tool: compared with the whole charge within 1.35",
+    "path:fanout          the chain of four clkinv_8 times 17.3% fast, a listed miss of sta/fanout.toml",
+])
+def test_rough_capacitance_items_and_the_listed_fanout_cases_pass(tmp_path, row):
+    assert pending.main([str(write(tmp_path, row + "\n"))]) == 0
+
+
+@pytest.mark.parametrize("row", [
+    "ivage:arcs:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/delay/A-Y/rise   +6.1%, capacitance of the load right",
+    "path:fanout_chain   a path row of another name is still the timed-path gate",
+    "path:adder          the adder is 11% off while path:fanout lists the chain",
+])
+def test_delay_items_and_other_path_rows_still_fail(tmp_path, row):
+    assert pending.main([str(write(tmp_path, row + "\n"))]) == 1

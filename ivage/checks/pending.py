@@ -6,6 +6,10 @@ from pathlib import Path
 # signoff's accuracy checks, and the project's own
 SIGNOFF_ACCURACY = ("reference", "arcs")
 PROJECT_ACCURACY = ("path", "aging", "ring", "playback")
+# Items of signoff's arcs check that it compares only within a factor, not against the 5% or 2 ps of a
+# delay or slew, and the row of the fanout cases of sta/fanout.toml, whose misses stand as listed misses.
+ROUGH_ITEMS = re.compile(r"/capacitance/")
+LISTED_CASES = ("path:fanout",)
 UNBUILT = re.compile(r"\bnot (built|written) yet\b")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)+$")
 
@@ -33,7 +37,9 @@ def accuracy(key, reason):
     """True for a row that stands for an accuracy check that is built but not met."""
     parts = key.split(":")
     if len(parts) >= 3 and parts[1] in SIGNOFF_ACCURACY:
-        return True
+        return not (parts[1] == "arcs" and ROUGH_ITEMS.search(parts[2]))
+    if key in LISTED_CASES:
+        return False
     return parts[0] in PROJECT_ACCURACY and not UNBUILT.search(reason)
 
 

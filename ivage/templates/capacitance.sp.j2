@@ -7,7 +7,8 @@
 Vpwr vpwr 0 {{ corner.vdd }}
 Vgnd vgnd 0 0
 
-* one instance per arc and input edge, each from its own DC state
+* one instance per arc and input edge, each from its own DC state; the pin's charge is counted from the
+* start of its ramp until the ramp crosses the delay threshold
 {% for bench in benches %}
 {% for edge in bench.edges %}
 Vin{{ edge.name }} in{{ edge.name }} 0 pwl(0 {{ edge.start }} {{ t1 }} {{ edge.start }} {{ t1_end }} {{ edge.end }})
@@ -22,7 +23,7 @@ C{{ loop.index0 }}_{{ edge.name }} {{ load.node }} 0 {{ load.value }}
 tran {{ step }} {{ stop }}
 {% for bench in benches %}
 {% for edge in bench.edges %}
-meas tran q{{ edge.name }} integ i(vin{{ edge.name }}) from={{ t1 }} to={{ stop }}
+meas tran q{{ edge.name }} integ i(vin{{ edge.name }}) from={{ t1 }} to={{ edge.threshold }}
 meas tran out{{ edge.name }} find v(out{{ edge.name }}) at={{ last }}
 {% endfor %}
 {% endfor %}
