@@ -260,3 +260,8 @@ Review runs on commit dcfa88a found that Magic writes the coupling capacitors of
      - high
      - The key also takes a digest of the runner's result-reading code and of the ``.spiceinit`` text. An empty or relative HOME or XDG_CACHE_HOME with no ``IVAGE_CACHE`` stops the command with a message naming ``IVAGE_CACHE``, a cache folder that cannot be written is an error, and ``.ci/run`` keeps a cache of its own inside the clean clone.
      - ``tests/test_spice.py`` (a changed reader, a changed result pattern and a changed ``.spiceinit`` each give a new key; run folders go once cached and stay after a failure); ``tests/test_faults.py::test_every_reader_of_result_lines_enters_the_key``; ``tests/test_kit.py`` (the default folders, each refusal, an unwritable folder, the command's message); ``tests/test_shared_cache.py`` (copies of the project in other folders sharing one cache simulate only the decks that a planted patch changes, counted); CI on a clean clone simulating its sample in its own cache
+   * - H2
+     - Pin capacitance took the whole charge between DC states, so short paths into fanouts of clkinv_8 or nor3_4 pins timed up to 25% slow.
+     - high
+     - Each edge's charge until its ramp crosses the delay threshold.
+     - ``make path``, ``sta/fanout.toml``; ``path:fanout``

@@ -13,13 +13,17 @@ Three 8-core machines ran them: the development machine, the Xeon machine (Intel
    :widths: 45 20 15 20
 
    "Run", "Commit and date", "Machine and cores", "Beside it"
+   "CI run 5ada483, in an empty folder with an empty HOME of its own. Its ``build/path/fanout/`` and capacitance files give the figures of sections ""Pin capacitance"" and ""Paths into fanouts"".", "5ada483, 2026-12-23", "EPYC machine, cores 0 and 1", "release run 5ada483 on cores 2 to 7"
+   "release run 5ada483: ``make -j 6 release`` on a clean clone, with the user cache folder that the day's sample builds had filled", "5ada483, 2026-12-23", "EPYC machine, cores 2 to 7", "CI run 5ada483 on cores 0 and 1"
+   "kit library run: ``ivage path --fanout``'s cases timed in OpenSTA with a copy of the kit's tt_025C_1v80 library that holds clkinv_8 and nor3_4 alone, against the product's ngspice runs of the same cases, read from the cache (a script outside the project)", "code of 5ada483, 2026-12-23", "EPYC machine, one core", "the day's sample builds"
+   "chain probe: the chain's second stage in ngspice, once driven by node n1 of the chain as recorded in a run of the fanout deck and once by a straight ramp of the same 20 to 80% time and 50% crossing, its output carrying the chain's fanout with 100 fF in place of the third stage's own fanout (the recorded edge gave the chain's own stage delay, 150.82 against 150.81 ps) (a script outside the project)", "code of 5ada483, 2026-12-23", "EPYC machine, one core", "the day's sample builds"
    "release run c42b1a6: ``make -j 8 release`` on a clean clone with its own virtual environment and an empty user cache folder (``~/.cache/ivage``, the default), under GNU time. It builds all nineteen corners from extraction on, the ring, the playback and the drift checks, and runs signoff on the three release configurations.", "c42b1a6, 2026-12-22", "EPYC machine (AMD EPYC, 8 cores, 23 GB), eight jobs on eight cores", "editing alone"
    "CI run 436a60e, in an empty folder with an empty HOME of its own", "436a60e, 2026-12-22", "EPYC machine, cores 0 and 1", "the other six cores idle"
    "benchmark c42b1a6: ``make bench JOBS=8`` (ss_100C_1v60) from the clone of release run c42b1a6, in ``build/bench`` with a cache of its own", "c42b1a6, 2026-12-22", "EPYC machine, eight jobs", "editing alone"
    "study run: ``make -j 8 study-corners`` in the working tree that became the commit after c42b1a6, with the user cache folder that release run c42b1a6 had filled, run twice because the first run stopped at nor3_4's failed arcs, and then ``ivage study --corners-report``", "c42b1a6 with the failed-arc handling of the study, 2026-12-22", "EPYC machine, eight jobs", "editing alone"
    "order run: ``ivage extract sky130_fd_sc_hd__a222oi_1`` six times at once, each into a build folder of its own, then one a222oi_1 arc at three points on two of the netlists with the product's bench and session and the cache off (a script outside the project)", "code of 44fc8cf, 2026-12-22", "EPYC machine, six processes, then one core", "nothing"
    "release run f19cda7: ``make -j 8 release`` on a clean clone with an empty cache, its own virtual environment, an empty HOME and ``../shared/lock`` reachable from its parent folder, under GNU time. It builds all nineteen corners from extraction on and runs signoff on the three release configurations. ``make map`` ran in the same clone afterwards.", "f19cda7, 2026-12-21 evening", "Xeon, eight jobs on eight cores", "editing and three runs of the derate tests during the build (under three minutes in all), and during its faults step the derate run on two cores and, on one, ``ivage check derate`` at six aged corners and the dVth comparison"
-   "derate run: ``ivage derate`` on the twelve aged corners, on a copy of release run f19cda7's libraries, states and stress files, so that nothing it wrote reached the build that the faults step was copying. It wrote ``reports/derate.md``.", "988a3d5 (f19cda7 with the report's temperature table and reversal list, their tests and the open list, and nothing that builds a library), 2026-12-21 evening", "Xeon, two cores", "the release run's faults step"
+   "derate run: ``ivage derate`` on the twelve aged corners, on a copy of release run f19cda7's libraries, states and stress files, so that nothing it wrote reached the build that the faults step was copying.", "988a3d5 (f19cda7 with the report's temperature table and reversal list, their tests and the open list, and nothing that builds a library), 2026-12-21 evening", "Xeon, two cores", "the release run's faults step"
    "dVth comparison: the stress model's formula evaluated apart from the product, in a few lines of Python, at tt_100C_1v80's two aged corners and at ss_100C_1v60_nbti_10y_dc, ff_n40C_1v95_nbti_10y_sp50, tt_125C_1v80_nbti_10y_sp50 and tt_n40C_1v80_nbti_10y_sp50", "no commit, 2026-12-21 evening", "Xeon, one core", "the release run's faults step"
    "derate run 5d697ab: ``make derate`` on the six aged corners of the release build of 2026-12-21 (``make -j 8 all`` of eleven corners from a clean clone of commit ebae255 with an empty cache, which gave the same points per arc as release run f19cda7), then ``ivage check derate`` at each", "5d697ab, 2026-12-21", "Xeon, cores not recorded", "not recorded"
    "characterised run: ``signoff run signoff/characterised.toml --only liberty,logic,arcs,reference`` on the release build of commit 9288242, ``make -k -j6`` of tt_025C_1v80, its ten-year sp50 partner, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95 from a clean clone, which gave the same points per arc as release run f19cda7", "9288242, 2026-12-21", "Xeon, cores 2 to 7", "not recorded"
@@ -112,7 +116,7 @@ The rule below was written before any corner was built on it and before any kit 
 - Its first stop time is a limit: 50 ps plus twice the fixed window of the deck that ran both edges in one transient (three ramps, 0.2 ns and 6 ns times the load over the grid's largest load), which is that deck's transient length, so no edge gets less time than both edges got there. A transient that reaches its limit before the output settles, or whose measure fails, runs again with the limit doubled, at most three times, and the arc then fails with no value.
 - The options are those of the options study (section "Transient options"), ``method=gear reltol=1e-5 trtol=0.15`` with ngspice's own largest step of a fiftieth of the run. The largest step is taken at the first limit and kept when the limit doubles, and the print step is a hundredth of the first limit, so that ngspice's first step (a tenth of the lesser of the print step and a hundredth of the stop time) stays put as well. A doubled limit then leaves a point's values unchanged. ``noinit`` is added, which only keeps each run's initial solution out of the session's log.
 - The runner reads "simulation interrupted" as the normal end of a run only after that run's "condition met" line, and as a failure otherwise.
-- Pin capacitance runs one instance of the cell for each arc and each edge of its related pin, each from its own DC state, in one transient whose largest step is again a fiftieth of the run.
+- Pin capacitance runs one instance of the cell for each arc and each edge of its related pin, each from its own DC state, in one transient whose largest step is again a fiftieth of the run (section "Pin capacitance" gives its measure).
 - An aged arc starts from its fresh partner's final grid, refined rows and columns included, and refines from there.
 
 A second edge that starts where the first one left the cell, instead of from its DC state, makes the tables of the stacked cells fast. From the DC state, nor3_4 A_Y__B0_C0 cell_rise at 0.01 ns and 0.5 fF is 143.79 ps (benchmark), the value that the design review's own second deck gave (143.75 ps), and ``tests/test_char.py`` holds it within 0.5% of a deck that keeps A high for 64 us before its falling edge (passed in CI run 6f01d32 idle).
@@ -128,6 +132,27 @@ The limit sweep ran five points again at stop-time limits of 1, 2, 4 and 8 ns (v
    "nor3_4 A_Y__B0_C0, 0.122 ns and 8.8 fF", "cell_rise 242.698, 242.698, 242.697, 242.697 ps; cell_fall 69.259, 69.259, 69.257, 69.257 ps"
    "fa_1 B_COUT__A1_CIN0, 0.01 ns and 0.5 fF", "cell_rise 116.965, cell_fall 308.406 ps at all four"
    "clkinv_8 A_Y, 0.01 ns and 0.5 fF", "cell_rise 18.418, cell_fall 19.040 ps at all four"
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Each input's ``rise_capacitance`` and ``fall_capacitance`` is the load that the pin puts on its driver up to the driver's delay threshold. For each arc and each edge of its related pin, the pin is driven by the deck's straight ramp at the grid's middle slew, from its own DC state with the side inputs of the arc's ``when`` and every output loaded with the grid's second load. Its charge is integrated from the start of the ramp until the ramp crosses the delay threshold (50%) and divided by the swing to it, half the supply. A pin takes the largest of its side states for each edge, and ``capacitance`` is the mean of the two edges. The charge that a pin still draws after its 50% crossing, while the cell's own output moves and couples back through the gate-drain capacitance, does not slow the driver's 50% crossing, so it is left out. That is why the falling edges of clkinv_8 A and nor3_4 C come out well below their rising ones, as the kit's own values do.
+
+At tt_025C_1v80, in fF, against the kit's tt_025C_1v80 library (CI run 5ada483):
+
+.. csv-table::
+   :header-rows: 1
+
+   "Pin", "Rise / fall", "Kit: rise / fall", "Ten years sp50: rise / fall"
+   "clkinv_8 A", "23.32 / 17.74", "21.58 / 18.84", "22.92 / 17.37"
+   "nor3_4 A", "9.12 / 7.99", "9.13 / 8.22", "9.03 / 7.88"
+   "nor3_4 B", "9.83 / 8.82", "9.63 / 8.38", "9.76 / 8.73"
+   "nor3_4 C", "8.74 / 7.86", "9.01 / 7.76", "8.69 / 7.80"
+   "fa_1 A", "8.58 / 8.43", "6.90 / 6.56", "8.54 / 8.36"
+   "fa_1 B", "8.35 / 8.27", "6.18 / 5.87", "8.32 / 8.23"
+   "fa_1 CIN", "6.25 / 6.22", "4.58 / 4.46", "6.23 / 6.20"
+
+signoff compares each pin's capacitance with the whole charge over the swing, within a factor of 1.35. clkinv_8 A's fall is 17.74 fF against signoff's 24.19 to 24.21 fF, a factor of 1.364, and 17.37 fF against 23.81 to 23.83 fF ten years on (1.371, CI run 5ada483), so that item stands in ``signoff/pending`` as a ``tool:`` row. ``tests/test_capacitance.py`` runs a second deck of its own on nor3_4 C (tighter options and a largest step of 1 ps) and holds both of the product's edges within 1% of it. The two edges lie 11% apart, so the test also sees them swapped.
 
 Transient options
 ~~~~~~~~~~~~~~~~~
@@ -190,17 +215,17 @@ These points per arc assume the splits of the build that was replayed. The refin
 Sign-off
 ~~~~~~~~
 
-signoff judges every listed cell at every listed corner, so ``make release`` runs three configurations: ``release_ss_100C_1v60.toml`` and ``release_ff_n40C_1v95.toml`` list those operating points with the cells written there, and ``release.toml`` lists the rest. A corner that the kit does not ship, and every aged corner, carries ``unlike_kit``, so the reference check compares only the kit's own corners. Release run c42b1a6 signed off every configuration:
+signoff judges every listed cell at every listed corner, so ``make release`` runs three configurations: ``release_ss_100C_1v60.toml`` and ``release_ff_n40C_1v95.toml`` list those operating points with the cells written there, and ``release.toml`` lists the rest. A corner that the kit does not ship, and every aged corner, carries ``unlike_kit``, so the reference check compares only the kit's own corners. In release run 5ada483 every check of every configuration passed but for eleven items of the arcs check, clkinv_8 A's fall capacitance at tt_025C_1v80 and its four aged corners, the two aged corners of tt_100C_1v80, tt_n40C_1v80 and its partner, ss_100C_1v60_nbti_10y_sp50 and ff_n40C_1v95_nbti_10y_sp50, a factor of 1.350 to 1.383 below signoff's whole charge over the swing, which the ``tool:`` row of section "Pin capacitance" keeps open, so every configuration ends SIGNOFF OPEN:
 
 .. csv-table::
    :header-rows: 1
 
    "Configuration", "Corners and cells", "Verdict and checks"
-   "release_ss_100C_1v60", "ss_100C_1v60, ss_100C_1v60_nbti_10y_sp50 and ss_100C_1v60_nbti_10y_dc: clkinv_8, nor3_4, a222oi_1", "SIGNOFF PASS: lock 2 of 2, liberty 39 of 39, reference 1 of 1 (kit median 9.09% at ss_100C_1v60; the aged corners carry ``unlike_kit``), logic 9 of 9, arcs 1422 of 1422"
-   "release_ff_n40C_1v95", "ff_n40C_1v95 and ff_n40C_1v95_nbti_10y_sp50: clkinv_8", "SIGNOFF PASS: lock 2 of 2, liberty 14 of 14, logic 2 of 2, reference 1 of 1 (8.44% at ff_n40C_1v95), arcs 18 of 18"
-   "release", "tt_025C_1v80 and its four aged corners, tt_100C_1v80 and its two, tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 and their one each: all six cells; the five faults", "SIGNOFF PASS: lock 2 of 2, liberty 308 of 308, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other twelve corners carry ``unlike_kit``), logic 98 of 98, arcs 10122 of 10122, faults 5 of 5 in 78 s"
+   "release_ss_100C_1v60", "ss_100C_1v60, ss_100C_1v60_nbti_10y_sp50 and ss_100C_1v60_nbti_10y_dc: clkinv_8, nor3_4, a222oi_1", "SIGNOFF OPEN: lock 2 of 2, liberty 39 of 39, reference 1 of 1 (kit median 9.09% at ss_100C_1v60; the aged corners carry ``unlike_kit``), logic 9 of 9, arcs 1421 of 1422 (open: clkinv_8 A capacitance at ss_100C_1v60_nbti_10y_sp50)"
+   "release_ff_n40C_1v95", "ff_n40C_1v95 and ff_n40C_1v95_nbti_10y_sp50: clkinv_8", "SIGNOFF OPEN: lock 2 of 2, liberty 14 of 14, logic 2 of 2, reference 1 of 1 (8.44% at ff_n40C_1v95), arcs 17 of 18 (open: clkinv_8 A capacitance at ff_n40C_1v95_nbti_10y_sp50)"
+   "release", "tt_025C_1v80 and its four aged corners, tt_100C_1v80 and its two, tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 and their one each: all six cells; the five faults", "SIGNOFF OPEN: lock 2 of 2, liberty 308 of 308, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other twelve corners carry ``unlike_kit``), logic 98 of 98, arcs 10113 of 10122 (open: clkinv_8 A capacitance at nine corners), faults 5 of 5 in 72 s"
 
-signoff's reference check has nothing to compare at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, where the kit ships no library, and its arcs check simulated their tables as it does the others and passed every item. ``make map`` in the clone of release run f19cda7 mapped each design onto each of the nineteen libraries that holds its cells (64 mappings) in 34 s, and every proof passed. The release is not cut (``cut:release``). Every configuration passed a whole signoff run, but the open list holds other rows.
+signoff's reference check has nothing to compare at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, where the kit ships no library, and its arcs check simulated their tables as it does the others and passed every item but clkinv_8 A's capacitance at tt_n40C_1v80 and its partner. ``make map`` in the clone of release run f19cda7 mapped each design onto each of the nineteen libraries that holds its cells (64 mappings) in 34 s, and every proof passed. The release is not cut (``cut:release``). Every configuration ran a whole signoff run and is open on those capacitance items alone, and the open list holds other rows.
 
 Extraction
 ----------
@@ -303,7 +328,7 @@ Two things stay unexplained. a222oi_1 misses at ff_n40C_1v95 with the original m
 Aged corners and the derate report
 ----------------------------------
 
-An aged corner puts a gate source of dVth on every stressed PMOS of its fresh partner's netlist (``doc/stress_model.rst`` states the model) and is characterised from the partner's final grid. ``ivage derate`` subtracts the fresh cell delay from the aged one at every point of the fresh table, which the aged table holds too (it fails where it does not), and forms a ratio only where the fresh delay is at least 20 ps. ``reports/derate.md`` holds the derate run's tables, with each cell's smallest, median and largest increment per edge, its ratios and point counts, the dVth of its PMOS, the worst profiles and the table against temperature, and ``build/reports/derate.csv`` gives each arc.
+An aged corner puts a gate source of dVth on every stressed PMOS of its fresh partner's netlist (``doc/stress_model.rst`` states the model) and is characterised from the partner's final grid. ``ivage derate`` subtracts the fresh cell delay from the aged one at every point of the fresh table, which the aged table holds too (it fails where it does not), and forms a ratio only where the fresh delay is at least 20 ps. ``reports/derate.md``, which release run 5ada483 wrote with the derate run's figures to every digit, holds the tables, with each cell's smallest, median and largest increment per edge, its ratios and point counts, the dVth of its PMOS, the worst profiles and the table against temperature, and ``build/reports/derate.csv`` gives each arc.
 
 tt_150C_1v80_nbti_10y_dc is marked extrapolated in every row of ``derate.csv``, ``derate_points.csv`` and ``derate_devices.csv``, in its heading and each row of its summary in ``reports/derate.md``, and, as is tt_150C_1v80, in the header comment of its merged library. ``tests/test_derate.py`` and ``tests/test_corner.py`` test the mark at 125 C and -40 C (not marked) and at 126 C and -41 C (marked).
 
@@ -385,18 +410,48 @@ Timed paths
 
 ``make map`` maps ``designs/adder4.v`` onto four fa_1 of the fresh library, and both corners time that one netlist, as a team that maps once and times with the fresh and the aged library would. ``sta/adder4.sdc`` holds each bit's a and b at opposite levels, alternating from bit to bit (a high at bits 0 and 2, b high at bits 1 and 3), so the carry passes through CIN_COUT__A1_B0 and CIN_COUT__A0_B1 in turn and ends in sum[3] = !carry[3] (CIN_SUM__A0_B1), and sum[0] = !cin is the shortest path. The input transition at cin is 0.1 ns and the load on sum[3] and sum[0] 5 fF.
 
-Delays in ps from cin at 50% to the end pin at 50% (path run):
+Delays in ps from cin at 50% to the end pin at 50% (CI run 5ada483):
 
 .. csv-table::
    :header-rows: 1
 
    "Path", "cin", "End", "tt_025C_1v80: OpenSTA / ngspice (error)", "tt_025C_1v80_nbti_10y_sp50: OpenSTA / ngspice (error)"
-   "late, to sum[3]", "rise", "fall", "1021.93 / 1035.49 (-1.31%)", "1094.71 / 1108.46 (-1.24%)"
-   "late, to sum[3]", "fall", "rise", "1697.79 / 1682.45 (+0.91%)", "1863.42 / 1848.59 (+0.80%)"
+   "late, to sum[3]", "rise", "fall", "1016.51 / 1035.49 (-1.83%)", "1089.42 / 1108.46 (-1.72%)"
+   "late, to sum[3]", "fall", "rise", "1691.10 / 1682.45 (+0.51%)", "1856.90 / 1848.59 (+0.45%)"
    "early, to sum[0]", "rise", "fall", "400.79 / 401.45 (-0.16%)", "429.74 / 430.71 (-0.23%)"
    "early, to sum[0]", "fall", "rise", "501.67 / 493.86 (+1.58%)", "546.37 / 537.47 (+1.65%)"
 
-All eight lie within 1.7% of ngspice, against the bound of 10%. Ten years of sp50 stress add, in OpenSTA against ngspice, 72.78 against 72.97 ps on the late path with cin rising (-0.3% of ngspice's change), 165.64 against 166.14 ps with cin falling (-0.3%), 28.95 against 29.26 ps on the early path with cin rising (-1.1%) and 44.70 against 43.62 ps with cin falling (+2.5%). At each carry stage OpenSTA's arrival lies within 1.6% of ngspice's 50% crossing (``build/reports/path.md``, section "Stages"). Each of the eight transients ran twice. The first stop time of the rule, the ramp's end plus 1 ns (1.217 ns), comes before the late path's end has settled when cin falls (1.68 ns), and the deck holds one stop time for both ends. The doubled stop settled every end, and the values are the second run's. Nothing of the deck rule was changed after the results were seen.
+All eight lie within 1.9% of ngspice, against the bound of 10%. Ten years of sp50 stress add, in OpenSTA against ngspice, 72.91 against 72.97 ps on the late path with cin rising (-0.1% of ngspice's change), 165.81 against 166.14 ps with cin falling (-0.2%), 28.95 against 29.26 ps on the early path with cin rising (-1.1%) and 44.70 against 43.62 ps with cin falling (+2.5%). At each carry stage OpenSTA's arrival lies within 1.9% of ngspice's 50% crossing (``build/reports/path.md``, section "Stages"). Each of the eight transients ran twice. The first stop time of the rule, the ramp's end plus 1 ns (1.217 ns), comes before the late path's end has settled when cin falls (1.68 ns), and the deck holds one stop time for both ends. The doubled stop settled every end, and the values are the second run's. Nothing of the deck rule was changed after the results were seen.
+
+Paths into fanouts
+~~~~~~~~~~~~~~~~~~
+
+``make path`` also times the cases of ``sta/fanout.toml``, short paths whose end net drives real input pins, at the same two corners and by the same path deck rule. Each case runs from an input port with its stated transition and no input delay to the fanout net, an output port with no load of its own, and the fanout cells' outputs carry the loads of ``sta/fanout/DESIGN.sdc``. Side inputs are held low. The designs are:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Design", "Netlist"
+   "inv_into_4", "clkinv_8 driving the A pins of four clkinv_8, 10 fF on each of their outputs"
+   "inv_inv_into_8", "two clkinv_8 in series, the second driving the A pins of eight clkinv_8, 10 fF on each of their outputs"
+   "nor_into_8", "nor3_4 driven at A, driving the C pins of eight nor3_4, no load on their outputs"
+   "inv_chain_fanout4", "four clkinv_8 in series, every node carrying the next stage and three more clkinv_8 (the last node four), 10 fF on each side output"
+
+Delays in ps from the port at 50% to the fanout net at 50% (CI run 5ada483):
+
+.. csv-table::
+   :header-rows: 1
+
+   "Case, port edge and transition", "End edge", "tt_025C_1v80: OpenSTA / ngspice (error)", "tt_025C_1v80_nbti_10y_sp50: OpenSTA / ngspice (error)"
+   "inv_into_4, rise, 0.02 ns", "fall", "73.23 / 72.94 (+0.41%)", "71.96 / 71.62 (+0.47%)"
+   "inv_into_4, rise, 0.3 ns", "fall", "162.71 / 164.26 (-0.94%)", "161.01 / 162.39 (-0.85%)"
+   "inv_inv_into_8, fall, 0.05 ns", "fall", "182.38 / 188.92 (-3.47%)", "185.63 / 192.25 (-3.44%)"
+   "inv_inv_into_8, fall, 0.3 ns", "fall", "282.89 / 284.66 (-0.62%)", "301.79 / 302.90 (-0.37%)"
+   "nor_into_8, rise, 0.05 ns", "fall", "98.77 / 98.81 (-0.04%)", "97.68 / 97.61 (+0.07%)"
+   "inv_chain_fanout4, rise, 0.05 ns", "rise", "424.39 / 513.23 (-17.31%), listed miss", "446.06 / 544.05 (-18.01%), listed miss"
+   "inv_chain_fanout4, fall, 0.05 ns", "fall", "432.62 / 501.35 (-13.71%), listed miss", "457.58 / 529.49 (-13.58%), listed miss"
+
+The five short paths lie within 3.5% of ngspice. The four-stage chain times 13.6 to 18.0% fast, past the 10% bound, and stands in ``signoff/pending`` as ``path:fanout``, which its cases name, so ``make path`` reports them without failing. A stage of the chain is driven by a real edge, whose last part is slowed by the charge that the receiving pins draw late, and the tables are taken with a straight ramp, the driver waveform that the kit's libraries state. The chain's second stage takes 150.8 ps from its real input edge and 125.0 ps from a ramp of the same 20 to 80% time (99.1 ps) into the same fanout (chain probe). The kit's own tt_025C_1v80 library, in which OpenSTA finds the same limit, times the chain 14.93% fast with the port rising and 12.61% with it falling, and inv_into_4 at 0.02 ns 10.52% slow (kit library run).
 
 Derate factors and Tcl
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -444,18 +499,18 @@ clkinv_8's late factor for a rising A misses by 0.25 ps at a row that the aged r
 Playback
 ~~~~~~~~
 
-``make playback`` times the adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the seven aged corners built (factor run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI runs da3210c and 78a773f, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps (family run):
+``make playback`` times the adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the seven aged corners built (factor run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI runs da3210c and 78a773f, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps (release run 5ada483):
 
 .. csv-table::
    :header-rows: 1
 
    "Path, cin", "Fresh plus Tcl / aged library (difference)"
-   "late, to sum[3], rise", "1132.837 / 1094.712 (+38.125)"
-   "late, to sum[3], fall", "1978.130 / 1863.423 (+114.707)"
+   "late, to sum[3], rise", "1126.828 / 1089.419 (+37.409)"
+   "late, to sum[3], fall", "1970.337 / 1856.903 (+113.434)"
    "early, to sum[0], rise", "404.262 / 429.739 (-25.477)"
    "early, to sum[0], fall", "520.115 / 546.368 (-26.253)"
 
-The derate makes the late path 3.5% and 6.2% slower than the aged library does, and the early path 5.9% and 4.8% faster, which is the price of one factor per cell and edge. The price grows with temperature. At tt_125C_1v80_nbti_10y_sp50 the late path is 77.113 and 261.474 ps slower with the derate than with the aged library (6.6% and 13.8%), and the early path 65.688 and 47.614 ps faster (factor run). The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (family run, ``build/reports/playback.md``). The designs of every refused cell stop with its name in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the factor run and of CI runs da3210c and 78a773f with no error or warning on every other design, since the run of each design fails on any line that starts with either.
+The derate makes the late path 3.4% and 6.1% slower than the aged library does, and the early path 5.9% and 4.8% faster, which is the price of one factor per cell and edge. The price grows with temperature. At tt_125C_1v80_nbti_10y_sp50 the late path is 75.212 and 258.609 ps slower with the derate than with the aged library (6.5% and 13.8%), and the early path 65.688 and 47.614 ps faster (release run 5ada483). The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (release run 5ada483, ``build/reports/playback.md``). The designs of every refused cell stop with its name in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the factor run and of CI runs da3210c and 78a773f with no error or warning on every other design, since the run of each design fails on any line that starts with either.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
@@ -586,10 +641,10 @@ Drift check
    :header-rows: 1
 
    "Aged corner", "Fresh: ring / Liberty (MHz)", "Ten years: ring / Liberty (MHz)", "Drift: ring / Liberty (%)", "Liberty against the ring"
-   "tt_025C_1v80_nbti_10y_sp50", "918.51 / 942.83 (+2.65%)", "865.48 / 896.20", "-5.774 / -4.946", "14.3% of the drift"
-   "tt_125C_1v80_nbti_10y_sp50", "914.82 / 920.92 (+0.67%)", "827.44 / 850.21", "-9.551 / -7.679", "19.6% of the drift"
+   "tt_025C_1v80_nbti_10y_sp50", "918.51 / 998.24 (+8.68%)", "865.48 / 946.60", "-5.774 / -5.173", "10.4% of the drift"
+   "tt_125C_1v80_nbti_10y_sp50", "914.82 / 977.27 (+6.83%)", "827.44 / 899.55", "-9.551 / -7.952", "16.7% of the drift"
 
-Both pass (drift checks). The stage delays behind them are 48.64 ps rising and 47.78 ps falling fresh at 25 C, and 52.91 and 48.53 ps after ten years. The tables predict about four fifths of the ring's drift at both temperatures, and at 125 C the gap takes most of the 25% bound. Its cause is not measured. The tables are taken with a straight input ramp, which a ring node is not. The curve at the ten-year shifts, 79.74 and 158.08 mV, gives 865.476 and 827.457 MHz against the direct rings' 865.479 and 827.445 MHz, 0.0003% and 0.0015% apart.
+Both pass (release run 5ada483, and CI run 5ada483 at 25 C with the same figures). The stage delays behind them are 48.00 ps rising and 43.07 ps falling fresh at 25 C, and 52.18 and 43.85 ps after ten years. The Liberty stage is fast by most of the 10% bound, for the reason that the chain of section "Paths into fanouts" is fast. A ring node is driven by a real edge, and the tables are taken with a straight ramp. The tables predict five sixths of the ring's drift at 125 C and nine tenths at 25 C. The curve at the ten-year shifts, 79.74 and 158.08 mV, gives 865.476 and 827.457 MHz against the direct rings' 865.479 and 827.445 MHz, 0.0003% and 0.0015% apart.
 
 Fit test
 ~~~~~~~~
@@ -686,6 +741,8 @@ Release run from an empty cache
 
 ``make -j 8 release`` from an empty cache (release run c42b1a6) took 4313 s (71.9 min) of wall time and 552.1 CPU minutes (user 31,492 s and system 1636 s, GNU time), 7.68 cores on average. The build, from the virtual environment through extraction, States, stress, the arcs, pin capacitance, Liberty, the ring's runs and the merge of the last library, took 4103 s (68.4 min), of which the arcs took 483.7 CPU minutes. The derate report and the playback of the twelve aged corners took 51 s, the two drift checks 8 s, and signoff of the three configurations 149 s (``release_ss_100C_1v60`` 13 s, ``release_ff_n40C_1v95`` 2 s and ``release`` 134 s, of which its faults check took 78 s). The plan's goal of at most 2 hours on 8 cores is met on this machine. Release run f19cda7 took 9025 s on the Xeon machine, of which the build took 7295 s with 850.5 CPU minutes in the same arcs and signoff 1730 s, so most of the build's gain is the machine's.
 
+Release run 5ada483, on six cores beside CI run 5ada483 and with the cache holding the CI sample's three cells at its two corners, took 4876 s (81.3 min) of wall time and 469.8 CPU minutes (user 26,803 s and system 1482 s), and its pin capacitance deck changes only the window of its measure, so it gives no new figure of the cost.
+
 The cache lies in the user's cache folder, outside the project, and a run's folder goes once its result is cached, so the build folder held 212 MB after the build and the cache 1.8 GB beside it. signoff copies the project with its build folder for each fault, which cost 1600 s with the cache inside it in release run f19cda7. It ran the clean copy first and then the five faults at once. The aging check in a fault copy runs its product stages again, and a run is a batch deck or one edge of a point in a session:
 
 .. csv-table::
@@ -706,7 +763,7 @@ The sum is 1525 arcs, not 88 x 19 = 1672, since the ss and ff aged corners hold 
 CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
 
-The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). CI run 436a60e ended SIGNOFF PASS in 1618 s (27.0 min) on the EPYC machine: venv 31 s, the sample with the ring 1106 s, pytest 272 s (1301 passed, 3 xfailed, each a listed miss), map 2 s, aging check 4 s, derate 2 s, derate check 0 s, path 27 s, playback 2 s, ring check 2 s, fit test 3 s, peer 33 s and signoff 99 s (faults 5 of 5 in 84 s), and 35 s of ``make test`` outside its steps, most of it installing ``.venv-peer``. Its shell's ``python3`` was the machine's Python 3.11, for which numpy 1.26.4 has a wheel, so the peer's environment did not build numpy from source. It meets the goal there, and the Xeon machine's runs below, the latest on that machine, do not. The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
+The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). CI run 5ada483 ended SIGNOFF OPEN (the ``tool:`` row of section "Pin capacitance") with exit 0 in 1708 s (28.5 min), with release run 5ada483 on the other six cores: venv 28 s, the sample with the ring 1092 s, pytest 290 s (1333 passed, 3 xfailed, each a listed miss), path 116 s, of which the fanout cases took about 90 s, peer 30 s and signoff 98 s (faults 5 of 5 in 86 s). CI run 436a60e, before the fanout cases, ended SIGNOFF PASS in 1618 s (27.0 min) on the EPYC machine with the other cores idle: venv 31 s, the sample with the ring 1106 s, pytest 272 s (1301 passed, 3 xfailed, each a listed miss), map 2 s, aging check 4 s, derate 2 s, derate check 0 s, path 27 s, playback 2 s, ring check 2 s, fit test 3 s, peer 33 s and signoff 99 s (faults 5 of 5 in 84 s), and 35 s of ``make test`` outside its steps, most of it installing ``.venv-peer``. Its shell's ``python3`` was the machine's Python 3.11, for which numpy 1.26.4 has a wheel, so the peer's environment did not build numpy from source. It meets the goal there, and the Xeon machine's runs below, the latest on that machine, do not. The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
 
 CI run 7224e8a ended SIGNOFF PASS in 2430 s (40.5 min): venv 44 s, the sample with the ring 1812 s, pytest 373 s (1096 passed, 2 xfailed, both listed misses), map 4 s, aging check 7 s, derate 6 s, derate check 0 s, ring check 16 s, fit test 14 s and signoff 152 s (faults 5 of 5 in 129 s). The ring's 28 runs (two fresh rings, ten aged rings and sixteen points of the curves, since the curve's 0 mV point is the fresh ring's deck) took 28.1 to 45.5 s each and 980.8 s together, under make's two jobs beside the arcs of the sample. The ring, the ring check and the fit test printed the figures of the ring run to every digit, from a build of their own. CI runs 7224e8a and 78a773f miss the plan's 40 minutes (``ci:time``).
 

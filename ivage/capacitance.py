@@ -74,8 +74,11 @@ def characterise(cell, corner_name):
         if (abs(after_rise - expected[0]) > SETTLE_FRACTION * corner.vdd
                 or abs(after_fall - expected[1]) > SETTLE_FRACTION * corner.vdd):
             raise IvageError(f"{cell} arc {arc['name']}: output did not settle in the capacitance run")
-        rise = abs(record[f"qrise{index}"]) / (shares["rise"] * corner.vdd) / capacitance
-        fall = abs(record[f"qfall{index}"]) / (shares["fall"] * corner.vdd) / capacitance
+        charges = [record.get(f"q{edge}{index}") for edge in ("rise", "fall")]
+        if None in charges:
+            raise IvageError(f"{cell} arc {arc['name']}: the capacitance run measured no charge")
+        rise = abs(charges[0]) / (shares["rise"] * corner.vdd) / capacitance
+        fall = abs(charges[1]) / (shares["fall"] * corner.vdd) / capacitance
         pin = pins.setdefault(arc["related"], {"rise": 0.0, "fall": 0.0, "rise_state": None, "fall_state": None})
         if rise > pin["rise"]:
             pin["rise"], pin["rise_state"] = rise, arc["name"]

@@ -148,19 +148,10 @@ def measure(corner, cases=None):
 
 
 def read_result(corner):
-    path = result_path(corner)
-    if not path.is_file():
-        raise FanoutError(f"no fanout result {path}; run ivage path --fanout {corner} first")
-    try:
-        result = json.loads(path.read_text())
-        rows = result["rows"]
-        for row in rows:
-            for key in ("case", "edge", "end_edge", "sta_ps", "spice_ps", "error", "listed"):
-                row[key]
-    except (ValueError, KeyError, TypeError) as error:
-        raise FanoutError(f"cannot read {path}: {error}") from None
-    if not rows:
-        raise FanoutError(f"{path} holds no case")
+    result = paths.read_rows(result_path(corner), ("case", "edge", "end_edge", "sta_ps", "spice_ps", "error", "listed"),
+                             "fanout result", f"ivage path --fanout {corner}")
+    if not result["rows"]:
+        raise FanoutError(f"{result_path(corner)} holds no case")
     return result
 
 

@@ -393,20 +393,25 @@ def measure(corner):
     return result
 
 
-def read_result(corner):
-    path = result_path(corner)
+def read_rows(path, keys, what, command):
+    """A result file whose every row holds `keys`; `command` writes it."""
     if not path.is_file():
-        raise PathError(f"no path result {path}; run ivage path {corner} first")
+        raise PathError(f"no {what} {path}; run {command} first")
     try:
         result = json.loads(path.read_text())
         rows = result["rows"]
     except (ValueError, KeyError, TypeError) as error:
         raise PathError(f"cannot read {path}: {error}") from None
     for row in rows:
-        for key in ("path", "edge", "sta_ps", "spice_ps", "error"):
+        for key in keys:
             if key not in row:
                 raise PathError(f"{path}: a row lacks {key}")
     return result
+
+
+def read_result(corner):
+    return read_rows(result_path(corner), ("path", "edge", "sta_ps", "spice_ps", "error"), "path result",
+                     f"ivage path {corner}")
 
 
 def difference_rows(fresh, aged):

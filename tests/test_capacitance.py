@@ -5,6 +5,7 @@ import jinja2
 import pytest
 
 from ivage import age, capacitance, spice
+from ivage.errors import IvageError
 from ivage.kit import Kit, reference
 from ivage.states import states_path
 
@@ -98,3 +99,42 @@ def test_pin_c_of_nor3_agrees_with_a_second_deck_on_each_edge(nor3_build, monkey
     assert product["fall"] == pytest.approx(abs(record["down"]) / 0.9 / 1e-12, rel=0.01)
     # the two edges lie more than 5% apart, so the bound sees them swapped
     assert abs(product["rise"] - product["fall"]) > 0.05 * product["fall"]
+
+
+NOR3 = "sky130_fd_sc_hd__nor3_4"
+TWO_STATES = {"cell": NOR3, "inputs": ["A", "B", "C"], "outputs": ["Y"], "functions": {"Y": "!A&!B&!C"},
+              "arcs": [{"name": f"A_Y__B0_C{level}", "output": "Y", "related": "A", "side": {"B": 0, "C": level},
+                        "sense": "negative_unate", "when": None, "sdf_cond": None} for level in (0, 1)]
+              + [{"name": "B_Y__A0_C0", "output": "Y", "related": "B", "side": {"A": 0, "C": 0},
+                  "sense": "negative_unate", "when": None, "sdf_cond": None},
+                 {"name": "C_Y__A0_B0", "output": "Y", "related": "C", "side": {"A": 0, "B": 0},
+                  "sense": "negative_unate", "when": None, "sdf_cond": None}]}
+
+
+@pytest.mark.parametrize("first, second", [(30e-15, 20e-15), (20e-15, 30e-15)])
+def test_each_edge_takes_the_largest_of_the_pin_side_states(kit_build, monkeypatch, first, second):
+    path = states_path(NOR3)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(TWO_STATES))
+    record = {"qrise0": first, "qfall0": -second, "qrise1": second, "qfall1": -first,
+              "qrise2": 10e-15, "qfall2": -10e-15, "qrise3": 10e-15, "qfall3": -10e-15}
+    record.update({f"high{index}": 0.0 for index in range(4)})
+    record.update({f"low{index}": 1.8 for index in range(4)})
+    monkeypatch.setattr(capacitance, "run", lambda deck, tag, expect: [record])
+    pin = capacitance.characterise("nor3_4", "tt_025C_1v80")["pins"]["A"]
+    assert pin["rise"] == pytest.approx(30e-15 / 0.9 / 1e-12) and pin["fall"] == pytest.approx(30e-15 / 0.9 / 1e-12)
+    assert pin["rise_state"] == ("A_Y__B0_C0" if first > second else "A_Y__B0_C1")
+    assert pin["fall_state"] == ("A_Y__B0_C1" if first > second else "A_Y__B0_C0")
+
+
+@pytest.mark.parametrize("record", [
+    {"high0": 0.0, "low0": 1.8, "qrise0": None, "qfall0": 30e-15},
+    {"high0": 0.0, "low0": 1.8, "qfall0": 30e-15},
+])
+def test_a_charge_that_was_not_measured_fails(kit_build, monkeypatch, record):
+    path = states_path(CLKINV)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(STATES))
+    monkeypatch.setattr(capacitance, "run", lambda deck, tag, expect: [record])
+    with pytest.raises(IvageError, match="measured no charge"):
+        capacitance.characterise("clkinv_8", "tt_025C_1v80")

@@ -124,6 +124,9 @@ def test_a_missing_or_garbled_result_fails(kit_build):
     path = fanout.result_path("tt_025C_1v80")
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"rows": [{"case": "inv_into_4 rise 20 ps", "edge": "rise"}]}))
+    with pytest.raises(IvageError, match="a row lacks end_edge"):
+        fanout.read_result("tt_025C_1v80")
+    path.write_text("{")
     with pytest.raises(IvageError, match="cannot read"):
         fanout.read_result("tt_025C_1v80")
     path.write_text(json.dumps({"rows": []}))
