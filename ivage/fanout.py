@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ivage import path as paths
 from ivage import sta
+from ivage.checks import pending
 from ivage.draw import library_path, read_library
 from ivage.errors import IvageError
 from ivage.kit import build_dir, write_atomic
@@ -118,9 +119,12 @@ def measure(corner, cases=None):
     functions = {cell.name: cell for cell in read_functions(library_file).cells}
     work = build_dir() / "work" / "fanout" / corner
     rows = []
+    netlists_read = {}
     for case in cases:
         design = case["design"]
-        netlist = read_design(library_file, design, work)
+        if design not in netlists_read:
+            netlists_read[design] = read_design(library_file, design, work)
+        netlist = netlists_read[design]
         missing = sorted({instance["cell"] for instance in netlist["instances"]} - set(functions))
         if missing:
             raise FanoutError(f"{library_file} has no cell {', '.join(missing)} that {design} uses")
@@ -171,17 +175,17 @@ def markdown(results):
 
 
 def open_rows(path=PENDING):
-    """Keys of the open list."""
-    path = Path(path)
-    if not path.is_file():
-        raise FanoutError(f"no open list {path}")
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    """Keys of the open list, read as the open-list check reads it."""
+    try:
+        return {key for key, _ in pending.read(path)}
+    except pending.PendingError as error:
+        raise FanoutError(str(error)) from None
 
 
-def misses(results, pending=PENDING):
+def misses(results, open_list=PENDING):
     """Cases beyond the bound that no open-list row lists, listed cases whose row is not on the open list,
     and listed cases that now lie within the bound at every corner run, whose listing must go."""
-    keys = open_rows(pending)
+    keys = open_rows(open_list)
     found = []
     listed = {}
     for result in results:

@@ -473,6 +473,7 @@ def markdown(results, generated):
 
 
 def main(args):
+    # imported here, since the fanout module imports this one
     from ivage import fanout
 
     if args.report:

@@ -118,6 +118,12 @@ def test_a_missing_open_list_fails(tmp_path):
         fanout.misses([result("tt", ("chain rise 50 ps", -0.17, "path:fanout"))], tmp_path / "absent")
 
 
+def test_a_garbled_open_list_fails(tmp_path):
+    with pytest.raises(IvageError, match="is not a key and a reason"):
+        fanout.misses([result("tt", ("chain rise 50 ps", -0.17, "path:fanout"))],
+                      pending(tmp_path, "path:fanout\n"))
+
+
 def test_a_missing_or_garbled_result_fails(kit_build):
     with pytest.raises(IvageError, match="no fanout result"):
         fanout.read_result("tt_025C_1v80")
