@@ -254,7 +254,8 @@ bench: | $(VENV)/ready
 
 # The CI sample is rebuilt from extraction on, ahead of pytest, whose runs of the same cells then
 # read its points from the cache. pytest writes in a build folder of its own, so that nothing it
-# writes reaches the libraries that signoff reads.
+# writes reaches the libraries that signoff reads. The timed paths and the open list come last and
+# both run before the recipe fails on either, so that a missed path still shows every other step.
 test: $(VENV)/ready $(PEER_VENV)/ready
 	rm -rf $(BUILD)/peer $(BUILD)/extracted $(BUILD)/states $(BUILD)/stress $(BUILD)/vth0 $(BUILD)/netlists $(BUILD)/arcs $(BUILD)/cells $(BUILD)/lib $(BUILD)/map $(BUILD)/ring $(BUILD)/path $(BUILD)/playback $(BUILD)/sta $(BUILD)/pytest
 	.ci/step sample $(MAKE) --no-print-directory -j $(JOBS) sample ring CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
@@ -263,14 +264,15 @@ test: $(VENV)/ready $(PEER_VENV)/ready
 	.ci/step check-aging $(MAKE) --no-print-directory check-aging
 	.ci/step derate $(MAKE) --no-print-directory derate CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step check-derate $(IVAGE) check derate $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
-	.ci/step path $(MAKE) --no-print-directory -j $(JOBS) path CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	.ci/step playback $(IVAGE) playback $(filter %_nbti_10y_sp50,$(SAMPLE_CORNERS))
 	.ci/step check-ring $(MAKE) --no-print-directory check-ring
 	.ci/step fit-test $(MAKE) --no-print-directory fit-test
 	.ci/step peer $(MAKE) --no-print-directory peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6 \
 		CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
-	.ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending
 	.ci/step signoff signoff run signoff/ivage.toml
+	.ci/step path $(MAKE) --no-print-directory -k -j $(JOBS) path CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"; \
+	path=$$?; .ci/step pending $(VENV)/bin/python -m ivage.checks.pending signoff/pending; \
+	pending=$$?; test $$path = 0 && test $$pending = 0
 
 # the release set of nineteen corners, signed off outside CI, with the ring checked against both of its
 # ten-year libraries. A corner that writes fewer cells than the rest has its own configuration, because

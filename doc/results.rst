@@ -15,6 +15,7 @@ Three 8-core machines ran them: the development machine, the Xeon machine (Intel
    "Run", "Commit and date", "Machine and cores", "Beside it"
    "CI run 5ada483, in an empty folder with an empty HOME of its own. Its ``build/path/fanout/`` and capacitance files give the figures of sections ""Pin capacitance"" and ""Paths into fanouts"".", "5ada483, 2026-12-23", "EPYC machine, cores 0 and 1", "release run 5ada483 on cores 2 to 7"
    "release run 5ada483: ``make -j 6 release`` on a clean clone, with the user cache folder that the day's sample builds had filled", "5ada483, 2026-12-23", "EPYC machine, cores 2 to 7", "CI run 5ada483 on cores 0 and 1"
+   "capacitance scan: the fanout cases timed in OpenSTA with copies of the sample's two libraries in which the pin capacitance of clkinv_8, nor3_4 and fa_1 is the charge to 50%, 70%, 80% or 100% of the ramp or the whole charge, measured by the product's deck with only its window changed, against the product's ngspice runs of the cases read from the cache (a script outside the project)", "working tree of 88cec8d, 2026-12-23", "EPYC machine, one core each", "the day's sample builds"
    "kit library run: ``ivage path --fanout``'s cases timed in OpenSTA with a copy of the kit's tt_025C_1v80 library that holds clkinv_8 and nor3_4 alone, against the product's ngspice runs of the same cases, read from the cache (a script outside the project)", "code of 5ada483, 2026-12-23", "EPYC machine, one core", "the day's sample builds"
    "chain probe: the chain's second stage in ngspice, once driven by node n1 of the chain as recorded in a run of the fanout deck and once by a straight ramp of the same 20 to 80% time and 50% crossing, its output carrying the chain's fanout with 100 fF in place of the third stage's own fanout (the recorded edge gave the chain's own stage delay, 150.82 against 150.81 ps) (a script outside the project)", "code of 5ada483, 2026-12-23", "EPYC machine, one core", "the day's sample builds"
    "release run c42b1a6: ``make -j 8 release`` on a clean clone with its own virtual environment and an empty user cache folder (``~/.cache/ivage``, the default), under GNU time. It builds all nineteen corners from extraction on, the ring, the playback and the drift checks, and runs signoff on the three release configurations.", "c42b1a6, 2026-12-22", "EPYC machine (AMD EPYC, 8 cores, 23 GB), eight jobs on eight cores", "editing alone"
@@ -451,7 +452,7 @@ Delays in ps from the port at 50% to the fanout net at 50% (CI run 5ada483):
    "inv_chain_fanout4, rise, 0.05 ns", "rise", "424.39 / 513.23 (-17.31%), listed miss", "446.06 / 544.05 (-18.01%), listed miss"
    "inv_chain_fanout4, fall, 0.05 ns", "fall", "432.62 / 501.35 (-13.71%), listed miss", "457.58 / 529.49 (-13.58%), listed miss"
 
-The five short paths lie within 3.5% of ngspice. The four-stage chain times 13.6 to 18.0% fast, past the 10% bound, and stands in ``signoff/pending`` as ``path:fanout``, which its cases name, so ``make path`` reports them without failing. A stage of the chain is driven by a real edge, whose last part is slowed by the charge that the receiving pins draw late, and the tables are taken with a straight ramp, the driver waveform that the kit's libraries state. The chain's second stage takes 150.8 ps from its real input edge and 125.0 ps from a ramp of the same 20 to 80% time (99.1 ps) into the same fanout (chain probe). The kit's own tt_025C_1v80 library, in which OpenSTA finds the same limit, times the chain 14.93% fast with the port rising and 12.61% with it falling, and inv_into_4 at 0.02 ns 10.52% slow (kit library run).
+The five short paths lie within 3.5% of ngspice. The four-stage chain times 13.6 to 18.0% fast, past the 10% bound, and stands in ``signoff/pending`` as ``path:fanout``; ``make path`` and CI fail while it stands. ``sta/fanout.toml`` also holds each case with its port's other edge and a chain of eight clkinv_8, each node carrying the next A pin alone; that chain (12.0 and 11.3% fast fresh, 12.6 and 11.5% aged) and nor3_4 into eight nor3_4 with the port falling (12.4% fast fresh, 13.2% aged) miss too (capacitance scan, charge to the 50% crossing). A stage of the chain is driven by a real edge, whose last part is slowed by the charge that the receiving pins draw late, and the tables are taken with a straight ramp, the driver waveform that the kit's libraries state. The chain's second stage takes 150.8 ps from its real input edge and 125.0 ps from a ramp of the same 20 to 80% time (99.1 ps) into the same fanout (chain probe). The kit's own tt_025C_1v80 library, in which OpenSTA finds the same limit, times the chain 14.93% fast with the port rising and 12.61% with it falling, and inv_into_4 at 0.02 ns 10.52% slow (kit library run).
 
 Derate factors and Tcl
 ~~~~~~~~~~~~~~~~~~~~~~

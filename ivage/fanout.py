@@ -6,7 +6,6 @@ from pathlib import Path
 
 from ivage import path as paths
 from ivage import sta
-from ivage.checks import pending
 from ivage.draw import library_path, read_library
 from ivage.errors import IvageError
 from ivage.kit import build_dir, write_atomic
@@ -17,10 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "sta" / "fanout.toml"
 DESIGNS = ROOT / "designs" / "fanout"
 CONSTRAINTS = ROOT / "sta" / "fanout"
-PENDING = ROOT / "signoff" / "pending"
 KEYS = {"design", "start", "end", "edge", "transition"}
-# a case may name the open-list row under which it stands as a listed miss
-LISTED_KEY = "listed"
 
 JSON_SCRIPT = """read_liberty -lib {library}
 read_verilog {design}
@@ -55,11 +51,8 @@ def read_cases(path=CASES):
     names = set()
     for number, case in enumerate(cases, 1):
         where = f"{path} case {number}"
-        if set(case) - {LISTED_KEY} != KEYS:
-            raise FanoutError(f"{where}: keys {', '.join(sorted(case))}, not {', '.join(sorted(KEYS))} "
-                              f"and perhaps {LISTED_KEY}")
-        if LISTED_KEY in case and not (isinstance(case[LISTED_KEY], str) and case[LISTED_KEY].startswith("path:")):
-            raise FanoutError(f"{where}: {LISTED_KEY} {case[LISTED_KEY]!r} is not a path: row of the open list")
+        if set(case) != KEYS:
+            raise FanoutError(f"{where}: keys {', '.join(sorted(case))}, not {', '.join(sorted(KEYS))}")
         if case["edge"] not in paths.EDGES:
             raise FanoutError(f"{where}: edge {case['edge']!r} is neither rise nor fall")
         transition = case["transition"]
@@ -141,7 +134,7 @@ def measure(corner, cases=None):
             raise FanoutError(f"{case_name(case)}: OpenSTA's {case['end']} ends {report['end_edge']}, the "
                               f"library's functions give {end['edge']}")
         sta_s = report["arrival"] * library["time"]
-        rows.append({"case": case_name(case), **case, "listed": case.get(LISTED_KEY), "end_edge": end["edge"],
+        rows.append({"case": case_name(case), **case, "end_edge": end["edge"],
                      "sta_ps": sta_s * 1e12,
                      "spice_ps": end["delay"] * 1e12, "error": paths.error(sta_s, end["delay"]),
                      "doublings": doublings})
@@ -152,7 +145,7 @@ def measure(corner, cases=None):
 
 
 def read_result(corner):
-    result = paths.read_rows(result_path(corner), ("case", "edge", "end_edge", "sta_ps", "spice_ps", "error", "listed"),
+    result = paths.read_rows(result_path(corner), ("case", "edge", "end_edge", "sta_ps", "spice_ps", "error"),
                              "fanout result", f"ivage path --fanout {corner}")
     if not result["rows"]:
         raise FanoutError(f"{result_path(corner)} holds no case")
@@ -161,47 +154,23 @@ def read_result(corner):
 
 def markdown(results):
     lines = ["# Paths into fanouts", "",
-             f"Each case of `{CASES.relative_to(ROOT)}` from its start port to the fanout net, which drives real input "
-             f"pins (`designs/fanout/`), delay from 50% to 50% in ps; OpenSTA against ngspice as a share of "
+             f"Each case of `{CASES.relative_to(ROOT)}` from its start port to its end net, through nets that drive "
+             f"real input pins (`designs/fanout/`), delay from 50% to 50% in ps; OpenSTA against ngspice as a share of "
              f"ngspice's delay, bound {paths.BOUND:.0%}.", "",
              "| Corner | Case | End edge | OpenSTA | ngspice | Error | Within |", "|---|---|---|---:|---:|---:|---|"]
     for result in results:
         for row in result["rows"]:
-            within = "yes" if paths.within(row["error"]) else f"no, listed miss {row['listed']}" if row["listed"] else "no"
+            within = "yes" if paths.within(row["error"]) else "no"
             lines.append(f"| {result['corner']} | {row['case']} | {row['end_edge']} | {row['sta_ps']:.2f} | "
                          f"{row['spice_ps']:.2f} | {row['error']:+.2%} | {within} |")
     lines.append("")
     return lines
 
 
-def open_rows(path=PENDING):
-    """Keys of the open list, read as the open-list check reads it."""
-    try:
-        return {key for key, _ in pending.read(path)}
-    except pending.PendingError as error:
-        raise FanoutError(str(error)) from None
-
-
-def misses(results, open_list=PENDING):
-    """Cases beyond the bound that no open-list row lists, listed cases whose row is not on the open list,
-    and listed cases that now lie within the bound at every corner run, whose listing must go."""
-    keys = open_rows(open_list)
-    found = []
-    listed = {}
-    for result in results:
-        for row in result["rows"]:
-            missed = not paths.within(row["error"])
-            if row["listed"]:
-                listed.setdefault(row["case"], []).append(missed)
-                if row["listed"] not in keys:
-                    found.append(f"{result['corner']} {row['case']}: listed under {row['listed']}, which the open "
-                                 f"list does not hold")
-            elif missed:
-                found.append(f"{result['corner']} {row['case']}: {row['error']:+.2%}")
-    for case, missed in listed.items():
-        if not any(missed):
-            found.append(f"{case}: listed as a miss but within {paths.BOUND:.0%} at every corner; remove its listing")
-    return found
+def misses(results):
+    """Every case beyond the bound, at every corner."""
+    return [f"{result['corner']} {row['case']}: {row['error']:+.2%}"
+            for result in results for row in result["rows"] if not paths.within(row["error"])]
 
 
 def main(corners):
@@ -210,9 +179,8 @@ def main(corners):
         for row in result["rows"]:
             print(f"{corner} {row['case']} to {row['end']} {row['end_edge']}: OpenSTA {row['sta_ps']:.2f} ps, "
                   f"ngspice {row['spice_ps']:.2f} ps, {row['error']:+.2%}"
-                  + ("" if paths.within(row["error"]) else f", beyond {paths.BOUND:.0%}"
-                     + (f", a listed miss ({row['listed']})" if row["listed"] else "")))
-        missed = [row for row in result["rows"] if not paths.within(row["error"]) and not row["listed"]]
+                  + ("" if paths.within(row["error"]) else f", beyond {paths.BOUND:.0%}"))
+        missed = misses([result])
         if missed:
             raise FanoutError(f"{corner}: {len(missed)} fanout paths differ from ngspice by more than "
                               f"{paths.BOUND:.0%}")

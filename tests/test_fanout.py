@@ -41,7 +41,7 @@ def test_the_project_cases_read():
     (lambda text: text.replace("transition = 0.02", "transition = true"), "not a positive number"),
     (lambda text: text.replace('end = "y"\n', ""), "keys"),
     (lambda text: text + 'load = 0.01\n', "keys"),
-    (lambda text: text + 'listed = "cells:clkinv_8"\n', "not a path: row"),
+    (lambda text: text + 'listed = "path:fanout"\n', "keys"),
     (lambda text: text + "\n" + text, "listed twice"),
     (lambda text: text.replace("[[case]]", "[[cases]]"), "not a list of"),
     (lambda text: text.replace('design = "inv_into_4"', 'design = "inv_into_4'), "not a list of"),
@@ -79,49 +79,19 @@ def test_yosys_reads_a_design_into_the_path_deck_form(tmp_path):
 # the misses
 
 def result(corner, *rows):
-    return {"corner": corner, "rows": [{"case": case, "error": error, "listed": listed} for case, error, listed in rows]}
-
-
-def pending(tmp_path, text="path:fanout   the chain, a listed miss\n"):
-    return write(tmp_path, "# open list\n" + text, "pending")
+    return {"corner": corner, "rows": [{"case": case, "error": error} for case, error in rows]}
 
 
 @pytest.mark.parametrize("error, missed", [(0.0999, False), (0.1001, True), (-0.0999, False), (-0.1001, True)])
-def test_a_case_just_past_the_bound_misses(tmp_path, error, missed):
-    found = fanout.misses([result("tt", ("inv_into_4 rise 20 ps", error, None))], pending(tmp_path))
+def test_a_case_just_past_the_bound_misses(error, missed):
+    found = fanout.misses([result("tt", ("inv_into_4 rise 20 ps", error))])
     assert bool(found) is missed
 
 
-def test_a_listed_case_that_misses_is_not_a_miss(tmp_path):
-    results = [result("tt", ("chain rise 50 ps", -0.17, "path:fanout")),
-               result("aged", ("chain rise 50 ps", 0.05, "path:fanout"))]
-    assert fanout.misses(results, pending(tmp_path)) == []
-    # in either order of the corners
-    assert fanout.misses(results[::-1], pending(tmp_path)) == []
-
-
-def test_a_listed_case_within_the_bound_everywhere_must_lose_its_listing(tmp_path):
-    results = [result("tt", ("chain rise 50 ps", -0.05, "path:fanout")),
-               result("aged", ("chain rise 50 ps", 0.05, "path:fanout"))]
-    found = fanout.misses(results, pending(tmp_path))
-    assert len(found) == 1 and "remove its listing" in found[0]
-
-
-def test_a_listed_case_whose_row_is_not_on_the_open_list_fails(tmp_path):
-    found = fanout.misses([result("tt", ("chain rise 50 ps", -0.17, "path:fanout"))],
-                          pending(tmp_path, "path:adder   not built yet\n"))
-    assert len(found) == 1 and "does not hold" in found[0]
-
-
-def test_a_missing_open_list_fails(tmp_path):
-    with pytest.raises(IvageError, match="no open list"):
-        fanout.misses([result("tt", ("chain rise 50 ps", -0.17, "path:fanout"))], tmp_path / "absent")
-
-
-def test_a_garbled_open_list_fails(tmp_path):
-    with pytest.raises(IvageError, match="is not a key and a reason"):
-        fanout.misses([result("tt", ("chain rise 50 ps", -0.17, "path:fanout"))],
-                      pending(tmp_path, "path:fanout\n"))
+def test_a_case_that_misses_at_one_corner_is_a_miss_in_either_order():
+    results = [result("tt", ("chain rise 50 ps", -0.17)), result("aged", ("chain rise 50 ps", 0.05))]
+    assert fanout.misses(results) == ["tt chain rise 50 ps: -17.00%"]
+    assert fanout.misses(results[::-1]) == ["tt chain rise 50 ps: -17.00%"]
 
 
 def test_a_missing_or_garbled_result_fails(kit_build):

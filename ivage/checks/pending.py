@@ -7,9 +7,11 @@ from pathlib import Path
 SIGNOFF_ACCURACY = ("reference", "arcs")
 PROJECT_ACCURACY = ("path", "aging", "ring", "playback")
 # Items of signoff's arcs check that it compares only within a factor, not against the 5% or 2 ps of a
-# delay or slew, and the row of the fanout cases of sta/fanout.toml, whose misses stand as listed misses.
+# delay or slew.
 ROUGH_ITEMS = re.compile(r"/capacitance/")
-LISTED_CASES = ("path:fanout",)
+# The project's rows under an accuracy check that stand for a part of the plan not built yet, named here
+# so that no reason's wording lets a missed figure through. Each must still say so.
+UNBUILT_ROWS = ("path:registers", "playback:ring")
 UNBUILT = re.compile(r"\bnot (built|written) yet\b")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)+$")
 
@@ -38,9 +40,9 @@ def accuracy(key, reason):
     parts = key.split(":")
     if len(parts) >= 3 and parts[1] in SIGNOFF_ACCURACY:
         return not (parts[1] == "arcs" and ROUGH_ITEMS.search(parts[2]))
-    if key in LISTED_CASES:
+    if parts[0] not in PROJECT_ACCURACY:
         return False
-    return parts[0] in PROJECT_ACCURACY and not UNBUILT.search(reason)
+    return not (key in UNBUILT_ROWS and UNBUILT.search(reason))
 
 
 def main(argv=None):

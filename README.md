@@ -2,7 +2,7 @@
 
 ivage writes Liberty corners for the sky130_fd_sc_hd standard cells after years of NBTI stress. Each cell is re-extracted from the kit layout with Magic, every stressed PMOS gets a threshold shift from a stated model, and the aged netlist is characterised in ngspice exactly as the fresh one is. A shuttle team can then time an aged design in OpenSTA beside the fresh library that it signs off with.
 
-The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). The combined models' ss and ff sections are narrower than the kit's original corner models, with which every cell but a222oi_1 at ff_n40C_1v95 meets the bound (`make study-corners`, section "Cause of the ss and ff misses" of `doc/results.rst`); the libraries keep the combined models, which signoff simulates. An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (71.9 minutes on eight cores from an empty cache, 68.4 of them the build and 78 s the five planted faults, release run c42b1a6 in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. It times the seven short paths into fanouts of real clkinv_8 and nor3_4 input pins of `sta/fanout.toml` in the same way. The five short ones lie within 3.5%, and the chain of four clkinv_8, each node carrying four of their inputs, times 13.6 to 18.0% fast (the kit's own library 12.6 to 14.9%), a listed miss under `path:fanout` that `make path` reports without failing (CI run 5ada483 in `doc/results.rst`, section "Paths into fanouts"). `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `make peer` runs CharLib 1.0.0, the open characteriser a team would reach for instead, on the same fresh extracted netlists at tt_025C_1v80 on the kit grid of every arc of the six cells, and compares the two libraries arc by arc: at all 4312 points of each table the median gap per cell and table lies within 0.6% and every delay within 2.5%, one transition point differs by more than 5% and 2 ps (2.009 ps), and direct runs trace that point and the largest other gaps to CharLib's step; CharLib takes 13.1 times our CPU per point (peer run in `doc/results.rst`, report in `reports/peer.md`). CI runs it on clkinv_8 on the corners of its grid. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
+The flow covers all six cells of the first release (clkinv_8, nor3_4, maj3_1, mux2i_2, fa_1 and a222oi_1) at the nineteen corners of its release set: seven fresh corners, the kit's tt_025C_1v80, tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95, and tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, which the kit does not ship (tt_150C_1v80 lies outside -40 to 125 C, so its libraries are marked extrapolated); and twelve aged corners. At tt_025C_1v80 these are one, three and ten years with every input high half of the time (sp50) and ten years with every PMOS stressed all the time (dc); at tt_100C_1v80 and ss_100C_1v60 ten years sp50 and dc; at ff_n40C_1v95, tt_125C_1v80 and tt_n40C_1v80 ten years sp50; and at tt_150C_1v80 ten years dc. Each corner starts on the kit's own index grid at its operating point (a tt corner at 1.80 V that the kit does not ship on that of tt_025C_1v80), and an aged corner on its fresh partner's final grid. At tt_025C_1v80 and tt_100C_1v80 every cell lies within 10% of the kit's own tables and all six are written. At ss_100C_1v60 maj3_1, mux2i_2 and fa_1 miss the kit's tables (10.1 to 13.4%), and at ff_n40C_1v95 every cell but clkinv_8 misses (12.6 to 28.6%). Those cells are left out of those two libraries and listed with their figures in `signoff/pending` (characterised run of 2026-12-21 in `doc/results.rst`). The combined models' ss and ff sections are narrower than the kit's original corner models, with which every cell but a222oi_1 at ff_n40C_1v95 meets the bound (`make study-corners`, section "Cause of the ss and ff misses" of `doc/results.rst`); the libraries keep the combined models, which signoff simulates. An aged corner holds the cells of its fresh partner's library. `make` builds them all, and `make release` builds them and signs them off outside CI (71.9 minutes on eight cores from an empty cache, 68.4 of them the build and 78 s the five planted faults, release run c42b1a6 in `doc/results.rst`), with `signoff/release.toml` and one configuration for each operating point that writes fewer cells. `make derate` writes the per-arc derate report of the aged corners, with the worst profiles of each arc (late and early) and each cell's increments against temperature, and a derate Tcl per aged corner (`build/sta/derate_CORNER.tcl`) for teams that keep the fresh library in OpenSTA. `make path` times the Yosys-mapped 4-bit adder in OpenSTA, its carry chain from `cin` to `sum[3]` (late) and its shortest path from `cin` to `sum[0]` (early), at tt_025C_1v80 and its ten-year sp50 partner, runs the same netlist of extracted cells in ngspice, and fails where the two differ by more than 10%. It times the fourteen cases of `sta/fanout.toml`, paths into fanouts and chains of real clkinv_8 and nor3_4 input pins, each with its port rising and falling, in the same way and to the same bound. Five of them miss at both corners, all fast: both chains of clkinv_8 by 11.3 to 18.0% and nor3_4 into eight nor3_4 with the port falling by 12.4 to 13.2% (the kit's own library times the chain of four 12.6 to 14.9% fast). They stand under `path:fanout`, and `make path` and CI fail while they stand (CI run 5ada483 and capacitance scan in `doc/results.rst`, section "Paths into fanouts"). `make playback` times the adder and a one-instance design per arc with the fresh library plus the derate Tcl, and fails where a late path comes out faster, or an early one slower, than with the aged library. `make ring` runs an 11-stage ring of the extracted clkinv_8 at tt_025C_1v80 and tt_125C_1v80 after 0 to 10 years of stress, and each temperature's sensitivity curve, and `ivage fit SERIES.csv` fits the stress model's A, n and EA to a measured frequency-shift series through those curves. `make release` also checks the ring's ten-year drift at both temperatures against the clkinv_8 tables of the two libraries, and writes and plays back the derate Tcl of every aged corner of the release set. CI builds the sample of clkinv_8, nor3_4 and fa_1 at tt_025C_1v80 and its ten-year sp50 partner, writes and checks the derate report and the derate Tcl between the two, runs the adder's paths and the playback, runs the ring, checks its drift against the sample's clkinv_8 tables, and runs the fit test. `make peer` runs CharLib 1.0.0, the open characteriser a team would reach for instead, on the same fresh extracted netlists at tt_025C_1v80 on the kit grid of every arc of the six cells, and compares the two libraries arc by arc: at all 4312 points of each table the median gap per cell and table lies within 0.6% and every delay within 2.5%, one transition point differs by more than 5% and 2 ps (2.009 ps), and direct runs trace that point and the largest other gaps to CharLib's step; CharLib takes 13.1 times our CPU per point (peer run in `doc/results.rst`, report in `reports/peer.md`). CI runs it on clkinv_8 on the corners of its grid. `doc/extraction.rst` gives the extraction rules and the study of netlist variants, `doc/stress_model.rst` states the threshold-shift model and `doc/results.rst` gives the figures. `signoff/pending` lists every part of the plan that is not built yet, and every miss with its measured figure.
 
 ## Set-up and test
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine:
     make test     # the test command
     make release  # builds the release set built so far and runs signoff on it, outside CI
 
-`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), times the adder's paths and the fanout cases in OpenSTA against ngspice (`make path`) and plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), runs CharLib as a peer on clkinv_8 on the corners of its kit grid (`make peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6`), prints the open list, and runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each.
+`make test` rebuilds the CI sample from extraction on, runs pytest, maps a small design onto every written library with Yosys (`make map`), runs the aging check (`make check-aging`), writes the derate report and the derate Tcl of the sample's aged corner (`make derate`) and checks one of its increments and clkinv_8's four factors against a hand subtraction and division of the two libraries (`ivage check derate`), plays the derate Tcl back (`make playback`), checks the ring against the Liberty stage delays and its sensitivity curve against direct rings (`make check-ring`), runs the fit test (`make fit-test`), runs CharLib as a peer on clkinv_8 on the corners of its kit grid (`make peer PEER_CELLS=sky130_fd_sc_hd__clkinv_8 PEER_SUBGRID=0,6:0,6`), runs `signoff run signoff/ivage.toml`, which also plants the five faults of `tests/faults/` in copies of the project and expects the aging check to catch each, and last times the adder's paths and the fanout cases in OpenSTA against ngspice (`make path`) and prints the open list, failing after both where either fails: a path beyond 10%, or an accuracy row on the open list.
 
 Simulation results, and the kit's grids read from its Liberty, are cached in the folder that `IVAGE_CACHE` names, and otherwise in the user's cache folder (`$XDG_CACHE_HOME/ivage`, else `$HOME/.cache/ivage`). An empty or relative `HOME` or `XDG_CACHE_HOME` with no `IVAGE_CACHE` stops the command with a message, and so does a cache folder that cannot be written. The key is the hash of the deck (for an arc, of its circuit and the commands of one point) with each included path replaced by the hash of that file's content, the hashes of the files below it, the ngspice version, and the hash of the runner's code that reads result lines and of the `.spiceinit` that each run folder gets, so a record never outlives the code that read it. No path enters the key, so checkouts in other places and later commits share one cache, and a copy of the project only simulates the decks that its changes reach (`tests/test_shared_cache.py` counts them). signoff's fault copies therefore share the build's cache without copying it. `.ci/run` keeps a cache of its own inside the clean clone, which the sample build, pytest and the fault copies share, so every landing simulates its sample afresh; pytest run on its own uses a temporary cache. The kit's grids are keyed by the library's content, the code that reads it and the version of liberty-parser. A run's folder under `build/work/` is removed once its result is cached and kept, with its log, when the run fails. Magic writes the coupling capacitors of a cell in an order that changes from run to run, so the extracted netlist holds them in a canonical block (each capacitor's nodes sorted, capacitors between the same two nodes summed, the lines sorted and renumbered), and two extractions of one cell give the same bytes.
 
@@ -102,7 +102,7 @@ Every named package is served under its own name.
 | `ivage derate CORNER...` (Tcl) | also `build/reports/derate_factors.csv` and `build/sta/derate_CORNER.tcl`: per cell and edge of the related pin (OpenSTA's `set_timing_derate -rise` and `-fall` select an arc by its related pin's edge), `-late -cell_delay` with the largest ratio of aged to fresh delay over the arcs that the edge drives and `-early` with the smallest, taken where the fresh delay is at least 20 ps, each with the point that sets it and the median ratio. Each factor is tested at every point of the aged tables, those below 20 ps included, with the fresh delay read as OpenSTA reads it; a cell whose factor does not bound every point, or whose factor is not positive or is greater than 2.0 (where OpenSTA warns), is refused, and the Tcl then stops with an error naming it when the design uses it. Source the Tcl after `link_design` |
 | `ivage check derate CORNER` | one increment and ratio of the derate report, and the late and early factors of both edges of clkinv_8 in the Tcl, against a subtraction and division of the two Liberty tables, read with a reader of its own |
 | `ivage path CORNER...` | `build/path/CORNER.json`: the adder mapped onto the fresh library of the corner's operating point, timed in OpenSTA with `sta/adder4.sdc` and the corner's library, and the same netlist of the corner's cell netlists run in ngspice (`ivage/templates/path.sp.j2`), for each edge of `cin`; `--report` writes `build/reports/path.md` with the aged-minus-fresh change of both and the fanout cases; fails beyond 10% |
-| `ivage path --fanout CORNER...` | `build/path/fanout/CORNER.json`: each case of `sta/fanout.toml` (a design of `designs/fanout/`, its constraints in `sta/fanout/DESIGN.sdc` and the case's input transition) timed in OpenSTA from its start port to its end net and run in ngspice by the same deck; fails beyond 10% but for a case that names its open-list row (`listed`), and `--report` fails where a listed case lies within the bound at both corners or its row is not on the open list |
+| `ivage path --fanout CORNER...` | `build/path/fanout/CORNER.json`: each case of `sta/fanout.toml` (a design of `designs/fanout/`, its constraints in `sta/fanout/DESIGN.sdc` and the case's input transition) timed in OpenSTA from its start port to its end net and run in ngspice by the same deck; fails where a case lies beyond 10% |
 | `ivage playback CORNER...` | `build/playback/CORNER.json` and `build/reports/playback.md`: the adder's paths and a one-instance design per arc at the smallest, middle and largest slew and load, timed with the fresh library plus the corner's derate Tcl and with the aged library; fails where a late path is faster or an early one slower with the derate |
 | `ivage ring` | the ring bench of clkinv_8: `build/ring/frequency.csv` (frequency against 0, 0.1, 0.3, 1, 3 and 10 years of sp50 stress at tt_025C_1v80 and tt_125C_1v80), `build/ring/curve.csv` (the sensitivity curve, 0 to 300 mV on every PMOS in nine points), `build/ring/frequency.png` and `build/ring/ring.md`; `--corner CORNER` runs one ring on a corner's netlist and `--curve OP [--shift MV]` the curve or one of its points; `make ring` runs each ring as a target of its own |
 | `ivage fit SERIES.csv` | A, n and EA with their standard errors, fitted through the sensitivity curves to a series with columns `years`, `temp_c` and `freq_shift_pct`; a series at one temperature fits A and n and holds EA; `--test` runs the fit test and writes `build/ring/fit_test.csv` |
