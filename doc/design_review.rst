@@ -92,7 +92,7 @@ A second reading of the plan, without simulation, raised three more cases. We ra
 Findings of the timed paths
 ---------------------------
 
-Building the derate Tcl and its playback raised two more cases.
+Building the derate Tcl and its playback raised two more cases, and the paths into fanouts a third.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,10 @@ Building the derate Tcl and its playback raised two more cases.
      - OpenSTA 3.1 warns on a derate factor greater than 2.0 (Warning 469), and reads a zero or negative one with no word (a probe on one clkinv_8 instance), so a negative factor would reach the timing unnoticed. clkinv_8's late factor for a falling A reaches 2.265529 at tt_125C_1v80_nbti_10y_sp50, and nor3_4's early factor for a rising A -0.197528 at tt_100C_1v80_nbti_10y_dc, so the Tcl would not read cleanly or would carry a negative factor.
      - A factor greater than 2.0 or not positive refuses its cell, and the Tcl stops a design that uses it.
      - ``tests/test_derate_tcl.py`` (a factor of 2.0 and one of 2.000001, each in OpenSTA as well; a negative factor refused)
+   * - P3
+     - Pin capacitance as the whole charge timed fanouts 25% slow; to 50%, chains 18% fast.
+     - Each edge's charge to 70%, the best share measured; paths of two or more stages may time 15% fast.
+     - ``make path``, ``sta/fanout.toml``; ``path:fanout``
 
 Review of the extraction, refinement and budget changes
 -------------------------------------------------------
@@ -260,8 +264,3 @@ Review runs on commit dcfa88a found that Magic writes the coupling capacitors of
      - high
      - The key also takes a digest of the runner's result-reading code and of the ``.spiceinit`` text. An empty or relative HOME or XDG_CACHE_HOME with no ``IVAGE_CACHE`` stops the command with a message naming ``IVAGE_CACHE``, a cache folder that cannot be written is an error, and ``.ci/run`` keeps a cache of its own inside the clean clone.
      - ``tests/test_spice.py`` (a changed reader, a changed result pattern and a changed ``.spiceinit`` each give a new key; run folders go once cached and stay after a failure); ``tests/test_faults.py::test_every_reader_of_result_lines_enters_the_key``; ``tests/test_kit.py`` (the default folders, each refusal, an unwritable folder, the command's message); ``tests/test_shared_cache.py`` (copies of the project in other folders sharing one cache simulate only the decks that a planted patch changes, counted); CI on a clean clone simulating its sample in its own cache
-   * - H2
-     - Pin capacitance took the whole charge between DC states, so short paths into fanouts of clkinv_8 or nor3_4 pins timed up to 25% slow.
-     - high
-     - Each edge's charge until its ramp crosses the delay threshold.
-     - ``make path``, ``sta/fanout.toml``; ``path:fanout``

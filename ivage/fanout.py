@@ -1,4 +1,5 @@
-"""Short paths into fanouts of real input pins: OpenSTA against ngspice on the same netlist of extracted cells."""
+"""Paths into fanouts and chains of real input pins: OpenSTA against ngspice on the same netlist of extracted
+cells."""
 import json
 import subprocess
 import tomllib
@@ -134,18 +135,19 @@ def measure(corner, cases=None):
             raise FanoutError(f"{case_name(case)}: OpenSTA's {case['end']} ends {report['end_edge']}, the "
                               f"library's functions give {end['edge']}")
         sta_s = report["arrival"] * library["time"]
-        rows.append({"case": case_name(case), **case, "end_edge": end["edge"],
+        rows.append({"case": case_name(case), **case, "end_edge": end["edge"], "stages": paths.stage_count(report),
                      "sta_ps": sta_s * 1e12,
                      "spice_ps": end["delay"] * 1e12, "error": paths.error(sta_s, end["delay"]),
                      "doublings": doublings})
     result = {"corner": corner, "library": str(library_file), "cases": str(CASES.relative_to(ROOT)),
-              "bound": paths.BOUND, "rows": rows, "generated": commit()}
+              "bound": paths.BOUND, "driven_fast_bound": paths.DRIVEN_FAST_BOUND, "rows": rows,
+              "generated": commit()}
     write_atomic(result_path(corner), json.dumps(result, indent=1) + "\n")
     return result
 
 
 def read_result(corner):
-    result = paths.read_rows(result_path(corner), ("case", "edge", "end_edge", "sta_ps", "spice_ps", "error"),
+    result = paths.read_rows(result_path(corner), ("case", "edge", "end_edge", "stages", "sta_ps", "spice_ps", "error"),
                              "fanout result", f"ivage path --fanout {corner}")
     if not result["rows"]:
         raise FanoutError(f"{result_path(corner)} holds no case")
@@ -156,21 +158,24 @@ def markdown(results):
     lines = ["# Paths into fanouts", "",
              f"Each case of `{CASES.relative_to(ROOT)}` from its start port to its end net, through nets that drive "
              f"real input pins (`designs/fanout/`), delay from 50% to 50% in ps; OpenSTA against ngspice as a share of "
-             f"ngspice's delay, bound {paths.BOUND:.0%}.", "",
-             "| Corner | Case | End edge | OpenSTA | ngspice | Error | Within |", "|---|---|---|---:|---:|---:|---|"]
+             f"ngspice's delay, bound {paths.BOUND:.0%}, and {paths.DRIVEN_FAST_BOUND:.0%} fast for a path of two or "
+             f"more stages.", "",
+             "| Corner | Case | End edge | Stages | OpenSTA | ngspice | Error | Bound | Within |",
+             "|---|---|---|---:|---:|---:|---:|---:|---|"]
     for result in results:
         for row in result["rows"]:
-            within = "yes" if paths.within(row["error"]) else "no"
-            lines.append(f"| {result['corner']} | {row['case']} | {row['end_edge']} | {row['sta_ps']:.2f} | "
-                         f"{row['spice_ps']:.2f} | {row['error']:+.2%} | {within} |")
+            within = "yes" if paths.within(row["error"], row["stages"]) else "no"
+            lines.append(f"| {result['corner']} | {row['case']} | {row['end_edge']} | {row['stages']} | "
+                         f"{row['sta_ps']:.2f} | {row['spice_ps']:.2f} | {row['error']:+.2%} | "
+                         f"{paths.bound(row['error'], row['stages']):.0%} | {within} |")
     lines.append("")
     return lines
 
 
 def misses(results):
-    """Every case beyond the bound, at every corner."""
-    return [f"{result['corner']} {row['case']}: {row['error']:+.2%}"
-            for result in results for row in result["rows"] if not paths.within(row["error"])]
+    """Every case beyond its bound, at every corner."""
+    return [f"{result['corner']} {row['case']}: {row['error']:+.2%}{paths.beyond(row)}"
+            for result in results for row in result["rows"] if not paths.within(row["error"], row["stages"])]
 
 
 def main(corners):
@@ -179,8 +184,7 @@ def main(corners):
         for row in result["rows"]:
             print(f"{corner} {row['case']} to {row['end']} {row['end_edge']}: OpenSTA {row['sta_ps']:.2f} ps, "
                   f"ngspice {row['spice_ps']:.2f} ps, {row['error']:+.2%}"
-                  + ("" if paths.within(row["error"]) else f", beyond {paths.BOUND:.0%}"))
+                  + ("" if paths.within(row["error"], row["stages"]) else paths.beyond(row)))
         missed = misses([result])
         if missed:
-            raise FanoutError(f"{corner}: {len(missed)} fanout paths differ from ngspice by more than "
-                              f"{paths.BOUND:.0%}")
+            raise FanoutError(f"{corner}: {len(missed)} fanout paths differ from ngspice by more than their bound")

@@ -42,9 +42,9 @@ def test_capacitance_runs_at_the_middle_slew_of_the_corner_grid(fake_run, corner
     result = capacitance.characterise("clkinv_8", corner)
     assert result["slew"] == pytest.approx(grid["index_1"][3])
     assert f"{grid['index_2'][1]:.6e}".split("e")[0] in fake_run[-1]
-    # 30 fC over the half swing to the 50% delay threshold, in pF
-    assert result["pins"]["A"]["rise"] == pytest.approx(30e-15 / (0.5 * vdd) / 1e-12)
-    assert result["pins"]["A"]["fall"] == pytest.approx(30e-15 / (0.5 * vdd) / 1e-12)
+    # 30 fC over the 70% of the swing that the charge is counted over, in pF
+    assert result["pins"]["A"]["rise"] == pytest.approx(30e-15 / (0.7 * vdd) / 1e-12)
+    assert result["pins"]["A"]["fall"] == pytest.approx(30e-15 / (0.7 * vdd) / 1e-12)
 
 
 def test_each_edge_has_an_instance_of_its_own_from_its_dc_state(fake_run):
@@ -54,16 +54,17 @@ def test_each_edge_has_an_instance_of_its_own_from_its_dc_state(fake_run):
         ("Vinrise0", "0", "1.8"), ("Vinfall0", "1.8", "0")]
 
 
-def test_each_edge_counts_its_charge_until_its_ramp_crosses_the_delay_threshold(fake_run):
+def test_each_edge_counts_its_charge_until_its_ramp_has_covered_seventy_percent_of_the_swing(fake_run):
     result = capacitance.characterise("clkinv_8", "tt_025C_1v80")
     deck = fake_run[-1]
-    # the grid's middle slew of 0.1225 ns from 20 to 80%, so a full ramp of 0.2041 ns from 50 ps on
+    # the grid's middle slew of 0.1225 ns from 20 to 80%, so a full ramp of 0.2041 ns from 50 ps on,
+    # which a rising pin crosses at 70% of the supply and a falling one at 30%, both 70% of the way
     assert result["slew"] == pytest.approx(0.1224745, rel=1e-5)
-    halfway = 50e-12 + 0.5 * 0.1224745e-9 / 0.6
+    far = 50e-12 + 0.7 * 0.1224745e-9 / 0.6
     for edge in ("rise", "fall"):
         measure = next(line for line in deck.splitlines() if line.startswith(f"meas tran q{edge}0 "))
         assert float(measure.split("from=")[1].split()[0]) == pytest.approx(50e-12)
-        assert float(measure.split("to=")[1]) == pytest.approx(halfway, rel=1e-5)
+        assert float(measure.split("to=")[1]) == pytest.approx(far, rel=1e-5)
 
 
 @pytest.mark.parametrize("charges, larger", [((-30e-15, 20e-15), "rise"), ((-20e-15, 30e-15), "fall")])
@@ -75,7 +76,7 @@ def test_rise_and_fall_keep_their_own_charge(kit_build, monkeypatch, charges, la
         {"high0": 0.0, "low0": 1.8, "qrise0": charges[0], "qfall0": charges[1]}])
     pins = capacitance.characterise("clkinv_8", "tt_025C_1v80")["pins"]["A"]
     smaller = "fall" if larger == "rise" else "rise"
-    assert pins[larger] == pytest.approx(30e-15 / 0.9 / 1e-12) and pins[smaller] == pytest.approx(20e-15 / 0.9 / 1e-12)
+    assert pins[larger] == pytest.approx(30e-15 / 1.26 / 1e-12) and pins[smaller] == pytest.approx(20e-15 / 1.26 / 1e-12)
 
 
 # the product's deck against a second deck of its own, on the extracted nor3_4
@@ -92,11 +93,11 @@ def test_pin_c_of_nor3_agrees_with_a_second_deck_on_each_edge(nor3_build, monkey
     start, ramp = 50e-12, slew * 1e-9 / 0.6
     deck = jinja2.Template(PIN_CHARGE.read_text()).render(
         models=Kit().models, netlist=age.netlist_path(nor3, "tt_025C_1v80").resolve(), start=start,
-        end=start + ramp, half=start + ramp / 2, stop=start + 3 * ramp + 2e-9, load=load * 1e-12)
+        end=start + ramp, far=start + 0.7 * ramp, stop=start + 3 * ramp + 2e-9, load=load * 1e-12)
     record = spice.run(deck, "pin_charge", expect=1)[0]
-    # the charge over the swing to the 50% threshold, in pF
-    assert product["rise"] == pytest.approx(abs(record["up"]) / 0.9 / 1e-12, rel=0.01)
-    assert product["fall"] == pytest.approx(abs(record["down"]) / 0.9 / 1e-12, rel=0.01)
+    # the charge over the first 70% of the swing, in pF
+    assert product["rise"] == pytest.approx(abs(record["up"]) / 1.26 / 1e-12, rel=0.01)
+    assert product["fall"] == pytest.approx(abs(record["down"]) / 1.26 / 1e-12, rel=0.01)
     # the two edges lie more than 5% apart, so the bound sees them swapped
     assert abs(product["rise"] - product["fall"]) > 0.05 * product["fall"]
 
@@ -122,7 +123,7 @@ def test_each_edge_takes_the_largest_of_the_pin_side_states(kit_build, monkeypat
     record.update({f"low{index}": 1.8 for index in range(4)})
     monkeypatch.setattr(capacitance, "run", lambda deck, tag, expect: [record])
     pin = capacitance.characterise("nor3_4", "tt_025C_1v80")["pins"]["A"]
-    assert pin["rise"] == pytest.approx(30e-15 / 0.9 / 1e-12) and pin["fall"] == pytest.approx(30e-15 / 0.9 / 1e-12)
+    assert pin["rise"] == pytest.approx(30e-15 / 1.26 / 1e-12) and pin["fall"] == pytest.approx(30e-15 / 1.26 / 1e-12)
     assert pin["rise_state"] == ("A_Y__B0_C0" if first > second else "A_Y__B0_C1")
     assert pin["fall_state"] == ("A_Y__B0_C1" if first > second else "A_Y__B0_C0")
 

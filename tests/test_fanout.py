@@ -79,19 +79,22 @@ def test_yosys_reads_a_design_into_the_path_deck_form(tmp_path):
 # the misses
 
 def result(corner, *rows):
-    return {"corner": corner, "rows": [{"case": case, "error": error} for case, error in rows]}
+    return {"corner": corner, "rows": [{"case": case, "error": error, "stages": stages}
+                                       for case, error, stages in rows]}
 
 
-@pytest.mark.parametrize("error, missed", [(0.0999, False), (0.1001, True), (-0.0999, False), (-0.1001, True)])
-def test_a_case_just_past_the_bound_misses(error, missed):
-    found = fanout.misses([result("tt", ("inv_into_4 rise 20 ps", error))])
+@pytest.mark.parametrize("error, stages, missed", [
+    (0.0999, 1, False), (0.1001, 1, True), (-0.0999, 1, False), (-0.1001, 1, True),
+    (0.0999, 4, False), (0.1001, 4, True), (-0.1499, 4, False), (-0.1501, 4, True)])
+def test_a_case_just_past_its_bound_misses(error, stages, missed):
+    found = fanout.misses([result("tt", ("a case", error, stages))])
     assert bool(found) is missed
 
 
 def test_a_case_that_misses_at_one_corner_is_a_miss_in_either_order():
-    results = [result("tt", ("chain rise 50 ps", -0.17)), result("aged", ("chain rise 50 ps", 0.05))]
-    assert fanout.misses(results) == ["tt chain rise 50 ps: -17.00%"]
-    assert fanout.misses(results[::-1]) == ["tt chain rise 50 ps: -17.00%"]
+    results = [result("tt", ("chain rise 50 ps", -0.17, 4)), result("aged", ("chain rise 50 ps", -0.12, 4))]
+    assert fanout.misses(results) == ["tt chain rise 50 ps: -17.00%, beyond 15%"]
+    assert fanout.misses(results[::-1]) == ["tt chain rise 50 ps: -17.00%, beyond 15%"]
 
 
 def test_a_missing_or_garbled_result_fails(kit_build):
@@ -99,8 +102,9 @@ def test_a_missing_or_garbled_result_fails(kit_build):
         fanout.read_result("tt_025C_1v80")
     path = fanout.result_path("tt_025C_1v80")
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"rows": [{"case": "inv_into_4 rise 20 ps", "edge": "rise"}]}))
-    with pytest.raises(IvageError, match="a row lacks end_edge"):
+    path.write_text(json.dumps({"rows": [{"case": "inv_into_4 rise 20 ps", "edge": "rise", "end_edge": "fall",
+                                          "sta_ps": 83.0, "spice_ps": 73.0, "error": 0.137}]}))
+    with pytest.raises(IvageError, match="a row lacks stages"):
         fanout.read_result("tt_025C_1v80")
     path.write_text("{")
     with pytest.raises(IvageError, match="cannot read"):

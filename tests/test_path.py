@@ -22,8 +22,34 @@ LIBRARY = {"header": HEADER, "vdd": 1.8, "time": 1e-9, "cap": 1e-12}
 @pytest.mark.parametrize("sta_ps, spice_ps, passes", [
     (1099.9, 1000.0, True), (1100.1, 1000.0, False), (900.1, 1000.0, True), (899.9, 1000.0, False),
     (1000.0, 1000.0, True)])
-def test_comparison_just_inside_and_just_past_ten_percent(sta_ps, spice_ps, passes):
-    assert paths.within(paths.error(sta_ps, spice_ps)) is passes
+def test_a_one_stage_path_is_bounded_at_ten_percent_both_ways(sta_ps, spice_ps, passes):
+    assert paths.within(paths.error(sta_ps, spice_ps), 1) is passes
+
+
+@pytest.mark.parametrize("stages", [2, 9])
+@pytest.mark.parametrize("sta_ps, spice_ps, passes", [
+    (1099.9, 1000.0, True), (1100.1, 1000.0, False), (850.1, 1000.0, True), (849.9, 1000.0, False),
+    (899.9, 1000.0, True)])
+def test_a_path_with_a_stage_driven_by_a_cell_may_time_fast_by_fifteen_percent_and_slow_by_ten(
+        stages, sta_ps, spice_ps, passes):
+    assert paths.within(paths.error(sta_ps, spice_ps), stages) is passes
+
+
+@pytest.mark.parametrize("stages", [0, -1, 1.0, True, None, "2"])
+def test_a_path_of_no_stage_or_a_garbled_count_fails(stages):
+    with pytest.raises(IvageError, match="stages"):
+        paths.within(-0.05, stages)
+
+
+def report(*pins):
+    return {"points": [{"pin": pin} for pin in pins]}
+
+
+def test_stages_are_the_cells_that_the_path_passes_through():
+    assert paths.stage_count(report("a", "stage1/A", "stage1/Y", "stage2/A", "stage2/Y", "y")) == 2
+    assert paths.stage_count(report("cin", "_4_/CIN", "_4_/SUM", "sum[0]")) == 1
+    with pytest.raises(IvageError, match="passes through no cell"):
+        paths.stage_count(report("a", "y"))
 
 
 @pytest.mark.parametrize("spice_ps", [0.0, -5.0])

@@ -8,7 +8,7 @@ Vpwr vpwr 0 {{ corner.vdd }}
 Vgnd vgnd 0 0
 
 * one instance per arc and input edge, each from its own DC state; the pin's charge is counted from the
-* start of its ramp until the ramp crosses the delay threshold
+* start of its ramp until the ramp has covered the stated share of the swing
 {% for bench in benches %}
 {% for edge in bench.edges %}
 Vin{{ edge.name }} in{{ edge.name }} 0 pwl(0 {{ edge.start }} {{ t1 }} {{ edge.start }} {{ t1_end }} {{ edge.end }})

@@ -1,5 +1,6 @@
 * nor3_4 pin C, A and B low: the charge that the pin draws from the start of its ramp until the ramp
-* crosses half the supply, for each edge, at tight options (a second deck to the product's capacitance deck)
+* has covered 70% of the swing (70% of the supply rising, 30% falling), for each edge, at tight options
+* (a second deck to the product's capacitance deck)
 .lib "{{ models }}" tt
 .include "{{ netlist }}"
 .temp 25
@@ -16,8 +17,8 @@ Cdown ydown 0 {{ load }}
 
 .control
 tran 0.1p {{ stop }} 0 1p
-meas tran qup integ i(vup) from={{ start }} to={{ half }}
-meas tran qdown integ i(vdown) from={{ start }} to={{ half }}
+meas tran qup integ i(vup) from={{ start }} to={{ far }}
+meas tran qdown integ i(vdown) from={{ start }} to={{ far }}
 echo "ivage: up=$&qup down=$&qdown"
 .endc
 .end
