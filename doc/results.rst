@@ -13,14 +13,14 @@ Three 8-core machines ran them: the development machine, the Xeon machine (Intel
    :widths: 45 20 15 20
 
    "Run", "Commit and date", "Machine and cores", "Beside it"
-   "sample run: ``make -j3 sample ring``, ``make map``, ``make -k -j3 path`` and ``make check-ring`` with the CI sample's cells and corners, in a copy of the working tree of this change, with the user cache folder, and ``signoff run signoff/ivage.toml --only arcs -v`` on its build", "the working tree of this change, 2026-12-24", "EPYC machine, cores 0 to 2", "the release run of the same tree on cores 3 to 7"
-   "125 C run: ``make -j2`` of clkinv_8 at tt_125C_1v80 and its ten-year sp50 partner in the sample run's folder, then ``ivage check ring tt_125C_1v80_nbti_10y_sp50``", "the working tree of this change, 2026-12-24", "EPYC machine, cores 1 and 2", "the release run on cores 3 to 7 and a pytest run"
-   "CI run 88cec8d, in an empty folder with an empty HOME of its own. It stopped at signoff's rebuilt check, since the committed libraries were still the commit before's. Its capacitance files and signoff report give the figures of section ""Pin capacitance"", and its log those of section ""Drift check"".", "88cec8d, 2026-12-23", "EPYC machine, cores 0 and 1", "release run 88cec8d on cores 2 to 7"
-   "release run 88cec8d: ``make -j 6 release`` on a clean clone, with the user cache folder that the day's sample builds had filled", "88cec8d, 2026-12-23", "EPYC machine, cores 2 to 7", "CI run 88cec8d on cores 0 and 1"
+   "sample run: ``make -j3 sample ring``, ``make map``, ``make -k -j3 path`` and ``make check-ring`` with the CI sample's cells and corners, in a copy of the working tree that became ac58c03, with the user cache folder, and ``signoff run signoff/ivage.toml --only arcs -v`` on its build", "the working tree that became ac58c03, 2026-12-24", "EPYC machine, cores 0 to 2", "the release run of the same tree on cores 3 to 7"
+   "125 C run: ``make -j2`` of clkinv_8 at tt_125C_1v80 and its ten-year sp50 partner in the sample run's folder, then ``ivage check ring tt_125C_1v80_nbti_10y_sp50``", "the working tree that became ac58c03, 2026-12-24", "EPYC machine, cores 1 and 2", "the release run on cores 3 to 7 and a pytest run"
+   "CI run ac58c03, in an empty folder with an empty HOME of its own. Its sample build, timed paths, drift check at 25 C and signoff report gave the sample run's figures to every digit, and ``libs/`` holds its two libraries.", "ac58c03, 2026-12-24", "EPYC machine, cores 0 and 1", "the release run on cores 2 to 7"
+   "release run ac58c03: ``make -j5 release`` under GNU time in a copy of the working tree that became ac58c03, from an empty user cache folder. Two helper builds of the same tree in folders of their own, ``make -j1`` of tt_150C_1v80_nbti_10y_dc, tt_n40C_1v80_nbti_10y_sp50 and tt_125C_1v80_nbti_10y_sp50 on core 2 and ``make -j2`` of the two ss_100C_1v60 aged corners and tt_100C_1v80_nbti_10y_sp50 on cores 0 and 1 after CI run ac58c03 had ended, shared its cache.", "the working tree that became ac58c03, 2026-12-24", "EPYC machine, cores 3 to 7, and cores 2 to 7 from its 44th minute on", "the sample run, the 125 C run, a pytest run, CI run ac58c03 and the helper builds"
    "release run 5ada483: ``make -j 6 release`` on a clean clone, with the user cache folder that the day's sample builds had filled", "5ada483, 2026-12-23", "EPYC machine, cores 2 to 7", "a CI run of 5ada483 on cores 0 and 1"
    "drift scan: the drift check's prediction at both temperatures, on the libraries of a release build of the working tree of 2026-12-23 that did not land, which took the charge to 80%, with clkinv_8 A's capacitance measured by the product's deck to 50%, 60%, 70% or 80% of the ramp or as the whole charge (a script outside the project)", "b61e470 with the working changes of 2026-12-23, which did not land", "EPYC machine, core 2", "signoff on that release build"
    "capacitance scan: the fanout cases timed in OpenSTA with copies of the sample's two libraries in which the pin capacitance of clkinv_8, nor3_4 and fa_1 is the charge to 50%, 70%, 80% or 100% of the ramp or the whole charge, measured by the product's deck with only its window changed, against the product's ngspice runs of the cases read from the cache (a script outside the project)", "b61e470 with the working changes of 2026-12-23, which did not land", "EPYC machine, one core each", "the day's sample builds"
-   "kit library run: the fourteen cases of ``sta/fanout.toml`` timed in OpenSTA with the kit's own tt_025C_1v80 library, against the ngspice delays of the same cases in the sample run's fanout result (a script outside the project)", "the working tree of this change, 2026-12-24", "EPYC machine, core 0", "the release run on cores 3 to 7"
+   "kit library run: the fourteen cases of ``sta/fanout.toml`` timed in OpenSTA with the kit's own tt_025C_1v80 library, against the ngspice delays of the same cases in the sample run's fanout result (a script outside the project)", "the working tree that became ac58c03, 2026-12-24", "EPYC machine, core 0", "the release run on cores 3 to 7"
    "chain probe: the chain's second stage in ngspice, once driven by node n1 of the chain as recorded in a run of the fanout deck and once by a straight ramp of the same 20 to 80% time and 50% crossing, its output carrying the chain's fanout with 100 fF in place of the third stage's own fanout (the recorded edge gave the chain's own stage delay, 150.82 against 150.81 ps) (a script outside the project)", "code of 5ada483, 2026-12-23", "EPYC machine, one core", "the day's sample builds"
    "release run c42b1a6: ``make -j 8 release`` on a clean clone with its own virtual environment and an empty user cache folder (``~/.cache/ivage``, the default), under GNU time. It builds all nineteen corners from extraction on, the ring, the playback and the drift checks, and runs signoff on the three release configurations.", "c42b1a6, 2026-12-22", "EPYC machine (AMD EPYC, 8 cores, 23 GB), eight jobs on eight cores", "editing alone"
    "CI run 436a60e, in an empty folder with an empty HOME of its own", "436a60e, 2026-12-22", "EPYC machine, cores 0 and 1", "the other six cores idle"
@@ -159,7 +159,7 @@ At tt_025C_1v80, in fF, against the kit's tt_025C_1v80 library (sample run):
    "fa_1 B", "8.46 / 8.33", "6.18 / 5.87", "8.40 / 8.28"
    "fa_1 CIN", "6.28 / 6.23", "4.58 / 4.46", "6.23 / 6.21"
 
-signoff compares each pin's capacitance with the whole charge over the swing, within a factor of 1.35, and passes every item of the sample at both corners: clkinv_8 A, for one, at 22.28 fF against 24.19 to 24.21 fF at tt_025C_1v80 and 21.60 fF against 23.81 to 23.83 fF after ten years (sample run). ``tests/test_capacitance.py`` runs a second deck of its own on nor3_4 C (tighter options and a largest step of 1 ps) and holds both of the product's edges within 1% of it. The two edges lie 21% apart, so the test also sees them swapped.
+signoff compares each pin's capacitance with the whole charge over the swing, within a factor of 1.35, and passes every item of the sample at both corners: clkinv_8 A, for one, at 22.28 fF against 24.19 to 24.21 fF at tt_025C_1v80 and 21.60 fF against 23.81 to 23.83 fF after ten years (sample run). Every capacitance item of the release set passes too (release run ac58c03, section "Sign-off"). ``tests/test_capacitance.py`` runs a second deck of its own on nor3_4 C (tighter options and a largest step of 1 ps) and holds both of the product's edges within 1% of it. The two edges lie 21% apart, so the test also sees them swapped.
 
 Transient options
 ~~~~~~~~~~~~~~~~~
@@ -222,7 +222,7 @@ These points per arc assume the splits of the build that was replayed. The refin
 Sign-off
 ~~~~~~~~
 
-signoff judges every listed cell at every listed corner, so ``make release`` runs three configurations: ``release_ss_100C_1v60.toml`` and ``release_ff_n40C_1v95.toml`` list those operating points with the cells written there, and ``release.toml`` lists the rest. A corner that the kit does not ship, and every aged corner, carries ``unlike_kit``, so the reference check compares only the kit's own corners. In release run 88cec8d ``make release`` stopped at the drift check at 125 C (section "Drift check"), before its signoff runs, and ``signoff run`` then ran the three configurations on its build. Every check of every configuration passed:
+signoff judges every listed cell at every listed corner, so ``make release`` runs three configurations: ``release_ss_100C_1v60.toml`` and ``release_ff_n40C_1v95.toml`` list those operating points with the cells written there, and ``release.toml`` lists the rest. A corner that the kit does not ship, and every aged corner, carries ``unlike_kit``, so the reference check compares only the kit's own corners. In release run ac58c03 ``make release`` passed its drift checks and ran the three configurations, and every check of every configuration passed:
 
 .. csv-table::
    :header-rows: 1
@@ -230,9 +230,9 @@ signoff judges every listed cell at every listed corner, so ``make release`` run
    "Configuration", "Corners and cells", "Verdict and checks"
    "release_ss_100C_1v60", "ss_100C_1v60, ss_100C_1v60_nbti_10y_sp50 and ss_100C_1v60_nbti_10y_dc: clkinv_8, nor3_4, a222oi_1", "SIGNOFF PASS: lock 2 of 2, liberty 39 of 39, reference 1 of 1 (kit median 9.09% at ss_100C_1v60; the aged corners carry ``unlike_kit``), logic 9 of 9, arcs 1422 of 1422"
    "release_ff_n40C_1v95", "ff_n40C_1v95 and ff_n40C_1v95_nbti_10y_sp50: clkinv_8", "SIGNOFF PASS: lock 2 of 2, liberty 14 of 14, logic 2 of 2, reference 1 of 1 (8.44% at ff_n40C_1v95), arcs 18 of 18"
-   "release", "tt_025C_1v80 and its four aged corners, tt_100C_1v80 and its two, tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 and their one each: all six cells; the five faults", "SIGNOFF PASS: lock 2 of 2, liberty 308 of 308, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other twelve corners carry ``unlike_kit``), logic 98 of 98, arcs 10122 of 10122, faults 5 of 5 in 74 s"
+   "release", "tt_025C_1v80 and its four aged corners, tt_100C_1v80 and its two, tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80 and their one each: all six cells; the five faults", "SIGNOFF PASS: lock 2 of 2, liberty 308 of 308, reference 2 of 2 (6.57% at tt_025C_1v80 and 5.98% at tt_100C_1v80; the other twelve corners carry ``unlike_kit``), logic 98 of 98, arcs 10122 of 10122, faults 5 of 5 in 88 s"
 
-signoff's reference check has nothing to compare at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, where the kit ships no library, and its arcs check simulated their tables as it does the others. ``make map`` in the clone of release run f19cda7 mapped each design onto each of the nineteen libraries that holds its cells (64 mappings) in 34 s, and every proof passed. The release is not cut (``cut:release``): ``make release`` fails at the drift check at 125 C, and the open list holds other rows.
+signoff's reference check has nothing to compare at tt_125C_1v80, tt_n40C_1v80 and tt_150C_1v80, where the kit ships no library, and its arcs check simulated their tables as it does the others. ``make map`` in the clone of release run f19cda7 mapped each design onto each of the nineteen libraries that holds its cells (64 mappings) in 34 s, and every proof passed. Every capacitance item of the three configurations passes; by the figures that signoff prints, clkinv_8 A lies furthest from the whole charge, its capacitance a factor of 1.131 below it at ss_100C_1v60_nbti_10y_dc against the bound of 1.35. The release is not cut (``cut:release``): the open list holds other rows.
 
 Extraction
 ----------
@@ -529,18 +529,18 @@ clkinv_8's late factor for a rising A misses by 0.25 ps at a row that the aged r
 Playback
 ~~~~~~~~
 
-``make playback`` times the adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the seven aged corners built (factor run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI runs da3210c and 78a773f, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps (release run 88cec8d):
+``make playback`` times the adder's four paths and every arc of every cell that the Tcl does not refuse, in a one-instance design at the smallest, middle (the geometric middle of each axis's range, off the grid) and largest slew and load of its table, in OpenSTA with the fresh library plus the Tcl and with the aged library, late (max) and early (min), for both edges of the related pin. No played-back path is on the unsafe side at any of the seven aged corners built (factor run), nor in CI at tt_025C_1v80_nbti_10y_sp50 (CI runs da3210c and 78a773f, 228 paths of clkinv_8 and fa_1). The adder at tt_025C_1v80_nbti_10y_sp50, in ps (CI run ac58c03):
 
 .. csv-table::
    :header-rows: 1
 
    "Path, cin", "Fresh plus Tcl / aged library (difference)"
-   "late, to sum[3], rise", "1125.949 / 1087.471 (+38.478)"
-   "late, to sum[3], fall", "1968.450 / 1855.568 (+112.882)"
+   "late, to sum[3], rise", "1127.756 / 1089.228 (+38.528)"
+   "late, to sum[3], fall", "1970.584 / 1857.293 (+113.291)"
    "early, to sum[0], rise", "404.262 / 429.739 (-25.477)"
    "early, to sum[0], fall", "520.115 / 546.368 (-26.253)"
 
-The derate makes the late path 3.5% and 6.1% slower than the aged library does, and the early path 5.9% and 4.8% faster, which is the price of one factor per cell and edge. The price grows with temperature. At tt_125C_1v80_nbti_10y_sp50 the late path is 77.213 and 257.222 ps slower with the derate than with the aged library (6.7% and 13.7%), and the early path 65.688 and 47.614 ps faster (release run 88cec8d). The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (release run 88cec8d, ``build/reports/playback.md``). The designs of every refused cell stop with its name in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the factor run and of CI runs da3210c and 78a773f with no error or warning on every other design, since the run of each design fails on any line that starts with either.
+The derate makes the late path 3.5% and 6.1% slower than the aged library does, and the early path 5.9% and 4.8% faster, which is the price of one factor per cell and edge. The price grows with temperature. At tt_125C_1v80_nbti_10y_sp50 the late path is 76.840 and 257.886 ps slower with the derate than with the aged library (6.7% and 13.7%), and the early path 65.688 and 47.614 ps faster (release run ac58c03). The least margin of a one-instance path at tt_025C_1v80_nbti_10y_sp50 is 0.054 ps late and 0.175 ps early for clkinv_8, whose factors are set at its own grid points, and 5.321 and 3.466 ps for fa_1 (CI run ac58c03, ``build/reports/playback.md``). The designs of every refused cell stop with its name in OpenSTA at every corner, as the Tcl intends. OpenSTA read every Tcl file of the factor run and of CI runs da3210c and 78a773f with no error or warning on every other design, since the run of each design fails on any line that starts with either.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
@@ -674,7 +674,7 @@ Drift check
    "tt_025C_1v80_nbti_10y_sp50", "918.51 / 971.06 (+5.72%)", "865.48 / 925.30", "-5.774 / -4.712", "18.4% of the drift short"
    "tt_125C_1v80_nbti_10y_sp50", "914.82 / 943.84 (+3.17%)", "827.44 / 876.00", "-9.551 / -7.187", "24.8% of the drift short"
 
-Both pass, at 25 C in the sample run and at 125 C in the 125 C run, the latter narrowly: the tables predict 75.2% of the ring's ten-year drift there against the bound of 75%. The stage delays behind them are 48.96 ps rising and 44.66 ps falling fresh at 25 C and 53.15 and 45.10 ps after ten years; at 125 C 46.69 and 49.63 ps fresh and 54.31 and 49.46 ps after ten years. The falling stage gets slightly faster with age at 125 C, because it is looked up at clkinv_8 A's ``fall_capacitance``, the charge to 70% of a falling edge (section "Pin capacitance"), which ten years take from 21.97 to 20.13 fF (8.4%) there, and from 19.92 to 19.09 fF (4.2%) at 25 C, while the whole charge falls by 3.1% at 125 C (25.18 to 24.40 fF, drift scan): most of the drop is charge that the aged stage draws later, after the window. The fresh predictions lie 3.2 to 5.7% above the ring's frequency, since a ring node, driven by a real edge and carrying one A pin, is a stage of the inv_chain_8 case of section "Paths into fanouts", which times fast. The curve at the ten-year shifts, 79.74 and 158.08 mV, gives 865.476 and 827.457 MHz against the direct rings' 865.479 and 827.445 MHz, 0.0003% and 0.0015% apart.
+Both pass, at 25 C in the sample run and at 125 C in the 125 C run, and with the same figures in release run ac58c03, the latter narrowly: the tables predict 75.2% of the ring's ten-year drift there against the bound of 75%. The stage delays behind them are 48.96 ps rising and 44.66 ps falling fresh at 25 C and 53.15 and 45.10 ps after ten years; at 125 C 46.69 and 49.63 ps fresh and 54.31 and 49.46 ps after ten years. The falling stage gets slightly faster with age at 125 C, because it is looked up at clkinv_8 A's ``fall_capacitance``, the charge to 70% of a falling edge (section "Pin capacitance"), which ten years take from 21.97 to 20.13 fF (8.4%) there, and from 19.92 to 19.09 fF (4.2%) at 25 C, while the whole charge falls by 3.1% at 125 C (25.18 to 24.40 fF, drift scan): most of the drop is charge that the aged stage draws later, after the window. The fresh predictions lie 3.2 to 5.7% above the ring's frequency, since a ring node, driven by a real edge and carrying one A pin, is a stage of the inv_chain_8 case of section "Paths into fanouts", which times fast. The curve at the ten-year shifts, 79.74 and 158.08 mV, gives 865.476 and 827.457 MHz against the direct rings' 865.479 and 827.445 MHz, 0.0003% and 0.0015% apart.
 
 Fit test
 ~~~~~~~~
@@ -771,7 +771,7 @@ Release run from an empty cache
 
 ``make -j 8 release`` from an empty cache (release run c42b1a6) took 4313 s (71.9 min) of wall time and 552.1 CPU minutes (user 31,492 s and system 1636 s, GNU time), 7.68 cores on average. The build, from the virtual environment through extraction, States, stress, the arcs, pin capacitance, Liberty, the ring's runs and the merge of the last library, took 4103 s (68.4 min), of which the arcs took 483.7 CPU minutes. The derate report and the playback of the twelve aged corners took 51 s, the two drift checks 8 s, and signoff of the three configurations 149 s (``release_ss_100C_1v60`` 13 s, ``release_ff_n40C_1v95`` 2 s and ``release`` 134 s, of which its faults check took 78 s). The plan's goal of at most 2 hours on 8 cores is met on this machine. Release run f19cda7 took 9025 s on the Xeon machine, of which the build took 7295 s with 850.5 CPU minutes in the same arcs and signoff 1730 s, so most of the build's gain is the machine's.
 
-Release run 88cec8d, on six cores beside CI run 88cec8d and with the cache holding the CI sample's three cells at its two corners, ran 4544 s (75.7 min) of wall time to its stop at the drift check at 125 C, and its pin capacitance deck changes only the window of its measure, so it gives no new figure of the cost.
+Release run ac58c03 ran 6021 s (100.4 min) of wall time on five jobs beside CI run ac58c03 and two helper builds of aged corners that filled the shared cache ahead of it, so it gives no new figure of the cost; its pin capacitance deck changes only the window of its measure.
 
 The cache lies in the user's cache folder, outside the project, and a run's folder goes once its result is cached, so the build folder held 212 MB after the build and the cache 1.8 GB beside it. signoff copies the project with its build folder for each fault, which cost 1600 s with the cache inside it in release run f19cda7. It ran the clean copy first and then the five faults at once. The aging check in a fault copy runs its product stages again, and a run is a batch deck or one edge of a point in a session:
 
@@ -793,7 +793,7 @@ The sum is 1525 arcs, not 88 x 19 = 1672, since the ss and ff aged corners hold 
 CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
 
-The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). CI run 88cec8d, with release run 88cec8d on the other six cores, ran 1711 s (28.5 min) to its stop at signoff's rebuilt check: venv 30 s, the sample with the ring 1187 s, pytest 298 s (1333 passed, 3 xfailed, each a listed miss), map 3 s, aging check 5 s, derate 3 s, derate check 0 s, playback 1 s, ring check 4 s, fit test 3 s, peer 35 s and signoff 109 s (faults 5 of 5 in 97 s). The timed paths and the open list, which come after signoff, did not run in it. CI run 436a60e, before the fanout cases, ended SIGNOFF PASS in 1618 s (27.0 min) on the EPYC machine with the other cores idle: venv 31 s, the sample with the ring 1106 s, pytest 272 s (1301 passed, 3 xfailed, each a listed miss), map 2 s, aging check 4 s, derate 2 s, derate check 0 s, path 27 s, playback 2 s, ring check 2 s, fit test 3 s, peer 33 s and signoff 99 s (faults 5 of 5 in 84 s), and 35 s of ``make test`` outside its steps, most of it installing ``.venv-peer``. Its shell's ``python3`` was the machine's Python 3.11, for which numpy 1.26.4 has a wheel, so the peer's environment did not build numpy from source. It meets the goal there, and the Xeon machine's runs below, the latest on that machine, do not. The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
+The plan's goal for CI on two cores is at most 40 minutes, and its limit 60 (ivage architecture, section "Budgets"). CI run ac58c03, with the release run of the same code on the other six cores, passed in 1865 s (31.1 min), SIGNOFF PASS with every timed path within its bound and no accuracy row on the open list: venv 36 s, the sample with the ring 1168 s, pytest 294 s (1360 passed, 3 xfailed, each a listed miss), map 3 s, aging check 4 s, derate 3 s, derate check 0 s, playback 1 s, ring check 4 s, fit test 3 s, peer 37 s, signoff 113 s (faults 5 of 5 in 99 s), the timed paths 157 s and the open list 0 s, and 42 s of ``make test`` outside its steps. It meets the plan's goal of 40 minutes on this machine. CI run 436a60e, before the fanout cases, ended SIGNOFF PASS in 1618 s (27.0 min) on the EPYC machine with the other cores idle: venv 31 s, the sample with the ring 1106 s, pytest 272 s (1301 passed, 3 xfailed, each a listed miss), map 2 s, aging check 4 s, derate 2 s, derate check 0 s, path 27 s, playback 2 s, ring check 2 s, fit test 3 s, peer 33 s and signoff 99 s (faults 5 of 5 in 84 s), and 35 s of ``make test`` outside its steps, most of it installing ``.venv-peer``. Its shell's ``python3`` was the machine's Python 3.11, for which numpy 1.26.4 has a wheel, so the peer's environment did not build numpy from source. 436a60e meets the goal too, and the Xeon machine's runs below, the latest on that machine, do not. The trial CI run ended SIGNOFF PASS in 1363 s on the development machine. On the Xeon machine CI run 78a773f ended SIGNOFF PASS in 2688 s, of which the sample took 2048 s, pytest 352 s (1189 passed, 2 xfailed), the path step 42 s, the playback 2 s and signoff 164 s.
 
 CI run 7224e8a ended SIGNOFF PASS in 2430 s (40.5 min): venv 44 s, the sample with the ring 1812 s, pytest 373 s (1096 passed, 2 xfailed, both listed misses), map 4 s, aging check 7 s, derate 6 s, derate check 0 s, ring check 16 s, fit test 14 s and signoff 152 s (faults 5 of 5 in 129 s). The ring's 28 runs (two fresh rings, ten aged rings and sixteen points of the curves, since the curve's 0 mV point is the fresh ring's deck) took 28.1 to 45.5 s each and 980.8 s together, under make's two jobs beside the arcs of the sample. The ring, the ring check and the fit test printed the figures of the ring run to every digit, from a build of their own. CI runs 7224e8a and 78a773f miss the plan's 40 minutes (``ci:time``).
 
