@@ -143,7 +143,7 @@ Pin capacitance
 
 Each input's ``rise_capacitance`` and ``fall_capacitance`` is the load that the pin puts on its driver while the library measures the driver's edge. For each arc and each edge of its related pin, the pin is driven by the deck's straight ramp at the grid's middle slew, from its own DC state with the side inputs of the arc's ``when`` and every output loaded with the grid's second load. Its charge is integrated from the start of the ramp until the ramp has covered 70% of the swing (70% of the supply rising, 30% falling) and divided by that share of the swing. A pin takes the largest of its side states for each edge, and ``capacitance`` is the mean of the two edges. A falling clkinv_8 A or nor3_4 C draws more of its charge late, while the cell's own output settles and couples back through the gate-drain capacitance, so its falling value lies below its rising one, as the kit's own values do.
 
-No threshold of the kit's libraries names the share. It is the one of the shares measured whose figures are best over the timed paths of ``make path``, the drift check and signoff's capacitance items (capacitance scan and drift scan, each measured by the product's deck with only its window changed): with the charge to the 50% crossing five fanout cases miss at each corner, all fast, by up to 18.0%, and clkinv_8 A's ``fall_capacitance`` lies past signoff's factor of 1.35; to 70% one case misses the bound of 10%, the chain with fanouts of four, 11.64% fast fresh and 13.34% aged, a path that section "Bound of the timed paths" bounds at 15% fast; to 80% one case, inv_into_4 with the port rising in 20 ps, a one-stage path, 14.64% slow fresh and 12.46% aged, and the drift check at 125 C misses (27.3% of the drift against 25%); to the ramp's end four cases and with the whole charge five, all slow, by up to 25.4%. The arc tables do not read the pin capacitance, so the kit medians and signoff's delay and slew items are the same for every share.
+No threshold of the kit's libraries names the share. It is the one of the shares measured whose figures are best over the timed paths of ``make path``, the drift check and signoff's capacitance items (capacitance scan and drift scan, each measured by the product's deck with only its window changed): with the charge to the 50% crossing five fanout cases miss at each corner, all fast, by up to 18.0%, and clkinv_8 A's ``fall_capacitance`` lies past signoff's factor of 1.35 at eleven corners of the release set, by factors of 1.350 to 1.383 (release run 5ada483); to 70% one case misses the bound of 10%, the chain with fanouts of four, 11.64% fast fresh and 13.34% aged, a path that section "Bound of the timed paths" bounds at 15% fast; to 80% one case, inv_into_4 with the port rising in 20 ps, a one-stage path, 14.64% slow fresh and 12.46% aged, and the drift check at 125 C misses (27.3% of the drift against 25%); to the ramp's end four cases and with the whole charge five, all slow, by up to 25.4%. The arc tables do not read the pin capacitance, so the kit medians and signoff's delay and slew items are the same for every share.
 
 At tt_025C_1v80, in fF, against the kit's tt_025C_1v80 library (sample run):
 

@@ -164,7 +164,7 @@ def markdown(results):
              "|---|---|---|---:|---:|---:|---:|---:|---|"]
     for result in results:
         for row in result["rows"]:
-            within = "yes" if paths.within(row["error"], row["stages"]) else "no"
+            within = "yes" if paths.row_within(row) else "no"
             lines.append(f"| {result['corner']} | {row['case']} | {row['end_edge']} | {row['stages']} | "
                          f"{row['sta_ps']:.2f} | {row['spice_ps']:.2f} | {row['error']:+.2%} | "
                          f"{paths.bound(row['error'], row['stages']):.0%} | {within} |")
@@ -175,7 +175,7 @@ def markdown(results):
 def misses(results):
     """Every case beyond its bound, at every corner."""
     return [f"{result['corner']} {row['case']}: {row['error']:+.2%}{paths.beyond(row)}"
-            for result in results for row in result["rows"] if not paths.within(row["error"], row["stages"])]
+            for result in results for row in result["rows"] if not paths.row_within(row)]
 
 
 def main(corners):
@@ -184,7 +184,7 @@ def main(corners):
         for row in result["rows"]:
             print(f"{corner} {row['case']} to {row['end']} {row['end_edge']}: OpenSTA {row['sta_ps']:.2f} ps, "
                   f"ngspice {row['spice_ps']:.2f} ps, {row['error']:+.2%}"
-                  + ("" if paths.within(row["error"], row["stages"]) else paths.beyond(row)))
+                  + ("" if paths.row_within(row) else paths.beyond(row)))
         missed = misses([result])
         if missed:
             raise FanoutError(f"{corner}: {len(missed)} fanout paths differ from ngspice by more than their bound")

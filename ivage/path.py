@@ -342,6 +342,11 @@ def within(share, stages):
     return abs(share) <= bound(share, stages)
 
 
+def row_within(row):
+    """Whether a result row, with its error and its number of stages, lies within its bound."""
+    return within(row["error"], row["stages"])
+
+
 def stage_count(report):
     """The cells that an OpenSTA path passes through: the instances of its points."""
     instances = {point["pin"].rpartition("/")[0] for point in report["points"] if "/" in point["pin"]}
@@ -470,7 +475,7 @@ def markdown(results, generated):
             lines.append(f"| {result['corner']} | {row['path']} {row['start']} to {row['end']} | {row['edge']} | "
                          f"{row['end_edge']} | {row['stages']} | {row['sta_ps']:.2f} | {row['spice_ps']:.2f} | "
                          f"{row['error']:+.2%} | {bound(row['error'], row['stages']):.0%} | "
-                         f"{'yes' if within(row['error'], row['stages']) else 'no'} |")
+                         f"{'yes' if row_within(row) else 'no'} |")
     lines.append("")
     fresh = [result for result in results if corners.parse(result["corner"]).fresh]
     aged = [result for result in results if not corners.parse(result["corner"]).fresh]
@@ -510,7 +515,7 @@ def main(args):
         target = build_dir() / "reports" / "path.md"
         write_atomic(target, text)
         misses = [f"{result['corner']} {row['path']} {row['edge']}: {row['error']:+.2%}{beyond(row)}"
-                  for result in results for row in result["rows"] if not within(row["error"], row["stages"])]
+                  for result in results for row in result["rows"] if not row_within(row)]
         misses += fanout.misses(fanouts)
         print(f"written to {target}")
         if misses:
@@ -524,7 +529,7 @@ def main(args):
         for row in result["rows"]:
             print(f"{corner} {row['path']} {row['start']} {row['edge']} to {row['end']} {row['end_edge']}: "
                   f"OpenSTA {row['sta_ps']:.2f} ps, ngspice {row['spice_ps']:.2f} ps, {row['error']:+.2%}"
-                  + ("" if within(row["error"], row["stages"]) else beyond(row)))
-        misses = [row for row in result["rows"] if not within(row["error"], row["stages"])]
+                  + ("" if row_within(row) else beyond(row)))
+        misses = [row for row in result["rows"] if not row_within(row)]
         if misses:
             raise PathError(f"{corner}: {len(misses)} paths differ from ngspice by more than their bound")
